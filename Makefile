@@ -1,0 +1,65 @@
+# =============================================================================
+# Makefile  set-up, build and sign-off of kakapo-sizer
+# =============================================================================
+
+BASE_PYTHON ?= python3
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+CONFIG      := signoff/comparator.toml
+CELL        := comparator
+PDK_ROOT    ?= /opt/pdk
+
+# benches call python3, which must be the one with the package
+SIGNOFF     := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
+
+.PHONY: all signoff test netlist layout drc lvs pex spec studies clean
+
+all: signoff
+
+# ---------------------------------------------------------------- set-up
+
+$(VENV)/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# ---------------------------------------------------------------- build
+
+netlist: $(VENV)/installed
+	$(PYTHON) -m kakapo_sizer netlist $(CELL)
+
+layout: netlist
+	$(PYTHON) -m kakapo_sizer layout $(CELL)
+	$(PYTHON) -m kakapo_sizer guard-ring build/$(CELL)/$(CELL).gds
+
+# ---------------------------------------------------------------- sign-off
+
+drc lvs pex spec: layout
+	$(SIGNOFF) run $(CONFIG) --only $@
+
+signoff: layout
+	$(SIGNOFF) run $(CONFIG)
+
+# ---------------------------------------------------------------- tests
+
+test: $(VENV)/installed
+	$(PYTHON) -m pytest -q
+
+# ---------------------------------------------------------------- studies
+# Runs in build/studies, where a copy of the kit's spinit serves as .spiceinit.
+
+STUDIES := build/studies
+
+studies: $(VENV)/installed
+	rm -rf $(STUDIES)
+	mkdir -p $(STUDIES)
+	cp studies/*.sp studies/*.py $(STUDIES)/
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $(STUDIES)/.spiceinit
+	echo "set num_threads=1" >> $(STUDIES)/.spiceinit
+	cd $(STUDIES) && ngspice -b packet_channel_charge.sp > packet_channel_charge.txt
+	cd $(STUDIES) && ngspice -b sink_gm_over_id.sp > sink_gm_over_id.txt
+	cd $(STUDIES) && OMP_NUM_THREADS=1 $(abspath $(PYTHON)) half_interleave.py > half_interleave.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+.. =============================================================================
+.. design_review.rst  review findings of the column plan and their tests
+.. =============================================================================
+
+=============================
+kakapo-sizer design review
+=============================
+
+1. Scope
+========
+
+This table carries the findings R1 to R10 of the design review of the
+column plan. Each row gives the failing case, its severity, the fix in the
+plan and the test or run that covers it. This release builds the comparator
+only. A finding whose part is not built yet names its planned test and says
+"not built yet". The project keeps such parts on signoff/pending.
+
+2. Findings of the first review
+===============================
+
+The findings and their state in this release are in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R1
+     - Steering the VREF1 and VREF2 packets to opposite buckets every cycle
+       gives 601 counts/V against 1203, and every odd code is missing.
+     - critical
+     - One-sided feedback. After a 1 both packets go to the buckets, after
+       a 0 both go to VSS.
+     - Not built yet. Planned: the gain and missing-code rows at every
+       corner, a unit test that the behavioural loop gives 1203.2 counts/V,
+       and the model_agreement row.
+   * - R2
+     - The mirrored second half turns a preload of -K/4 into +K/4, so both
+       halves start alike and 240 to 480 codes are lost.
+     - critical
+     - The same physical preload in both halves, d = K / (8 C_BUCK). The
+       reset taps never follow SLT.
+     - Not built yet. Planned: the missing-code and DNL rows, the loop model
+       with the mirror, and an Icarus test that the reset tap select does
+       not follow SLT.
+   * - R3
+     - The ladder tap behind 449 kOhm cannot charge the gate of M14 in a
+       25 ns phase, and a floating gate on C_DUMMY moves K by 9 to 12 %.
+     - critical
+     - M14 near minimum size and driven through two phases, C_DUMMY
+       dropped, 1 pF of MiM on each tap, a load that does not depend on the
+       decision.
+     - Not built yet. Planned: the sizer's dVREF error report, compared once
+       with a ngspice run of the ladder and switched gate, and the gain and
+       INL rows.
+   * - R4
+     - A gain reference computed from the drawn unit counts follows a halved
+       C_REF, so the fault is never caught.
+     - critical
+     - The gain row is judged against 1203.2 counts/V of equation 12. The
+       fault patch changes the unit count that the generators place.
+     - Not built yet. Planned: the half_cref fault failing spec:gain and a
+       unit test of the sizing.
+   * - R5
+     - signoff supplies the cells of a deck, so a deck cannot place the
+       paper's 0.25 V source in series with a gate.
+     - major
+     - The papercheck and mismatch benches are commands that edit a copy of
+       $SIGNOFF_NETLIST and print what they edited.
+     - Not built yet. Planned: unit tests of the netlist edit, the
+       papercheck rows and the static-switching fault.
+   * - R6
+     - A reset level of 0.9 V puts the image level at 0.1 V, and at ff 85 C
+       and 1.62 V the buckets fall below the old VCM of 0.28 V.
+     - major
+     - V_RESET of 1.0 to 1.05 V, VCM of 0.22 V, the 1/VDD gain stated in the
+       datasheet, and the crossing kept as a listed row.
+     - In part. The comparator benches comparator_offset, comparator_delay
+       and comparator_noise run at the input common mode of 0.22 V in
+       ``signoff run signoff/comparator.toml``. The corner-crossing run is
+       not built yet (kakapo:study:crossings).
+   * - R7
+     - The leak of the transfer pfets and sinks was 4 to 8 times the budget,
+       which gives DNL down to -0.75 before mismatch.
+     - major
+     - A budget of 1e-3, L of 2 um or more for M5, M6 and M14, 6 pF buckets,
+       gain-boosted sinks of at most 40 nS.
+     - Not built yet. Planned: the leak figure of the linearity bench,
+       compared once with a DC sweep of packet charge, and the DNL,
+       missing-code and offset rows.
+   * - R8
+     - One bucket can take 291 fC in one cycle, 65 mV on 4.5 pF against a
+       50 mV budget.
+     - major
+     - C_BUCK of 6 pF and the window recomputed to 0.15 to 0.29 V.
+     - Not built yet. Planned: the conversion bench prints the lowest and
+       highest bucket voltage at each corner for the datasheet.
+   * - R9
+     - The CI plan assumed 2.9 s for a comparator run against the 4 to 5 s
+       that loading the models costs.
+     - major
+     - Several measurements a run, offset samples at tt only, each fault
+       counted as a re-run of its row, measured CPU recorded per step.
+     - The comparator part is built. The delay bench measures both
+       polarities and the supply current in one run, and the offset bench
+       searches the trip point inside one run per sample. The CPU of each
+       CI step is in doc/ci_budget.rst. The column part is not built yet.
+   * - R10
+     - With one-sided feedback, a half with a negative offset clips at zero
+       input and compresses the codes below about 2 mV.
+     - minor
+     - No pedestal. The width of the compressed region is measured and stated
+       in the datasheet.
+     - Not built yet. Planned: the mismatch study prints that width
+       (kakapo:study:bottom_compression).

@@ -1,0 +1,50 @@
+# kakapo-sizer
+
+kakapo-sizer sizes, draws and characterises the column delta-sigma converter
+of a machine-vision imager on SKY130. The converter is the gain-corrected,
+path-switched modulator of Yap and Baker. This release holds the first cell,
+the clocked comparator, from its SPICE template through Magic layout to
+sign-off.
+
+## Commands
+
+The two commands below do all the set-up on a fresh machine. Each makes a
+Python environment in .venv on first use.
+
+Build the comparator netlist and layout, and run its sign-off:
+
+    make signoff
+
+Run the tests:
+
+    make test
+
+`make layout`, `make drc`, `make lvs`, `make pex` and `make spec` run one
+step each. The last four call `signoff run signoff/comparator.toml --only`
+with that group.
+
+## Tools needed
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| Magic 8.3 | layout from the kit's device generators, extraction |
+| netgen, KLayout | LVS and DRC, run by `signoff` |
+| ngspice 45 | the comparator benches |
+| Python 3.11 | the package, with numpy, Jinja2 and click; pytest for tests |
+| sky130A under `$PDK_ROOT` | models, Magic technology and device generators |
+
+The verdict of `signoff run` is its last line. `SIGNOFF OPEN` means that
+every failure stands on signoff/pending, which is not signed off.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| src/kakapo_sizer | package, templates, Magic layout writer |
+| benches | ngspice decks and bench commands named by signoff/comparator.toml |
+| signoff | configuration, the locked limits copies, the pending list |
+| tests | pytest tests, tests/cases (inputs written here), tests/fixtures, tests/faults |
+| doc | comparator datasheet, design review, CI budget |
+
+The build writes into build/ only, and nothing there is committed.
