@@ -179,7 +179,11 @@ def measure():
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
 
-    devices = elements(Path(netlist).read_text())
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise KakapoError(f"cannot read the netlist {netlist}: {error.strerror}") from None
+    devices = elements(text)
     parts, gate = preamplifier(devices)
     text = deck(header, netlist, copied(devices, parts, gate))
 

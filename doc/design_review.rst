@@ -116,4 +116,90 @@ The findings and their state in this release are in the following table.
      - No pedestal. The width of the compressed region is measured and stated
        in the datasheet.
      - Not built yet. Planned: the mismatch study prints that width
-       (kakapo:study:bottom_compression).
+       (kakapo:study:bottom_compression). Case S4 of section 3 showed that
+       the compression misses the INL row, so the plan's "no pedestal" no
+       longer stands.
+
+3. Cases of the second review
+=============================
+
+A second review of the plan raised four cases. Each was decided by the
+shortest study that could decide it, because the column is not built yet.
+The studies, their commands and their figures are in "Second review of the
+column plan" (doc/studies/second_review.rst). The following table gives each
+case that held, the rule that the column must now carry, and the row that
+stays open on signoff/pending until the column shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - case
+     - failing case
+     - severity
+     - rule for the column
+     - covering test or run
+   * - S1
+     - The path switching turns a threshold difference of M5 and M6 of only
+       0.42 mV, or a comparator offset of 3.75 mV, into a shift of half a
+       step between the halves. Both halves then step at the same input and
+       every other code is missing. The loop model lost 344 to 350 codes at
+       0.42 mV, and 12 % of columns had DNL below -0.9 at 2 mV sigma.
+     - critical
+     - Carry the loop state across the half switch with its sign, by
+       exchanging the two bucket capacitors, and reset once at the start of
+       the conversion. The loop model then lost no code at any offset.
+     - Not built yet. Planned: the DNL and missing-code rows run with M5 and
+       M6 mismatch and with the comparator offset of comparator_offset.
+       Pending row column:spec:dnl/path_mismatch_interleave.
+   * - S2
+     - A sink threshold mismatch of 1.5 mV at under 0.1 V of overdrive is 2.5
+       to 3 % of each sink packet, 37 counts a half at 0.8 V. One half clips
+       at the top, and at 0 V one half clips at zero. The model gave a code
+       6.2 LSB low at 0.8 V and 8 at 0 V.
+     - critical
+     - Exchange the two sinks between the buckets at every firing, so that
+       their mismatch averages within each half. A node switched between the
+       buckets stays below about 1 fF or is reset, since it leaks.
+     - Not built yet. Planned: the mismatch bench at 0 V and 0.8 V.
+       Pending row column:spec:gain/sink_mismatch_clipping.
+   * - S3
+     - With the transfer switch at the pfet's drain, the channel charge of M5
+       enters the bucket with the packet. A ngspice transient at tt gave 27.5 %
+       more gain than equation 12. With the switch at the pfet's source the
+       rise was 0.1 %, so the case holds only for that placement.
+     - major
+     - Put the transfer switch between the packet capacitor and the source of
+       M5, M6 and M14, with each well tied to that node. M14 stays near
+       minimum size for the ladder (R3), so the case's fix is not taken.
+     - Not built yet. Planned: the gain row at every corner against
+       equation 12. Pending row column:spec:gain/channel_charge.
+   * - S4
+     - The one-sided feedback cannot count below zero, so at zero input a
+       column with 6 mV of M5 and M6 mismatch reads 4 to 5 codes and its INL
+       is 3.4 LSB against 2. At 2 mV sigma 6.5 % of columns miss the INL row.
+     - major
+     - Add a whole-count pedestal of signal sense to each half, spread evenly
+       over its cycles and larger than its 3-sigma offset, and subtract it
+       in the counter. This replaces the "no pedestal" of R10. A pedestal
+       put on the buckets at reset does not help.
+     - Not built yet. Planned: the INL row with mismatch samples, including
+       0 V. Pending row column:spec:inl/dark_input_pedestal.
+
+4. Further findings of the studies
+==================================
+
+The studies of section 3 showed four more points in the plan. They are
+listed here for the column issue and were not studied further.
+
+- The kit's mismatch model for pfet_01v8_lvt gives about 7.7 mV of
+  threshold sigma for a 4 um2 pair, not the 2 mV of the plan's budget. This
+  was read from the model text, not run as a Monte Carlo. At that sigma the
+  pedestal of S4 needs about 14 counts, and the 6 % headroom at the top no
+  longer holds.
+- The end voltage of a packet follows the gate at 0.944 V/V for M5 and
+  0.910 V/V for M14, which puts the gain 3.8 % above equation 12, outside
+  the 3 % row. This comes from gate levels of 1.0 and 0.6 V only.
+- With the +K/4 preload the code at zero input is 1, not 0.
+- The linearity bench draws no mismatch samples, so it cannot show S1, S2
+  or S4. The mismatch bench must carry them.

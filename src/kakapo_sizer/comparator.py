@@ -19,7 +19,7 @@ STARTING_SIZES = {
     #  group       w             l      fingers
     "clock_p":  {"w": 1.0, "l": 0.15, "fingers": 2},
     "clock_n":  {"w": 0.5, "l": 0.15, "fingers": 2},
-    "tail":     {"w": 0.5, "l": 0.50, "fingers": 2},
+    "tail":     {"w": 1.0, "l": 0.50, "fingers": 2},
     "input":    {"w": 8.0, "l": 1.00, "fingers": 4},
     "cross":    {"w": 2.0, "l": 0.15},
     "latch":    {"w": 1.0, "l": 0.15},
