@@ -45,6 +45,7 @@ MIRROR_NETS = {
     "outp":       "outn",
     "stack_outp": "stack_outn",
 }
+PAIR_NETS = tuple(MIRROR_NETS)
 for table in (MIRROR_DEVICES, MIRROR_NETS):
     table.update({value: key for key, value in list(table.items())})
 
@@ -282,9 +283,6 @@ def via_stack(plan, x, y):
     plan.add("via1", centred(x, y, VIA1_SIZE, VIA1_SIZE))
     plan.add("metal2", centred(x, y, RISER_WIDTH, RISER_WIDTH))
     plan.add("via2", centred(x, y, VIA2_SIZE, VIA2_SIZE))
-
-
-PAIR_NETS = ("inp", "drain_inp", "latch_inp", "outp", "stack_outp")
 
 
 def floor_plan(placed, shapes):

@@ -21,7 +21,9 @@ Run the tests:
 
 `make layout`, `make drc`, `make lvs`, `make pex` and `make spec` run one
 step each. The last four call `signoff run signoff/comparator.toml --only`
-with that group.
+with that group. `make layout` also checks the guard ring of the GDS with
+`kakapo-sizer guard-ring`. `make studies` runs the studies of
+doc/studies in build/studies.
 
 ## Tools needed
 
@@ -31,7 +33,7 @@ with that group.
 | Magic 8.3 | layout from the kit's device generators, extraction |
 | netgen, KLayout | LVS and DRC, run by `signoff` |
 | ngspice 45 | the comparator benches |
-| Python 3.11 | the package, with numpy, Jinja2 and click; pytest for tests |
+| Python 3.11 | the package, with numpy, Jinja2, click and the klayout module; pytest for tests |
 | sky130A under `$PDK_ROOT` | models, Magic technology and device generators |
 
 The verdict of `signoff run` is its last line. `SIGNOFF OPEN` means that
