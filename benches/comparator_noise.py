@@ -20,7 +20,7 @@ from kakapo_sizer.errors import KakapoError
 # ---------------------------------------------------------------- conditions
 
 CELL       = "comparator"
-COMMON     = 0.22       # V, input common mode
+COMMON     = 0.22       # V, input common mode unless signoff sets cm
 OVERDRIVE  = 1e-3       # V, as in the delay bench
 LOAD       = 15e-15     # F, on each output
 
@@ -109,7 +109,7 @@ def deck(header, netlist, preamp):
 .include "{header}"
 .include "{netlist}"
 
-.param cm        = {COMMON}
+.param cm        = {common()}
 .param overdrive = {OVERDRIVE}
 .param cload     = {LOAD}
 
@@ -166,6 +166,20 @@ wrdata spectrum.txt onoise_spectrum inoise_spectrum
 
 
 # ---------------------------------------------------------------- main
+
+
+def common():
+    """The input common mode, from signoff's cm parameter where a run sets it."""
+    text = os.environ.get("SIGNOFF_CM", "")
+    if not text:
+        return COMMON
+    try:
+        value = float(text)
+    except ValueError:
+        raise KakapoError(f"SIGNOFF_CM = {text!r} is not a voltage") from None
+    if not 0.0 <= value <= 1.8:
+        raise KakapoError(f"SIGNOFF_CM = {value} V lies outside the supply")
+    return value
 
 
 def environment(name):

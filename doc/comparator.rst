@@ -138,6 +138,27 @@ input pair gm (uS)                315      280         370
 drain bias while integrating (V)  0.385    0.381       0.406
 ================================  =======  ==========  ===========
 
+The rows hold the input common mode at 0.22 V. The ends of the bucket
+window, 0.12 and 0.38 V, were run apart with signoff's ``--at cm=0.12,0.38``
+on the extracted netlist. The decision time and noise come from ``signoff
+sim signoff/comparator.toml comparator_delay comparator_noise --corner
+tt,ss_hot,ff_cold --at cm=0.12,0.38``, the offset from ``signoff sim
+signoff/comparator.toml comparator_offset --corner tt --samples 40 --at
+cm=0.12,0.38``, both on 2026-12-22. No row judges these figures. They are in
+the following table.
+
+===========================  ============  ============  ============
+figure at cm 0.12 / 0.38 V   tt            ss_hot        ff_cold
+===========================  ============  ============  ============
+offset sigma (mV)            1.92 / 1.60   not run       not run
+decision time (ns)           5.48 / 6.05   6.26 / 6.44   4.80 / 5.93
+input noise (uV rms)         125.5 / 126.8 not run       not run
+===========================  ============  ============  ============
+
+The noise at tt comes from a second run of the noise bench alone, after the
+bench was made to follow the cm parameter. The first run of the noise bench
+above ignored it and printed the 0.22 V figures.
+
 6. Benches
 ==========
 

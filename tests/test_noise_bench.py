@@ -10,7 +10,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from kakapo_sizer import comparator, kit
+from kakapo_sizer.errors import KakapoError
 
 
 ROOT       = Path(__file__).resolve().parents[1]
@@ -60,3 +63,30 @@ def test_noise_bench_fails_without_its_netlist(tmp_path):
     assert done.returncode != 0
     assert "cannot read the netlist" in done.stderr
     assert "noise_uv" not in done.stdout
+
+
+# ---------------------------------------------------------------- common mode
+
+
+def bench_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("comparator_noise", ROOT / "benches" / "comparator_noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_common_mode_follows_signoff(monkeypatch):
+    module = bench_module()
+    monkeypatch.delenv("SIGNOFF_CM", raising=False)
+    assert module.common() == 0.22
+    monkeypatch.setenv("SIGNOFF_CM", "0.38")
+    assert module.common() == 0.38
+
+
+def test_garbled_common_mode_fails(monkeypatch):
+    module = bench_module()
+    for text in ("wide", "1.81", "-0.01"):
+        monkeypatch.setenv("SIGNOFF_CM", text)
+        with pytest.raises(KakapoError, match="SIGNOFF_CM"):
+            module.common()
