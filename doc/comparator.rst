@@ -147,13 +147,13 @@ signoff/comparator.toml comparator_offset --corner tt --samples 40 --at
 cm=0.12,0.38``, both on 2026-12-22. No row judges these figures. They are in
 the following table.
 
-===========================  ============  ============  ============
-figure at cm 0.12 / 0.38 V   tt            ss_hot        ff_cold
-===========================  ============  ============  ============
-offset sigma (mV)            1.92 / 1.60   not run       not run
-decision time (ns)           5.48 / 6.05   6.26 / 6.44   4.80 / 5.93
-input noise (uV rms)         125.5 / 126.8 not run       not run
-===========================  ============  ============  ============
+===========================  ===============  ===============  ===============
+figure at cm 0.12 / 0.38 V   tt               ss_hot           ff_cold
+===========================  ===============  ===============  ===============
+offset sigma (mV)            1.92 / 1.60      not run          not run
+decision time (ns)           5.48 / 6.05      6.26 / 6.44      4.80 / 5.93
+input noise (uV rms)         125.5 / 126.8    not run          not run
+===========================  ===============  ===============  ===============
 
 The noise at tt comes from a second run of the noise bench alone, after the
 bench was made to follow the cm parameter. The first run of the noise bench
