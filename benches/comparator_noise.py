@@ -177,8 +177,9 @@ def common():
         value = float(text)
     except ValueError:
         raise KakapoError(f"SIGNOFF_CM = {text!r} is not a voltage") from None
-    if not 0.0 <= value <= 1.8:
-        raise KakapoError(f"SIGNOFF_CM = {value} V lies outside the supply")
+    supply = float(os.environ.get("SIGNOFF_VDD") or 1.8)
+    if not 0.0 <= value <= supply:
+        raise KakapoError(f"SIGNOFF_CM = {value} V lies outside the supply of {supply} V")
     return value
 
 
@@ -194,10 +195,10 @@ def measure():
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
 
     try:
-        text = Path(netlist).read_text()
+        cell = Path(netlist).read_text()
     except OSError as error:
         raise KakapoError(f"cannot read the netlist {netlist}: {error.strerror}") from None
-    devices = elements(text)
+    devices = elements(cell)
     parts, gate = preamplifier(devices)
     text = deck(header, netlist, copied(devices, parts, gate))
 

@@ -78,6 +78,9 @@ to 2/0.5.
 
 The layout is written as Magic Tcl by src/kakapo_sizer/layout and built by
 ``make layout`` into build/comparator. Its size is in the following table.
+The width and height are the cell's bounds in the plan of that build, and the
+area is signoff's figure comparator.area_um2 of the ``make signoff`` run of
+section 5.
 
 =================  ==========
 quantity           value

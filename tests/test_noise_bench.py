@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -86,7 +85,10 @@ def test_common_mode_follows_signoff(monkeypatch):
 
 def test_garbled_common_mode_fails(monkeypatch):
     module = bench_module()
-    for text in ("wide", "1.81", "-0.01"):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_CM", "1.62")
+    assert module.common() == 1.62
+    for text in ("wide", "1.63", "-0.01"):
         monkeypatch.setenv("SIGNOFF_CM", text)
         with pytest.raises(KakapoError, match="SIGNOFF_CM"):
             module.common()
