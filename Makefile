@@ -12,7 +12,10 @@ PDK_ROOT    ?= /opt/pdk
 # benches call python3, which must be the one with the package
 SIGNOFF     := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 
-.PHONY: all signoff test netlist layout drc lvs pex spec studies clean
+LUT_DEVICES := nfet_01v8,pfet_01v8,nfet_01v8_lvt,pfet_01v8_lvt
+LUT_CORNERS := tt,ss,ff
+
+.PHONY: all signoff test lut netlist layout drc lvs pex spec studies clean
 
 all: signoff
 
@@ -23,6 +26,11 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
+
+# ---------------------------------------------------------------- tables
+
+lut: $(VENV)/installed
+	$(PYTHON) -m kakapo_sizer lut --pdk sky130A --devices $(LUT_DEVICES) --corners $(LUT_CORNERS)
 
 # ---------------------------------------------------------------- build
 

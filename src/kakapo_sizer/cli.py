@@ -2,6 +2,7 @@
 # cli.py  kakapo-sizer command line
 # =============================================================================
 
+import os
 import sys
 import tomllib
 from pathlib import Path
@@ -44,6 +45,36 @@ def read_sizes(path):
 
 SIZES = click.option("--sizes", type=click.Path(dir_okay=False), default=None,
                      help="TOML file of device groups with w and l in um (default: the starting sizes)")
+
+
+# ---------------------------------------------------------------- lut
+
+
+USED_DEVICES = "nfet_01v8,pfet_01v8,nfet_01v8_lvt,pfet_01v8_lvt"
+
+
+@main.command()
+@click.option("--pdk", default="sky130A", show_default=True, help="process kit under PDK_ROOT")
+@click.option("--devices", "device_list", default=USED_DEVICES, show_default=True,
+              help="1.8 V MOS devices of the kit, joined by commas")
+@click.option("--corners", "corner_list", default="tt,ss,ff", show_default=True, help="MOS corners, joined by commas")
+@click.option("--temp", type=float, default=None,
+              help="temperature in C for every corner (default: tt 27, ss 85, ff -40, sf and fs 27)")
+@click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False), help="build folder")
+@click.option("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: every core this process may use)")
+@click.option("--seed", type=int, default=11, show_default=True, help="seed of the Pelgrom Monte Carlo")
+def lut(pdk, device_list, corner_list, temp, out, jobs, seed):
+    """gm/ID tables and Pelgrom coefficients into OUT/lut."""
+    from .lut import build, devices
+    try:
+        process = kit.resolve(pdk)
+        chosen = devices.chosen_devices(process, device_list)
+        corners = devices.chosen_corners(corner_list)
+        jobs = len(os.sched_getaffinity(0)) if jobs is None else jobs
+        build.build(process, chosen, corners, temp, out, jobs, seed=seed, echo=click.echo)
+    except KakapoError as error:
+        fail(error)
+    click.echo(f"wrote {Path(out) / 'lut'}")
 
 
 # ---------------------------------------------------------------- netlist

@@ -39,12 +39,14 @@ def errors(text):
     return [line.strip()[:200] for line in text.splitlines() if ERROR.search(line)]
 
 
-def run(deck, folder, name, minutes=MINUTES):
+def run(deck, folder, name, minutes=MINUTES, files=None):
     """Run the deck text in batch as folder/NAME.sp and return its log.
 
     The run works in a scratch folder, so the deck and every file it writes
     reach folder only when ngspice ends cleanly.  A failed run leaves only its
     whole log, folder/NAME.log, and raises KakapoError with the lines that failed.
+    files maps further names to the text that the run needs beside the deck,
+    such as a .spiceinit.
     """
     folder = Path(folder)
     environment = dict(os.environ)
@@ -52,6 +54,8 @@ def run(deck, folder, name, minutes=MINUTES):
     environment.setdefault("OMP_NUM_THREADS", "1")
     with staged(folder) as scratch:
         (scratch / f"{name}.sp").write_text(deck)
+        for other, text in (files or {}).items():
+            (scratch / other).write_text(text)
         try:
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=scratch, env=environment,
                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
