@@ -59,7 +59,7 @@ test: $(VENV)/installed
 
 STUDIES := build/studies
 
-studies: $(VENV)/installed
+studies: lut
 	rm -rf $(STUDIES)
 	mkdir -p $(STUDIES)
 	cp studies/*.sp studies/*.py $(STUDIES)/
@@ -68,6 +68,8 @@ studies: $(VENV)/installed
 	cd $(STUDIES) && ngspice -b packet_channel_charge.sp > packet_channel_charge.txt
 	cd $(STUDIES) && ngspice -b sink_gm_over_id.sp > sink_gm_over_id.txt
 	cd $(STUDIES) && OMP_NUM_THREADS=1 $(abspath $(PYTHON)) half_interleave.py > half_interleave.txt
+	cd $(STUDIES) && ngspice -b finger_width.sp > finger_width.txt
+	cd $(STUDIES) && $(abspath $(PYTHON)) lut_length_interpolation.py $(abspath build/lut) > lut_length_interpolation.txt
 
 clean:
 	rm -rf build

@@ -190,13 +190,16 @@ stays open on signoff/pending until the column shows it.
 ==================================
 
 The studies of section 3 showed four more points in the plan. They are
-listed here for the column issue and were not studied further.
+listed here for the column issue. The first was run since by the lut
+command, and the others were not studied further.
 
-- The kit's mismatch model for pfet_01v8_lvt gives about 7.7 mV of
-  threshold sigma for a 4 um2 pair, not the 2 mV of the plan's budget. This
-  was read from the model text, not run as a Monte Carlo. At that sigma the
-  pedestal of S4 needs about 14 counts, and the 6 % headroom at the top no
-  longer holds.
+- The lut command's Monte Carlo (doc/lut.rst, the lut step of .ci/run on
+  2026-12-22, seed 11, 200 draws an area) gives pfet_01v8_lvt an A_VT of
+  14.99 mV um for the difference of a pair, so a 2/2 pair has 7.50 mV of
+  threshold sigma and a 4/1 pair the same. This replaces the 7.7 mV that was
+  read from the model text. At that sigma the pedestal of S4 needs about
+  14 counts, and the 6 % headroom at the top no longer holds (third review,
+  T4).
 - The end voltage of a packet follows the gate at 0.944 V/V for M5 and
   0.910 V/V for M14, which puts the gain 3.8 % above equation 12, outside
   the 3 % row. This comes from gate levels of 1.0 and 0.6 V only.

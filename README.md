@@ -4,7 +4,8 @@ kakapo-sizer sizes, draws and characterises the column delta-sigma converter
 of a machine-vision imager on SKY130. The converter is the gain-corrected,
 path-switched modulator of Yap and Baker. This release holds the first cell,
 the clocked comparator, from its SPICE template through Magic layout to
-sign-off.
+sign-off, and the lut command, which measures the kit's MOS devices for the
+sizers.
 
 ## Commands
 
@@ -14,6 +15,11 @@ Python environment in .venv on first use.
 Build the comparator netlist and layout, and run its sign-off:
 
     make signoff
+
+Build the gm/ID tables and Pelgrom coefficients of the four devices that
+the project uses into build/lut (doc/lut.rst):
+
+    make lut
 
 Run the tests:
 
@@ -32,8 +38,8 @@ doc/studies in build/studies.
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Magic 8.3 | layout from the kit's device generators, extraction |
 | netgen, KLayout | LVS and DRC, run by `signoff` |
-| ngspice 45 | the comparator benches |
-| Python 3.11 | the package, with numpy, Jinja2, click and the klayout module; pytest for tests |
+| ngspice 45 | the lut sweeps and Monte Carlo, the comparator benches |
+| Python 3.11 | the package, with numpy, scipy, matplotlib, Jinja2, click and the klayout module; pytest for tests |
 | sky130A under `$PDK_ROOT` | models, Magic technology and device generators |
 
 The verdict of `signoff run` is its last line. `SIGNOFF OPEN` means that
@@ -47,6 +53,6 @@ every failure stands on signoff/pending, which is not signed off.
 | benches | ngspice decks and bench commands named by signoff/comparator.toml |
 | signoff | configuration, the locked limits copies, the pending list |
 | tests | pytest tests, tests/cases (inputs written here), tests/fixtures, tests/faults |
-| doc | comparator datasheet, design review, CI budget |
+| doc | comparator datasheet, lut datasheet, design review, CI budget |
 
 The build writes into build/ only, and nothing there is committed.
