@@ -90,6 +90,8 @@ gm_w       S/um      transconductance per width
 gds_w      S/um      output conductance per width
 gmb_w      S/um      body transconductance per width
 cgg_w      F/um      gate capacitance per width, and cgs_w and cgd_w
+cbd_w      F/um      drain junction capacitance per width, and cbs_w for the
+                     source, with 0.29 um of diffusion as one contacted finger
 vth        V         the model's threshold at the operating point
 vdsat      V         the model's saturation voltage
 gm_id      1/V       gm/ID

@@ -110,12 +110,14 @@ def test_a_kit_name_with_its_prefix_is_accepted():
 SMALL = devices.Device("nfet_01v8", "n", "nshort_model", 3.0, 4.0, 1.0)
 
 
-def write_sweep(folder, mangle=None):
+def write_sweep(folder, mangle=None, flat=None):
     names = [sweep.vector(SMALL, sweep.instance(index, body), quantity)
              for index in range(len(SMALL.lengths)) for body in range(len(devices.VSB)) for quantity in sweep.SAVED]
     gate = sweep.gate_voltages()
+    rising = 1 + 99 * gate / gate[-1]
     for drain in range(len(devices.VDS)):
-        data = np.column_stack([gate] + [np.full(len(gate), 1e-6 * (column + 1)) for column in range(len(names))])
+        data = np.column_stack([gate] + [1e-6 * (column + 1) * (rising if flat is None else flat(rising))
+                                         for column in range(len(names))])
         text = " v-sweep " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.7e}" for value in row) for row in data)
         if mangle and drain == 3:
             text = mangle(text)
@@ -130,6 +132,13 @@ def test_sweep_files_fill_the_grid(tmp_path):
     assert raw["id"][0, 5, 0, 0] == pytest.approx(1e-6)
     assert raw["gm"][0, 5, 0, 0] == pytest.approx(2e-6)
     assert raw["id"][0, 5, 1, 0] == pytest.approx(1e-6 * (len(sweep.SAVED) + 1))
+    assert raw["id"][0, 5, 0, -1] == pytest.approx(1e-4)
+
+
+def test_vectors_that_ignore_the_gate_are_refused(tmp_path):
+    write_sweep(tmp_path, flat=lambda rising: np.ones_like(rising))
+    with pytest.raises(KakapoError, match="do not follow the gate"):
+        sweep.read(tmp_path, SMALL)
 
 
 @pytest.mark.parametrize("mangle, message", [

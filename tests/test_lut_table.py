@@ -43,6 +43,8 @@ def synthetic(kit="sky130A", device="pfet_01v8_lvt", corner="tt", temperature=27
         "cgg_w": np.full(shape, 1e-15) * length,
         "cgs_w": np.full(shape, 0.7e-15) * length,
         "cgd_w": np.full(shape, 0.2e-15) * length,
+        "cbd_w": np.full(shape, 0.5e-15),
+        "cbs_w": np.full(shape, 0.6e-15),
         "vth":   threshold(body) + 0 * gate,
         "vdsat": np.full(shape, 0.1),
     }

@@ -19,7 +19,10 @@ LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 VGS_STEP = 0.01
 VGS_TOP = 1.8
 VDS = (0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8)
-VSB = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+VSB = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)
+
+# source and drain length of a contacted finger
+DIFFUSION = 0.29                                     # um
 
 # shortest gate of the 1.8 V devices, for a model without bins
 FAMILY_MINIMUM_L = 0.15

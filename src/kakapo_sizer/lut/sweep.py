@@ -11,7 +11,9 @@ from . import devices as grid
 # ---------------------------------------------------------------- quantities
 # BSIM4 operating-point values saved at every point, as ngspice names them
 
-SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd")
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "capbd", "capbs")
+
+SAVE_CHUNK = 40
 
 # ngspice reads the kit in its HSPICE mode and on one thread
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -20,6 +22,12 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 def gate_voltages():
     count = int(round(grid.VGS_TOP / grid.VGS_STEP)) + 1
     return np.round(np.arange(count) * grid.VGS_STEP, 6)
+
+
+def diffusion(width):
+    """Source and drain of one contacted finger, as the cell templates draw them."""
+    area, perimeter = width * grid.DIFFUSION, 2 * (width + grid.DIFFUSION)
+    return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
 
 
 def instance(length_index, body_index):
@@ -56,7 +64,8 @@ def deck(kit, device, corner, temperature):
         for body in range(len(grid.VSB)):
             name = instance(index, body)
             names.append(name)
-            lines.append(f"{name}  d g 0 b{body}  {device.subcircuit}  w={device.width:g} l={length:g}")
+            lines.append(f"{name}  d g 0 b{body}  {device.subcircuit}  w={device.width:g} l={length:g}  "
+                         f"{diffusion(device.width)}")
     vectors = [vector(device, name, quantity) for name in names for quantity in SAVED]
     lines += [
         "",
@@ -64,8 +73,10 @@ def deck(kit, device, corner, temperature):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
-        "save " + " ".join(vectors),
     ]
+    # ngspice drops a save line past its line length, so save in short lines
+    for start in range(0, len(vectors), SAVE_CHUNK):
+        lines.append("save " + " ".join(vectors[start:start + SAVE_CHUNK]))
     for index, vds in enumerate(grid.VDS):
         lines += [
             f"alter Vdrain dc={sign * vds:g}",
@@ -112,4 +123,8 @@ def read(folder, device):
                 for quantity in SAVED:
                     result[quantity][index, drain, body, :] = np.abs(data[:, column])
                     column += 1
+    # a vector that ngspice did not save reads as its operating point at every step
+    current = result["id"]
+    if np.any(current[..., -1] < 10 * current[..., 0]):
+        raise KakapoError(f"the sweep's currents in {folder} do not follow the gate; ngspice saved no swept vectors")
     return result

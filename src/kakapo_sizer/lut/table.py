@@ -14,6 +14,8 @@ from ..errors import KakapoError
 
 # ---------------------------------------------------------------- contents
 # Per-width values are at the table's reference width; divide out W, not W/L.
+# The junction capacitances are those of one contacted finger, 0.29 um of
+# diffusion on each side of the gate.
 # Positive quantities interpolate as logarithms across the grid, so an
 # exponential subthreshold current is carried exactly between grid points.
 
@@ -26,6 +28,8 @@ UNITS = {
     "cgg_w":    ("F/um",     "log"),
     "cgs_w":    ("F/um",     "log"),
     "cgd_w":    ("F/um",     "log"),
+    "cbd_w":    ("F/um",     "log"),
+    "cbs_w":    ("F/um",     "log"),
     "vth":      ("V",        "linear"),
     "vdsat":    ("V",        "linear"),
 }
@@ -114,6 +118,8 @@ class Table:
             "cgg_w": raw["cgg"] / width,
             "cgs_w": raw["cgs"] / width,
             "cgd_w": raw["cgd"] / width,
+            "cbd_w": raw["capbd"] / width,
+            "cbs_w": raw["capbs"] / width,
             "vth":   raw["vth"],
             "vdsat": raw["vdsat"],
         }
