@@ -15,7 +15,9 @@ SIGNOFF     := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 LUT_DEVICES := nfet_01v8,pfet_01v8,nfet_01v8_lvt,pfet_01v8_lvt
 LUT_CORNERS := tt,ss,ff
 
-.PHONY: all signoff test lut netlist layout drc lvs pex spec studies clean
+SIZES       := build/comparator/sizes.toml
+
+.PHONY: all signoff test lut comparator predictions netlist layout drc lvs pex spec studies clean
 
 all: signoff
 
@@ -29,16 +31,25 @@ $(VENV)/installed: pyproject.toml
 
 # ---------------------------------------------------------------- tables
 
-lut: $(VENV)/installed
+lut: build/lut/lut.json
+
+build/lut/lut.json: $(VENV)/installed $(wildcard src/kakapo_sizer/lut/*.py)
 	$(PYTHON) -m kakapo_sizer lut --pdk sky130A --devices $(LUT_DEVICES) --corners $(LUT_CORNERS)
+
+# ---------------------------------------------------------------- sizing
+
+comparator: $(SIZES)
+
+$(SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py
+	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 3m --t-decide 10n --cload 15f
 
 # ---------------------------------------------------------------- build
 
-netlist: $(VENV)/installed
-	$(PYTHON) -m kakapo_sizer netlist $(CELL)
+netlist: $(SIZES)
+	$(PYTHON) -m kakapo_sizer netlist $(CELL) --sizes $(SIZES)
 
 layout: netlist
-	$(PYTHON) -m kakapo_sizer layout $(CELL)
+	$(PYTHON) -m kakapo_sizer layout $(CELL) --sizes $(SIZES)
 	$(PYTHON) -m kakapo_sizer guard-ring build/$(CELL)/$(CELL).gds
 
 # ---------------------------------------------------------------- sign-off
@@ -48,10 +59,15 @@ drc lvs pex spec: layout
 
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(PYTHON) -m kakapo_sizer predictions
+
+predictions:
+	$(PYTHON) -m kakapo_sizer predictions
 
 # ---------------------------------------------------------------- tests
 
-test: $(VENV)/installed
+# the sizer's tests read the tables
+test: build/lut/lut.json
 	$(PYTHON) -m pytest -q
 
 # ---------------------------------------------------------------- studies

@@ -64,3 +64,50 @@ def test_a_bad_spectrum_is_refused(frequency, density, words):
 def test_a_bad_integration_time_is_refused(t_int):
     with pytest.raises(KakapoError, match="integration time"):
         noise.weighted_rms(FREQUENCY, np.full_like(FREQUENCY, 1e-16), t_int)
+
+
+# ---------------------------------------------------------------- transient source
+
+
+def amplitude(line):
+    return float(line.split("trnoise(")[1].split()[0])
+
+
+def test_trnoise_on_a_sample_keeps_its_rms():
+    # strobe on a sample point: the value is one sample, NA = rms
+    line = noise.trnoise("Vnoise", "inp", "bucket", 150e-6, 200e-9, 400e-9)
+    assert amplitude(line) == pytest.approx(150e-6)
+    assert "trnoise(0.00015 2e-07 0 0)" in line
+
+
+def test_trnoise_half_way_is_raised_by_root_two():
+    # half way: (x1 + x2) / 2 has rms NA / sqrt(2), so NA = sqrt(2) rms
+    line = noise.trnoise("Vnoise", "inp", "bucket", 150e-6, 200e-9, 100e-9)
+    assert amplitude(line) == pytest.approx(150e-6 * math.sqrt(2), rel=1e-5)
+
+
+def test_trnoise_a_quarter_way_by_hand():
+    # (0.75^2 + 0.25^2) = 0.625, NA = rms / sqrt(0.625)
+    line = noise.trnoise("Vnoise", "a", "b", 1e-4, 200e-9, 250e-9)
+    assert amplitude(line) == pytest.approx(1e-4 / math.sqrt(0.625), rel=1e-5)
+
+
+def test_trnoise_refuses_bad_figures():
+    for rms, period, strobe in ((0, 2e-7, 0), (1e-4, -2e-7, 0), (1e-4, 2e-7, -1e-9), (float("nan"), 2e-7, 0)):
+        with pytest.raises(KakapoError):
+            noise.trnoise("V", "a", "b", rms, period, strobe)
+
+
+def test_comparator_noise_reads_its_corner(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ninput_noise,tt,127.6,uV,layout\n"
+                      "input_noise,ss_hot,143.9,uV,layout\noffset_sigma,\"tt, sigma of 40 samples\",1.7,mV,layout\n")
+    assert noise.comparator_noise(values, "ss_hot") == pytest.approx(143.9e-6)
+    assert noise.comparator_noise(values, "tt") == pytest.approx(127.6e-6)
+    with pytest.raises(KakapoError, match="0 times at ff_cold"):
+        noise.comparator_noise(values, "ff_cold")
+    values.write_text("row,where,value,unit,netlist\ninput_noise,tt,lots,uV,layout\n")
+    with pytest.raises(KakapoError, match="no number"):
+        noise.comparator_noise(values, "tt")
+    with pytest.raises(KakapoError, match="run signoff"):
+        noise.comparator_noise(tmp_path / "absent.csv", "tt")

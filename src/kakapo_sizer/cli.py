@@ -77,6 +77,71 @@ def lut(pdk, device_list, corner_list, temp, out, jobs, seed):
     click.echo(f"wrote {Path(out) / 'lut'}")
 
 
+# ---------------------------------------------------------------- comparator
+
+
+@main.command("comparator")
+@click.option("--topology", default="strongarm", show_default=True, help="comparator topology")
+@click.option("--sigma-os", default="3m", show_default=True, help="input offset sigma, V")
+@click.option("--t-decide", default="10n", show_default=True, help="decision time, s")
+@click.option("--cload", default="15f", show_default=True, help="load on each output, F")
+@click.option("--cm", default="0.22", show_default=True, help="input common mode, V")
+@click.option("--overdrive", default="1m", show_default=True, help="overdrive of the decision time, V")
+@click.option("--fclk", default="5meg", show_default=True, help="clock rate of the current figure, Hz")
+@click.option("--noise", default="300u", show_default=True, help="input noise, V rms")
+@click.option("--pdk", default="sky130A", show_default=True, help="process kit under PDK_ROOT")
+@click.option("--lut", "lut_folder", default=None, help="folder of the lut build (default: OUT/lut)")
+@click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False), help="build folder")
+def comparator_command(topology, sigma_os, t_decide, cload, cm, overdrive, fclk, noise, pdk, lut_folder, out):
+    """Size the StrongARM comparator from the lut into OUT/comparator."""
+    import json
+    from . import comparator_sizer as sizer
+    from .units import parse
+    try:
+        values = {name: parse(text, f"--{name.replace('_', '-')}") for name, text in
+                  (("sigma_os", sigma_os), ("t_decide", t_decide), ("cload", cload), ("cm", cm),
+                   ("overdrive", overdrive), ("fclk", fclk), ("noise", noise))}
+        spec = sizer.ComparatorSpec(topology=topology, pdk=pdk, lut=lut_folder or str(Path(out) / "lut"), **values)
+        result = sizer.size_comparator(spec)
+        cell = sizer.cell_size(kit.resolve(pdk), result.sizes)
+        with staged(Path(out) / "comparator") as scratch:
+            (scratch / "sizes.toml").write_text(sizer.sizes_toml(result.sizes))
+            (scratch / "predictions.json").write_text(json.dumps(sizer.record(result, cell), indent=2) + "\n")
+            (scratch / "sizing.txt").write_text(sizer.report(result, cell))
+    except KakapoError as error:
+        fail(error)
+    click.echo(sizer.report(result, cell), nl=False)
+    click.echo(f"wrote {Path(out) / 'comparator'}")
+
+
+# ---------------------------------------------------------------- predictions
+
+
+@main.command()
+@click.option("--predictions", "predictions_path", default="build/comparator/predictions.json", show_default=True,
+              type=click.Path(dir_okay=False), help="the comparator sizer's predictions")
+@click.option("--report", "report_path", default="build/signoff/comparator/report.json", show_default=True,
+              type=click.Path(dir_okay=False), help="signoff's report of the comparator")
+@click.option("--pending", "pending_path", default="signoff/pending", show_default=True,
+              type=click.Path(dir_okay=False), help="the pending list")
+def predictions(predictions_path, report_path, pending_path):
+    """Compare the comparator sizer's predictions with the sign-off measurements."""
+    from . import predictions as check
+    try:
+        found = check.items(predictions_path, report_path)
+        failures = check.judge(found, check.pending_rows(pending_path))
+    except KakapoError as error:
+        fail(error)
+    click.echo(f"Predictions against ngspice, limit {check.LIMIT:.0%}")
+    for line in check.table(found):
+        click.echo(line)
+    for failure in failures:
+        click.echo(f"fail {failure}")
+    if failures:
+        fail("the prediction check failed")
+    click.echo("PREDICTIONS PASS: every miss stands on the pending list")
+
+
 # ---------------------------------------------------------------- netlist
 
 

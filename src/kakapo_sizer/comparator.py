@@ -34,7 +34,7 @@ PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
 MINIMUM_W = 0.42
 MINIMUM_L = 0.15
 MAXIMUM_SIZE = 100.0
-MAXIMUM_FINGERS = 16
+MAXIMUM_FINGERS = 32
 
 # source and drain length of a contacted finger
 DIFFUSION = 0.29

@@ -81,3 +81,46 @@ def weighted_rms(frequency, psd, t_int):
     # white beyond the last point
     total += psd[-1] / (2 * math.pi ** 2 * t_int ** 2 * frequency[-1])
     return math.sqrt(total)
+
+
+# ---------------------------------------------------------------- transient source
+
+
+def trnoise(name, plus, minus, rms, period, strobe):
+    """A trnoise voltage source whose value at each strobe has the comparator's rms noise.
+
+    ngspice draws one gaussian sample every NT and interpolates linearly
+    between samples.  With NT one strobe period, every strobe falls the same
+    fraction a of the way between two independent samples, where the rms is
+    NA sqrt((1 - a)^2 + a^2); NA is raised by that factor.  Successive
+    decisions then see independent noise, as a comparator does.
+    """
+    for label, value in (("rms", rms), ("period", period)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise KakapoError(f"trnoise {label} {value!r} is not a positive number")
+    if isinstance(strobe, bool) or not isinstance(strobe, (int, float)) or not math.isfinite(strobe) or strobe < 0:
+        raise KakapoError(f"trnoise strobe time {strobe!r} is not a time")
+    fraction = (strobe % period) / period
+    amplitude = rms / math.sqrt((1 - fraction) ** 2 + fraction ** 2)
+    return f"{name} {plus} {minus} dc 0 trnoise({amplitude:.6g} {period:.6g} 0 0)"
+
+
+def comparator_noise(values_csv, corner):
+    """The comparator's input noise at one corner, in V rms, from signoff's values.csv."""
+    import csv
+    from pathlib import Path
+    try:
+        with open(values_csv, newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if row.get("row") == "input_noise"]
+    except FileNotFoundError:
+        raise KakapoError(f"no {values_csv}: run signoff on the comparator first") from None
+    found = [row for row in rows if (row.get("where") or "").split(",")[0].strip() == corner]
+    if len(found) != 1:
+        raise KakapoError(f"{Path(values_csv).name} gives input_noise {len(found)} times at {corner}, not once")
+    try:
+        value = float(found[0]["value"]) * 1e-6
+    except (KeyError, TypeError, ValueError):
+        raise KakapoError(f"{values_csv} gives input_noise at {corner} no number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise KakapoError(f"{values_csv} gives input_noise at {corner} as {value!r}")
+    return value
