@@ -2,39 +2,55 @@
 # test_layout.py  comparator layout script and floor plan
 # =============================================================================
 
+import copy
 import re
+import tomllib
+from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from kakapo_sizer import comparator, kit
 from kakapo_sizer.errors import KakapoError
 from kakapo_sizer.layout import comparator_layout as layout
-from kakapo_sizer.layout import guard_ring
+from kakapo_sizer.layout import guard_ring, magic
 from kakapo_sizer.layout.magic import Rect
 
 
-DEVICES = sum(1 for line in comparator.netlist().splitlines() if line.startswith("X"))
+CASES = Path(__file__).parent / "cases"
 
 
-# ---------------------------------------------------------------- build once
+def sizes(name):
+    if name == "starting":
+        return comparator.STARTING_SIZES
+    with open(CASES / f"comparator_{name}.toml", "rb") as handle:
+        return tomllib.load(handle)
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("comparator")
-    plan = layout.build(kit.resolve("sky130A"), folder)
-    return folder, plan
+def count(text):
+    return sum(1 for line in text.splitlines() if line.startswith("X"))
+
+
+# ---------------------------------------------------------------- build once per size set
+
+
+@pytest.fixture(scope="module", params=["starting", "small", "long"])
+def built(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(f"comparator_{request.param}")
+    text = comparator.netlist(sizes(request.param))
+    plan = layout.build(kit.resolve("sky130A"), folder, text)
+    return folder, plan, text
 
 
 def test_layout_script_is_written_and_run(built):
-    folder, _ = built
+    folder, _, text = built
     script = (folder / "comparator.tcl").read_text()
-    assert script.count("magic::gencell sky130::sky130_fd_pr__") == DEVICES
+    assert script.count("magic::gencell sky130::sky130_fd_pr__") == count(text)
     assert (folder / "comparator.gds").stat().st_size > 0
 
 
 def test_every_port_is_labelled_on_metal(built):
-    folder, _ = built
+    folder, _, _ = built
     script = (folder / "comparator.tcl").read_text()
     labels = re.findall(r"(?m)^label (\S+) c (metal\d)$", script)
     assert [name for name, _ in labels] == list(comparator.PORTS)
@@ -43,7 +59,7 @@ def test_every_port_is_labelled_on_metal(built):
 
 
 def test_rings_enclose_every_device(built):
-    _, plan = built
+    _, plan, _ = built
     devices = [bounds for _, bounds in plan.uses]
     taps = [rect for layer, rect in plan.paint if layer == "psd"]
     tap_box = union(taps)
@@ -58,14 +74,14 @@ def test_rings_enclose_every_device(built):
 
 
 def test_built_layout_passes_the_guard_ring_check(built):
-    folder, _ = built
+    folder, _, text = built
     result = guard_ring.check(folder / "comparator.gds")
     assert result.passed, result.failures
-    assert result.devices == DEVICES
+    assert result.devices == count(text)
 
 
 def test_risers_and_tracks_keep_their_spacing(built):
-    _, plan = built
+    _, plan, _ = built
     for metal, space in (("metal2", 0.14), ("metal3", 0.3)):
         wires = [rect for layer, rect in plan.paint if layer == metal]
         for index, one in enumerate(wires):
@@ -75,11 +91,109 @@ def test_risers_and_tracks_keep_their_spacing(built):
                     pytest.fail(f"{metal} pieces {one} and {other} are closer than {space} um")
 
 
+def test_metal_keeps_clear_of_the_cell_edge(built):
+    _, plan, _ = built
+    inside = Rect(plan.bounds.x1 + layout.EDGE_CLEAR - 1e-6, plan.bounds.y1 + layout.EDGE_CLEAR - 1e-6,
+                  plan.bounds.x2 - layout.EDGE_CLEAR + 1e-6, plan.bounds.y2 - layout.EDGE_CLEAR + 1e-6)
+    for layer, rect in plan.paint:
+        if layer.startswith("metal"):
+            assert inside.union(rect) == inside, f"{layer} {rect} reaches within {layout.EDGE_CLEAR} um of the edge"
+
+
 def union(rects):
     box = rects[0]
     for rect in rects[1:]:
         box = box.union(rect)
     return box
+
+
+# ---------------------------------------------------------------- size
+
+
+def gds_size(path):
+    reader = db.Layout()
+    reader.read(str(path))
+    box = reader.top_cells()[0].dbbox()
+    return box.width(), box.height()
+
+
+def test_cell_size_matches_the_built_gds(built):
+    folder, _, text = built
+    width, height = layout.cell_size(kit.resolve("sky130A"), text)
+    gds_width, gds_height = gds_size(folder / "comparator.gds")
+    assert width == pytest.approx(gds_width, abs=layout.GRID)
+    assert height == pytest.approx(gds_height, abs=layout.GRID)
+
+
+def test_cell_fits_the_column_pitch(built):
+    _, plan, _ = built
+    assert plan.bounds.width <= layout.CELL_WIDTH + 1e-6
+
+
+def test_every_group_takes_one_to_sixteen_fingers_within_the_pitch():
+    process = kit.resolve("sky130A")
+    small = sizes("small")
+    for group in small:
+        for fingers in (1, 2, 3, 5, 16):
+            if group == "input" and fingers % 2:
+                continue
+            changed = copy.deepcopy(small)
+            changed[group]["fingers"] = fingers
+            width, _ = layout.cell_size(process, comparator.netlist(changed))
+            assert width <= layout.CELL_WIDTH + 1e-6, f"{group} with {fingers} fingers is {width} um wide"
+
+
+def test_an_odd_input_count_is_refused():
+    odd = copy.deepcopy(sizes("small"))
+    odd["input"]["fingers"] = 3
+    with pytest.raises(KakapoError, match="even count"):
+        layout.cell_size(kit.resolve("sky130A"), comparator.netlist(odd))
+
+
+# ---------------------------------------------------------------- common centroid
+
+
+def instance_centres(path):
+    """Centre of each instance's box in the built .mag, um."""
+    text = Path(path).read_text()
+    unit = magic.unit(text)
+    uses = re.findall(r"(?m)^use \S+\s+(\S+)\ntimestamp \S+\ntransform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)\n"
+                      r"box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text)
+    centres = {}
+    for name, *numbers in uses:
+        a, b, c, d, e, f, x1, y1, x2, y2 = (int(value) for value in numbers)
+        x, y = (x1 + x2) / 2, (y1 + y2) / 2
+        centres[name] = ((a * x + b * y + c) * unit, (d * x + e * y + f) * unit)
+    return centres
+
+
+def centroid(centres, group):
+    points = [point for name, point in centres.items() if layout.base(name) == group]
+    assert points, f"no fingers of {group}"
+    return sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)
+
+
+def test_input_pair_shares_its_centroid(built):
+    folder, _, _ = built
+    centres = instance_centres(folder / "comparator.mag")
+    positive, negative = centroid(centres, "XMINP"), centroid(centres, "XMINN")
+    assert positive[0] == pytest.approx(negative[0], abs=layout.GRID)
+    assert positive[1] == pytest.approx(negative[1], abs=layout.GRID)
+
+
+def test_the_centroid_check_sees_one_moved_finger(built):
+    folder, _, _ = built
+    centres = instance_centres(folder / "comparator.mag")
+    name = next(name for name in centres if layout.base(name) == "XMINP")
+    centres[name] = (centres[name][0] + 0.1, centres[name][1])
+    assert centroid(centres, "XMINP")[0] != pytest.approx(centroid(centres, "XMINN")[0], abs=layout.GRID)
+
+
+def test_each_side_holds_fingers_of_both_inputs(built):
+    _, plan, _ = built
+    rows = [row for row in plan.rows if any(layout.base(name) == "XMINP" for name in row.names)]
+    assert len(rows) % 2 == 0
+    assert {layout.base(name) for row in rows for name in row.first} == {"XMINP", "XMINN"}
 
 
 # ---------------------------------------------------------------- symmetry
@@ -94,13 +208,14 @@ def mirrored(plan):
 
 
 def test_layout_is_mirror_symmetric_but_where_twins_cross(built):
-    _, plan = built
-    crossing = {"latch_inp", "latch_inn", "outp", "outn"}
-    assert {net for _, _, net in mirrored(plan)} <= crossing
+    _, plan, _ = built
+    for layer, rect, net in mirrored(plan):
+        allowed = [(low, high) for name, low, high in plan.unmirrored if name == net and rect.y1 < high and low < rect.y2]
+        assert allowed, f"{layer} {rect} of {net} has no mirror piece outside the channels where it may lack one"
 
 
 def test_the_mirror_check_sees_a_moved_piece(built):
-    _, plan = built
+    _, plan, _ = built
     moved = layout.Plan(paint=list(plan.paint), nets=list(plan.nets))
     index = next(index for index, net in enumerate(moved.nets) if net == "drain_inp")
     layer, rect = moved.paint[index]
@@ -108,22 +223,47 @@ def test_the_mirror_check_sees_a_moved_piece(built):
     assert {net for _, _, net in mirrored(moved)} >= {"drain_inp", "drain_inn"}
 
 
-def test_rows_put_twins_at_mirror_places():
-    placed = layout.parse(comparator.netlist())
-    first, second = layout.halves(layout.PMOS_LEFT[1:], placed)
-    assert len(first) == len(second)
-    for name, twin in zip(first, reversed(second)):
-        assert layout.MIRROR_DEVICES.get(layout.base(name), layout.base(name)) == layout.base(twin)
+def test_rows_put_twins_at_mirror_places(built):
+    _, plan, _ = built
+    for row in plan.rows:
+        assert len(row.first) == len(row.second)
+        for name, twin in zip(row.first, reversed(row.second)):
+            assert layout.MIRROR_DEVICES.get(layout.base(name), layout.base(name)) == layout.base(twin)
 
 
-def test_odd_fingers_on_the_axis_or_unequal_twins_are_refused():
+def test_an_odd_group_on_the_axis_puts_its_last_finger_there():
     placed = layout.parse(comparator.netlist())
     odd = {name: device for name, device in placed.items() if name != "XMTAIL_2"}
-    with pytest.raises(KakapoError, match="even"):
-        layout.halves(("XMTAIL",), odd)
+    assert layout.pairs(("XMTAIL",), odd) == [("XMTAIL_1", None)]
+    row = layout.joined(layout.Row("pmos"), "XMTAIL_1", None)
+    assert row.centre == "XMTAIL_1" and layout.joined(row, "XMCLKP_1", None) is None
+
+
+def test_unequal_twins_are_refused():
+    placed = layout.parse(comparator.netlist())
     unequal = {name: device for name, device in placed.items() if name != "XMINN_4"}
     with pytest.raises(KakapoError, match="different finger counts"):
-        layout.halves(("XMINP",), unequal)
+        layout.pairs(("XMINP",), unequal)
+
+
+# ---------------------------------------------------------------- latch-up
+
+
+def test_every_pmos_finger_is_in_reach_of_an_n_tap_strip(built):
+    _, plan, _ = built
+    edge = plan.bounds
+    well = next(rect for layer, rect in plan.paint if layer == "nwell"
+                and edge.x1 < rect.x1 and rect.x2 < edge.x2 and edge.y1 < rect.y1 and rect.y2 < edge.y2)
+    strips = sorted((rect.y1 + rect.y2) / 2 for layer, rect in plan.paint
+                    if layer == "nsd" and well.union(rect) == well)
+    assert strips
+    for device, bounds in plan.uses:
+        if device.kind.gate != "top":
+            continue
+        points = [bounds.y1, bounds.y2] + [(one + other) / 2 for one, other in zip(strips, strips[1:])
+                                           if bounds.y1 < (one + other) / 2 < bounds.y2]
+        far = max(min(abs(point - strip) for strip in strips) for point in points)
+        assert far <= layout.TAP_REACH + layout.WELL_ENCLOSURE, f"{device.name} lies {far:.2f} um from an n-tap strip"
 
 
 # ---------------------------------------------------------------- track packing
@@ -149,6 +289,17 @@ def test_packing_keeps_an_item_on_neighbouring_tracks():
     tracks = layout.pack(items)
     rows = {net: index for index, track in enumerate(tracks) for _, _, net in track}
     assert tracks[rows["p"] - 1][0][2] == tracks[rows["p"] + 1][0][2] == "x/shield"
+
+
+def block(one, other):
+    shield = [(-2.0, 2.0, "vdd/shield")]
+    return [shield, [(-1.0, 1.0, one)], [(-1.0, 1.0, other)], shield]
+
+
+def test_two_shield_blocks_share_the_shield_between_them():
+    tracks = layout.pack([block("a", "b"), block("c", "d")])
+    assert len(tracks) == 7
+    assert [net for _, _, net in tracks[3]] == ["vdd/shield", "vdd/shield"]
 
 
 # ---------------------------------------------------------------- netlist reading

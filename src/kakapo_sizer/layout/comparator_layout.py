@@ -3,7 +3,8 @@
 # =============================================================================
 
 import re
-from dataclasses import dataclass, field
+import tempfile
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import comparator
@@ -13,19 +14,20 @@ from .magic import Rect
 
 
 # ---------------------------------------------------------------- floor plan
-# The cell is mirror-symmetric about x = 0.  Each row lists its left half
-# from the outside in; the right half holds the mirror devices in mirror
-# order, so every net of the outp side has its outn twin at mirror x and the
-# same y.  A group that is its own mirror puts half its fingers on each side.
+# Rows are mirror-symmetric about x = 0 and stacked from the top: the input
+# rows, the other PMOS rows, then the NMOS rows.  A band's groups fill rows
+# from the axis outward, innermost group first, up to the width that the
+# column's pitch leaves; a row takes a group's fingers until the next finger
+# no longer fits.  A finger of a group with a mirror group sits at the mirror
+# place of its twin; a group that is its own mirror puts its fingers in pairs
+# about the axis and an odd last finger on the axis.
 
-PMOS_LEFT = ("XTAP", "XMCLKP", "XMNOROP1", "XMNOROP2", "XMCROSSP", "XMINP", "XMTAIL")
-NMOS_LEFT = ("XMCLKN", "XMNORON2", "XMNORON1", "XMRESETLP", "XMRESETDP", "XMLATCHP")
+INPUT_BAND = ("XMINP",)
+PMOS_BAND  = ("XMTAIL", "XMCLKP", "XMCROSSP", "XMNOROP1", "XMNOROP2")
+NMOS_BAND  = ("XMCLKN", "XMRESETDP", "XMRESETLP", "XMLATCHP", "XMNORON1", "XMNORON2")
 
-# n-well taps in the PMOS row, two at its ends and one on the axis, so that
-# every p-diffusion lies well within the 15 um of LU.3 from an n-tap
-WELL_TAPS  = ("XTAP_1", "XTAP_2")
-CENTRE_TAP = "XTAPC"
-TAP        = "ntap"
+# column pitch
+CELL_WIDTH = 15.0
 
 MIRROR_DEVICES = {
     "XMINP":     "XMINN",
@@ -49,6 +51,8 @@ PAIR_NETS = tuple(MIRROR_NETS)
 for table in (MIRROR_DEVICES, MIRROR_NETS):
     table.update({value: key for key, value in list(table.items())})
 
+SUPPLIES = ("vdd", "vss")
+
 
 def mirror_net(net):
     return MIRROR_NETS.get(net, net)
@@ -57,10 +61,9 @@ def mirror_net(net):
 # ---------------------------------------------------------------- rules used, um
 
 GRID           = 0.005
-DEVICE_GAP     = 0.50
+DEVICE_GAP     = 0.30
 AXIS_GAP       = 0.70
 STUB_WIDTH     = 0.26
-STRIPE_WIDTH   = 0.23
 VIA1_SIZE      = 0.26
 VIA1_PAD       = 0.38
 VIA2_SIZE      = 0.28
@@ -68,19 +71,28 @@ TRACK_HEIGHT   = 0.32
 TRACK_PITCH    = 0.60
 TRACK_SPACE    = 0.30
 TRACK_OVERHANG = 0.25
-CHANNEL_MARGIN = 0.40
+CHANNEL_MARGIN = 0.25
+ROW_GAP        = 0.25
 RISER_WIDTH    = 0.40
-RISER_PITCH    = 0.90
-RISER_CLEAR    = 0.45
+RISER_PITCH    = 0.70
+RISER_CLEAR    = 0.30
 RING_WIDTH     = 0.60
 CONTACT_WIDTH  = 0.17
 LOCAL_WIDTH    = 0.41
 WELL_ENCLOSURE = 0.20
-CONTENT_GAP    = 0.70
-RING_GAP       = 0.70
+TAP_GAP        = 0.34
+WELL_SPACE     = 1.27
+STRIP_GAP      = 0.30
+EDGE_CLEAR     = 0.15
+TAP_REACH      = 10.0
+CONTACT_END    = 0.10
+STACK_MARGIN   = 0.10
+WIDEN_STEP     = 0.10
 
-CHANNELS = ("gate_p", "pmos", "nmos", "gate_n")
-SHIELDS  = {"gate_p": "vdd", "pmos": "vdd", "nmos": "vss", "gate_n": "vss"}
+# content edge to cell edge: n-well space of nwell.2a, then the n-tap ring in its well
+SIDE = WELL_SPACE + 2 * WELL_ENCLOSURE + RING_WIDTH
+
+SHIELDS = {"pmos": "vdd", "nmos": "vss"}
 
 
 def snap(value):
@@ -104,6 +116,7 @@ class Device:
     source: str
     origin: tuple = (0.0, 0.0)
     flipped: bool = False
+    row: int = 0
 
 
 def parse(text):
@@ -120,7 +133,7 @@ def parse(text):
         gate_side = "top" if model.startswith("pfet") else "bottom"
         kind = devices.Kind(model, float(width), float(length), gate_side)
         found[name] = Device(name, kind, drain, gate, source)
-    groups = set(PMOS_LEFT + NMOS_LEFT) - {base(WELL_TAPS[0])}
+    groups = set(INPUT_BAND + PMOS_BAND + NMOS_BAND)
     groups |= {MIRROR_DEVICES[name] for name in groups if name in MIRROR_DEVICES}
     if {base(name) for name in found} != groups:
         raise KakapoError("the comparator netlist's devices differ from the floor plan's")
@@ -135,23 +148,111 @@ def fingers(placed, name):
     return sorted((each for each in placed if base(each) == name), key=lambda each: (len(each), each))
 
 
-def halves(left, placed):
-    """The left half of a row, finger by finger, and the mirror half in mirror order."""
-    first, second = [], []
-    for group in left:
+# ---------------------------------------------------------------- rows
+
+
+@dataclass
+class Row:
+    kind: str
+    first: list = field(default_factory=list)
+    second: list = field(default_factory=list)
+    centre: str = None
+
+    @property
+    def names(self):
+        """Left to right: the left half from the outside in, the axis finger, the mirror half."""
+        return self.first + ([self.centre] if self.centre else []) + self.second
+
+
+def pairs(band, placed):
+    """A band's fingers as (left, right) places about the axis, innermost first; right is None on the axis."""
+    result = []
+    for group in band:
         own = fingers(placed, group)
         if group in MIRROR_DEVICES:
             twin = fingers(placed, MIRROR_DEVICES[group])
             if len(twin) != len(own):
                 raise KakapoError(f"{group} and {MIRROR_DEVICES[group]} have different finger counts")
-            first += own
-            second = twin[::-1] + second
+            result += list(zip(own, twin))
         else:
+            result += [(own[index], own[index + 1]) for index in range(0, len(own) - 1, 2)]
             if len(own) % 2:
-                raise KakapoError(f"{group} has {len(own)} fingers; a group on the axis needs an even count")
-            first += own[:len(own) // 2]
-            second = own[len(own) // 2:][::-1] + second
-    return first, second
+                result.append((own[-1], None))
+    return result
+
+
+def joined(row, left, right):
+    """The row with one more place outside its others, or None if it has an axis finger already."""
+    if right is None:
+        return None if row.centre else Row(row.kind, row.first, row.second, left)
+    return Row(row.kind, [left] + row.first, row.second + [right], row.centre)
+
+
+def reach(shape):
+    """Half width of a device with the track ends over its outer stripes."""
+    return max(shape.bounds.x2, (shape.right.x1 + shape.right.x2) / 2 + TRACK_OVERHANG)
+
+
+def place(row, placed, shapes):
+    """x of each device of a row, from the axis out; the row's half width."""
+    inner = AXIS_GAP / 2
+    if row.centre:
+        placed[row.centre].origin = (0.0, 0.0)
+        inner = shapes[placed[row.centre].kind].diffusion.x2 + DEVICE_GAP
+    for name, twin in zip(reversed(row.first), row.second):
+        diffusion = shapes[placed[name].kind].diffusion
+        x = snap(-inner - diffusion.x2)
+        placed[name].origin = (x, 0.0)
+        placed[twin].origin = (-x, 0.0)
+        inner = snap(-x - diffusion.x1 + DEVICE_GAP)
+    return snap(max(abs(placed[name].origin[0]) + reach(shapes[placed[name].kind]) for name in row.names))
+
+
+def fill(kind, places, placed, shapes, half):
+    rows = []
+    for left, right in places:
+        trial = joined(rows[-1], left, right) if rows else None
+        if trial is None or place(trial, placed, shapes) > half:
+            rows.append(joined(Row(kind), left, right))
+        else:
+            rows[-1] = trial
+    return rows
+
+
+# ---------------------------------------------------------------- input rows
+# The input rows come in pairs.  The second row of a pair holds the first's
+# pattern with XMINP and XMINN exchanged, so that over the pair the XMINP
+# fingers fill every place once, as do the XMINN fingers: both centroids lie
+# on the axis at the pair's mid-height, for any row width.
+
+
+def input_rows(placed, shapes, half):
+    own, twin = fingers(placed, "XMINP"), fingers(placed, "XMINN")
+    if len(own) != len(twin):
+        raise KakapoError("XMINP and XMINN have different finger counts")
+    if len(own) % 2:
+        raise KakapoError(f"the input pair has {len(own)} fingers a side; its common-centroid rows need an even count")
+    places = len(own) // 2
+
+    # widest row that fits, one input finger a side at least
+    most = 1
+    while most < places and place(Row("pmos", own[:most + 1], twin[:most + 1]), placed, shapes) <= half:
+        most += 1
+
+    rows, index = [], 0
+    while index < len(own):
+        count = min(most, (len(own) - index) // 2)
+        for exchanged in (False, True):
+            row = Row("pmos")
+            for slot in range(count):
+                left, right = own[index], twin[index]
+                if (slot % 2 == 1) != exchanged:
+                    left, right = right, left
+                row.first.append(left)
+                row.second.insert(0, right)
+                index += 1
+            rows.append(row)
+    return rows
 
 
 # ---------------------------------------------------------------- terminals
@@ -160,38 +261,45 @@ def halves(left, placed):
 @dataclass(frozen=True)
 class Terminal:
     net: str
-    channel: str
+    channel: int
     x: float
     end: float
     width: float
 
 
+def channels(device):
+    """The channel of the gate and that of the diffusions; a row's channel above it is 2 row, below 2 row + 1."""
+    above, below = 2 * device.row, 2 * device.row + 1
+    return (above, below) if device.kind.gate == "top" else (below, above)
+
+
 def terminals(device, shape):
     """Where each terminal's metal1 stub starts, in cell um."""
     dx, dy = device.origin
-    if device.kind.model == TAP:
-        return [Terminal("vdd", "pmos", snap(dx), shape.left.y1 + dy, STRIPE_WIDTH)]
     left, right = (device.drain, device.source) if device.flipped else (device.source, device.drain)
     gate = shape.gate.moved(dx, dy)
     stripes = [shape.left.moved(dx, dy), shape.right.moved(dx, dy)]
-    pmos = device.kind.gate == "top"
-    result = [Terminal(device.gate, "gate_p" if pmos else "gate_n", snap((gate.x1 + gate.x2) / 2),
-                       gate.y2 if pmos else gate.y1, min(STUB_WIDTH, gate.width))]
+    top = device.kind.gate == "top"
+    gate_channel, diffusion_channel = channels(device)
+    result = [Terminal(device.gate, gate_channel, snap((gate.x1 + gate.x2) / 2), gate.y2 if top else gate.y1,
+                       min(STUB_WIDTH, gate.width))]
     for net, stripe in zip((left, right), stripes):
-        result.append(Terminal(net, "pmos" if pmos else "nmos", snap((stripe.x1 + stripe.x2) / 2),
-                               stripe.y1 if pmos else stripe.y2, stripe.width))
+        result.append(Terminal(net, diffusion_channel, snap((stripe.x1 + stripe.x2) / 2),
+                               stripe.y1 if top else stripe.y2, stripe.width))
     return result
 
 
-def orient(first, second, placed):
+def orient(row, placed):
     """Flip each left device so that the net it shares with its outer neighbour lies outside; mirror the rest."""
     previous = set()
-    for name in first:
+    for name in row.first:
         device = placed[name]
         device.flipped = device.drain in previous and device.source not in previous
         previous = {device.drain, device.source}
-    for name, twin in zip(first, reversed(second)):
+    for name, twin in zip(row.first, reversed(row.second)):
         placed[twin].flipped = not placed[name].flipped
+    if row.centre:
+        placed[row.centre].flipped = False
 
 
 # ---------------------------------------------------------------- plan
@@ -203,6 +311,8 @@ class Plan:
     nets: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     uses: list = field(default_factory=list)
+    rows: list = field(default_factory=list)
+    unmirrored: list = field(default_factory=list)
     bounds: Rect = None
 
     def add(self, layer, rect, net=None):
@@ -210,23 +320,24 @@ class Plan:
         self.nets.append(net)
 
 
-def fits(track, start, end):
-    return all(other_end + TRACK_SPACE <= start or end + TRACK_SPACE <= other_start
-               for other_start, other_end, _ in track)
+def fits(track, start, end, net=None):
+    return all(other_end + TRACK_SPACE <= start or end + TRACK_SPACE <= other_start or (net and other == net)
+               for other_start, other_end, other in track)
 
 
 def pack(items):
     """Each item is a list of rows of (start, end, net), placed on that many neighbouring tracks.
 
-    A piece whose net is None only keeps its track clear.
+    A piece whose net is None only keeps its track clear; pieces of one net may share a track, so that
+    two shield blocks of one supply share the shield between them.
     """
     def hull(item):
         return max(end for row in item for _, end, _ in row) - min(start for row in item for start, _, _ in row)
     tracks = []
     for item in sorted(items, key=lambda item: (-hull(item), min(net or "" for row in item for _, _, net in row))):
         index = 0
-        while not all(index + offset >= len(tracks) or all(fits(tracks[index + offset], start, end)
-                                                            for start, end, _ in row)
+        while not all(index + offset >= len(tracks) or all(fits(tracks[index + offset], start, end, net)
+                                                            for start, end, net in row)
                       for offset, row in enumerate(item)):
             index += 1
         while len(tracks) < index + len(item):
@@ -236,32 +347,157 @@ def pack(items):
     return tracks
 
 
-def choose_risers(nets, vias, limit):
-    """x of each net's metal3 risers: a pair net gets one and its twin the mirror, an axis net two at mirror x."""
-    chosen = {}
-    taken = []
-    candidates = [snap(-limit + index * GRID * 10) for index in range(int(2 * limit / (GRID * 10)) + 1)]
-    for net, wanted in nets:
-        twin = mirror_net(net)
-        best = None
-        for x in candidates:
-            if twin == net and x > 0:
+# ---------------------------------------------------------------- risers
+# A riser is a metal3 column that joins a net's tracks in the channels from
+# its low to its high level; level -1 is the top ring and the channel count
+# the bottom ring.  Risers whose levels overlap keep a riser pitch apart.
+
+
+@dataclass(frozen=True)
+class Riser:
+    net: str
+    channels: frozenset
+    low: int
+    high: int
+    side: int = 0
+    wanted: float = 0.0
+    x: float = 0.0
+
+    def meets(self, other):
+        return self.low <= other.high and other.low <= self.high
+
+    def twin(self):
+        return replace(self, net=mirror_net(self.net), side=-self.side, wanted=-self.wanted, x=-self.x)
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def riser_requests(everything, rows):
+    """For each net that leaves its channel, the ways to join it, best first."""
+    found = {}
+    for terminal in everything:
+        found.setdefault(terminal.net, {}).setdefault(terminal.channel, []).append(terminal.x)
+    pmos = [index for index, row in enumerate(rows) if row.kind == "pmos"]
+    nmos = [index for index, row in enumerate(rows) if row.kind == "nmos"]
+    levels = {"vdd": (-1, 2 * pmos[-1] + 1), "vss": (2 * nmos[0], 2 * len(rows))}
+    requests = []
+    for net, places in sorted(found.items()):
+        xs = [x for each in places.values() for x in each]
+        low, high = min(places), max(places)
+        if net in SUPPLIES:
+            low, high = min(low, levels[net][0]), max(high, levels[net][1])
+            requests.append([[Riser(net, frozenset(places), low, high, 0, mean([abs(x) for x in xs]))]])
+        elif len(places) < 2:
+            continue
+        elif mirror_net(net) == net:
+            requests.append([[Riser(net, frozenset(places), low, high, 0, mean([abs(x) for x in xs]))]])
+        elif net in PAIR_NETS:
+            side = {channel: -1 if max(each) < 0 else 1 if min(each) > 0 else 0 for channel, each in places.items()}
+            left = {channel for channel in places if side[channel] < 0}
+            right = {channel for channel in places if side[channel] > 0}
+            both = set(places) - left - right
+            lean = 0 if bool(left) == bool(right) else (-1 if left else 1)
+            options = [[Riser(net, frozenset(places), low, high, lean, mean(xs))]]
+            # Give a net that lies left in some channels and right in others
+            # a riser on each side, joined in one channel only, so that it
+            # crosses the axis once and not in every channel.
+            cross = min(both) if both else min(places)
+            one, other = left | both | {cross}, right | {cross}
+            if left and right and len(one) > 1 and len(other) > 1:
+                split = []
+                for sense, joins in ((-1, one), (1, other)):
+                    near = [x for channel in joins for x in places[channel] if x * sense > 0]
+                    split.append(Riser(net, frozenset(joins), min(joins), max(joins), sense, mean(near)))
+                options.insert(0, split)
+            requests.append(options)
+    # longest first
+    return sorted(requests, key=lambda options: (options[0][0].low - options[0][0].high, options[0][0].net))
+
+
+def choose_risers(requests, vias, limit, bounds=None):
+    """x of every riser within limit of the axis: a pair net's risers have their twins' at mirror x, an axis net
+    one riser on the axis or two at mirror x.  vias holds the via1 x of each net and channel, which a riser's
+    via2s keep clear of; bounds holds a nearer limit for some nets.  With the risers, the request that found no
+    room, or None."""
+    bounds = bounds or {}
+    step = GRID * 10
+    steps = int(limit / step + 1e-6)
+    candidates = [snap(index * step) for index in range(-steps, steps + 1)]
+
+    def free(riser, taken):
+        return all(abs(riser.x - other.x) >= RISER_PITCH - 1e-6 or not riser.meets(other) for other in taken) and \
+            all(abs(riser.x - via) >= RISER_CLEAR - 1e-6
+                for channel in riser.channels for via in vias.get((riser.net, channel), ()))
+
+    def placed(template, taken):
+        axis = mirror_net(template.net) == template.net
+        if axis and free(template, taken):
+            return [replace(template, x=0.0)]
+        order = sorted(candidates, key=lambda x: (abs(x + template.wanted) if axis else abs(x - template.wanted), x))
+        for x in order:
+            if abs(2 * x) < RISER_PITCH - 1e-6 or x * template.side < 0 or (axis and x > 0) \
+                    or abs(x) > bounds.get(template.net, limit):
                 continue
-            if abs(2 * x) < RISER_PITCH or any(abs(x - other) < RISER_PITCH or abs(-x - other) < RISER_PITCH
-                                                 for other in taken):
-                continue
-            if any(abs(x - via) < RISER_CLEAR or abs(-x - via) < RISER_CLEAR for via in vias[net]):
-                continue
-            if best is None or abs(x - wanted) < abs(best - wanted):
-                best = x
-        if best is None:
-            raise KakapoError(f"no room for the riser of net {net}")
-        taken += [best, -best]
-        if twin == net:
-            chosen[net] = [best, -best]
+            riser = replace(template, x=x)
+            twin = riser.twin() if not axis else replace(riser, x=-x)
+            if free(riser, taken) and free(twin, taken):
+                return [riser, twin]
+        return None
+
+    chosen = []
+    for options in requests:
+        for option in options:
+            taken, added = list(chosen), []
+            for template in option:
+                found = placed(template, taken)
+                if found is None:
+                    break
+                taken += found
+                added += found
+            else:
+                chosen += added
+                break
         else:
-            chosen[net], chosen[twin] = [best], [-best]
-    return chosen
+            return chosen, options
+    return chosen, None
+
+
+def supply_bounds(content):
+    """Supply risers stay where their via stacks land: vdd on the n-tap strips, vss on the substrate-tap ring."""
+    strip = content - WELL_ENCLOSURE - RING_WIDTH / 2 - VIA1_SIZE / 2 - STACK_MARGIN
+    ring = content + TAP_GAP + RING_WIDTH / 2
+    return {"vdd": snap(strip), "vss": snap(ring)}
+
+
+def crossings(options):
+    """Channels where a split net's twins would cross the axis if it had one riser."""
+    split = options[0]
+    return min(len(riser.channels) for riser in split) - 1 if len(split) > 1 else 0
+
+
+def all_risers(requests, vias, content):
+    """Risers within the cell, dropping splits one by one where risers find no room, then widening the cell."""
+    for _ in range(200):
+        limit = snap(content + SIDE - EDGE_CLEAR - TRACK_OVERHANG)
+        active = list(requests)
+        while True:
+            chosen, failed = choose_risers(active, vias, limit, supply_bounds(content))
+            if failed is None:
+                return chosen, content
+            # drop the split that saves the fewest crossings among those beside the net without room
+            splits = [index for index, options in enumerate(active)
+                      if len(options) > 1 and any(riser.meets(failed[-1][0]) for riser in options[0])]
+            if not splits:
+                break
+            index = min(splits, key=lambda index: (crossings(active[index]), active[index][0][0].net))
+            active[index] = active[index][-1:]
+        content = snap(content + WIDEN_STEP)
+    raise KakapoError("no room for the comparator's risers")
+
+
+# ---------------------------------------------------------------- rings
 
 
 def ring(plan, outer, diffusion, contact):
@@ -285,129 +521,180 @@ def via_stack(plan, x, y):
     plan.add("via2", centred(x, y, VIA2_SIZE, VIA2_SIZE))
 
 
-def floor_plan(placed, shapes):
+def grown(rect, by):
+    return Rect(snap(rect.x1 - by), snap(rect.y1 - by), snap(rect.x2 + by), snap(rect.y2 + by))
+
+
+# ---------------------------------------------------------------- stacking
+
+
+@dataclass
+class Stack:
+    edges: dict
+    strips: list
+    well_bottom: float
+    bottom: float
+
+
+def stack(rows, depths, strips, placed, shapes):
+    """y of every row, channel and n-tap strip from the top of the well down; strips go before the rows named."""
+    edges, centres = {}, []
+    y = -WELL_ENCLOSURE
+    well_bottom = y
+    for index, row in enumerate(rows):
+        if index in strips:
+            y = snap(y - STRIP_GAP) if index else y
+            centres.append(snap(y - RING_WIDTH / 2))
+            y = snap(y - RING_WIDTH - STRIP_GAP)
+            well_bottom = snap(y + STRIP_GAP - WELL_ENCLOSURE)
+        elif index:
+            y = snap(y - TRACK_SPACE)
+        edges[2 * index] = (y, snap(y - depths[2 * index]))
+        y = snap(y - depths[2 * index] - ROW_GAP)
+
+        # PMOS bottoms and NMOS tops in line
+        height = max(shapes[placed[name].kind].bounds.height for name in row.names)
+        for name in row.names:
+            device, bounds = placed[name], shapes[placed[name].kind].bounds
+            oy = y - height - bounds.y1 if row.kind == "pmos" else y - bounds.y2
+            device.origin = (device.origin[0], snap(oy))
+        if row.kind == "pmos":
+            well_bottom = min(well_bottom, snap(y - height))
+        y = snap(y - height - ROW_GAP)
+        edges[2 * index + 1] = (y, snap(y - depths[2 * index + 1]))
+        y = snap(y - depths[2 * index + 1])
+    return Stack(edges, centres, well_bottom, y)
+
+
+def unreached(rows, placed, shapes, centres):
+    """The first PMOS row with a p-diffusion farther than TAP_REACH from every n-tap strip, or None."""
+    for index, row in enumerate(rows):
+        if row.kind != "pmos":
+            continue
+        for name in row.names:
+            diffusion = shapes[placed[name].kind].diffusion.moved(*placed[name].origin)
+            points = [diffusion.y1, diffusion.y2] + [(one + other) / 2 for one, other in zip(centres, centres[1:])
+                                                     if diffusion.y1 < (one + other) / 2 < diffusion.y2]
+            if not centres or max(min(abs(point - centre) for centre in centres) for point in points) > TAP_REACH:
+                return index
+    return None
+
+
+# ---------------------------------------------------------------- floor plan
+
+
+def floor_plan(placed, shapes, width=CELL_WIDTH):
     plan = Plan()
-    placed, shapes = dict(placed), dict(shapes)
-    height = max(shapes[device.kind].bounds.height for device in placed.values() if device.kind.gate == "top")
-    tap = devices.Kind(TAP, RING_WIDTH, height, "top")
-    inset = WELL_ENCLOSURE + RING_WIDTH / 2
-    strip = Rect(-RING_WIDTH / 2, inset, RING_WIDTH / 2, snap(height - inset))
-    shapes[tap] = devices.Shape(Rect(-RING_WIDTH / 2, 0.0, RING_WIDTH / 2, height), None, strip, strip, None)
-    for name in WELL_TAPS + (CENTRE_TAP,):
-        placed[name] = Device(name, tap, "vdd", "vdd", "vdd")
-    rows = {"pmos": halves(PMOS_LEFT, placed), "nmos": halves(NMOS_LEFT, placed)}
+    placed = dict(placed)
     for name, device in placed.items():
         bounds = shapes[device.kind].bounds
         if abs(bounds.x1 + bounds.x2) > 1e-6:
             raise KakapoError(f"{name}: the generated device is not symmetric about its centre")
 
-    # rows, outward from the axis, PMOS bottoms on y = 0
-    for row, (first, second) in rows.items():
-        # twin drains at the axis keep a track's spacing apart
-        cursor = -AXIS_GAP / 2
-        if row == "pmos":
-            placed[CENTRE_TAP].origin = (0.0, 0.0)
-            cursor = snap(-RING_WIDTH / 2 - DEVICE_GAP)
-        for name in reversed(first):
-            bounds = shapes[placed[name].kind].bounds
-            placed[name].origin = (snap(cursor - bounds.x2), 0.0)
-            cursor = snap(cursor - bounds.width - DEVICE_GAP)
-        for name, twin in zip(first, reversed(second)):
-            placed[twin].origin = (-placed[name].origin[0], 0.0)
-        orient(first, second, placed)
-    pmos_row = tuple(rows["pmos"][0] + [CENTRE_TAP] + rows["pmos"][1])
-    nmos_row = tuple(rows["nmos"][0] + rows["nmos"][1])
-    half = max(abs(placed[name].origin[0]) + shapes[placed[name].kind].bounds.x2 for name in placed)
-    pmos_top = max(shapes[placed[name].kind].bounds.height for name in pmos_row)
-    for name in pmos_row:
-        device = placed[name]
-        device.origin = (device.origin[0], snap(-shapes[device.kind].bounds.y1))
-    for name in nmos_row:
-        device = placed[name]
-        device.origin = (device.origin[0], snap(-shapes[device.kind].bounds.y2))
+    # rows, each filled to the half width that the pitch leaves
+    half = snap(width / 2 - SIDE)
+    rows = input_rows(placed, shapes, half)
+    rows += fill("pmos", pairs(PMOS_BAND, placed), placed, shapes, half)
+    rows += fill("nmos", pairs(NMOS_BAND, placed), placed, shapes, half)
+    content = 0.0
+    for index, row in enumerate(rows):
+        for name in row.names:
+            placed[name].row = index
+        content = max(content, place(row, placed, shapes))
+        orient(row, placed)
+    plan.rows = rows
+    count = 2 * len(rows)
 
-    # terminals; x does not depend on the NMOS row's height
+    # terminals; x does not depend on the rows' heights
     def all_terminals():
-        return [t for name in pmos_row + nmos_row for t in terminals(placed[name], shapes[placed[name].kind])]
+        return [t for row in rows for name in row.names for t in terminals(placed[name], shapes[placed[name].kind])]
     everything = all_terminals()
 
-    # risers: nets in more than one channel, and the supplies
-    channels_of, vias = {}, {}
+    # risers, over the rings if need be
+    vias = {}
     for terminal in everything:
-        channels_of.setdefault(terminal.net, set()).add(terminal.channel)
-        vias.setdefault(terminal.net, []).append(terminal.x)
-    wanted = []
-    for net in sorted(channels_of):
-        if not (len(channels_of[net]) > 1 or net in ("vdd", "vss")):
-            continue
-        if mirror_net(net) == net:
-            wanted.append((net, -sum(abs(x) for x in vias[net]) / len(vias[net])))
-        elif net in PAIR_NETS:
-            wanted.append((net, sum(vias[net]) / len(vias[net])))
-    risers = choose_risers(wanted, vias, half + CHANNEL_MARGIN)
+        vias.setdefault((terminal.net, terminal.channel), []).append(terminal.x)
+    chosen, content = all_risers(riser_requests(everything, rows), vias, content)
+    risers = {}
+    for riser in chosen:
+        risers.setdefault(riser.net, []).append(riser)
 
     # tracks, packed per channel, twins on one track where they do not meet at the axis
-    tracks = {}
-    for channel in CHANNELS:
+    tracks, crossing = {}, set()
+    for channel in range(count):
+        here = [t for t in everything if t.channel == channel]
         spans = {}
-        for net in sorted({t.net for t in everything if t.channel == channel}):
-            xs = [t.x for t in everything if t.channel == channel and t.net == net] + risers.get(net, [])
+        for net in sorted({t.net for t in here}):
+            xs = [t.x for t in here if t.net == net] + [r.x for r in risers.get(net, []) if channel in r.channels]
             spans[net] = (snap(min(xs) - TRACK_OVERHANG), snap(max(xs) + TRACK_OVERHANG), net)
         items = []
         for net, span in spans.items():
             twin = mirror_net(net)
-            if twin == net:
+            if twin == net or twin not in spans:
                 items.append([[span]])
             elif net in PAIR_NETS:
                 other = spans[twin]
-                if span[1] + TRACK_SPACE / 2 <= 0 or span[0] - TRACK_SPACE / 2 >= 0:
+                if fits([other], span[0], span[1]):
                     items.append([[span, other]])
                 else:
                     # Twins that cross the axis take two tracks between two
                     # shields of the channel's supply, so that each couples
                     # to the shield and its twin alike.
-                    supply = SHIELDS[channel]
-                    reach = max([abs(x) for x in risers[supply]] + [abs(span[0]), abs(span[1])]) + TRACK_OVERHANG
-                    shield = (snap(-reach), snap(reach), f"{supply}/shield")
+                    supply = SHIELDS[rows[channel // 2].kind]
+                    ends = [abs(r.x) + TRACK_OVERHANG for r in risers[supply]]
+                    ends += [abs(value) for value in span[:2] + other[:2]]
+                    shield = (snap(-max(ends)), snap(max(ends)), f"{supply}/shield")
                     items.append([[shield], [span], [other], [shield]])
+                    crossing |= {(channel, net), (channel, twin)}
         tracks[channel] = pack(items)
-    depth = {channel: CHANNEL_MARGIN * 2 + TRACK_PITCH * len(tracks[channel]) - (TRACK_PITCH - TRACK_HEIGHT)
-             for channel in CHANNELS}
+    depths = {channel: snap(CHANNEL_MARGIN * 2 + TRACK_PITCH * len(tracks[channel]) - (TRACK_PITCH - TRACK_HEIGHT))
+              for channel in range(count)}
 
-    # channel track centres, the first track next to its devices
+    # rows and channels from the top, with n-tap strips added until every p-diffusion is in reach
+    strips = {0}
+    while True:
+        placed_y = stack(rows, depths, strips, placed, shapes)
+        late = unreached(rows, placed, shapes, placed_y.strips)
+        if late is None:
+            break
+        pmos_rows = sum(1 for row in rows if row.kind == "pmos")
+        if late not in strips:
+            strips.add(late)
+        elif late + 1 not in strips and late + 1 <= pmos_rows:
+            strips.add(late + 1)
+        else:
+            raise KakapoError(f"the PMOS fingers of row {late} are too tall for n-tap strips above and below "
+                              f"to reach within {TAP_REACH} um")
+
+    # where a net has no mirror piece: twins that cross, the stripes of an axis finger
+    for row in rows:
+        if row.centre:
+            device = placed[row.centre]
+            crossing |= {(channels(device)[1], device.drain), (channels(device)[1], device.source)}
+    plan.unmirrored = [(net, *placed_y.edges[channel][::-1]) for channel, net in sorted(crossing)]
+
+    # track centres, the first track next to its devices
     centres, shields = {}, []
-    gate_p_bottom = snap(pmos_top + CHANNEL_MARGIN)
-    pmos_top_edge = snap(-CHANNEL_MARGIN)
-    nmos_top_edge = snap(pmos_top_edge - depth["pmos"] - TRACK_SPACE)
-    nmos_row_top = snap(nmos_top_edge - depth["nmos"])
-    for name in nmos_row:
-        device = placed[name]
-        device.origin = (device.origin[0], snap(nmos_row_top - shapes[device.kind].bounds.y2))
-    nmos_bottom = min(placed[name].origin[1] + shapes[placed[name].kind].bounds.y1 for name in nmos_row)
-    gate_n_top = snap(nmos_bottom - CHANNEL_MARGIN)
-    for channel, start, sense in (("gate_p", gate_p_bottom + CHANNEL_MARGIN, 1),
-                                  ("pmos", pmos_top_edge - CHANNEL_MARGIN, -1),
-                                  ("nmos", nmos_row_top + CHANNEL_MARGIN, 1),
-                                  ("gate_n", gate_n_top - CHANNEL_MARGIN, -1)):
+    for channel in range(count):
+        top, bottom = placed_y.edges[channel]
+        above = channel % 2 == 0
         for index, track in enumerate(tracks[channel]):
-            edge = start + sense * index * TRACK_PITCH
-            centre = snap(edge + sense * TRACK_HEIGHT / 2)
+            if above:
+                centre = snap(bottom + CHANNEL_MARGIN + index * TRACK_PITCH + TRACK_HEIGHT / 2)
+            else:
+                centre = snap(top - CHANNEL_MARGIN - index * TRACK_PITCH - TRACK_HEIGHT / 2)
             for left, right, net in track:
                 if net.endswith("/shield"):
                     shields.append((channel, net.split("/")[0], centre, left, right))
                 else:
                     centres[(channel, net)] = centre
     everything = all_terminals()
-    span = half
 
-    # devices, and the well taps drawn here
-    for name in pmos_row + nmos_row:
-        device = placed[name]
-        bounds = shapes[device.kind].bounds
-        if device.kind.model == TAP:
-            tap_strip(plan, shapes[device.kind].left.moved(*device.origin), vertical=True)
-        else:
-            plan.uses.append((device, bounds.moved(*device.origin)))
+    # devices
+    for row in rows:
+        for name in row.names:
+            device = placed[name]
+            plan.uses.append((device, shapes[device.kind].bounds.moved(*device.origin)))
 
     # stubs and via1s
     for terminal in everything:
@@ -420,7 +707,7 @@ def floor_plan(placed, shapes):
         plan.add("via1", centred(terminal.x, y, VIA1_SIZE, VIA1_SIZE), terminal.net)
 
     # tracks
-    for channel in CHANNELS:
+    for channel in range(count):
         for track in tracks[channel]:
             for start, end, net in track:
                 if net.endswith("/shield"):
@@ -431,58 +718,55 @@ def floor_plan(placed, shapes):
     for channel, net, y, start, end in shields:
         plan.add("metal2", Rect(start, snap(y - TRACK_HEIGHT / 2), end, snap(y + TRACK_HEIGHT / 2)), net)
 
-    # n-tap strip above the gate channel, inside the PMOS well
-    gate_p_top = snap(gate_p_bottom + depth["gate_p"])
-    content = Rect(snap(-span - CHANNEL_MARGIN - RISER_WIDTH), snap(gate_n_top - depth["gate_n"]),
-                   snap(span + CHANNEL_MARGIN + RISER_WIDTH), snap(gate_p_top + RING_WIDTH))
-    strip = Rect(content.x1, gate_p_top, content.x2, content.y2)
-    plan.add("nwell", Rect(snap(content.x1 - WELL_ENCLOSURE), 0.0, snap(content.x2 + WELL_ENCLOSURE),
-                           snap(strip.y2 + WELL_ENCLOSURE)))
-    tap_strip(plan, Rect(snap(strip.x1 + RING_WIDTH / 2), strip.y1, snap(strip.x2 - RING_WIDTH / 2), strip.y2))
+    # PMOS well with its n-tap strips
+    plan.add("nwell", Rect(-content, placed_y.well_bottom, content, 0.0))
+    line = snap(content - WELL_ENCLOSURE - RING_WIDTH / 2)
+    for middle in placed_y.strips:
+        tap_strip(plan, Rect(-line, snap(middle - RING_WIDTH / 2), line, snap(middle + RING_WIDTH / 2)))
 
     # tap ring and well ring
-    pring = Rect(snap(content.x1 - CONTENT_GAP - RING_WIDTH), snap(content.y1 - CONTENT_GAP - RING_WIDTH),
-                 snap(content.x2 + CONTENT_GAP + RING_WIDTH), snap(strip.y2 + WELL_ENCLOSURE + CONTENT_GAP + RING_WIDTH))
+    inside = Rect(-content, placed_y.bottom, content, 0.0)
+    pring = grown(inside, TAP_GAP + RING_WIDTH)
     ring(plan, pring, "psd", "psc")
-    reach = RING_GAP + WELL_ENCLOSURE
-    nring = Rect(snap(pring.x1 - reach - RING_WIDTH), snap(pring.y1 - reach - RING_WIDTH),
-                 snap(pring.x2 + reach + RING_WIDTH), snap(pring.y2 + reach + RING_WIDTH))
+    nring = grown(inside, WELL_SPACE + WELL_ENCLOSURE + RING_WIDTH)
     ring(plan, nring, "nsd", "nsc")
-    well = Rect(nring.x1 - WELL_ENCLOSURE, nring.y1 - WELL_ENCLOSURE, nring.x2 + WELL_ENCLOSURE, nring.y2 + WELL_ENCLOSURE)
+    well = grown(nring, WELL_ENCLOSURE)
     band = RING_WIDTH + 2 * WELL_ENCLOSURE
     for side in (Rect(well.x1, well.y1, well.x2, well.y1 + band), Rect(well.x1, well.y2 - band, well.x2, well.y2),
                  Rect(well.x1, well.y1, well.x1 + band, well.y2), Rect(well.x2 - band, well.y1, well.x2, well.y2)):
         plan.add("nwell", Rect(*(snap(value) for value in (side.x1, side.y1, side.x2, side.y2))))
-    plan.bounds = Rect(*(snap(value) for value in (well.x1, well.y1, well.x2, well.y2)))
+    plan.bounds = well
 
-    # risers with their via2s, the supplies down to their rings
+    # risers with their via2s, the supplies down to their strips and rings
     middle = RING_WIDTH / 2
-    for net, places in risers.items():
-        for x in places:
-            ys = [centres[(channel, net)] for channel in CHANNELS if (channel, net) in centres]
-            ys += [y for _, supply, y, _, _ in shields if supply == net]
+    for net, group in risers.items():
+        for riser in group:
+            ys = [centres[(channel, net)] for channel in sorted(riser.channels)]
+            ys += [y for channel, supply, y, _, _ in shields if supply == net and riser.low <= channel <= riser.high]
+            ys = sorted(set(ys))
             for y in ys:
-                plan.add("via2", centred(x, y, VIA2_SIZE, VIA2_SIZE), net)
+                plan.add("via2", centred(riser.x, y, VIA2_SIZE, VIA2_SIZE), net)
+            stacked = []
             if net == "vdd":
-                ys += [(strip.y1 + strip.y2) / 2, nring.y2 - middle]
-                for y in ys[-2:]:
-                    via_stack(plan, x, y)
+                stacked = placed_y.strips + [snap(nring.y2 - middle)]
             if net == "vss":
-                ys.append(pring.y1 + middle)
-                via_stack(plan, x, ys[-1])
-            low, high = min(ys), max(ys)
-            plan.add("metal3", Rect(snap(x - RISER_WIDTH / 2), snap(low - RISER_WIDTH / 2),
-                                    snap(x + RISER_WIDTH / 2), snap(high + RISER_WIDTH / 2)), net)
+                stacked = [snap(pring.y1 + middle)]
+            for y in stacked:
+                via_stack(plan, riser.x, y)
+            low, high = min(ys + stacked), max(ys + stacked)
+            plan.add("metal3", Rect(snap(riser.x - RISER_WIDTH / 2), snap(low - RISER_WIDTH / 2),
+                                    snap(riser.x + RISER_WIDTH / 2), snap(high + RISER_WIDTH / 2)), net)
 
     # port labels on metal
     for net in comparator.PORTS:
         if net in risers:
-            x = risers[net][0]
-            ys = [centres[(channel, net)] for channel in CHANNELS if (channel, net) in centres]
-            plan.labels.append((net, "metal3", centred(x, ys[0], RISER_WIDTH, RISER_WIDTH)))
-        elif ("gate_p", net) in centres:
-            track = [piece for piece in sum(tracks["gate_p"], []) if piece[2] == net][0]
-            y = centres[("gate_p", net)]
+            riser = risers[net][0]
+            y = max(centres[(channel, net)] for channel in riser.channels)
+            plan.labels.append((net, "metal3", centred(riser.x, y, RISER_WIDTH, RISER_WIDTH)))
+        elif any(key[1] == net for key in centres):
+            channel = min(key[0] for key in centres if key[1] == net)
+            track = [piece for piece in sum(tracks[channel], []) if piece[2] == net][0]
+            y = centres[(channel, net)]
             plan.labels.append((net, "metal2", Rect(track[0], snap(y - TRACK_HEIGHT / 2), snap(track[0] + TRACK_HEIGHT),
                                                     snap(y + TRACK_HEIGHT / 2))))
         else:
@@ -490,17 +774,14 @@ def floor_plan(placed, shapes):
     return plan
 
 
-def tap_strip(plan, line, vertical=False):
-    """An n-tap strip about a centre line, contacted along its length; a vertical one ends in its metal1 stub."""
+def tap_strip(plan, line):
+    """A horizontal n-tap strip about a centre line, contacted along its length."""
     for layer, width in (("nsd", RING_WIDTH), ("nsc", CONTACT_WIDTH), ("locali", LOCAL_WIDTH),
                          ("mcon", CONTACT_WIDTH), ("metal1", LOCAL_WIDTH)):
-        grow = snap(RING_WIDTH / 2) if layer == "nsd" else 0.0
-        if vertical:
-            middle = (line.x1 + line.x2) / 2
-            rect = Rect(snap(middle - width / 2), snap(line.y1 - grow), snap(middle + width / 2), snap(line.y2 + grow))
-        else:
-            middle = (line.y1 + line.y2) / 2
-            rect = Rect(snap(line.x1 - grow), snap(middle - width / 2), snap(line.x2 + grow), snap(middle + width / 2))
+        # contacts stop short of the ends, so that the last cut keeps its enclosure
+        grow = {"nsd": snap(RING_WIDTH / 2), "nsc": -CONTACT_END, "mcon": -CONTACT_END}.get(layer, 0.0)
+        middle = (line.y1 + line.y2) / 2
+        rect = Rect(snap(line.x1 - grow), snap(middle - width / 2), snap(line.x2 + grow), snap(middle + width / 2))
         plan.add(layer, rect, "vdd" if layer in ("locali", "mcon", "metal1") else None)
 
 
@@ -529,14 +810,25 @@ def script(plan):
 # ---------------------------------------------------------------- build
 
 
+def planned(kit, text, folder):
+    placed = parse(comparator.netlist() if text is None else text)
+    (Path(folder) / "probe").mkdir(exist_ok=True)
+    shapes = devices.probe(kit, [device.kind for device in placed.values()], Path(folder) / "probe")
+    return floor_plan(placed, shapes)
+
+
 def build(kit, folder, text=None):
     """Draw the comparator into folder/comparator.gds from its netlist."""
     folder = Path(folder)
-    placed = parse(comparator.netlist() if text is None else text)
-    (folder / "probe").mkdir(exist_ok=True)
-    shapes = devices.probe(kit, [device.kind for device in placed.values()], folder / "probe")
-    plan = floor_plan(placed, shapes)
+    plan = planned(kit, text, folder)
     magic.run(kit, script(plan), folder, "comparator")
     if not (folder / "comparator.gds").is_file():
         raise KakapoError("magic wrote no comparator.gds")
     return plan
+
+
+def cell_size(kit, text=None):
+    """Width and height in um of the cell that build draws from this netlist, its GDS bounds."""
+    with tempfile.TemporaryDirectory(prefix="kakapo-size-") as folder:
+        plan = planned(kit, text, folder)
+    return snap(plan.bounds.width), snap(plan.bounds.height)

@@ -39,15 +39,30 @@ class Shape:
     left: magic.Rect
     right: magic.Rect
     well: magic.Rect
+    diffusion: magic.Rect
+
+
+DIFFUSION_LAYERS = ("pdiff", "pdiffc", "pmos", "ndiff", "ndiffc", "nmos")
 
 
 # ---------------------------------------------------------------- probe
 
+# shapes already read, by kit folder and kind
+PROBED = {}
+
 
 def probe(kit, kinds, folder):
-    """Draw each kind once and read where its terminals lie."""
+    """Draw each kind once and read where its terminals lie; a kind read before is not drawn again."""
     folder = Path(folder)
     kinds = sorted(set(kinds), key=lambda kind: kind.label)
+    missing = [kind for kind in kinds if (kit.root, kind) not in PROBED]
+    if missing:
+        PROBED.update({(kit.root, kind): shape for kind, shape in drawn(kit, missing, folder).items()})
+    return {kind: PROBED[(kit.root, kind)] for kind in kinds}
+
+
+def drawn(kit, kinds, folder):
+    """Shapes of kinds drawn in one Magic run in folder."""
     lines = ["drc off", "load probe"]
     for kind in kinds:
         lines += ["box 0 0 0 0", kind.gencell(kind.label)]
@@ -80,4 +95,10 @@ def shape(drawing, kind, moved):
                           f"found {len(gates)} and {len(stripes)}")
     well = drawing.layers.get("nwell")
     well = well[0] if well else bounds
-    return Shape(bounds, gates[0], stripes[0], stripes[1], well)
+    pieces = [rect for layer in DIFFUSION_LAYERS for rect in drawing.layers.get(layer, [])]
+    if not pieces:
+        raise KakapoError(f"{kind.label}: the generated device has no diffusion")
+    diffusion = pieces[0]
+    for rect in pieces[1:]:
+        diffusion = diffusion.union(rect)
+    return Shape(bounds, gates[0], stripes[0], stripes[1], well, diffusion)
