@@ -228,7 +228,11 @@ def test_rows_put_twins_at_mirror_places(built):
     for row in plan.rows:
         assert len(row.first) == len(row.second)
         for name, twin in zip(row.first, reversed(row.second)):
-            assert layout.MIRROR_DEVICES.get(layout.base(name), layout.base(name)) == layout.base(twin)
+            if (name, twin) in layout.mixed(row):
+                assert layout.base(name) not in layout.MIRROR_DEVICES and layout.base(twin) not in layout.MIRROR_DEVICES
+                assert layout.base(name) != layout.base(twin)
+            else:
+                assert layout.MIRROR_DEVICES.get(layout.base(name), layout.base(name)) == layout.base(twin)
 
 
 def test_an_odd_group_on_the_axis_puts_its_last_finger_there():
@@ -237,6 +241,15 @@ def test_an_odd_group_on_the_axis_puts_its_last_finger_there():
     assert layout.pairs(("XMTAIL",), odd) == [("XMTAIL_1", None)]
     row = layout.joined(layout.Row("pmos"), "XMTAIL_1", None)
     assert row.centre == "XMTAIL_1" and layout.joined(row, "XMCLKP_1", None) is None
+
+
+def test_odd_fingers_of_two_groups_share_a_row():
+    placed = layout.parse(comparator.netlist())
+    odd = {name: device for name, device in placed.items() if name not in ("XMTAIL_2", "XMCLKP_2")}
+    assert layout.pairs(("XMTAIL", "XMCLKP"), odd) == [("XMTAIL_1", "XMCLKP_1")]
+    three = {name: device for name, device in placed.items() if name != "XMTAIL_2"}
+    three["XMCLKP_3"] = layout.Device("XMCLKP_3", placed["XMCLKP_1"].kind, "clock_bar", "clk", "vdd")
+    assert layout.pairs(("XMTAIL", "XMCLKP"), three) == [("XMTAIL_1", "XMCLKP_3"), ("XMCLKP_1", "XMCLKP_2")]
 
 
 def test_unequal_twins_are_refused():

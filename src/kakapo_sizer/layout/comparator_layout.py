@@ -20,11 +20,14 @@ from .magic import Rect
 # column's pitch leaves; a row takes a group's fingers until the next finger
 # no longer fits.  A finger of a group with a mirror group sits at the mirror
 # place of its twin; a group that is its own mirror puts its fingers in pairs
-# about the axis and an odd last finger on the axis.
+# about the axis and an odd last finger on the axis.  A finger on the axis has
+# clock_bar on one side only, so an SR latch finger, whose nets set no offset,
+# comes next to it; another comes last, as the finger that most often spills
+# into a row of its own.
 
 INPUT_BAND = ("XMINP",)
-PMOS_BAND  = ("XMTAIL", "XMCLKP", "XMCROSSP", "XMNOROP1", "XMNOROP2")
-NMOS_BAND  = ("XMCLKN", "XMRESETDP", "XMRESETLP", "XMLATCHP", "XMNORON1", "XMNORON2")
+PMOS_BAND  = ("XMTAIL", "XMCLKP", "XMNOROP2", "XMCROSSP", "XMNOROP1")
+NMOS_BAND  = ("XMCLKN", "XMNORON1", "XMRESETDP", "XMRESETLP", "XMLATCHP", "XMNORON2")
 
 # column pitch
 CELL_WIDTH = 15.0
@@ -166,7 +169,7 @@ class Row:
 
 def pairs(band, placed):
     """A band's fingers as (left, right) places about the axis, innermost first; right is None on the axis."""
-    result = []
+    result, single = [], []
     for group in band:
         own = fingers(placed, group)
         if group in MIRROR_DEVICES:
@@ -177,8 +180,22 @@ def pairs(band, placed):
         else:
             result += [(own[index], own[index + 1]) for index in range(0, len(own) - 1, 2)]
             if len(own) % 2:
-                result.append((own[-1], None))
+                single.append((len(result), own[-1]))
+
+    # Pair the odd last fingers of two groups about the axis, so that they
+    # share a row; only one left over goes on the axis.
+    places = [(index, (name, None)) for index, name in single[:len(single) % 2]]
+    rest = single[len(single) % 2:]
+    places += [(index, (name, other)) for (index, name), (_, other) in zip(rest[::2], rest[1::2])]
+    for index, unit in sorted(places, key=lambda item: item[0], reverse=True):
+        result.insert(index, unit)
     return result
+
+
+def mixed(row):
+    """Places of a row whose two fingers are no mirror twins: two odd fingers of different groups."""
+    return [(name, twin) for name, twin in zip(row.first, reversed(row.second))
+            if MIRROR_DEVICES.get(base(name), base(name)) != base(twin)]
 
 
 def joined(row, left, right):
@@ -200,7 +217,8 @@ def place(row, placed, shapes):
         placed[row.centre].origin = (0.0, 0.0)
         inner = shapes[placed[row.centre].kind].diffusion.x2 + DEVICE_GAP
     for name, twin in zip(reversed(row.first), row.second):
-        diffusion = shapes[placed[name].kind].diffusion
+        diffusion = max(shapes[placed[name].kind].diffusion, shapes[placed[twin].kind].diffusion,
+                        key=lambda rect: rect.width)
         x = snap(-inner - diffusion.x2)
         placed[name].origin = (x, 0.0)
         placed[twin].origin = (-x, 0.0)
@@ -209,6 +227,7 @@ def place(row, placed, shapes):
 
 
 def fill(kind, places, placed, shapes, half):
+    """Rows of one band, each taking places outward until the next no longer fits in half."""
     rows = []
     for left, right in places:
         trial = joined(rows[-1], left, right) if rows else None
@@ -268,7 +287,7 @@ class Terminal:
 
 
 def channels(device):
-    """The channel of the gate and that of the diffusions; a row's channel above it is 2 row, below 2 row + 1."""
+    """The channel of the gate and that of the diffusions; row r has channel 2 r above it and 2 r + 1 below."""
     above, below = 2 * device.row, 2 * device.row + 1
     return (above, below) if device.kind.gate == "top" else (below, above)
 
@@ -290,12 +309,19 @@ def terminals(device, shape):
 
 
 def orient(row, placed):
-    """Flip each left device so that the net it shares with its outer neighbour lies outside; mirror the rest."""
+    """Flip each left device so that the net it shares with its outer neighbour lies outside, and the innermost
+    so that an axis net faces the axis; mirror the rest."""
     previous = set()
     for name in row.first:
         device = placed[name]
         device.flipped = device.drain in previous and device.source not in previous
         previous = {device.drain, device.source}
+    if row.first:
+        device = placed[row.first[-1]]
+        if mirror_net(device.source) == device.source != device.drain:
+            device.flipped = True
+        elif mirror_net(device.drain) == device.drain != device.source:
+            device.flipped = False
     for name, twin in zip(row.first, reversed(row.second)):
         placed[twin].flipped = not placed[name].flipped
     if row.centre:
@@ -374,6 +400,10 @@ def mean(values):
     return sum(values) / len(values)
 
 
+def span(levels):
+    return max(levels) - min(levels)
+
+
 def riser_requests(everything, rows):
     """For each net that leaves its channel, the ways to join it, best first."""
     found = {}
@@ -403,7 +433,8 @@ def riser_requests(everything, rows):
             # Give a net that lies left in some channels and right in others
             # a riser on each side, joined in one channel only, so that it
             # crosses the axis once and not in every channel.
-            cross = min(both) if both else min(places)
+            cross = min(both or places, key=lambda channel: (span(left | both | {channel}) +
+                                                             span(right | {channel}), channel))
             one, other = left | both | {cross}, right | {cross}
             if left and right and len(one) > 1 and len(other) > 1:
                 split = []
@@ -426,16 +457,19 @@ def choose_risers(requests, vias, limit, bounds=None):
     steps = int(limit / step + 1e-6)
     candidates = [snap(index * step) for index in range(-steps, steps + 1)]
 
+    # A via2 stacks on a via1 of its net or keeps clear of it; a part overlap would leave slivers of cut.
     def free(riser, taken):
         return all(abs(riser.x - other.x) >= RISER_PITCH - 1e-6 or not riser.meets(other) for other in taken) and \
-            all(abs(riser.x - via) >= RISER_CLEAR - 1e-6
+            all(abs(riser.x - via) >= RISER_CLEAR - 1e-6 or abs(riser.x - via) < 1e-6
                 for channel in riser.channels for via in vias.get((riser.net, channel), ()))
 
     def placed(template, taken):
         axis = mirror_net(template.net) == template.net
         if axis and free(template, taken):
             return [replace(template, x=0.0)]
-        order = sorted(candidates, key=lambda x: (abs(x + template.wanted) if axis else abs(x - template.wanted), x))
+        own = {via for channel in template.channels for via in vias.get((template.net, channel), ()) if abs(via) <= limit}
+        order = sorted(set(candidates) | own,
+                       key=lambda x: (abs(x + template.wanted) if axis else abs(x - template.wanted), x))
         for x in order:
             if abs(2 * x) < RISER_PITCH - 1e-6 or x * template.side < 0 or (axis and x > 0) \
                     or abs(x) > bounds.get(template.net, limit):
@@ -556,8 +590,8 @@ def stack(rows, depths, strips, placed, shapes):
         height = max(shapes[placed[name].kind].bounds.height for name in row.names)
         for name in row.names:
             device, bounds = placed[name], shapes[placed[name].kind].bounds
-            oy = y - height - bounds.y1 if row.kind == "pmos" else y - bounds.y2
-            device.origin = (device.origin[0], snap(oy))
+            offset = y - height - bounds.y1 if row.kind == "pmos" else y - bounds.y2
+            device.origin = (device.origin[0], snap(offset))
         if row.kind == "pmos":
             well_bottom = min(well_bottom, snap(y - height))
         y = snap(y - height - ROW_GAP)
@@ -620,7 +654,7 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
         risers.setdefault(riser.net, []).append(riser)
 
     # tracks, packed per channel, twins on one track where they do not meet at the axis
-    tracks, crossing = {}, set()
+    tracks, shielded = {}, set()
     for channel in range(count):
         here = [t for t in everything if t.channel == channel]
         spans = {}
@@ -645,7 +679,7 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
                     ends += [abs(value) for value in span[:2] + other[:2]]
                     shield = (snap(-max(ends)), snap(max(ends)), f"{supply}/shield")
                     items.append([[shield], [span], [other], [shield]])
-                    crossing |= {(channel, net), (channel, twin)}
+                    shielded |= {(channel, net), (channel, twin)}
         tracks[channel] = pack(items)
     depths = {channel: snap(CHANNEL_MARGIN * 2 + TRACK_PITCH * len(tracks[channel]) - (TRACK_PITCH - TRACK_HEIGHT))
               for channel in range(count)}
@@ -666,11 +700,16 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
             raise KakapoError(f"the PMOS fingers of row {late} are too tall for n-tap strips above and below "
                               f"to reach within {TAP_REACH} um")
 
-    # where a net has no mirror piece: twins that cross, the stripes of an axis finger
+    # where a net has no mirror piece: twins that cross, an axis finger's stripes, odd fingers paired
+    crossing = set(shielded)
     for row in rows:
         if row.centre:
             device = placed[row.centre]
             crossing |= {(channels(device)[1], device.drain), (channels(device)[1], device.source)}
+        for pair in mixed(row):
+            for device in (placed[name] for name in pair):
+                gate, diffusion = channels(device)
+                crossing |= {(gate, device.gate), (diffusion, device.drain), (diffusion, device.source)}
     plan.unmirrored = [(net, *placed_y.edges[channel][::-1]) for channel, net in sorted(crossing)]
 
     # track centres, the first track next to its devices
@@ -688,6 +727,14 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
                     shields.append((channel, net.split("/")[0], centre, left, right))
                 else:
                     centres[(channel, net)] = centre
+
+    # Run the stubs and risers of shielded twins to the farther of their
+    # two tracks, so that both are as long and each crosses the other's
+    # track once; else the twin on the far track is the heavier.
+    ends = {}
+    for channel, net in shielded:
+        ys = (centres[(channel, net)], centres[(channel, mirror_net(net))])
+        ends[(channel, net)] = max(ys) if channel % 2 == 0 else min(ys)
     everything = all_terminals()
 
     # devices
@@ -699,7 +746,7 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
     # stubs and via1s
     for terminal in everything:
         y = centres[(terminal.channel, terminal.net)]
-        low, high = sorted((terminal.end, y))
+        low, high = sorted((terminal.end, ends.get((terminal.channel, terminal.net), y)))
         pad = centred(terminal.x, y, VIA1_SIZE, VIA1_PAD)
         stub = Rect(snap(terminal.x - terminal.width / 2), snap(low), snap(terminal.x + terminal.width / 2), snap(high))
         plan.add("metal1", stub, terminal.net)
@@ -753,6 +800,7 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
                 stacked = [snap(pring.y1 + middle)]
             for y in stacked:
                 via_stack(plan, riser.x, y)
+            ys += [ends[(channel, net)] for channel in riser.channels if (channel, net) in ends]
             low, high = min(ys + stacked), max(ys + stacked)
             plan.add("metal3", Rect(snap(riser.x - RISER_WIDTH / 2), snap(low - RISER_WIDTH / 2),
                                     snap(riser.x + RISER_WIDTH / 2), snap(high + RISER_WIDTH / 2)), net)

@@ -63,6 +63,8 @@ def probe(kit, kinds, folder):
 
 def drawn(kit, kinds, folder):
     """Shapes of kinds drawn in one Magic run in folder."""
+    # a probe cell left in folder would be loaded and drawn over
+    (folder / "probe.mag").unlink(missing_ok=True)
     lines = ["drc off", "load probe"]
     for kind in kinds:
         lines += ["box 0 0 0 0", kind.gencell(kind.label)]
