@@ -214,6 +214,32 @@ def test_layout_is_mirror_symmetric_but_where_twins_cross(built):
         assert allowed, f"{layer} {rect} of {net} has no mirror piece outside the channels where it may lack one"
 
 
+def test_twin_nets_carry_equal_metal(built):
+    _, plan, _ = built
+    area = {}
+    for (layer, rect), net in zip(plan.paint, plan.nets):
+        if net and layer.startswith("metal"):
+            area[(layer, net)] = area.get((layer, net), 0.0) + rect.width * rect.height
+    for net in layout.PAIR_NETS:
+        for metal in ("metal1", "metal2", "metal3"):
+            twin = layout.mirror_net(net)
+            assert area.get((metal, net), 0.0) == pytest.approx(area.get((metal, twin), 0.0), abs=1e-4), \
+                f"{net} and {twin} differ on {metal}"
+
+
+def test_via2s_stack_on_via1s_or_keep_clear(built):
+    _, plan, _ = built
+    def centres(kind):
+        return [((rect.x1 + rect.x2) / 2, (rect.y1 + rect.y2) / 2, net)
+                for (layer, rect), net in zip(plan.paint, plan.nets) if layer == kind and net]
+    lower = centres("via1")
+    for x, y, net in centres("via2"):
+        for other_x, other_y, other in lower:
+            if other == net and abs(other_y - y) < 1e-6:
+                gap = abs(other_x - x)
+                assert gap < 1e-6 or gap >= layout.RISER_CLEAR - 1e-6, f"via2 of {net} at ({x}, {y}) part overlaps"
+
+
 def test_the_mirror_check_sees_a_moved_piece(built):
     _, plan, _ = built
     moved = layout.Plan(paint=list(plan.paint), nets=list(plan.nets))

@@ -64,8 +64,8 @@ def mirror_net(net):
 # ---------------------------------------------------------------- rules used, um
 
 GRID           = 0.005
-DEVICE_GAP     = 0.30
-AXIS_GAP       = 0.70
+DEVICE_GAP     = 0.30     # diffusion to diffusion
+AXIS_GAP       = 0.70     # diffusion across the axis
 STUB_WIDTH     = 0.26
 VIA1_SIZE      = 0.26
 VIA1_PAD       = 0.38
@@ -78,18 +78,18 @@ CHANNEL_MARGIN = 0.25
 ROW_GAP        = 0.25
 RISER_WIDTH    = 0.40
 RISER_PITCH    = 0.70
-RISER_CLEAR    = 0.30
+RISER_CLEAR    = 0.30     # via2 off a via1 of its net
 RING_WIDTH     = 0.60
 CONTACT_WIDTH  = 0.17
 LOCAL_WIDTH    = 0.41
 WELL_ENCLOSURE = 0.20
-TAP_GAP        = 0.34
-WELL_SPACE     = 1.27
+TAP_GAP        = 0.34     # content to substrate-tap ring
+WELL_SPACE     = 1.27     # nwell.2a
 STRIP_GAP      = 0.30
-EDGE_CLEAR     = 0.15
-TAP_REACH      = 10.0
-CONTACT_END    = 0.10
-STACK_MARGIN   = 0.10
+EDGE_CLEAR     = 0.15     # metal to cell edge
+TAP_REACH      = 10.0     # LU.3 allows 15
+CONTACT_END    = 0.10     # strip contacts short of its ends
+STACK_MARGIN   = 0.10     # via stack inside a strip's end
 WIDEN_STEP     = 0.10
 
 # content edge to cell edge: n-well space of nwell.2a, then the n-tap ring in its well
@@ -381,6 +381,7 @@ def pack(items):
 
 @dataclass(frozen=True)
 class Riser:
+    """One metal3 column of a net; side -1 keeps it left of the axis, 1 right, 0 either, near wanted x."""
     net: str
     channels: frozenset
     low: int
@@ -728,13 +729,14 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
                 else:
                     centres[(channel, net)] = centre
 
-    # Run the stubs and risers of shielded twins to the farther of their
-    # two tracks, so that both are as long and each crosses the other's
-    # track once; else the twin on the far track is the heavier.
-    ends = {}
+    # Run the stubs of shielded twins to the farther of their two tracks and
+    # their risers over both, so that twins are as long and each crosses the
+    # other's track once; else the twin on the far track is the heavier.
+    ends, both = {}, {}
     for channel, net in shielded:
         ys = (centres[(channel, net)], centres[(channel, mirror_net(net))])
         ends[(channel, net)] = max(ys) if channel % 2 == 0 else min(ys)
+        both[(channel, net)] = list(ys)
     everything = all_terminals()
 
     # devices
@@ -800,7 +802,7 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
                 stacked = [snap(pring.y1 + middle)]
             for y in stacked:
                 via_stack(plan, riser.x, y)
-            ys += [ends[(channel, net)] for channel in riser.channels if (channel, net) in ends]
+            ys += [y for channel in riser.channels for y in both.get((channel, net), ())]
             low, high = min(ys + stacked), max(ys + stacked)
             plan.add("metal3", Rect(snap(riser.x - RISER_WIDTH / 2), snap(low - RISER_WIDTH / 2),
                                     snap(riser.x + RISER_WIDTH / 2), snap(high + RISER_WIDTH / 2)), net)
