@@ -688,8 +688,8 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
     # rows and channels from the top, with n-tap strips added until every p-diffusion is in reach
     strips = {0}
     while True:
-        placed_y = stack(rows, depths, strips, placed, shapes)
-        late = unreached(rows, placed, shapes, placed_y.strips)
+        stacking = stack(rows, depths, strips, placed, shapes)
+        late = unreached(rows, placed, shapes, stacking.strips)
         if late is None:
             break
         pmos_rows = sum(1 for row in rows if row.kind == "pmos")
@@ -711,12 +711,12 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
             for device in (placed[name] for name in pair):
                 gate, diffusion = channels(device)
                 crossing |= {(gate, device.gate), (diffusion, device.drain), (diffusion, device.source)}
-    plan.unmirrored = [(net, *placed_y.edges[channel][::-1]) for channel, net in sorted(crossing)]
+    plan.unmirrored = [(net, *stacking.edges[channel][::-1]) for channel, net in sorted(crossing)]
 
     # track centres, the first track next to its devices
     centres, shields = {}, []
     for channel in range(count):
-        top, bottom = placed_y.edges[channel]
+        top, bottom = stacking.edges[channel]
         above = channel % 2 == 0
         for index, track in enumerate(tracks[channel]):
             if above:
@@ -768,13 +768,13 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
         plan.add("metal2", Rect(start, snap(y - TRACK_HEIGHT / 2), end, snap(y + TRACK_HEIGHT / 2)), net)
 
     # PMOS well with its n-tap strips
-    plan.add("nwell", Rect(-content, placed_y.well_bottom, content, 0.0))
+    plan.add("nwell", Rect(-content, stacking.well_bottom, content, 0.0))
     line = snap(content - WELL_ENCLOSURE - RING_WIDTH / 2)
-    for middle in placed_y.strips:
+    for middle in stacking.strips:
         tap_strip(plan, Rect(-line, snap(middle - RING_WIDTH / 2), line, snap(middle + RING_WIDTH / 2)))
 
     # tap ring and well ring
-    inside = Rect(-content, placed_y.bottom, content, 0.0)
+    inside = Rect(-content, stacking.bottom, content, 0.0)
     pring = grown(inside, TAP_GAP + RING_WIDTH)
     ring(plan, pring, "psd", "psc")
     nring = grown(inside, WELL_SPACE + WELL_ENCLOSURE + RING_WIDTH)
@@ -795,15 +795,15 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
             ys = sorted(set(ys))
             for y in ys:
                 plan.add("via2", centred(riser.x, y, VIA2_SIZE, VIA2_SIZE), net)
-            stacked = []
+            stacks = []
             if net == "vdd":
-                stacked = placed_y.strips + [snap(nring.y2 - middle)]
+                stacks = stacking.strips + [snap(nring.y2 - middle)]
             if net == "vss":
-                stacked = [snap(pring.y1 + middle)]
-            for y in stacked:
+                stacks = [snap(pring.y1 + middle)]
+            for y in stacks:
                 via_stack(plan, riser.x, y)
             ys += [y for channel in riser.channels for y in both.get((channel, net), ())]
-            low, high = min(ys + stacked), max(ys + stacked)
+            low, high = min(ys + stacks), max(ys + stacks)
             plan.add("metal3", Rect(snap(riser.x - RISER_WIDTH / 2), snap(low - RISER_WIDTH / 2),
                                     snap(riser.x + RISER_WIDTH / 2), snap(high + RISER_WIDTH / 2)), net)
 
