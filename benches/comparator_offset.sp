@@ -17,23 +17,26 @@
 .param cload  = 15f
 
 * ---------------------------------------------------------------- supplies and clock
-* 50 MHz, clk high is evaluate, rising at 10, 30, 50 and 70 ns
+* 25 ns of evaluation and 10 ns of reset, rising at 10, 45, 80 and 115 ns.
+* A bisection step can land microvolts from the trip point, where the latch
+* takes far longer than at 1 mV; the column strobes at 5 MHz, so a longer
+* evaluation than 50 MHz gives is the column's own case.
 Vsupply  vdd     0     {vdd}
 Vground  vss     0     0
-Vclock   clk     0     pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+Vclock   clk     0     pulse(0 {vdd} 10n 100p 100p 24.9n 35n)
 
 * ---------------------------------------------------------------- input
 * four decisions a run, inputs stepping in the reset phases
 *   10 ns   preset low, inp - inn = -preset
-*   30 ns   rising test at v(rise_level)
-*   50 ns   preset high, inp - inn = +preset
-*   70 ns   falling test at v(fall_level)
+*   45 ns   rising test at v(rise_level)
+*   80 ns   preset high, inp - inn = +preset
+*   115 ns  falling test at v(fall_level)
 Vrise    rise_level 0  dc 0
 Vfall    fall_level 0  dc 0
-Vpreset  preset_part 0 pwl(0 {-preset}  25n {-preset}  25.1n 0  45n 0  45.1n {preset}
-+                          65n {preset}  65.1n 0)
-Vrisewin rise_window 0 pwl(0 0  25n 0  25.1n 1  45n 1  45.1n 0)
-Vfallwin fall_window 0 pwl(0 0  65n 0  65.1n 1)
+Vpreset  preset_part 0 pwl(0 {-preset}  40n {-preset}  40.1n 0  75n 0  75.1n {preset}
++                          110n {preset}  110.1n 0)
+Vrisewin rise_window 0 pwl(0 0  40n 0  40.1n 1  75n 1  75.1n 0)
+Vfallwin fall_window 0 pwl(0 0  110n 0  110.1n 1)
 Bdiff    diff    0     v = v(preset_part) + v(rise_window) * v(rise_level) + v(fall_window) * v(fall_level)
 
 Vcommon  cm      0     {cm}
@@ -66,14 +69,14 @@ while step lt $steps
   let fall_mid = ($fall_low + $fall_high) / 2
   alter vrise dc = $&rise_mid
   alter vfall dc = $&fall_mid
-  tran 10p 80n 0 20p
+  tran 10p 140n 0 20p
 
   * outp minus outn at the end of each evaluate phase
   let split = v(outp) - v(outn)
-  meas tran split_low  find split at=19.5n
-  meas tran split_rise find split at=39.5n
-  meas tran split_high find split at=59.5n
-  meas tran split_fall find split at=79.5n
+  meas tran split_low  find split at=34.5n
+  meas tran split_rise find split at=69.5n
+  meas tran split_high find split at=104.5n
+  meas tran split_fall find split at=139.5n
 
   * count the runs where both presets reached their rails and both tests took
   * a side; a test within microvolts of the trip point may still be

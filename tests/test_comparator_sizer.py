@@ -34,6 +34,11 @@ def narrow(monkeypatch):
     monkeypatch.setattr(sizer, "TAIL_LENGTHS", (0.5,))
     monkeypatch.setattr(sizer, "TAIL_FINGERS", (1, 2))
     monkeypatch.setattr(sizer, "LATCH_LENGTHS", (0.25,))
+    monkeypatch.setattr(sizer, "CROSS_FINGERS", (2,))
+
+
+def unwired(sizes):
+    return {}
 
 
 # ---------------------------------------------------------------- bad input
@@ -67,7 +72,7 @@ def test_an_unmeetable_offset_is_refused(tmp_path, narrow):
 
 def fake_search(monkeypatch, offsets, times):
     """Candidates by input fingers, each with a given offset and tt, ss_hot, ff_cold decision times."""
-    def predict(candidate, corner, spec):
+    def predict(candidate, corner, spec, wiring=None):
         index = ("tt", "ss_hot", "ff_cold").index(corner.name)
         time = times[candidate.input_fingers][index]
         return sizer.Prediction(corner=corner.name, t_decide=time, t_noise=time, t_clock=0, t_integrate=0,
@@ -88,6 +93,7 @@ def fake_search(monkeypatch, offsets, times):
     monkeypatch.setattr(sizer, "TAIL_LENGTHS", (0.5,))
     monkeypatch.setattr(sizer, "TAIL_FINGERS", (1,))
     monkeypatch.setattr(sizer, "LATCH_LENGTHS", (0.15,))
+    monkeypatch.setattr(sizer, "CROSS_FINGERS", (1,))
 
 
 GOAL_OFFSET = 3e-3 / (1 + sizer.MARGIN)
@@ -99,32 +105,34 @@ def test_an_offset_just_past_its_goal_is_passed_over(monkeypatch):
     # 2 fingers would cost least but lies just past the offset goal
     fake_search(monkeypatch, {2: GOAL_OFFSET * 1.001, 4: GOAL_OFFSET * 0.999},
                 {2: (1e-9, 1e-9, 1e-9), 4: (1e-9, 1e-9, 1e-9)})
-    assert sizer.size_comparator(sizer.ComparatorSpec()).candidate.input_fingers == 4
+    assert sizer.size_comparator(sizer.ComparatorSpec(), draw=unwired).candidate.input_fingers == 4
 
 
 def test_a_decision_just_past_its_goal_at_either_corner_is_passed_over(monkeypatch):
     for slow in ((1e-9, GOAL_TIME * 1.001, 1e-9), (1e-9, 1e-9, GOAL_TIME * 1.001)):
         fake_search(monkeypatch, {2: 1e-3, 4: 1e-3}, {2: slow, 4: (1e-9, GOAL_TIME * 0.999, 1e-9)})
-        assert sizer.size_comparator(sizer.ComparatorSpec()).candidate.input_fingers == 4
+        assert sizer.size_comparator(sizer.ComparatorSpec(), draw=unwired).candidate.input_fingers == 4
 
 
 def test_a_typical_decision_past_half_the_bench_window_is_passed_over(monkeypatch):
+    # a loose decision-time figure leaves the offset bench's window to bind
     fake_search(monkeypatch, {2: 1e-3, 4: 1e-3}, {2: (GOAL_TYPICAL * 1.001, 1e-9, 1e-9),
                                                    4: (GOAL_TYPICAL * 0.999, 1e-9, 1e-9)})
-    assert sizer.size_comparator(sizer.ComparatorSpec()).candidate.input_fingers == 4
+    spec = sizer.ComparatorSpec(t_decide=30e-9)
+    assert sizer.size_comparator(spec, draw=unwired).candidate.input_fingers == 4
 
 
 def test_the_worst_corner_is_the_slowest_in_both_orders(monkeypatch):
     for times, corner in (((1e-9, 3e-9, 2e-9), "ss_hot"), ((1e-9, 2e-9, 3e-9), "ff_cold")):
         fake_search(monkeypatch, {2: 1e-3}, {2: times})
-        result = sizer.size_comparator(sizer.ComparatorSpec())
+        result = sizer.size_comparator(sizer.ComparatorSpec(), draw=unwired)
         assert result.worst_corner == corner and result.t_decide == 3e-9
 
 
 def test_nothing_that_meets_the_goals_is_refused(monkeypatch):
     fake_search(monkeypatch, {2: GOAL_OFFSET * 1.01}, {2: (1e-9, 1e-9, 1e-9)})
     with pytest.raises(KakapoError, match="least offset found is"):
-        sizer.size_comparator(sizer.ComparatorSpec())
+        sizer.size_comparator(sizer.ComparatorSpec(), draw=unwired)
 
 
 # ---------------------------------------------------------------- the tables
@@ -144,8 +152,41 @@ def test_sized_cell_and_its_files(tmp_path, narrow):
 
 def test_noise_by_hand_at_tt(narrow):
     # v_n^2 = 4 k T gamma / (gm T_n), with the model's own gm and T_n
-    result = sizer.size_comparator(sizer.ComparatorSpec(lut=str(LUT)))
+    result = sizer.size_comparator(sizer.ComparatorSpec(lut=str(LUT)), draw=unwired)
     typical = result.corners["tt"]
     by_hand = math.sqrt(4 * 1.380649e-23 * 300.15 * (2 / 3) / (typical.gm_input * typical.t_noise))
     assert typical.noise == pytest.approx(by_hand, rel=1e-9)
     assert 50e-6 < typical.noise < 1e-3
+
+
+def test_sizes_that_never_repeat_are_refused(monkeypatch):
+    # each drawing moves the best candidate on, so the passes never settle
+    fake_search(monkeypatch, {2: 1e-3, 4: 1e-3, 6: 1e-3, 8: 1e-3, 10: 1e-3},
+                {count: (1e-9, 1e-9, 1e-9) for count in (2, 4, 6, 8, 10)})
+    drawn = []
+
+    def draw(sizes):
+        drawn.append(sizes["input"]["fingers"])
+        return {"pass": len(drawn)}
+
+    def search(spec, corners, coefficients, wiring):
+        candidate = sizer.Candidate(1.0, 2 * (wiring.get("pass", 0) + 1), 0.5, 1, 0.15)
+        return candidate, [], 1
+
+    monkeypatch.setattr(sizer, "search", search)
+    with pytest.raises(KakapoError, match="did not repeat within 4 passes"):
+        sizer.size_comparator(sizer.ComparatorSpec(), draw=draw)
+    assert drawn == [2, 4, 6, 8]
+
+
+def test_wiring_slows_the_cell(narrow):
+    spec = sizer.ComparatorSpec(lut=str(LUT))
+    corners = sizer.load_corners(spec, sizer.kits.resolve("sky130A"))
+    candidate = sizer.Candidate(1.0, 18, 0.25, 1, 0.25, 2)
+    bare = sizer.predict(candidate, corners["tt"], spec)
+    wired = sizer.predict(candidate, corners["tt"], spec, {net: 20e-15 for net in sizer.WIRED})
+    assert wired.t_decide > bare.t_decide and wired.charge > bare.charge
+    # 20 fF more on clock_bar, both drains, one latch node and one output swing the whole supply,
+    # the tail's 20 fF less than that, and the later tail moves the channel charge a little
+    delta = wired.charge - bare.charge
+    assert 1.8 * 100e-15 <= delta <= 1.8 * 130e-15

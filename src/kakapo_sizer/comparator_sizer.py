@@ -36,8 +36,9 @@ FINGER_W = 1.0
 INPUT_LENGTHS   = (0.5, 1.0, 2.0, 3.0, 4.0)
 INPUT_FINGERS   = tuple(range(2, 33, 2))
 TAIL_LENGTHS    = (0.15, 0.25, 0.5, 1.0, 2.0)
-TAIL_FINGERS    = (1, 2, 4)
+TAIL_FINGERS    = (1, 2, 4, 8)
 LATCH_LENGTHS   = (0.15, 0.25)
+CROSS_FINGERS   = (1, 2)
 
 # fixed sizes: group, fingers, length
 FIXED = {
@@ -48,11 +49,12 @@ FIXED = {
     "nor_n":   (1, 0.15),
 }
 
-# the benches strobe at 50 MHz: the tail floats for 10 ns a reset, and the
-# offset bench needs a decision within the 10 ns of evaluation at the 29 uV
-# near its trip point, where a step may land a microvolt from it
+# The delay bench strobes at 50 MHz, so the tail floats for 10 ns a reset.
+# The offset bench's bisection lands steps microvolts from the trip point,
+# which take far longer than the 1 mV decision; keep half of its 25 ns of
+# evaluation for them.
 BENCH_RESET    = 10e-9
-BENCH_EVALUATE = 10e-9
+BENCH_EVALUATE = 25e-9
 
 # channel charge of a saturated device: two thirds from the source side,
 # and 40 % of a change drawn through the drain (the kit's xpart = 0)
@@ -61,6 +63,11 @@ DRAIN_SHARE = 0.4
 
 # a drain pulled below ground is held there by the reset switch's junction
 CLAMP = 0.55
+
+WIRED = ("clock_bar", "tail", "drain_inp", "drain_inn", "latch_inp", "latch_inn", "outp", "outn")
+
+# the wiring follows the sizes, so size, draw and extract until the sizes repeat
+PASSES = 4
 
 TOPOLOGIES = ("strongarm",)
 NMOS, PMOS = "nfet_01v8", "pfet_01v8"
@@ -106,12 +113,13 @@ class Candidate:
     tail_l: float
     tail_fingers: int
     latch_l: float
+    cross_fingers: int = 1
 
     def sizes(self):
         result = {group: {"w": FINGER_W, "l": length, "fingers": fingers} for group, (fingers, length) in FIXED.items()}
         result["input"] = {"w": FINGER_W, "l": self.input_l, "fingers": self.input_fingers}
         result["tail"] = {"w": FINGER_W, "l": self.tail_l, "fingers": self.tail_fingers}
-        result["cross"] = {"w": FINGER_W, "l": self.latch_l, "fingers": 1}
+        result["cross"] = {"w": FINGER_W, "l": self.latch_l, "fingers": self.cross_fingers}
         result["latch"] = {"w": FINGER_W, "l": self.latch_l, "fingers": 1}
         return dict(sorted(result.items()))
 
@@ -192,8 +200,13 @@ def solve(function, low, high, steps=60):
     return (low + high) / 2
 
 
-def predict(candidate, corner, spec):
-    """Decision time, first-stage gain, noise and charge of one candidate at one corner."""
+def predict(candidate, corner, spec, wiring=None):
+    """Decision time, first-stage gain, noise and charge of one candidate at one corner.
+
+    wiring is the extracted wire capacitance of each inner net of a drawn
+    cell, which is several times the device capacitance of a small cell.
+    """
+    wire = {net: 0.0 for net in WIRED} | dict(wiring or {})
     n, p, at = corner.n, corner.p, Corner.at
     sizes = candidate.sizes()
     width = {group: entry["w"] * entry["fingers"] for group, entry in sizes.items()}
@@ -215,6 +228,13 @@ def predict(candidate, corner, spec):
                + cap(n, "nor_n", "cgg_w", half, half))
     c_out = (spec.cload + cap(p, "nor_p", "cbd_w", half, half) + 2 * cap(n, "nor_n", "cbd_w", half, half)
              + cap(p, "nor_p", "cgg_w", half, half) + cap(n, "nor_n", "cgg_w", half, half))
+
+    # wires, the twins of a pair taken at their mean
+    c_clock += wire["clock_bar"]
+    c_tail += wire["tail"]
+    c_drain += (wire["drain_inp"] + wire["drain_inn"]) / 2
+    c_latch += (wire["latch_inp"] + wire["latch_inn"]) / 2
+    c_out += (wire["outp"] + wire["outn"]) / 2
 
     # clock inverter pulls clock_bar to half the supply
     i_clock = at(n, "id_w", length["clock_n"], VDD, half) * width["clock_n"]
@@ -360,6 +380,7 @@ class Result:
     corners: dict
     equations: list
     searched: int
+    wiring: dict = field(default_factory=dict)
 
     @property
     def t_decide(self):
@@ -392,21 +413,16 @@ def load_corners(spec, kit):
     return {name: Corner(folder, kit.name, name, process, temperature) for name, process, temperature in CORNERS}
 
 
-def size_comparator(spec):
-    """The least-charge StrongARM whose predictions meet the specification with MARGIN to spare."""
-    spec = spec.checked()
-    kit = kits.resolve(spec.pdk)
-    corners = load_corners(spec, kit)
-    coefficients = {device: pelgrom.load(Path(spec.lut), kit.name, device) for device in (NMOS, PMOS)}
+def search(spec, corners, coefficients, wiring):
+    """The least-charge candidate that meets the goals, with its predictions, or None."""
     goal_offset, goal_time = spec.sigma_os / (1 + MARGIN), spec.t_decide / (1 + MARGIN)
-
     best, searched, closest = None, 0, None
-    for input_l, input_fingers, tail_l, tail_fingers, latch_l in itertools.product(
-            INPUT_LENGTHS, INPUT_FINGERS, TAIL_LENGTHS, TAIL_FINGERS, LATCH_LENGTHS):
-        candidate = Candidate(input_l, input_fingers, tail_l, tail_fingers, latch_l)
+    for input_l, input_fingers, tail_l, tail_fingers, latch_l, cross_fingers in itertools.product(
+            INPUT_LENGTHS, INPUT_FINGERS, TAIL_LENGTHS, TAIL_FINGERS, LATCH_LENGTHS, CROSS_FINGERS):
+        candidate = Candidate(input_l, input_fingers, tail_l, tail_fingers, latch_l, cross_fingers)
         searched += 1
         try:
-            typical = predict(candidate, corners["tt"], spec)
+            typical = predict(candidate, corners["tt"], spec, wiring)
         except NoOperatingPoint:
             continue
         sigma, _, _ = offset(candidate, typical, coefficients)
@@ -414,7 +430,7 @@ def size_comparator(spec):
             closest = min(closest or (sigma, candidate), (sigma, candidate), key=lambda item: item[0])
             continue
         try:
-            predictions = [typical] + [predict(candidate, corners[name], spec) for name, _, _ in CORNERS[1:]]
+            predictions = [typical] + [predict(candidate, corners[name], spec, wiring) for name, _, _ in CORNERS[1:]]
         except NoOperatingPoint:
             continue
         slowest = worst(predictions, "t_decide")
@@ -428,37 +444,62 @@ def size_comparator(spec):
         raise KakapoError(f"no StrongARM of the kit's devices within the searched sizes meets sigma_os "
                           f"{spec.sigma_os * 1e3:g} mV and t_decide {spec.t_decide * 1e9:g} ns with "
                           f"{MARGIN:.0%} margin{shown}")
+    return best[1], best[2], searched
 
-    _, candidate, predictions = best
+
+def size_comparator(spec, draw=None):
+    """The least-charge StrongARM whose predictions meet the specification with MARGIN to spare.
+
+    draw(sizes) gives the extracted wiring of a cell of those sizes; by
+    default the layout generator draws and extracts it.
+    """
+    spec = spec.checked()
+    kit = kits.resolve(spec.pdk)
+    corners = load_corners(spec, kit)
+    coefficients = {device: pelgrom.load(Path(spec.lut), kit.name, device) for device in (NMOS, PMOS)}
+    draw = draw or (lambda sizes: drawn_wiring(kit, sizes))
+
+    wiring, seen, searched = {}, [], 0
+    for _ in range(PASSES):
+        candidate, predictions, count = search(spec, corners, coefficients, wiring)
+        searched += count
+        if candidate in seen:
+            break
+        seen.append(candidate)
+        wiring = draw(candidate.sizes())
+    else:
+        raise KakapoError(f"the sizes did not repeat within {PASSES} passes of sizing, drawing and extraction: "
+                          f"{', '.join(str(each) for each in seen)}")
+
+    # predictions of the chosen cell with its own wiring
+    if candidate != seen[-1]:
+        wiring = draw(candidate.sizes())
+    predictions = [predict(candidate, corners[name], spec, wiring) for name, _, _ in CORNERS]
     typical = predictions[0]
     sigma, parts, offset_equation = offset(candidate, typical, coefficients)
     equations = [f"[tt] {offset_equation}"]
+    equations += [f"[wiring] {net}: {value * 1e15:.2f} fF" for net, value in wiring.items()]
     for prediction in predictions:
         equations += [f"[{prediction.corner}] {line}" for line in prediction.equations]
     return Result(spec, candidate, candidate.sizes(), sigma, parts,
-                  {prediction.corner: prediction for prediction in predictions}, equations, searched)
+                  {prediction.corner: prediction for prediction in predictions}, equations, searched, dict(wiring))
+
+
+def drawn_wiring(kit, sizes):
+    from . import comparator
+    from .layout import comparator_layout
+    return comparator_layout.wiring(kit, comparator.netlist(sizes))
 
 
 # ---------------------------------------------------------------- cell size
 
 
 def cell_size(kit, sizes):
-    """Width and height of the drawn cell, from a layout built in a scratch folder and read back."""
-    import tempfile
-
-    import klayout.db as db
-
+    """Width and height of the cell that the layout generator draws for these sizes."""
     from . import comparator
     from .layout import comparator_layout
-    with tempfile.TemporaryDirectory(prefix="kakapo-cell-") as folder:
-        comparator_layout.build(kit, Path(folder), comparator.netlist(sizes))
-        layout = db.Layout()
-        layout.read(str(Path(folder) / "comparator.gds"))
-        top = layout.top_cell()
-        if top is None:
-            raise KakapoError("the comparator layout has no top cell")
-        box = top.dbbox()
-    return {"width_um": round(box.width(), 3), "height_um": round(box.height(), 3)}
+    width, height = comparator_layout.cell_size(kit, comparator.netlist(sizes))
+    return {"width_um": width, "height_um": height}
 
 
 # ---------------------------------------------------------------- files
@@ -498,6 +539,7 @@ def record(result, cell=None):
         "corners": corners,
         "current_ua": result.current * 1e6,
         "cell": cell,
+        "wiring_ff": {net: value * 1e15 for net, value in result.wiring.items()},
         "equations": result.equations,
     }
 

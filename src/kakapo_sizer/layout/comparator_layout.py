@@ -882,3 +882,54 @@ def cell_size(kit, text=None):
     with tempfile.TemporaryDirectory(prefix="kakapo-size-") as folder:
         plan = planned(kit, text, folder)
     return snap(plan.bounds.width), snap(plan.bounds.height)
+
+
+# ---------------------------------------------------------------- wiring capacitance
+
+INNER_NETS = ("clock_bar", "tail", "drain_inp", "drain_inn", "latch_inp", "latch_inn", "outp", "outn")
+UNITS      = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
+
+
+def wiring(kit, text=None):
+    """Extracted wiring capacitance of each inner net, in F, summed over all its neighbours.
+
+    The sizer counts these with the device capacitances.  The inner nets get
+    labels in a scratch copy only, so that the extraction names them.
+    """
+    with tempfile.TemporaryDirectory(prefix="kakapo-wiring-") as folder:
+        folder = Path(folder)
+        plan = planned(kit, text, folder)
+        lines = [script(plan).replace("gds write comparator.gds", "")]
+        for net in INNER_NETS:
+            rect = next((rect for (layer, rect), owner in zip(plan.paint, plan.nets)
+                         if owner == net and layer in ("metal1", "metal2", "metal3")), None)
+            if rect is None:
+                raise KakapoError(f"the comparator plan has no metal on {net} to label")
+            layer = next(layer for (layer, other), owner in zip(plan.paint, plan.nets) if other == rect and owner == net)
+            lines += [f"box {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}", f"label {net} c {layer}"]
+        lines += ["select top cell", "extract all", "ext2spice cthresh 0", "ext2spice -o wiring.spice"]
+        magic.run(kit, "\n".join(lines), folder, "wiring")
+        try:
+            extracted = (folder / "wiring.spice").read_text()
+        except FileNotFoundError:
+            raise KakapoError("magic's extraction wrote no wiring.spice") from None
+    return capacitances(extracted)
+
+
+def capacitances(extracted):
+    """{net: F} of the inner nets, from the capacitor lines of an extracted netlist."""
+    total = {net: 0.0 for net in INNER_NETS}
+    for line in extracted.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("C"):
+            continue
+        if len(words) < 4:
+            raise KakapoError(f"the extracted capacitor line {line!r} is not understood")
+        match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([afp]?)", words[3])
+        if not match:
+            raise KakapoError(f"the extracted capacitor line {line!r} has no value")
+        value = float(match[1]) * UNITS.get(match[2], 1.0)
+        for net in words[1:3]:
+            if net in total:
+                total[net] += value
+    return total
