@@ -166,13 +166,20 @@ above ignored it and printed the 0.22 V figures.
 ==========
 
 The benches are in benches/ and named by signoff/comparator.toml. All three
-run at an input common mode of 0.22 V.
+run at an input common mode of 0.22 V. The delay and noise benches strobe at
+50 MHz. The offset bench evaluates for 25 ns. A bisection step can land
+microvolts from the trip point, where the latch regenerates for far longer
+than at 1 mV. With 10 ns of evaluation, a sized cell that decided in 7.8 ns
+at 1 mV on the schematic left one of 40 samples undecided (``signoff sim
+signoff/comparator.toml comparator_offset --schematic``, 2026-12-22). The
+column strobes at 5 MHz, so the longer evaluation is the column's own case.
 
 =================  =====================================================================
 bench              method
 =================  =====================================================================
 comparator_offset  two bisections in one run of 11 steps each over ±30 mV, one rising
-                   from outp low and one falling from outp high; offset_mv is their mean
+                   from outp low and one falling from outp high; offset_mv is their mean;
+                   25 ns of evaluation and 10 ns of reset
 comparator_delay   15 fF on each output, ±1 mV, latch first set the other way; both
                    polarities in one run, t_decide_ns is the later one
 comparator_noise   a transient of the whole cell gives the integration time and drain
