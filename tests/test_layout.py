@@ -34,7 +34,7 @@ def count(text):
 # ---------------------------------------------------------------- build once per size set
 
 
-@pytest.fixture(scope="module", params=["starting", "small", "long"])
+@pytest.fixture(scope="module", params=["starting", "small", "long", "sized"])
 def built(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(f"comparator_{request.param}")
     text = comparator.netlist(sizes(request.param))
@@ -261,6 +261,42 @@ def test_rows_put_twins_at_mirror_places(built):
                 assert layout.MIRROR_DEVICES.get(layout.base(name), layout.base(name)) == layout.base(twin)
 
 
+def untwinned(row, devices):
+    return all(layout.mirror_net(net) == net for name in row.names
+               for net in (devices[name].drain, devices[name].gate, devices[name].source))
+
+
+def test_a_place_that_is_no_mirror_image_takes_a_lone_row_at_the_end(built):
+    _, plan, _ = built
+    devices = {device.name: device for device, _ in plan.uses}
+    bounds = {device.name: box for device, box in plan.uses}
+    twin_metal = [rect for (layer, rect), net in zip(plan.paint, plan.nets)
+                  if layer.startswith("metal") and net and layout.mirror_net(net) != net]
+    lone = [index for index, row in enumerate(plan.rows) if row.centre or layout.mixed(row)]
+    for index in lone:
+        row = plan.rows[index]
+        outside = plan.rows[:index + 1] if row.kind == "pmos" else plan.rows[index:]
+        assert all(untwinned(each, devices) for each in outside), f"row {index} or one beyond it holds a twin net"
+        if row.kind == "pmos":
+            bottom = min(bounds[name].y1 for name in row.names)
+            assert all(rect.y2 < bottom for rect in twin_metal), f"twin metal reaches the lone row {index}"
+        else:
+            top = max(bounds[name].y2 for name in row.names)
+            assert all(rect.y1 > top for rect in twin_metal), f"twin metal reaches the lone row {index}"
+
+    # lone rows only for odd untwinned groups
+    odd = any(sum(1 for name in devices if layout.base(name) == group) % 2 for group in ("XMTAIL", "XMCLKP", "XMCLKN"))
+    assert bool(lone) == odd
+
+
+def test_crossing_twins_take_the_near_track_in_turn(built):
+    _, plan, _ = built
+    for net in layout.PAIR_NETS:
+        nearest = [near for _, near, far in plan.crossings if net in (near, far)]
+        assert all(twin == net for twin in nearest[0::2]) and all(twin != net for twin in nearest[1::2]), \
+            f"{net} and its twin do not take the near track in turn: {nearest}"
+
+
 def test_an_odd_group_on_the_axis_puts_its_last_finger_there():
     placed = layout.parse(comparator.netlist())
     odd = {name: device for name, device in placed.items() if name != "XMTAIL_2"}
@@ -283,6 +319,45 @@ def test_unequal_twins_are_refused():
     unequal = {name: device for name, device in placed.items() if name != "XMINN_4"}
     with pytest.raises(KakapoError, match="different finger counts"):
         layout.pairs(("XMINP",), unequal)
+
+
+# ---------------------------------------------------------------- twin capacitance
+# Each twin's capacitance to every other net, the supplies and each other's
+# twins included, matches its mirror's within 1 % or 0.02 fF, the larger; at
+# about 60 fF on a drain and gm/ID near 9, 0.3 fF is 0.5 mV of offset.
+
+RELATIVE = 0.01
+LEAST    = 0.02e-15
+
+
+def unequal(found):
+    """Each pair of nets whose capacitance differs from its mirror pair's by more than the bar, in words."""
+    result = []
+    for (net, other), value in sorted(found.items()):
+        mirror = found.get(tuple(sorted((layout.mirror_net(net), layout.mirror_net(other)))), 0.0)
+        if abs(value - mirror) > max(RELATIVE * max(value, mirror), LEAST):
+            result.append(f"{net}-{other} {value * 1e15:.3f} fF against {mirror * 1e15:.3f} fF")
+    return result
+
+
+@pytest.mark.parametrize("name", ["starting", "small", "long", "sized"])
+def test_twins_carry_equal_capacitance_to_every_net(name):
+    found = layout.twin_capacitances(kit.resolve("sky130A"), comparator.netlist(sizes(name)))
+    named = {net for pair in found for net in pair}
+    assert set(layout.MIRROR_NETS) <= named
+    assert not unequal(found), "; ".join(unequal(found))
+
+
+def test_the_twin_check_sees_unequal_and_missing_pairs():
+    found = {
+        ("drain_inn", "vdd"):       22.652e-15,
+        ("drain_inp", "vdd"):       22.335e-15,
+        ("latch_inn", "vss"):       4.741e-15,
+        ("latch_inp", "vss"):       4.704e-15,
+        ("outp",      "tail"):      0.03e-15,
+        ("drain_inn", "drain_inp"): 1.0e-15,
+    }
+    assert [line.split()[0] for line in unequal(found)] == ["drain_inn-vdd", "drain_inp-vdd", "outp-tail"]
 
 
 # ---------------------------------------------------------------- latch-up

@@ -7,6 +7,8 @@ import tempfile
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+import klayout.db as db
+
 from .. import comparator
 from ..errors import KakapoError
 from . import devices, magic
@@ -14,16 +16,21 @@ from .magic import Rect
 
 
 # ---------------------------------------------------------------- floor plan
-# Rows are mirror-symmetric about x = 0 and stacked from the top: the input
-# rows, the other PMOS rows, then the NMOS rows.  A band's groups fill rows
-# from the axis outward, innermost group first, up to the width that the
-# column's pitch leaves; a row takes a group's fingers until the next finger
-# no longer fits.  A finger of a group with a mirror group sits at the mirror
-# place of its twin; a group that is its own mirror puts its fingers in pairs
-# about the axis and an odd last finger on the axis.  A finger on the axis has
-# clock_bar on one side only, so an SR latch finger, whose nets set no offset,
-# comes next to it; another comes last, as the finger that most often spills
-# into a row of its own.
+# Rows are mirror-symmetric about x = 0 and stacked from the top: the PMOS
+# lone rows, the input rows, the other PMOS rows, the NMOS rows, then the NMOS
+# lone rows.  A band's groups fill rows from the axis outward, innermost group
+# first, up to the width that the column's pitch leaves; a row takes a group's
+# fingers until the next finger no longer fits.  A finger of a group with a
+# mirror group sits at the mirror place of its twin; a group that is its own
+# mirror puts its fingers in pairs about the axis and an odd last finger on
+# the axis.  An SR latch finger comes last, as the finger that most often
+# spills into a row of its own.
+#
+# A finger on the axis, or two odd fingers of different groups paired about
+# it, is no mirror image of itself: a twin beside it would see one net on its
+# side and another on its twin's.  Such places take lone rows at the two ends
+# of the stack, where no twin net passes, with the pairs of the groups that
+# are their own mirrors and nothing else.
 
 INPUT_BAND = ("XMINP",)
 PMOS_BAND  = ("XMTAIL", "XMCLKP", "XMNOROP2", "XMCROSSP", "XMNOROP1")
@@ -226,8 +233,29 @@ def place(row, placed, shapes):
     return snap(max(abs(placed[name].origin[0]) + reach(shapes[placed[name].kind]) for name in row.names))
 
 
+def balanced(unit):
+    """A place that is its own mirror image: twins, or two fingers of a group that is its own mirror."""
+    left, right = unit
+    return right is not None and MIRROR_DEVICES.get(base(left), base(left)) == base(right)
+
+
+def untwinned(unit, placed):
+    """A place whose fingers carry no twin net."""
+    return all(mirror_net(net) == net for name in unit if name
+               for net in (placed[name].drain, placed[name].gate, placed[name].source))
+
+
 def fill(kind, places, placed, shapes, half):
-    """Rows of one band, each taking places outward until the next no longer fits in half."""
+    """Rows of one band, and its lone rows: the places that are no mirror images, with the untwinned pairs."""
+    if all(balanced(unit) for unit in places):
+        return packed(kind, places, placed, shapes, half), []
+    twinned = [unit for unit in places if balanced(unit) and not untwinned(unit, placed)]
+    lone = [unit for unit in places if unit not in twinned]
+    return packed(kind, twinned, placed, shapes, half), packed(kind, lone, placed, shapes, half)
+
+
+def packed(kind, places, placed, shapes, half):
+    """Rows of places, each taking places outward until the next no longer fits in half."""
     rows = []
     for left, right in places:
         trial = joined(rows[-1], left, right) if rows else None
@@ -339,6 +367,7 @@ class Plan:
     uses: list = field(default_factory=list)
     rows: list = field(default_factory=list)
     unmirrored: list = field(default_factory=list)
+    crossings: list = field(default_factory=list)
     bounds: Rect = None
 
     def add(self, layer, rect, net=None):
@@ -628,9 +657,11 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
 
     # rows, each filled to the half width that the pitch leaves
     half = snap(width / 2 - SIDE)
-    rows = input_rows(placed, shapes, half)
-    rows += fill("pmos", pairs(PMOS_BAND, placed), placed, shapes, half)
-    rows += fill("nmos", pairs(NMOS_BAND, placed), placed, shapes, half)
+    pmos, pmos_lone = fill("pmos", pairs(PMOS_BAND, placed), placed, shapes, half)
+    nmos, nmos_lone = fill("nmos", pairs(NMOS_BAND, placed), placed, shapes, half)
+
+    # lone rows at the ends
+    rows = pmos_lone + input_rows(placed, shapes, half) + pmos + nmos + nmos_lone
     content = 0.0
     for index, row in enumerate(rows):
         for name in row.names:
@@ -655,13 +686,18 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
         risers.setdefault(riser.net, []).append(riser)
 
     # tracks, packed per channel, twins on one track where they do not meet at the axis
-    tracks, shielded = {}, set()
+    tracks, shielded, crossed = {}, set(), {}
     for channel in range(count):
         here = [t for t in everything if t.channel == channel]
         spans = {}
         for net in sorted({t.net for t in here}):
             xs = [t.x for t in here if t.net == net] + [r.x for r in risers.get(net, []) if channel in r.channels]
             spans[net] = (snap(min(xs) - TRACK_OVERHANG), snap(max(xs) + TRACK_OVERHANG), net)
+
+            # untwinned tracks, even about the axis
+            if mirror_net(net) == net:
+                extent = max(abs(x) for x in xs) + TRACK_OVERHANG
+                spans[net] = (snap(-extent), snap(extent), net)
         items = []
         for net, span in spans.items():
             twin = mirror_net(net)
@@ -674,12 +710,17 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
                 else:
                     # Twins that cross the axis take two tracks between two
                     # shields of the channel's supply, so that each couples
-                    # to the shield and its twin alike.
+                    # to the shield and its twin alike.  They take turns on
+                    # the track next to the devices from one such channel to
+                    # the next, as the two rows of an input pair do.
                     supply = SHIELDS[rows[channel // 2].kind]
                     ends = [abs(r.x) + TRACK_OVERHANG for r in risers[supply]]
                     ends += [abs(value) for value in span[:2] + other[:2]]
                     shield = (snap(-max(ends)), snap(max(ends)), f"{supply}/shield")
-                    items.append([[shield], [span], [other], [shield]])
+                    crossed[net] = crossed.get(net, 0) + 1
+                    near, far = (span, other) if crossed[net] % 2 else (other, span)
+                    items.append([[shield], [near], [far], [shield]])
+                    plan.crossings.append((channel, near[2], far[2]))
                     shielded |= {(channel, net), (channel, twin)}
         tracks[channel] = pack(items)
     depths = {channel: snap(CHANNEL_MARGIN * 2 + TRACK_PITCH * len(tracks[channel]) - (TRACK_PITCH - TRACK_HEIGHT))
@@ -729,13 +770,18 @@ def floor_plan(placed, shapes, width=CELL_WIDTH):
                 else:
                     centres[(channel, net)] = centre
 
-    # Run the stubs of shielded twins to the farther of their two tracks and
-    # their risers over both, so that twins are as long and each crosses the
-    # other's track once; else the twin on the far track is the heavier.
+    # Run the stubs of shielded twins across the farther of their two tracks,
+    # to its outer edge, and their risers over both, so that twins are as
+    # long and every stub of the pair lies under both tracks whole.  Stubs
+    # that stop at the far track's middle leave the far twin heavier to the
+    # supply, by 0.02 to 0.04 fF a channel in extraction.
     ends, both = {}, {}
     for channel, net in shielded:
         ys = (centres[(channel, net)], centres[(channel, mirror_net(net))])
-        ends[(channel, net)] = max(ys) if channel % 2 == 0 else min(ys)
+        if channel % 2 == 0:
+            ends[(channel, net)] = max(ys) + TRACK_HEIGHT / 2
+        else:
+            ends[(channel, net)] = min(ys) - TRACK_HEIGHT / 2
         both[(channel, net)] = list(ys)
     everything = all_terminals()
 
@@ -842,7 +888,8 @@ def um(value):
     return f"{value:.3f}um"
 
 
-def script(plan):
+def script(plan, named=()):
+    """The cell's Magic script; each net of named gets a plain label, no port, so that an extraction names it."""
     lines = ["drc off", "snap internal", "load comparator -force"]
     for device, bounds in plan.uses:
         x, y = snap(bounds.x1), snap(bounds.y1)
@@ -853,6 +900,15 @@ def script(plan):
     for index, (net, layer, rect) in enumerate(plan.labels, start=1):
         lines += [f"box {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}",
                   f"label {net} c {layer}", f"port make {index}"]
+
+    # plain labels, no ports
+    for net in named:
+        piece = next(((layer, rect) for (layer, rect), owner in zip(plan.paint, plan.nets)
+                      if owner == net and layer in ("metal1", "metal2", "metal3")), None)
+        if piece is None:
+            raise KakapoError(f"the comparator plan has no metal on {net} to label")
+        layer, rect = piece
+        lines += [f"box {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}", f"label {net} c {layer}"]
     lines += ["select top cell", "save comparator", "gds write comparator.gds"]
     return "\n".join(lines)
 
@@ -899,26 +955,23 @@ def wiring(kit, text=None):
     with tempfile.TemporaryDirectory(prefix="kakapo-wiring-") as folder:
         folder = Path(folder)
         plan = planned(kit, text, folder)
-        lines = [script(plan).replace("gds write comparator.gds", "")]
-        for net in INNER_NETS:
-            rect = next((rect for (layer, rect), owner in zip(plan.paint, plan.nets)
-                         if owner == net and layer in ("metal1", "metal2", "metal3")), None)
-            if rect is None:
-                raise KakapoError(f"the comparator plan has no metal on {net} to label")
-            layer = next(layer for (layer, other), owner in zip(plan.paint, plan.nets) if other == rect and owner == net)
-            lines += [f"box {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}", f"label {net} c {layer}"]
+        lines = [script(plan, INNER_NETS).replace("gds write comparator.gds", "")]
         lines += ["select top cell", "extract all", "ext2spice cthresh 0", "ext2spice -o wiring.spice"]
         magic.run(kit, "\n".join(lines), folder, "wiring")
-        try:
-            extracted = (folder / "wiring.spice").read_text()
-        except FileNotFoundError:
-            raise KakapoError("magic's extraction wrote no wiring.spice") from None
+        extracted = written(folder / "wiring.spice")
     return capacitances(extracted)
 
 
-def capacitances(extracted):
-    """{net: F} of the inner nets, from the capacitor lines of an extracted netlist."""
-    total = {net: 0.0 for net in INNER_NETS}
+def written(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise KakapoError(f"magic's extraction wrote no {Path(path).name}") from None
+
+
+def couplings(extracted):
+    """{(net, other): F}, names in order, summed over the capacitor lines of an extracted netlist."""
+    found = {}
     for line in extracted.splitlines():
         words = line.split()
         if not words or not words[0].upper().startswith("C"):
@@ -928,8 +981,58 @@ def capacitances(extracted):
         match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([afp]?)", words[3])
         if not match:
             raise KakapoError(f"the extracted capacitor line {line!r} has no value")
-        value = float(match[1]) * UNITS.get(match[2], 1.0)
-        for net in words[1:3]:
+        pair = tuple(sorted(words[1:3]))
+        found[pair] = found.get(pair, 0.0) + float(match[1]) * UNITS.get(match[2], 1.0)
+    return found
+
+
+def capacitances(extracted):
+    """{net: F} of the inner nets, from the capacitor lines of an extracted netlist."""
+    total = {net: 0.0 for net in INNER_NETS}
+    for pair, value in couplings(extracted).items():
+        for net in pair:
             if net in total:
                 total[net] += value
     return total
+
+
+# ---------------------------------------------------------------- twin capacitance
+# Compare the twins on a flattened copy of the GDS, extracted with sign-off's
+# settings: Magic's extraction of the hierarchical cell couples the nets
+# otherwise, and the sized cell as first drawn gave 1.07 mV of offset that way
+# against sign-off's 1.22 mV.
+
+EXTRACTION = ("extract do local", "ext2spice lvs", "ext2spice hierarchy off", "ext2spice subcircuit top on",
+              "ext2spice cthresh 0", "extract no resistance", "extract do aliases", "extract all",
+              "ext2spice -o flat.spice")
+
+
+def twin_capacitances(kit, text=None):
+    """{(net, other): F}, names in order, between every two nets of the cell that build draws."""
+    with tempfile.TemporaryDirectory(prefix="kakapo-twins-") as folder:
+        folder = Path(folder)
+        plan = planned(kit, text, folder)
+        nets = {net for net in plan.nets if net}
+
+        # every net labelled, flattened
+        magic.run(kit, script(plan, sorted(nets - set(comparator.PORTS))), folder, "comparator")
+        flatten(folder / "comparator.gds", folder / "flat.gds")
+
+        # extraction
+        lines = ["drc off", "gds read flat.gds", "load flat", "select top cell", "expand", *EXTRACTION]
+        magic.run(kit, "\n".join(lines), folder, "extract")
+        found = couplings(written(folder / "flat.spice"))
+    unnamed = sorted({net for pair in found for net in pair} - nets)
+    if unnamed:
+        raise KakapoError(f"the extraction names nets that the plan has not: {', '.join(unnamed)}")
+    return found
+
+
+def flatten(source, target):
+    """A copy of a GDS with its top cell flattened and named flat."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    top.flatten(True)
+    top.name = "flat"
+    layout.write(str(target))
