@@ -45,122 +45,231 @@ vdd      supply     1.8 V, also the n-well
 vss      supply     ground, also the substrate taps
 =======  =========  =====================================================
 
-3. Sizes
-========
+3. Sizing
+=========
 
-The sizes are starting values in src/kakapo_sizer/comparator.py until the
-sizer exists. They are in the following table. Widths are for one finger,
-and all devices are the 1.8 V pfet_01v8 and nfet_01v8.
+3.1 Method
+----------
+
+``kakapo-sizer comparator`` sizes the cell from the gm/ID tables and the
+Pelgrom coefficients of ``kakapo-sizer lut`` (doc/lut.rst). The Python
+interface is ``size_comparator(ComparatorSpec(...))`` in
+kakapo_sizer.comparator_sizer. CI and ``make comparator`` run the command as
+follows, with the input common mode of 0.22 V, an overdrive of 1 mV, a clock
+of 5 MHz for the current and a noise figure of 300 uV by default.
+
+::
+
+    kakapo-sizer comparator --topology strongarm --sigma-os 3m --t-decide 10n --cload 15f
+
+Every finger is 1 um wide, the reference width of the tables, so a device of
+n fingers carries n times the table at tt. The search runs over the input
+pair (L of 0.5 to 4 um, 2 to 32 fingers a side), the tail (L of 0.15 to
+2 um, 1 to 8 fingers), the length of the cross-coupled pair and the latch
+(0.15 or 0.25 um) and one or two fingers of the cross-coupled PMOS. The
+clock inverter, the reset switches and the SR latch are single 1/0.15
+fingers. Of the candidates whose predictions meet the offset and the
+decision time with 30 % to spare, the sizer keeps the one of least supply
+charge a decision. A candidate whose decision at tt takes more than half of
+the offset bench's 25 ns of evaluation, less 30 %, is also passed over.
+
+A small cell carries several times its device capacitance in wiring. The
+sizer therefore sizes, draws the chosen cell with the layout generator,
+extracts a flattened copy with every inner net labelled, adds that wiring to
+each node and sizes again, until the same sizes come back. A longer latch
+than 0.25 um is not searched. For a candidate with a 0.5 um latch (input 16
+x 1/1, tail 1/0.5) the model missed ``signoff sim signoff/comparator.toml
+comparator_delay comparator_offset --schematic`` of 2026-12-22 by 48 % in
+decision time and 33 % in offset.
+
+3.2 Model
+---------
+
+The equations are in the following table, each evaluated from the tables at
+its corner. The sizer prints each with its symbols bound to values, and
+writes them to build/comparator/sizing.txt.
+
+=============  ==========================================================================
+figure         equation
+=============  ==========================================================================
+tail           I_tail(VSD = VDD - V_tail) = 2 I_input(VSG = V_tail - V_cm), for V_tail
+rest           the tail floats in reset until I_pair(V_rest) = C_tail / ((gm/ID) t_reset)
+clock          t_clock = C_clock (VDD/2) / I_clock_n
+tail rise      t_tail = (C_tail + (4/3) C_gg,input) (V_tail - V_rest) / I_mean
+kick           V_kick = min(0.4 C_gg,input (V_tail - V_rest) / C_drain, 0.55 V)
+integration    t_int = t_tail + C_drain (V_on + V_kick) / (I_T/2)
+gains          A_1 = (gm/ID)_input V_on, A_2 = (gm/ID)_cross V_tn
+second stage   t_2 = C_latch V_tn / (I_T/2)
+regeneration   t_regen = C_latch (VDD/2 - V_tn) / I_late + tau ln((VDD/2) / (V_od A_1 A_2))
+SR latch       t_SR = C_out (VDD/2) (1 / I_nor_n + 1 / I_nor_p)
+decision       t_decide = t_clock + t_int + t_2 + t_regen + t_SR
+offset         sigma_os^2 = sigma_pair^2 + (sigma_cross / A_1)^2 + (sigma_latch / (A_1 A_2))^2
+noise          v_n^2 = 4 k T gamma / (gm_input T_n), gamma = 2/3, T_n to latch at VDD/4
+charge         Q = VDD (C_clock + 2 C_drain + C_latch + C_out) + C_tail (VDD - V_rest)
+               + 2 integral of C_gg,input from V_rest - V_cm to VDD - V_cm
+=============  ==========================================================================
+
+V_on is the threshold of the cross-coupled PMOS with its body at VDD, V_tn
+that of the latch NMOS, and I_late what the input pair still carries when
+its drains sit V_on + V_tn above ground. sigma_pair comes from
+``Coefficients.sigma_offset`` with A_VT, A_beta and their correlation at the
+pair's gm/ID. The last term of the charge is the inversion charge of both
+input channels, which the supply forms in every evaluation and which the
+reset returns to ground. For the sized cell it is 151 fC of the 652 fC at
+tt.
+
+3.3 Sizes
+---------
+
+The sizes of the CI run are in the following table. Widths are for one
+finger. All devices are pfet_01v8 and nfet_01v8.
 
 ============  ========================  ==========  ==========  =======
 group         devices                   W (um)      L (um)      fingers
 ============  ========================  ==========  ==========  =======
-clock_p       clock inverter, PMOS      1.0         0.15        2
-clock_n       clock inverter, NMOS      0.5         0.15        2
-tail          tail switch               1.0         0.50        2
-input         input pair, each side     8.0         1.00        4
-cross         cross-coupled PMOS        2.0         0.15        1
-latch         cross-coupled NMOS        1.0         0.15        1
-reset         four reset switches       0.5         0.15        1
-nor_p         SR latch, PMOS            2.0         0.15        1
-nor_n         SR latch, NMOS            0.5         0.15        1
+clock_p       clock inverter, PMOS      1           0.15        1
+clock_n       clock inverter, NMOS      1           0.15        1
+tail          tail switch               1           0.25        1
+input         input pair, each side     1           1           18
+cross         cross-coupled PMOS        1           0.25        2
+latch         cross-coupled NMOS        1           0.25        1
+reset         four reset switches       1           0.15        1
+nor_p         SR latch, PMOS            1           0.15        1
+nor_n         SR latch, NMOS            1           0.15        1
 ============  ========================  ==========  ==========  =======
 
-The input pair sets the offset. With a pair of 6/1, ``signoff sim
-signoff/comparator.toml comparator_offset --schematic --samples 40`` gave a
-sigma of 3.67 mV, above the 3 mV row, so the pair grew to 32/1 a side in
-four fingers. With the tail at 1/0.5, ``make signoff`` then gave a decision
-time of 8.54 ns at ss_hot on the extracted netlist, so the tail was doubled
-to 2/0.5.
+3.4 One point by hand
+---------------------
+
+The offset at tt is checked here by hand from the coefficients of the lut
+run. The input pair is 18 x 1/1 um a side, 18 um2. A_VT of pfet_01v8 is
+7.97 mV um for the difference of a pair, so sigma_VT = 7.97 / sqrt(18) =
+1.879 mV. A_beta is 0.170 % um, or 0.0401 % for 18 um2, which is 0.044 mV at
+the pair's gm/ID of 9.17. With the correlation of -0.99 the two add almost
+linearly to 1.923 mV, as the sizer printed. The cross-coupled pair is 2 x
+1/0.25 um, so 7.97 / sqrt(0.5) = 11.27 mV, divided by A_1 = 9.17 x 0.990 V =
+9.08 gives 1.241 mV. The latch is 1/0.25 um, 5.75 / sqrt(0.25) = 11.50 mV,
+divided by A_1 A_2 = 64.16 gives 0.179 mV. The sum is sqrt(1.923^2 + 1.241^2
++ 0.179^2) = 2.296 mV. Signoff measured 2.388 mV over 40 samples. Reading
+the coefficients as those of one device would scale the whole prediction
+by sqrt(2) to 3.25 mV, 1.36 times the measurement, and a factor of 2 in
+variance would do the same. Both fall outside the 30 % of the prediction
+check.
+
+The noise at tt is checked the same way. 4 k T gamma at 300.15 K with gamma
+of 2/3 is 1.105e-20 J. With the sizer's gm of 238.2 uS and T_n of 4.226 ns,
+v_n = sqrt(1.105e-20 / (238.2e-6 x 4.226e-9)) = 104.8 uV. The noise bench
+itself found gm of 237.5 uS and an integration time of 4.645 ns.
 
 4. Layout
 =========
 
 The layout is written as Magic Tcl by src/kakapo_sizer/layout and built by
-``make layout`` into build/comparator. Its size is in the following table.
-The width and height are the cell's bounds in the plan of that build, and the
-area is signoff's figure comparator.area_um2 of the ``make signoff`` run of
-section 5.
+``make layout`` into build/comparator from the sizes in
+build/comparator/sizes.toml. Its size is in the following table, against
+the starting cell of the previous release. The width and height are the
+bounds of the plan, and the area is signoff's figure comparator.area_um2,
+both from the CI run of section 5.
 
-=================  ==========
-quantity           value
-=================  ==========
-width              46.52 um
-height             39.96 um
-area               1858.9 um2
-=================  ==========
+=================  ============  ===============
+quantity           sized cell    starting cell
+=================  ============  ===============
+width              13.64 um      46.52 um
+height             125.97 um     39.96 um
+area               1718.2 um2    1858.9 um2
+=================  ============  ===============
 
-The transistors come from the kit's device generators, one finger each. The
-PMOS row and the NMOS row are mirror-symmetric about the cell's vertical
-axis, with the outp side on the left and the outn side on the right. Every
-net of one side has its twin at the mirror place. The input fingers of each
-side sit together beside the axis, so the pair shares no centroid, and a
-process gradient across the cell appears as offset. The pair was placed this
-way so that no drain or gate wire of the pair crosses the axis.
+The cell is drawn narrow and tall for the column's 15 um pitch. The
+transistors come from the kit's device generators, one finger each, in
+rows that are mirror-symmetric about the vertical axis and filled outward
+from it up to the pitch. Each row has a channel of metal2 tracks above and
+below it, and metal3 risers join the channels. The input rows come in
+pairs, the second being the first with the two sides swapped, so the
+centroids of XMINP and XMINN coincide for any even count. A finger that is
+its own mirror, such as the tail and the clock inverter, sits in a row of
+its own at an end of the stack, where no twin net reaches. Where twin nets
+cross the axis, the twin on the near track changes from one channel to the
+next, and the stubs of both run to the outer edge of the far track. A
+flattened extraction with every net labelled then gives every twin pair
+the same capacitance to every other net within 1 % or 0.02 fF, which
+tests/test_layout.py checks. Before this, the sized cell had 0.3 fF more on
+drain_inn than on drain_inp and a systematic offset of +1.22 mV, above the
+1 mV overdrive of the decision-time bench. After it, the systematic offset
+with mismatch off was -0.015 mV, from signoff's own offset deck run with
+MC_MM_SWITCH at 0.
 
-Metal1 stubs join the devices to metal2 tracks in four channels, and metal3
-risers join the channels. The cross-coupled nets latch_inp, latch_inn, outp
-and outn must cross the axis, so each twin pair runs on two neighbouring
-tracks between two shields of the channel's supply. Three n-tap columns in
-the PMOS row and an n-tap strip above it hold the n-well. A closed ring of
-substrate taps surrounds all devices, and an n-well ring with n-taps surrounds
-that ring. ``kakapo-sizer guard-ring`` checks both rings on the GDS. Every
-port is labelled on metal in the top cell.
+Horizontal n-tap strips keep every p-diffusion within 10 um of an n-tap. A
+closed ring of substrate taps surrounds all devices, and an n-well ring with
+n-taps surrounds that ring. ``kakapo-sizer guard-ring`` checks both rings on
+the GDS. Every port is labelled on metal in the top cell. Metal2 and metal3
+run over the rings to 0.15 um from the cell edge, so an abutting cell keeps
+0.15 um clear.
 
 5. Results
 ==========
 
+5.1 Sign-off
+------------
+
 The following table gives the three figures at each corner, on the netlist
-that Magic extracted from the layout. They come from one run of ``make
-signoff``, which is ``signoff run signoff/comparator.toml``, on 2026-12-22.
-That run ended in SIGNOFF PASS, and the figures are copied from its
-build/signoff/comparator/spec/values.csv.
+that Magic extracted from the layout of the sized cell. They come from one
+run of ``signoff run signoff/comparator.toml`` on 2026-12-22, after ``make
+comparator`` and ``make layout``. That run ended in SIGNOFF PASS, and the
+figures are copied from its build/signoff/comparator/spec/values.csv.
 
 =========================  =======  ==========  ===========  ========
 figure                     tt       ss_hot      ff_cold      limit
 =========================  =======  ==========  ===========  ========
-offset sigma (mV)          1.761    not run     not run      3
-decision time (ns)         5.490    6.159       4.938        10
-input noise (uV rms)       127.6    143.9       106.6        300
+offset sigma (mV)          2.388    not run     not run      3
+decision time (ns)         6.747    7.440       6.104        10
+input noise (uV rms)       126.5    147.3       103.0        300
 =========================  =======  ==========  ===========  ========
 
 The offset row takes 40 mismatch samples at tt only, as the specification
-states. Their mean was 0.28 mV and their range -3.43 to 3.65 mV. The noise row
-is a stretch row.
+states. The noise row is a stretch row.
 
-The same run printed more figures, which no row judges. They are in the
-following table. The supply current is the average over one decision and its
-reset at a 50 MHz clock. At the column's 5 MHz it is a tenth of that.
+5.2 Predictions against ngspice
+-------------------------------
 
-================================  =======  ==========  ===========
-figure                            tt       ss_hot      ff_cold
-================================  =======  ==========  ===========
-supply current at 50 MHz (uA)     29.6     30.4        28.1
-integration time (ns)             3.16     3.37        2.99
-input pair gm (uS)                315      280         370
-drain bias while integrating (V)  0.385    0.381       0.406
-================================  =======  ==========  ===========
+``kakapo-sizer predictions`` reads build/comparator/predictions.json and
+signoff's report and values, and compares each prediction with its
+measurement. The charge a decision is measured as the delay bench's supply
+current over one 20 ns period. A prediction more than 30 % off must stand
+on signoff/pending as a kakapo:prediction row, and a row under which nothing
+misses fails the check. The results of the run of section 5.1 are in the
+following table. Every prediction holds, so no such row stands.
 
-The rows hold the input common mode at 0.22 V. The ends of the bucket
-window, 0.12 and 0.38 V, were run apart with signoff's ``--at cm=0.12,0.38``
-on the extracted netlist. The decision time and noise come from ``signoff
-sim signoff/comparator.toml comparator_delay comparator_noise --corner
-tt,ss_hot,ff_cold --at cm=0.12,0.38``, the offset from ``signoff sim
-signoff/comparator.toml comparator_offset --corner tt --samples 40 --at
-cm=0.12,0.38``, both on 2026-12-22. No row judges these figures. They are in
-the following table.
+=======================  ==========  ==========  =====  =====
+prediction               predicted   ngspice     unit   ratio
+=======================  ==========  ==========  =====  =====
+offset sigma, tt         2.296       2.388       mV     0.961
+decision time, tt        5.888       6.747       ns     0.873
+decision time, ss_hot    6.269       7.440       ns     0.843
+decision time, ff_cold   5.594       6.104       ns     0.917
+input noise, tt          104.8       126.5       uV     0.828
+input noise, ss_hot      121.8       147.3       uV     0.827
+input noise, ff_cold     84.7        103.0       uV     0.823
+charge, tt               652.1       613.5       fC     1.063
+charge, ss_hot           681.2       625.9       fC     1.088
+charge, ff_cold          615.8       591.4       fC     1.041
+=======================  ==========  ==========  =====  =====
 
-===========================  ===============  ===============  ===============
-figure at cm 0.12 / 0.38 V   tt               ss_hot           ff_cold
-===========================  ===============  ===============  ===============
-offset sigma (mV)            1.92 / 1.60      not run          not run
-decision time (ns)           5.48 / 6.05      6.26 / 6.44      4.80 / 5.93
-input noise (uV rms)         125.5 / 126.8    not run          not run
-===========================  ===============  ===============  ===============
+The model is fast by 8 to 16 % in decision time and low by 17 % in noise at
+every corner. The noise bench weights flicker noise too, which the model
+leaves out.
 
-The noise at tt comes from a second run of the noise bench alone, after the
-bench was made to follow the cm parameter. The first run of the noise bench
-above ignored it and printed the 0.22 V figures.
+5.3 Current and size
+--------------------
+
+The sized cell draws 652 fC a decision at tt in the model, 3.26 uA at the
+column's 5 MHz, against 3.0 uA for the starting cell and the 0.4 uA that the
+column's current estimate gives each comparator. The offset row sets the
+input area, and 18 um2 a side forms 151 fC of channel charge every
+evaluation. The narrow floor plan adds 54 fF of wiring on each drain node,
+67 fF on the tail and 58 fF on clock_bar. The aim of 0.4 uA is therefore not
+met by this topology at this offset. The column's offset is cancelled by
+the path switching (architecture section 3.6), so a column comparator with
+a looser offset than this cell's row is the way to the current budget.
 
 6. Benches
 ==========
@@ -199,10 +308,9 @@ amplitude leaves.
 
 The following points are known and not mended in this release.
 
-- The cell is 46.5 um wide. The column's stretch row asks for a pitch of
-  15 um, so the column will need a narrower floor plan of this cell.
-- At 5 MHz the cell draws about 3 uA, against the 0.4 uA that the column's
-  current estimate gives each of its two comparators.
+- At 5 MHz the cell draws about 3.3 uA, against the 0.4 uA that the
+  column's current estimate gives each of its two comparators (section 5.3).
+- The model of section 3.2 covers latches of 0.15 and 0.25 um only.
 - Antenna and density rules are not run by signoff on this cell.
 - Kickback onto the inputs, the offset at the ends of the bucket window, and
-  the corner crossings of the plan are not measured yet.
+  the corner crossings of the plan are not measured on the sized cell.

@@ -96,7 +96,7 @@ def test_sizes_at_the_limits_are_taken():
     comparator.netlist(sizes_with("input", "w", 100.0))
 
 
-@pytest.mark.parametrize("value", [0, 17, 2.5, True, "4"])
+@pytest.mark.parametrize("value", [0, 33, 2.5, True, "4"])
 def test_a_garbled_finger_count_is_refused(value):
     with pytest.raises(KakapoError, match="fingers"):
         comparator.netlist(sizes_with("input", "fingers", value))

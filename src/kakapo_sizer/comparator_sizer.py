@@ -381,6 +381,7 @@ class Result:
     equations: list
     searched: int
     wiring: dict = field(default_factory=dict)
+    passes: int = 1
 
     @property
     def t_decide(self):
@@ -482,7 +483,8 @@ def size_comparator(spec, draw=None):
     for prediction in predictions:
         equations += [f"[{prediction.corner}] {line}" for line in prediction.equations]
     return Result(spec, candidate, candidate.sizes(), sigma, parts,
-                  {prediction.corner: prediction for prediction in predictions}, equations, searched, dict(wiring))
+                  {prediction.corner: prediction for prediction in predictions}, equations, searched, dict(wiring),
+                  len(seen))
 
 
 def drawn_wiring(kit, sizes):
@@ -533,6 +535,7 @@ def record(result, cell=None):
                  "fclk_hz": spec.fclk, "noise_uv": spec.noise * 1e6, "pdk": spec.pdk},
         "margin": MARGIN,
         "searched": result.searched,
+        "passes": result.passes,
         "sizes": result.sizes,
         "offset_mv": result.sigma_os * 1e3,
         "offset_parts_mv": {name: value * 1e3 for name, value in result.offset_parts.items()},
@@ -547,7 +550,8 @@ def record(result, cell=None):
 def report(result, cell=None):
     """Sizes, predictions and equations as text."""
     spec = result.spec
-    lines = [f"StrongARM comparator sized from the gm/ID tables, {result.searched} candidates, margin {MARGIN:.0%}", "",
+    lines = [f"StrongARM comparator sized from the gm/ID tables, {result.searched} candidates in {result.passes} "
+             f"passes of sizing and extraction, margin {MARGIN:.0%}", "",
              f"  {'group':<9}{'W um':>7}{'L um':>7}{'fingers':>9}"]
     for group, entry in result.sizes.items():
         lines.append(f"  {group:<9}{entry['w']:>7g}{entry['l']:>7g}{entry['fingers']:>9}")

@@ -949,17 +949,15 @@ UNITS      = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
 def wiring(kit, text=None):
     """Extracted wiring capacitance of each inner net, in F, summed over all its neighbours.
 
-    The sizer counts these with the device capacitances.  The inner nets get
-    labels in a scratch copy only, so that the extraction names them.
+    The sizer counts these with the device capacitances.  They come from the
+    flattened extraction of twin_capacitances, which matches sign-off's.
     """
-    with tempfile.TemporaryDirectory(prefix="kakapo-wiring-") as folder:
-        folder = Path(folder)
-        plan = planned(kit, text, folder)
-        lines = [script(plan, INNER_NETS).replace("gds write comparator.gds", "")]
-        lines += ["select top cell", "extract all", "ext2spice cthresh 0", "ext2spice -o wiring.spice"]
-        magic.run(kit, "\n".join(lines), folder, "wiring")
-        extracted = written(folder / "wiring.spice")
-    return capacitances(extracted)
+    total = {net: 0.0 for net in INNER_NETS}
+    for pair, value in twin_capacitances(kit, text).items():
+        for net in pair:
+            if net in total:
+                total[net] += value
+    return total
 
 
 def written(path):
@@ -984,16 +982,6 @@ def couplings(extracted):
         pair = tuple(sorted(words[1:3]))
         found[pair] = found.get(pair, 0.0) + float(match[1]) * UNITS.get(match[2], 1.0)
     return found
-
-
-def capacitances(extracted):
-    """{net: F} of the inner nets, from the capacitor lines of an extracted netlist."""
-    total = {net: 0.0 for net in INNER_NETS}
-    for pair, value in couplings(extracted).items():
-        for net in pair:
-            if net in total:
-                total[net] += value
-    return total
 
 
 # ---------------------------------------------------------------- twin capacitance

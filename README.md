@@ -2,14 +2,14 @@
 
 kakapo-sizer sizes, draws and characterises the column delta-sigma converter
 of a machine-vision imager on SKY130. The converter is the gain-corrected,
-path-switched modulator of Yap and Baker. This release holds the first cell,
-the clocked comparator, from its SPICE template through Magic layout to
-sign-off, and the lut command, which measures the kit's MOS devices for the
-sizers.
+path-switched modulator of Yap and Baker. This release holds the lut command,
+which measures the kit's MOS devices, and the first cell, the clocked
+comparator, sized from those tables and carried through Magic layout to
+sign-off.
 
 ## Commands
 
-The two commands below do all the set-up on a fresh machine. Each makes a
+The commands below do all the set-up on a fresh machine. Each makes a
 Python environment in .venv on first use.
 
 Build the comparator netlist and layout, and run its sign-off:
@@ -20,6 +20,13 @@ Build the gm/ID tables and Pelgrom coefficients of the four devices that
 the project uses into build/lut (doc/lut.rst):
 
     make lut
+
+Size the comparator from the tables into build/comparator
+(doc/comparator.rst). `make signoff` runs this first, then draws the sized
+cell, signs it off and compares the sizer's predictions with the sign-off
+figures through `kakapo-sizer predictions`:
+
+    make comparator
 
 Run the tests:
 
