@@ -121,8 +121,9 @@ tt.
 3.3 Sizes
 ---------
 
-The sizes of the CI run are in the following table. Widths are for one
-finger. All devices are pfet_01v8 and nfet_01v8.
+The sizes of the CI run of section 5 are in the following table. Its sizer
+took two passes of sizing and extraction. Widths are for one finger. All
+devices are pfet_01v8 and nfet_01v8.
 
 ============  ========================  ==========  ==========  =======
 group         devices                   W (um)      L (um)      fingers
@@ -212,10 +213,12 @@ run over the rings to 0.15 um from the cell edge, so an abutting cell keeps
 ------------
 
 The following table gives the three figures at each corner, on the netlist
-that Magic extracted from the layout of the sized cell. They come from one
-run of ``signoff run signoff/comparator.toml`` on 2026-12-22, after ``make
-comparator`` and ``make layout``. That run ended in SIGNOFF PASS, and the
-figures are copied from its build/signoff/comparator/spec/values.csv.
+that Magic extracted from the layout of the sized cell. They come from the
+signoff step of .ci/run on a fresh clone on 2026-12-22 (doc/ci_budget.rst),
+which runs ``signoff run signoff/comparator.toml`` after ``make comparator``
+and ``make layout``. That run ended in SIGNOFF PASS, and the figures are
+copied from its build/signoff/comparator/spec/values.csv. A run of the same
+commands in the working tree the same day gave the same figures.
 
 =========================  =======  ==========  ===========  ========
 figure                     tt       ss_hot      ff_cold      limit

@@ -60,7 +60,8 @@ axis           values                                           points
 VGS            0 to 1.8 V in 10 mV steps                        181
 VDS            0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.9, 1.2, 1.5,     10
                1.8 V
-VSB            0 to 0.6 V in 0.1 V steps, reverse bias          7
+VSB            0 to 0.6 V in 0.1 V steps, 0.8, 1.0, 1.2 V,       10
+               reverse bias
 L              0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2,    11, or 8 for
                3, 4 um, from the device's shortest              pfet_01v8_lvt
 W              one finger of the reference width, 1 um          1
@@ -169,7 +170,8 @@ at a given gm/ID.
 
 The coefficients of the four devices are in the following table. They come
 from the lut step of .ci/run on a fresh clone on 2026-12-22, on 2 cores
-(taskset -c 0,1), seed 11. A_VT,cc is the fit of the threshold at 100 nA x
+(taskset -c 0,1), seed 11, the run that also signed off the sized comparator
+(doc/ci_budget.rst). A_VT,cc is the fit of the threshold at 100 nA x
 W/L alone, which is the offset of a pair at that current density.
 
 =============  ===========  ==========  ===========  ==============
@@ -290,8 +292,8 @@ charts are not committed.
 6. CPU
 ======
 
-The lut step of the same run took 147.5 s of CPU and 81 s of wall time on
-2 cores, against 5 CPU-minutes in the plan. Of this, ngspice used 130.0 s
-and Python 15.9 s, and the rest was the start of make and Python. The build
-held 1 703 210 operating points, 11 670 a CPU-second. Each sweep process
-holds 10 DC sweeps of 181 points over 77 instances (56 for pfet_01v8_lvt).
+The lut step of the same run took 210.1 s of CPU and 115 s of wall time on
+2 cores, against 5 CPU-minutes in the plan. Of this, ngspice used 186.3 s
+and Python 22.1 s, and the rest was the start of make and Python. The build
+held 2 371 100 operating points, 11 380 a CPU-second. Each sweep process
+holds 10 DC sweeps of 181 points over 110 instances (80 for pfet_01v8_lvt).

@@ -4,10 +4,10 @@
 
 import itertools
 import math
-
-import numpy as np
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from . import kit as kits
 from .errors import KakapoError
