@@ -40,7 +40,9 @@ build/lut/lut.json: $(VENV)/installed $(wildcard src/kakapo_sizer/lut/*.py)
 
 comparator: $(SIZES)
 
-$(SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py
+# the sizer draws and extracts the cell, so the layout code is an input too
+$(SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard src/kakapo_sizer/layout/*.py) \
+          src/kakapo_sizer/templates/comparator.spice.j2
 	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 3m --t-decide 10n --cload 15f
 
 # ---------------------------------------------------------------- build
