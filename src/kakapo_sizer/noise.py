@@ -107,20 +107,11 @@ def trnoise(name, plus, minus, rms, period, strobe):
 
 def comparator_noise(values_csv, corner):
     """The comparator's input noise at one corner, in V rms, from signoff's values.csv."""
-    import csv
-    from pathlib import Path
-    try:
-        with open(values_csv, newline="") as handle:
-            rows = [row for row in csv.DictReader(handle) if row.get("row") == "input_noise"]
-    except FileNotFoundError:
-        raise KakapoError(f"no {values_csv}: run signoff on the comparator first") from None
-    found = [row for row in rows if (row.get("where") or "").split(",")[0].strip() == corner]
-    if len(found) != 1:
-        raise KakapoError(f"{Path(values_csv).name} gives input_noise {len(found)} times at {corner}, not once")
-    try:
-        value = float(found[0]["value"]) * 1e-6
-    except (KeyError, TypeError, ValueError):
-        raise KakapoError(f"{values_csv} gives input_noise at {corner} no number") from None
-    if not (math.isfinite(value) and value > 0):
+    from .predictions import read_values
+    found = read_values(values_csv)
+    if ("input_noise", corner) not in found:
+        raise KakapoError(f"{values_csv} gives input_noise 0 times at {corner}, not once")
+    value = found["input_noise", corner] * 1e-6
+    if value <= 0:
         raise KakapoError(f"{values_csv} gives input_noise at {corner} as {value!r}")
     return value

@@ -67,18 +67,23 @@ def measured_rows(report_path):
     status = report.get("checks", {}).get("spec", {}).get("status") if isinstance(report.get("checks"), dict) else None
     if status not in ("pass", "fail"):
         raise KakapoError(f"the sign-off report {report_path} has no spec check that ran (status {status!r})")
-    values = Path(report_path).parent / "spec" / "values.csv"
+    return read_values(Path(report_path).parent / "spec" / "values.csv")
+
+
+def read_values(values):
+    """{(row, corner): value} of signoff's spec/values.csv, where names the corner first."""
     try:
         with open(values, newline="") as handle:
             rows = list(csv.DictReader(handle))
     except FileNotFoundError:
-        raise KakapoError(f"the sign-off report has no {values}") from None
+        raise KakapoError(f"no {values}: run signoff on the cell first") from None
     found = {}
     for row in rows:
         try:
             key, value = (row["row"], row["where"].split(",")[0].strip()), float(row["value"])
         except (KeyError, AttributeError, TypeError, ValueError):
-            raise KakapoError(f"{values} holds a row that is not row, where and a number: {row}") from None
+            raise KakapoError(f"{values} holds a row that is not row, where and a number, so it gives no number: "
+                              f"{row}") from None
         if not math.isfinite(value):
             raise KakapoError(f"{values} gives {key} no finite value")
         if key in found and found[key] != value:

@@ -10,7 +10,7 @@ import numpy as np
 
 from ..errors import KakapoError
 from . import devices as grid
-from .table import rising_branch
+from .table import THRESHOLD_CURRENT, crossing, rising_branch
 
 
 # ---------------------------------------------------------------- convention
@@ -32,7 +32,6 @@ DIODE_AREA = 4.0                                    # um2
 DIODE_CURRENT = 0.5e-6                              # A
 CHECK_LIMIT = 0.20
 
-THRESHOLD_CURRENT = 100e-9                          # times W/L
 FORMAT = 1
 
 
@@ -106,16 +105,6 @@ def read(path, draws):
 # ---------------------------------------------------------------- extraction
 
 
-def threshold(vgs, current, target, name="a pair"):
-    """VGS where a rising current crosses target, by interpolation of its logarithm."""
-    logarithm = np.log(np.maximum(current, 1e-30))
-    start, end = rising_branch(logarithm)
-    goal = math.log(target)
-    if not logarithm[start] <= goal <= logarithm[end - 1]:
-        raise KakapoError(f"the current of {name} never crosses {target:.3g} A between {vgs[0]:g} and {vgs[-1]:g} V")
-    return float(np.interp(goal, logarithm[start:end], vgs[start:end]))
-
-
 def pair_sigmas(device, vgs, currents):
     """Per area: sigma of the VT difference in V and of the beta difference as a fraction."""
     draws = currents.shape[0]
@@ -123,7 +112,7 @@ def pair_sigmas(device, vgs, currents):
     for index, area in enumerate(AREAS):
         width, length = geometry(device, area)
         target = THRESHOLD_CURRENT * width / length
-        vt = np.array([[threshold(vgs, currents[draw, index, side], target, f"{device.name} {width:g}/{length:g}")
+        vt = np.array([[crossing(vgs, currents[draw, index, side], target, f"{device.name} {width:g}/{length:g}")
                         for side in range(2)]
                        for draw in range(draws)])
         # beta from the current at a fixed gate, with the VT part taken out

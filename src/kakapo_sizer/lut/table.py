@@ -80,16 +80,22 @@ def rising_branch(values):
     return start, end
 
 
+def crossing(vgs, current, target, name):
+    """VGS where a rising current crosses target, by interpolation of its logarithm."""
+    logarithm = np.log(np.maximum(current, SMALLEST))
+    start, end = rising_branch(logarithm)
+    goal = math.log(target)
+    if not logarithm[start] <= goal <= logarithm[end - 1]:
+        raise KakapoError(f"the current of {name} never crosses {target:.3g} A between {vgs[0]:g} and {vgs[-1]:g} V")
+    return float(np.interp(goal, logarithm[start:end], vgs[start:end]))
+
+
 def threshold_voltages(lengths, vgs, current):
     """VGS at 100 nA x W/L for each length, drain and body bias; current is per um of width."""
     result = np.empty(current.shape[:-1])
     for index in np.ndindex(result.shape):
-        curve = np.log(np.maximum(current[index], SMALLEST))
-        target = math.log(THRESHOLD_CURRENT / lengths[index[0]])
-        start, end = rising_branch(curve)
-        if not curve[start] <= target <= curve[end - 1]:
-            raise KakapoError(f"the current never crosses 100 nA x W/L at L = {lengths[index[0]]} um")
-        result[index] = np.interp(target, curve[start:end], vgs[start:end])
+        length = lengths[index[0]]
+        result[index] = crossing(vgs, current[index], THRESHOLD_CURRENT / length, f"L = {length:g} um")
     return result
 
 
