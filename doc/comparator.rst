@@ -196,8 +196,9 @@ the same capacitance to every other net within 1 % or 0.02 fF, which
 tests/test_layout.py checks. Before this, the sized cell had 0.3 fF more on
 drain_inn than on drain_inp and a systematic offset of +1.22 mV, above the
 1 mV overdrive of the decision-time bench. After it, the systematic offset
-with mismatch off was -0.015 mV, from signoff's own offset deck run with
-MC_MM_SWITCH at 0.
+with mismatch off was -0.015 mV. Both figures come from signoff's own
+offset deck of the extracted cell, run with ngspice and MC_MM_SWITCH at 0 on
+2026-12-22.
 
 Horizontal n-tap strips keep every p-diffusion within 10 um of an n-tap. A
 closed ring of substrate taps surrounds all devices, and an n-well ring with
