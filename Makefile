@@ -16,8 +16,9 @@ LUT_DEVICES := nfet_01v8,pfet_01v8,nfet_01v8_lvt,pfet_01v8_lvt
 LUT_CORNERS := tt,ss,ff
 
 SIZES       := build/comparator/sizes.toml
+COLUMN      := build/column/sizes.toml
 
-.PHONY: all signoff test lut comparator predictions netlist layout drc lvs pex spec studies clean
+.PHONY: all signoff test lut comparator column predictions netlist layout drc lvs pex spec studies clean
 
 all: signoff
 
@@ -44,6 +45,12 @@ comparator: $(SIZES)
 $(SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard src/kakapo_sizer/layout/*.py) \
           src/kakapo_sizer/templates/comparator.spice.j2
 	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 3m --t-decide 10n --cload 15f
+
+# the packet tables decide the column's sizes, so the decks are inputs too
+column: $(COLUMN)
+
+$(COLUMN): build/lut/lut.json $(wildcard src/kakapo_sizer/column/*.py) src/kakapo_sizer/templates/column_paths.spice.j2
+	$(PYTHON) -m kakapo_sizer column --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
 
 # ---------------------------------------------------------------- build
 
@@ -88,6 +95,7 @@ studies: lut
 	cd $(STUDIES) && OMP_NUM_THREADS=1 $(abspath $(PYTHON)) half_interleave.py > half_interleave.txt
 	cd $(STUDIES) && ngspice -b finger_width.sp > finger_width.txt
 	cd $(STUDIES) && $(abspath $(PYTHON)) lut_length_interpolation.py $(abspath build/lut) > lut_length_interpolation.txt
+	cd $(STUDIES) && $(abspath $(PYTHON)) column_paths.py runs > column_paths.txt
 
 clean:
 	rm -rf build

@@ -9,11 +9,14 @@ kakapo-sizer design review
 1. Scope
 ========
 
-This table carries the findings R1 to R10 of the design review of the
-column plan. Each row gives the failing case, its severity, the fix in the
-plan and the test or run that covers it. This release builds the comparator
-only. A finding whose part is not built yet names its planned test and says
-"not built yet". The project keeps such parts on signoff/pending.
+This document carries the findings R1 to R10 of the design review of the
+column plan, the cases S1 to S4 of the second review and the findings T1 to
+T5 of the third. Each row gives the failing case, its severity, the fix in
+the plan and the test or run that covers it. This release builds the
+comparator and sizes the column's transfer paths, capacitors and ladder
+(doc/column.rst). A finding whose part is not built yet names its planned
+test and says "not built yet". The project keeps such parts on
+signoff/pending.
 
 2. Findings of the first review
 ===============================
@@ -54,9 +57,11 @@ The findings and their state in this release are in the following table.
      - M14 near minimum size and driven through two phases, C_DUMMY
        dropped, 1 pF of MiM on each tap, a load that does not depend on the
        decision.
-     - Not built yet. Planned: the sizer's dVREF error report, compared once
-       with a ngspice run of the ladder and switched gate, and the gain and
-       INL rows.
+     - In part. The column sizer solves the ladder with a ngspice run of the
+       drawn ladder and the switched gate of M14, and reports dVREF within
+       0.234 % of its target at the three corners at 3 uA (doc/column.rst).
+       M14 is drawn like M5 (third review). The gain and INL rows are not
+       built yet.
    * - R4
      - A gain reference computed from the drawn unit counts follows a halved
        C_REF, so the fault is never caught.
@@ -89,9 +94,11 @@ The findings and their state in this release are in the following table.
      - major
      - A budget of 1e-3, L of 2 um or more for M5, M6 and M14, 6 pF buckets,
        gain-boosted sinks of at most 40 nS.
-     - Not built yet. Planned: the leak figure of the linearity bench,
-       compared once with a DC sweep of packet charge, and the DNL,
-       missing-code and offset rows.
+     - In part. The column sizer predicts the pfet leak from its tables and
+       compares it with a separate sweep of 11 bucket voltages. It sizes
+       each bucket at 12.8 pF to hold 4e-4 (doc/column.rst). The linearity
+       bench, the sinks and the DNL, missing-code and offset rows are not
+       built yet.
    * - R8
      - One bucket can take 291 fC in one cycle, 65 mV on 4.5 pF against a
        50 mV budget.
@@ -170,10 +177,11 @@ stays open on signoff/pending until the column shows it.
        rise was 0.1 %, so the case holds only for that placement.
      - major
      - Put the transfer switch between the packet capacitor and the source of
-       M5, M6 and M14, with each well tied to that node. M14 stays near
-       minimum size for the ladder (R3), so the case's fix is not taken.
-     - Not built yet. Planned: the gain row at every corner against
-       equation 12. Pending row column:spec:gain/channel_charge.
+       M5, M6 and M14, with each well tied to that node.
+     - In part. The column sizer's paths carry the switch at the source, and
+       its tables give a gain within 0.16 % of equation 12 at three corners
+       after the ladder solve (doc/column.rst). The gain row is not built
+       yet. Pending row column:spec:gain/channel_charge.
    * - S4
      - The one-sided feedback cannot count below zero, so at zero input a
        column with 6 mV of M5 and M6 mismatch reads 4 to 5 codes and its INL
@@ -206,3 +214,83 @@ command, and the others were not studied further.
 - With the +K/4 preload the code at zero input is 1, not 0.
 - The linearity bench draws no mismatch samples, so it cannot show S1, S2
   or S4. The mismatch bench must carry them.
+
+5. Findings of the third review
+===============================
+
+The third review read the revised transfer path: transfer pfets of
+L = 1 um, M14 drawn like M5, transfers of at least 45 ns, the state carried
+across the half switch, the sinks exchanged, the transfer switch at the pfet
+source and a pedestal. Its findings and their state in this release are in
+the following table. The column sizer's runs are those of doc/column.rst
+section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - T1
+     - The gate of M14 switches every cycle, so its floating source carries
+       C_s (E1 - E2) from one reference packet into the next. For 8/1 on
+       212 fF with 3.5 fF on the node, K is 90.59 fC in operation against
+       88.20 fC from static tables, 2.6 % of gain. The C_REF = C_LEFT option
+       was 3.6 to 3.7 % low at every corner.
+     - major
+     - The option is dropped. Reference tables come from whole cycles with
+       the gate switching and the node's wiring, the ladder is solved from
+       that K at each corner, and the node is kept small. The sizer also
+       ties the source of M14 to its gate in the load phases, because left
+       floating it made K after a 0 1.9 % smaller than in a run of ones.
+     - In part. The column sizer's whole-cycle reference runs at three
+       corners, with 3.5 fF of wiring on the source, give K within 0.015 %
+       over the pattern and a gain within 0.16 % of equation 12 after the
+       ladder solve. studies/column_paths.py shows the memory with the
+       source floating. The gain row is not built yet.
+   * - T2
+     - Raising the gates of M14 to 0.77 and 1.20 V cuts K by 1.8 to 2.0 %
+       and shifts the curve by 6.6 to 12 LSB. Raising M5 puts its gate at
+       1.25 to 1.30 V in the second half, and gain-offset mode shifts by
+       -4.6 to -10.8 LSB against 4.
+     - major
+     - The papercheck rows run the polarity that lowers the gate. The
+       raising polarity is run too, printed under its own names, and listed
+       as a kakapo:miss row where it misses.
+     - Not built yet. Rule for the papercheck bench: the 0.25 V source
+       lowers the gate of M5 or M14, and the raising polarity is printed
+       apart and never judged by the papercheck rows.
+   * - T3
+     - After a 0 the drain of M14 is left at 0 V, and at the next 1 it takes
+       C_D x 0.22 V from the bucket once a run of ones. With 1 fF this is an
+       INL of 1.74 LSB in the loop model, 3.1 LSB at 2.5 fF.
+     - major
+     - The drain is reset to VCM in PHI1, not in PHI3, and counts against
+       the 1 fF rule.
+     - In part. The reference path resets the drain in PHI1, and the
+       sizer's reference runs carry 1 fF on it with runs of ones and zeros.
+       K varies by at most 0.015 % over the pattern at the three corners.
+       The model_agreement and INL rows are not built yet.
+   * - T4
+     - A half needs 481.3 counts at 0.8 V. A 4/1 pair at 3 sigma with a
+       pedestal of 13 needs 506.9, so a gain above +1.06 % clips the top.
+     - major
+     - The column sizer closes the budget with the lut's A_VT and its loop
+       model, by full scale at 0.92 N, a larger M5 and M6, or a faster path
+       switch.
+     - Not built yet. The sizer chose M5 and M6 of 12 um2 for their bow,
+       which gives 4.33 mV of threshold sigma, 5.2 counts. The loop model
+       of part 2 closes the budget.
+   * - T5
+     - The slope of a 4/1 packet falls 1 % by 1.0 V at tt. Over 0.25 to
+       1.05 V it bows 1.5 LSB at tt and 1.8 at ss, and at ss -40 C 5.8 LSB.
+     - minor
+     - The top of the gate window is set from the packet tables. The ss
+       -40 C crossing is run and listed with its INL.
+     - In part. The sizer's tables find no step 1 % below the chord up to
+       1.05 V at tt, ss_hot and ff_cold, and predict a bow of 1.27 to
+       1.62 LSB over 0.2 to 1.05 V. The crossing is not run
+       (kakapo:study:crossings).

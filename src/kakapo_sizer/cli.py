@@ -114,6 +114,48 @@ def comparator_command(topology, sigma_os, t_decide, cload, cm, overdrive, fclk,
     click.echo(f"wrote {Path(out) / 'comparator'}")
 
 
+# ---------------------------------------------------------------- column
+
+
+@main.command("column")
+@click.option("--bits", default="10", show_default=True, help="resolution, N = 2^bits cycles")
+@click.option("--fs", default="0.8", show_default=True, help="full-scale differential input, V")
+@click.option("--fclk", default="20e6", show_default=True, help="master clock, Hz")
+@click.option("--mode", default="gain-offset", show_default=True, help="gain-offset or gain-only")
+@click.option("--pdk", default="sky130A", show_default=True, help="process kit under PDK_ROOT")
+@click.option("--lut", "lut_folder", default=None, help="folder of the lut build (default: OUT/lut)")
+@click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False), help="build folder")
+@click.option("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: every core this process may use)")
+def column_command(bits, fs, fclk, mode, pdk, lut_folder, out, jobs):
+    """Size the column's transfer paths, capacitors and ladder from packet tables into OUT/column."""
+    import json
+    from .column import report, sizer, spec as column_spec
+    from .units import parse
+    try:
+        try:
+            resolution = int(bits)
+        except ValueError:
+            raise KakapoError(f"--bits {bits!r} is not a whole number") from None
+        spec = column_spec.ColumnSpec(bits=resolution, fs=parse(fs, "--fs"), fclk=parse(fclk, "--fclk"), mode=mode,
+                                      pdk=pdk, lut=lut_folder or str(Path(out) / "lut")).checked()
+        kit.resolve(pdk)
+        jobs = len(os.sched_getaffinity(0)) if jobs is None else jobs
+        if jobs < 1:
+            raise KakapoError(f"--jobs {jobs} is not a positive count")
+        with staged(Path(out) / "column") as scratch:
+            result = sizer.size_column(spec, scratch / "runs", jobs=jobs)
+            found = report.record(result)
+            (scratch / "sizes.toml").write_text(report.sizes_toml(result))
+            (scratch / "predictions.json").write_text(json.dumps(found, indent=2) + "\n")
+            (scratch / "tables.json").write_text(json.dumps(report.tables(result)) + "\n")
+            (scratch / "sizing.txt").write_text(report.report(result))
+            (scratch / "column_paths.spice").write_text(result.paths)
+    except KakapoError as error:
+        fail(error)
+    click.echo(report.report(result), nl=False)
+    click.echo(f"wrote {Path(out) / 'column'}")
+
+
 # ---------------------------------------------------------------- predictions
 
 

@@ -1,0 +1,357 @@
+.. =============================================================================
+.. column.rst  datasheet of the column as far as it is sized
+.. =============================================================================
+
+==========================================
+Column converter, transfer paths and ladder
+==========================================
+
+1. Design
+=========
+
+The column converts the difference of a pixel's reset and image levels with
+the gain-corrected, path-switched delta-sigma modulator of Yap and Baker
+("Gain Error Correction for CMOS Image Sensor using Delta-Sigma Modulation",
+section IV). This datasheet covers the part that the rest of the column
+depends on. It holds the two signal paths, the reference path, the unit
+counts of the capacitors and the resistor ladder. The switches, sinks, bucket
+exchange, pedestal, local logic and loop model follow in part 2 of the column
+sizer. Nothing of the column is drawn or signed off yet.
+
+A signal path precharges its packet capacitor to VDD and then discharges it
+through a transfer pfet whose gate holds the input. The pfet conducts until
+its source nears the gate plus its threshold, so the packet is about
+C (VDD - V_gate - Vth) and ends on a subthreshold tail. The transfer switch
+sits between the capacitor and the pfet's source, and the pfet's n-well is
+tied to that source (second review, case S3). The switch is a transmission
+gate of an lvt nfet and a standard pfet of equal width. The lvt nfet stays on
+up to a higher source voltage than a standard one, so the channel charges of
+the two devices cancel over more of the input range.
+
+The reference path is drawn like a signal path with twice the capacitor, M14
+twice as wide as M5 and a transfer gate of twice the width. It delivers two
+packets each cycle, the first with VREF1 on the gate of M14 and the second
+with VREF2. After a decision of 1 the first goes to the bucket of the image
+path and the second to the bucket of the reset path, so the bucket
+difference moves by K = C_REF (VREF1 - VREF2). After a 0 both go to VSS. The
+drain of M14 returns to VCM in PHI1 (third review, T3). The source of M14 is
+tied to its gate while C_REF precharges, so every packet starts from the same
+charge on that node (section 7.2).
+
+The ladder is one res_xhigh_po string from VDD to VSS with taps at VREF1,
+VREF2, VCM and the two preload taps VCM + d and VCM - d. Each tap carries
+MiM decoupling against the kick of the reference packets.
+
+2. Phases
+=========
+
+A modulator cycle is four periods of the 20 MHz master clock. Each phase lies
+inside 2.5 ns of non-overlap on either side, so every transfer lasts 45 ns.
+The work of each phase is in the following table.
+
+=======  ============================================  ==========================================
+phase    reference path                                signal paths
+=======  ============================================  ==========================================
+PHI1     C_REF precharges, VREF1 on the gate of M14,   hold
+         source of M14 to its gate, drain to VCM
+PHI2     first packet through M14                      C_LEFT and C_RIGHT precharge
+PHI3     C_REF precharges, VREF2 on the gate of M14,   transfer through M5 and M6
+         source of M14 to its gate
+PHI4     second packet through M14                     hold
+=======  ============================================  ==========================================
+
+The gate of M14 is driven through M15 for the whole of PHI1 and PHI2 and
+through M16 for PHI3 and PHI4. The packet benches of section 4 drive these
+phases as PWL sources.
+
+3. Ports
+========
+
+The template src/kakapo_sizer/templates/column_paths.spice.j2 writes three
+subcircuits from kit devices only, with every finger and every MiM unit its
+own instance and no m= multiplier. The ports of the signal path are in the
+following table.
+
+===========  =========  ===============================================
+port         direction  function
+===========  =========  ===============================================
+precharge_b  input      low precharges C_packet to vdd
+transfer     input      high closes the transfer gate
+transfer_b   input      complement of transfer
+input        input      gate of M5, the image or reset level
+bucket       inout      the bucket that the packet goes into
+vdd          supply     1.8 V
+vss          supply     ground
+===========  =========  ===============================================
+
+The ports of the reference path are in the following table.
+
+=============================  =========  ===========================================
+port                           direction  function
+=============================  =========  ===========================================
+precharge, precharge_b         input      high precharges C_REF and ties the source
+                                          of M14 to its gate
+transfer, transfer_b           input      high closes the transfer gate
+first, first_b                 input      high puts VREF1 on the gate of M14 (M15)
+second, second_b               input      high puts VREF2 on the gate of M14 (M16)
+to_image, to_image_b           input      high steers the drain to image_bucket
+to_reset, to_reset_b           input      high steers the drain to reset_bucket
+to_dump, to_dump_b             input      high steers the drain to vss
+drain_reset, drain_reset_b     input      high returns the drain to vcm
+vref1, vref2, vcm              input      ladder taps
+image_bucket, reset_bucket     inout      the two buckets
+vdd, vss                       supply     1.8 V and ground
+=============================  =========  ===========================================
+
+The ladder subcircuit has the ports vref1, vref2, vcm_high, vcm, vcm_low,
+vdd and vss.
+
+4. Sizing
+=========
+
+4.1 Method
+----------
+
+``kakapo-sizer column`` sizes the part from packet tables that ngspice
+measures at tt 27 C, ss 85 C and ff -40 C. The Python interface is
+``size_column(ColumnSpec(...))`` in kakapo_sizer.column.sizer. CI and
+``make column`` run the following command.
+
+::
+
+    kakapo-sizer column --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
+
+The command writes sizes.toml, predictions.json, sizing.txt (the equations
+with their values), tables.json (every measured table) and
+column_paths.spice into build/column. A bad --bits, --fs, --fclk or --mode,
+a value that does not parse, a missing lut or an unknown kit ends the
+command with a message and writes nothing there. --bits runs from 6 to 10,
+because a leak of 1e-3 a cycle forgets the bucket state within about 1000
+cycles. --fs runs from 0.2 to 0.8 V. --fclk may not leave a transfer under
+45 ns, so it may not exceed 20 MHz.
+
+The sizer works in four steps.
+
+1. Screen. A signal table at one bucket voltage (0.25 V) for each M5 of 4, 8
+   or 12 fingers of 1/1 um and each transfer gate of 2, 3, 4 or 6 um at
+   L = 0.15 um, at the three corners. The sizer keeps the candidate whose
+   worst bow over the corners is least. A candidate within 1 LSB at every
+   corner would be preferred, the larger M5 first, but none is.
+2. Tables. For the chosen paths, the signal table over 18 gates from 0.2 to
+   1.05 V and 5 bucket voltages from 0.12 to 0.38 V, and whole-cycle
+   reference runs at buckets of 0.12, 0.25 and 0.38 V. Each reference run
+   holds 2 settling cycles and the decision pattern 1 0 1 1 1 0 0 1 0 1 1 0,
+   with the gate of M14 switching as in operation and 3.5 fF on the source
+   and 1 fF on the drain of M14 for the wiring that layout will add.
+3. Bucket. Each bucket is made large enough that the transfer leak stays
+   within its share of 4e-4, and never smaller than the 6 pF that the ripple
+   needs.
+4. Ladder. The step dVREF is solved from the operating K at each corner,
+   centring the three gain errors. The middle segment is then scaled until a
+   ngspice run of the drawn ladder with the switched M14 gives that step at
+   tt. The sizer takes the first ladder current of 2, 3 or 4 uA whose step
+   stays within 0.3 % of the target at every corner.
+
+4.2 Equations
+-------------
+
+Equation 12 of Yap and Baker, as section 3.3 of the architecture reads it,
+gives the gain G = N (C_LEFT + C_RIGHT) / (2 C_REF dVREF) counts/V. The
+specification places full scale at 0.94 N, so G = 0.94 x 1024 / 0.8 V =
+1203.2 counts/V and dVREF = 425.53 mV for the unit counts of section 5. A
+unit test reproduces 1203.2 counts/V within 0.2 % from the unit counts and
+the resistances of the drawn ladder by hand. From the tables the sizer
+predicts at each corner the figures in the following table.
+
+===============  =====================================================================
+figure           equation
+===============  =====================================================================
+slope            chord of the signal packet Q(V_gate) from 0.2 to 1.05 V at 0.25 V
+K                mean of Q(VREF2) - Q(VREF1) over the decisions of 1 after settling
+gain             G = N slope / K, then scaled by the step of the drawn ladder
+bow              largest distance of Q(V_gate) from its chord, over slope / G
+window top       highest gate below which no 50 mV step is 1 % weaker than the chord
+leak             a = (|dQ/dV_b| of a signal packet + 0.5 |dQ/dV_b| of the
+                 reference pair) / C_BUCK, the reference pair after half the cycles
+bucket span      VCM +/- half the largest charge of one cycle, +/- K / C_BUCK
+current          (2 supply charges of a signal packet at mid-scale + the supply
+                 charge of a reference cycle) / 200 ns + the ladder current
+tail             what the end voltage still moves in the last 5 ns of a transfer
+===============  =====================================================================
+
+The supply charges are integrals of the VDD current over one cycle of each
+bench, so the current is the precharge charge a cycle. A unit test compares
+the supply charge of one signal packet at a gate of 0.6 V with the hand
+figure C_packet (1.8 - 0.6 - 0.40) V within 25 %. The sizer compares the
+leak of the tables at a gate of 0.6 V with a separate run of 11 bucket
+voltages at that gate, and fails past 25 %.
+
+5. Sizes
+========
+
+The sizes are those of the run named in section 6. The devices and units are
+in the following table.
+
+======================  =========================================  ===============
+element                 size                                       value
+======================  =========================================  ===============
+M5, M6                  pfet_01v8_lvt, 12 fingers of 1/1 um        12 um2 each
+M14                     pfet_01v8_lvt, 24 fingers of 1/1 um        24 um2
+transfer gate, signal   nfet_01v8_lvt 3/0.15 and pfet_01v8 3/0.15
+transfer gate, ref.     two fingers of each of the above
+precharge               pfet_01v8 1/0.15
+source reset of M14     nfet_01v8 1/0.15, source to gate
+M15, M16, steering      nfet_01v8 and pfet_01v8 1/0.15 each        provisional
+C_LEFT, C_RIGHT         2 cap_mim_m3_1 units of 5 x 5 um           106.09 fF each
+C_REF                   4 units                                    212.18 fF
+C_BUCKL, C_BUCKR        241 units each                             12.784 pF each
+tap decoupling          19 units on each of the five taps          1.008 pF each
+======================  =========================================  ===============
+
+The switches marked provisional are sized in part 2 for settling at
+ss_hot. The ladder runs at 3 uA. Its segments are in the following table,
+each piece a res_xhigh_po body and the pieces in series.
+
+===============  =========  =========  ======  ============  ========
+segment          voltage    width um   pieces  length um     bodies
+===============  =========  =========  ======  ============  ========
+vdd_vref1        850.0 mV   2.85       8       49.410        1
+vref1_vref2      440.6 mV   2.85       5       41.435        1
+vref2_vcm_high   288.5 mV   2.85       3       44.720        1
+vcm_high_vcm     0.883 mV   5.73       1       1.580         2
+vcm_vcm_low      0.883 mV   5.73       1       1.580         2
+vcm_low_vss      219.1 mV   2.85       3       33.945        1
+===============  =========  =========  ======  ============  ========
+
+The taps are VREF1 = 0.950 V, VREF2 = 0.509 V, VCM = 0.220 V and the preload
+taps at VCM +/- 0.883 mV, d = K / (8 C_BUCK). The solved dVREF of 440.6 mV
+is 3.5 % above the 425.5 mV of equation 12, because the slope of a signal
+packet carries the channel charge of its transfer gate while K does not
+(section 7.1).
+
+6. Predicted figures
+====================
+
+The figures of this section come from one run of ``make column`` on
+2026-12-23 on this machine with 8 ngspice runs at once, which took 3 min 8 s
+of wall time and 8.4 CPU-minutes. The predictions at each corner are in the
+following table.
+
+=====================  ==========  ==========  ==========  ===================
+figure                 tt          ss_hot      ff_cold     limit
+=====================  ==========  ==========  ==========  ===================
+gain error             -0.08 %     +0.16 %     -0.15 %     +/-3 % (gain row)
+bow                    1.48 LSB    1.27 LSB    1.62 LSB    2 LSB (INL row)
+window top             1.05 V      1.05 V      1.05 V      1.05 V
+leak a                 3.92e-4     4.00e-4     3.84e-4     4e-4 (pfet share)
+bucket span            0.199 to    0.199 to    0.200 to
+                       0.241 V     0.241 V     0.240 V
+K                      91.67 fC    91.93 fC    91.12 fC
+K range over pattern   0.011 %     0.009 %     0.015 %
+dVREF error            -0.012 %    -0.190 %    +0.234 %    0.3 %
+packet current         2.70 uA     2.77 uA     2.54 uA
+packets and ladder     5.70 uA     5.77 uA     5.54 uA     10 uA (whole column)
+tail, last 5 ns        9.2 LSB     10.0 LSB    8.1 LSB
+=====================  ==========  ==========  ==========  ===================
+
+The bow of each candidate of the screen, worst over the three corners, is
+in the following table.
+
+==========  ==========  ==========  ==========  ==========
+M5          gate 2 um   gate 3 um   gate 4 um   gate 6 um
+==========  ==========  ==========  ==========  ==========
+4 x 1/1     3.82 LSB    3.19 LSB    2.98 LSB    3.04 LSB
+8 x 1/1     2.49 LSB    1.74 LSB    1.86 LSB    2.68 LSB
+12 x 1/1    2.14 LSB    1.62 LSB    2.29 LSB    3.55 LSB
+==========  ==========  ==========  ==========  ==========
+
+The separate leak run gave 2.412 fF of |dQ/dV_b| at a gate of 0.6 V, against
+2.412 fF from the tables. The threshold sigma of M5 against M6 is
+A_VT / sqrt(W L) = 14.99 mV um / sqrt(12 um2) = 4.33 mV, or 5.2 counts. The
+sigma of the gain from the capacitors and the ladder is 0.178 %, of which
+0.065 % is the MiM ratio and 0.166 % the ladder ratio, against the 0.5 % of
+the gain spread row.
+
+No prediction lies past the limit of its row. The bow is a prediction of
+the INL row from the signal path alone.
+
+7. Findings of the sizing
+=========================
+
+7.1 Transfer switch and bow
+---------------------------
+
+The transfer gate sets the linearity, not M5. With M5 of 12 x 1/1 um the
+sized gate bows 1.48 LSB at tt, and an ideal 1 kOhm switch in its place
+bows 0.66 LSB (studies/column_paths.py, run on 2026-12-23). The channel
+charge of the gate at the end of a transfer is shared between the packet
+capacitor, which the next precharge refills, and the source node. It
+therefore enters the packet, and it changes where one of the two devices
+turns off. A gate of equal lvt nfet and pfet widths cancels most of it. The
+best candidate misses the 1 LSB that this sizer allots to the bow, half of
+the INL row, and leaves 0.38 LSB of the INL row for everything else at
+ff_cold. The same charge raises the slope of a signal packet to 111 fF on a
+106 fF capacitor, which is why dVREF is solved 3.5 % above equation 12.
+
+7.2 Source of M14
+-----------------
+
+The source node of M14 floats between packets. With it left floating, the
+first packet after a 0 started from a different charge than the first
+packet after a 1, because the drain comes back to VCM from VSS instead of
+from the bucket. K after a 0 was 1.9 % smaller than in a run of ones
+(studies/column_paths.py, run on 2026-12-23). Through the density of zeros
+this bends the transfer curve by several LSB. Tying the source to VSS in the
+load phases removes the memory, but K is then 38 % larger than with the
+source tied to the gate, through the gate to well capacitance of M14. Tying it to the gate of M14, which M15 or M16 then
+holds, removes the memory (K varies by 0.01 % over the pattern) and leaves K
+within 1.5 % of C_REF dVREF. The charge that the source gives up goes into
+the taps every cycle whatever the decision, so the ladder solve includes it.
+
+7.3 Leak and buckets
+--------------------
+
+At the worst corner the packets of one cycle change by 5.11 fF of charge per
+volt of bucket. On the 6 pF of the plan this is a leak of 8.5e-4, twice the
+pfet share of 4e-4. A pfet cascode between M5 and the bucket would need its gate below
+VSS, because M5 ends near 0.6 V of source at the lowest gate of 0.2 V. The
+sizer therefore takes the larger bucket, 241 units of 53 fF on each side,
+about 6400 um2 of MiM each. The reference pair now gives half of the leak.
+
+7.4 Ladder
+----------
+
+With M14 of 24 fingers, a ladder of 2 uA held dVREF within 0.33 % of its
+target at the ss_hot and ff_cold corners, past the 0.3 % limit. The switched
+gate of M14 loads the middle segment, and its share moves with the resistor
+corners. At 3 uA the error is 0.234 % at worst. The tile's buffered VREF
+lines of architecture section 3.7 are not needed for this figure.
+
+7.5 Gate window and tail
+------------------------
+
+No 50 mV step of the signal table falls 1 % below the chord's slope up to
+1.05 V at any of the three corners, so the whole input window of the
+specification is used (third review, T5). A transfer is still on its tail
+at 45 ns. Its end voltage moves 6.8 to 8.3 mV in the last 5 ns, about 2 LSB
+a nanosecond of phase length. Every packet sees the same phase length from
+the same clock, so this moves the signal and reference slopes together.
+
+8. Open points
+==============
+
+The following points are not sized or not checked in this part.
+
+- The column is not drawn. The wiring on the nodes of M14 is the fixed
+  3.5 fF and 1 fF of section 4.1, not an extraction.
+- No mismatch is drawn in the packet tables. The gain sigma of section 6
+  is a hand figure from the kit's mismatch coefficients.
+- The switches other than the transfer gates are provisional 1/0.15 um
+  devices.
+- The current row holds the whole column. The packets and ladder take 5.5 to
+  5.8 uA, which leaves 4.2 uA for two comparators, the sinks and the logic.
+  The signed-off comparator alone draws 3.26 uA at 5 MHz (doc/comparator.rst).
+- The headroom of the third review (T4), the loop model, the corner
+  crossings and the ss -40 C bow of T5 are not run.
+- Every column:spec row stays on signoff/pending until the column is
+  measured after extraction.

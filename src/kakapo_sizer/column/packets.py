@@ -1,0 +1,255 @@
+# =============================================================================
+# packets.py  measured packet tables of the transfer paths
+# =============================================================================
+
+import re
+
+import numpy as np
+
+from .. import spice
+from ..errors import KakapoError
+
+
+# ---------------------------------------------------------------- conditions
+# a cycle of four master periods, each phase inside 2.5 ns of non-overlap
+#   PHI1  reference precharge, VREF1 on M14, drain to VCM, bench bucket reset
+#   PHI2  first reference packet, signal precharge
+#   PHI3  reference precharge, VREF2 on M14, signal packet
+#   PHI4  second reference packet
+
+GATES        = tuple(np.round(np.arange(0.20, 1.0501, 0.05), 3))
+BUCKETS      = (0.12, 0.185, 0.25, 0.315, 0.38)
+FINE_BUCKETS = tuple(np.round(np.linspace(0.12, 0.38, 11), 4))
+BENCH_BUCKET = 6e-12                # F, the bench's bucket capacitors
+TAIL         = 5e-9                 # s, the end of a transfer against this much earlier
+SPICEINIT    = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+MASTER       = 50e-9                # s, master period of the specification
+NON_OVERLAP  = 2.5e-9               # s
+
+# drawn capacitance that layout adds on the nodes of M14, before extraction
+# (third review, T1 and T3)
+SOURCE_WIRING = 3.5e-15
+DRAIN_WIRING  = 1.0e-15
+
+# decisions of the whole-cycle reference run: runs of ones and of zeros
+PATTERN = (1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0)
+SETTLE  = 2                         # cycles before the pattern, all ones
+
+
+def window(start, end):
+    """A phase from start to end, inside its non-overlap."""
+    return start + NON_OVERLAP, end - NON_OVERLAP
+
+
+def phases(master=MASTER):
+    return {index: window(master * (index - 1), master * index) for index in (1, 2, 3, 4)}
+
+
+def pulse(name, node, spans, cycles, high=1.8, low=0.0, period=4 * MASTER, edge=0.1e-9):
+    """A PWL source high in the given spans of every cycle."""
+    points = [(0.0, low)]
+    for cycle in range(cycles):
+        for start, end in spans:
+            first, last = cycle * period + start, cycle * period + end
+            points += [(first, low), (first + edge, high), (last, high), (last + edge, low)]
+    text = " ".join(f"{time * 1e9:.3f}n {value:g}" for time, value in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def complement(name, node, spans, cycles, **keywords):
+    return pulse(name, node, spans, cycles, high=0.0, low=1.8, **keywords)
+
+
+
+
+# ---------------------------------------------------------------- signal table
+
+
+def signal_deck(kit, corner, temperature, paths, gates=GATES, buckets=BUCKETS, name="signal", master=MASTER):
+    """Two cycles a point; the second cycle's packet is the table's."""
+    phi, period = phases(master), 4 * master
+    lines = [f"* {name} packet table at {corner}",
+             f".lib {kit.models} {corner}", f".temp {temperature:g}", ".include paths.spice", "",
+             "Vdd vdd 0 1.8", "Vss vss 0 0",
+             complement("Vprecharge", "precharge_b", [phi[2]], 2, period=period),
+             pulse("Vtransfer", "transfer", [phi[3]], 2, period=period),
+             complement("Vtransferb", "transfer_b", [phi[3]], 2, period=period),
+             pulse("Vreset", "reset", [phi[1]], 2, high=1.0, period=period),
+             "Vinput input 0 0.6", "Vlevel level 0 0.22",
+             f"Cbucket bucket 0 {BENCH_BUCKET:g}",
+             "Sreset bucket level reset 0 bench_switch",
+             ".model bench_switch sw vt=0.5 vh=0 ron=10 roff=1e15",
+             "xdut precharge_b transfer transfer_b input bucket vdd vss signal_packet",
+             "", ".control"]
+    start, end = period + phi[3][0] - 1e-9, period + phi[3][1] + 1e-9
+    for bucket in buckets:
+        for gate in gates:
+            lines += [f"alter Vlevel dc = {bucket:g}", f"alter Vinput dc = {gate:g}",
+                      f"tran 0.2n {2 * period * 1e9:g}n",
+                      f"meas tran before find v(bucket) at={start * 1e9:g}n",
+                      f"meas tran after find v(bucket) at={end * 1e9:g}n",
+                      f"meas tran ending find v(xdut.source) at={(end - 1.5e-9) * 1e9:g}n",
+                      f"meas tran earlier find v(xdut.source) at={(end - 1.5e-9 - TAIL) * 1e9:g}n",
+                      "let cumulative = -integ(i(Vdd))",
+                      f"meas tran start find cumulative at={period * 1e9:g}n",
+                      f"meas tran finish find cumulative at={2 * period * 1e9:g}n",
+                      f"let packet = {BENCH_BUCKET:g} * (after - before)",
+                      "let drawn = finish - start",
+                      f"echo row {bucket:g} {gate:g} $&ending $&packet $&earlier $&drawn"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+ROW = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def rows(log, expected):
+    """(bucket, gate, end voltage, packet charge, end voltage TAIL earlier, supply charge) rows.
+
+    A missing or garbled row is refused.
+    """
+    found = []
+    for line in log.splitlines():
+        if line.startswith("row"):
+            match = ROW.match(line)
+            if not match:
+                raise KakapoError(f"the packet table printed a garbled row: {line.strip()!r}")
+            try:
+                found.append(tuple(float(value) for value in match.groups()))
+            except ValueError:
+                raise KakapoError(f"the packet table printed a row without numbers: {line.strip()!r}") from None
+    if len(found) != expected:
+        raise KakapoError(f"the packet table printed {len(found)} rows, not {expected}")
+    if not np.all(np.isfinite(np.array(found))):
+        raise KakapoError("the packet table printed a value that is not a finite number")
+    return np.array(found)
+
+
+def signal_table(kit, corner, temperature, paths, folder, gates=GATES, buckets=BUCKETS, name="signal",
+                 master=MASTER):
+    """Gates, buckets, and end voltage, packet charge, tail and supply charge over [bucket, gate]."""
+    deck = signal_deck(kit, corner, temperature, paths, gates, buckets, name, master)
+    log = spice.run(deck, folder, name, files={".spiceinit": SPICEINIT, "paths.spice": paths})
+    data = rows(log, len(gates) * len(buckets)).reshape(len(buckets), len(gates), 6)
+    return {"gates": np.array(gates), "buckets": np.array(buckets), "end": data[:, :, 2], "charge": data[:, :, 3],
+            "tail": data[:, :, 4] - data[:, :, 2], "supply": data[:, :, 5]}
+
+
+# ---------------------------------------------------------------- reference cycles
+
+
+def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, pattern=PATTERN,
+                   source_wiring=SOURCE_WIRING, drain_wiring=DRAIN_WIRING, ladder=False, master=MASTER):
+    """Whole cycles with the gate of M14 switching as in operation, packets steered by the pattern."""
+    phi, period = phases(master), 4 * master
+    decisions = (1,) * SETTLE + tuple(pattern)
+    cycles = len(decisions)
+    ones = [index for index, value in enumerate(decisions) if value]
+    zeros = [index for index, value in enumerate(decisions) if not value]
+
+    def steered(name, node, phases, chosen, invert=False):
+        """High in the given phases of the chosen cycles only."""
+        low, high = (1.8, 0.0) if invert else (0.0, 1.8)
+        points = [(0.0, low)]
+        for cycle in chosen:
+            for phase in phases:
+                start, end = cycle * period + phi[phase][0], cycle * period + phi[phase][1]
+                points += [(start, low), (start + 0.1e-9, high), (end, high), (end + 0.1e-9, low)]
+        text = " ".join(f"{time * 1e9:.3f}n {value:g}" for time, value in points)
+        return f"{name} {node} 0 pwl({text})"
+
+    lines = [f"* reference packet cycles at {corner}",
+             f".lib {kit.models} {corner}", f".temp {temperature:g}", ".include paths.spice", "",
+             "Vdd vdd 0 1.8", "Vss vss 0 0",
+             *(["xladder vref1 vref2 vcm_high vcm vcm_low vdd vss ladder"] if ladder else
+               [f"Vvref1 vref1 0 {vref1:.6g}", f"Vvref2 vref2 0 {vref2:.6g}", f"Vvcm vcm 0 {vcm:g}"]),
+             pulse("Vprecharge", "precharge", [phi[1], phi[3]], cycles, period=period),
+             complement("Vprechargeb", "precharge_b", [phi[1], phi[3]], cycles, period=period),
+             pulse("Vtransfer", "transfer", [phi[2], phi[4]], cycles, period=period),
+             complement("Vtransferb", "transfer_b", [phi[2], phi[4]], cycles, period=period),
+             # the gate is driven for the load phase and the transfer after it
+             pulse("Vfirst", "first", [(phi[1][0], phi[2][1])], cycles, period=period),
+             complement("Vfirstb", "first_b", [(phi[1][0], phi[2][1])], cycles, period=period),
+             pulse("Vsecond", "second", [(phi[3][0], phi[4][1])], cycles, period=period),
+             complement("Vsecondb", "second_b", [(phi[3][0], phi[4][1])], cycles, period=period),
+             steered("Vimage", "to_image", [2], ones), steered("Vimageb", "to_image_b", [2], ones, True),
+             steered("Vreset", "to_reset", [4], ones), steered("Vresetb", "to_reset_b", [4], ones, True),
+             # after a 0 both packets go to vss
+             steered("Vdump", "to_dump", [2, 4], zeros), steered("Vdumpb", "to_dump_b", [2, 4], zeros, True),
+             pulse("Vdrain", "drain_reset", [phi[1]], cycles, period=period),
+             complement("Vdrainb", "drain_reset_b", [phi[1]], cycles, period=period),
+             pulse("Vbench", "bench_reset", [phi[1]], cycles, high=1.0, period=period),
+             f"Vlevel level 0 {bucket:g}",
+             f"Cimage image 0 {BENCH_BUCKET:g}", f"Creset reset 0 {BENCH_BUCKET:g}",
+             "Simage image level bench_reset 0 bench_switch", "Sreset reset level bench_reset 0 bench_switch",
+             ".model bench_switch sw vt=0.5 vh=0 ron=10 roff=1e15",
+             f"Csource xdut.source 0 {source_wiring:g}", f"Cdrain xdut.drain 0 {drain_wiring:g}",
+             "xdut precharge precharge_b transfer transfer_b first first_b second second_b to_image to_image_b "
+             "to_reset to_reset_b to_dump to_dump_b drain_reset drain_reset_b vref1 vref2 vcm image reset "
+             "vdd vss reference_packet", "", ".control", f"tran 0.2n {cycles * period * 1e9:g}n",
+             # meas integ over a window is unreliable here, so integrate once and difference
+             "let drawn = -integ(i(Vdd))"]
+    for cycle in range(cycles):
+        base = cycle * period
+        for label, node, phase in (("first", "image", 2), ("second", "reset", 4)):
+            start, end = base + phi[phase][0] - 1e-9, base + phi[phase][1] + 1e-9
+            lines += [f"meas tran b{cycle}{label} find v({node}) at={start * 1e9:g}n",
+                      f"meas tran a{cycle}{label} find v({node}) at={end * 1e9:g}n",
+                      f"let q{cycle}{label} = {BENCH_BUCKET:g} * (a{cycle}{label} - b{cycle}{label})"]
+        lines += [f"meas tran s{cycle} find drawn at={base * 1e9:g}n",
+                  f"meas tran e{cycle} find drawn at={(base + period) * 1e9:g}n",
+                  f"let d{cycle} = e{cycle} - s{cycle}",
+                  f"echo cycle {cycle} {decisions[cycle]} $&q{cycle}first $&q{cycle}second $&d{cycle}"]
+    if ladder:
+        # the mean step over the pattern, after the settling cycles
+        lines += ["let difference = v(vref1) - v(vref2)",
+                  f"meas tran step avg difference from={SETTLE * period * 1e9:g}n to={cycles * period * 1e9:g}n",
+                  f"meas tran top avg v(vref1) from={SETTLE * period * 1e9:g}n to={cycles * period * 1e9:g}n",
+                  "echo ladder $&step $&top"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+CYCLE = re.compile(r"^cycle\s+(\d+)\s+([01])\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def cycles(log, count):
+    found = []
+    for line in log.splitlines():
+        if line.startswith("cycle"):
+            match = CYCLE.match(line)
+            if not match:
+                raise KakapoError(f"the reference run printed a garbled cycle: {line.strip()!r}")
+            try:
+                found.append((int(match[1]), int(match[2]), float(match[3]), float(match[4]), float(match[5])))
+            except ValueError:
+                raise KakapoError(f"the reference run printed a cycle without numbers: {line.strip()!r}") from None
+    if [row[0] for row in found] != list(range(count)):
+        raise KakapoError(f"the reference run printed cycles {[row[0] for row in found]}, not 0 to {count - 1}")
+    if not all(np.isfinite(row[2:]).all() for row in found):
+        raise KakapoError("the reference run printed a charge that is not a finite number")
+    return found
+
+
+def reference_cycles(kit, corner, temperature, paths, folder, vref1, vref2, vcm, bucket, name="reference",
+                     master=MASTER):
+    """Per cycle: decision, charge into the image bucket in PHI2 and the reset bucket in PHI4, supply charge."""
+    deck = reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, master=master)
+    log = spice.run(deck, folder, name, files={".spiceinit": SPICEINIT, "paths.spice": paths})
+    return cycles(log, SETTLE + len(PATTERN))
+
+
+LADDER = re.compile(r"^ladder\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def ladder_step(kit, corner, temperature, paths, folder, name="ladder", master=MASTER):
+    """Mean VREF1 - VREF2 and VREF1 of the drawn ladder while M14 switches, in V."""
+    deck = reference_deck(kit, corner, temperature, paths, 0, 0, 0, 0.22, ladder=True, master=master)
+    log = spice.run(deck, folder, name, files={".spiceinit": SPICEINIT, "paths.spice": paths})
+    match = LADDER.search(log)
+    if not match:
+        raise KakapoError("the ladder run printed no step")
+    try:
+        return float(match[1]), float(match[2])
+    except ValueError:
+        raise KakapoError(f"the ladder run printed a step that is not a number: {match[0]!r}") from None

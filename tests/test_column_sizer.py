@@ -1,0 +1,317 @@
+# =============================================================================
+# test_column_sizer.py  column sizer on good and bad input
+# =============================================================================
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from click.testing import CliRunner
+
+from kakapo_sizer import kit as kits
+from kakapo_sizer.cli import main
+from kakapo_sizer.column import design, packets, report, sizer
+from kakapo_sizer.column.spec import ColumnSpec
+from kakapo_sizer.errors import KakapoError
+
+
+ROOT = Path(__file__).resolve().parents[1]
+LUT = ROOT / "build" / "lut"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.resolve("sky130A")
+
+
+def files_in(folder):
+    return sorted(path.name for path in folder.rglob("*")) if folder.exists() else []
+
+
+def run(*words):
+    return CliRunner().invoke(main, ["column", *words])
+
+
+# ---------------------------------------------------------------- bad input
+
+
+@pytest.mark.parametrize("words, message", [
+    (("--bits", "11"), "--bits 11 lies outside the 6 to 10 bits"),
+    (("--bits", "5"), "--bits 5 lies outside the 6 to 10 bits"),
+    (("--bits", "ten"), "--bits 'ten' is not a whole number"),
+    (("--fs", "0.85"), "--fs 0.85 V lies outside the 0.2 to 0.8 V"),
+    (("--fs", "0.8x"), "--fs '0.8x' is not a number"),
+    (("--fclk", "21e6"), "leaves a transfer phase of 42.6 ns, under the 45 ns"),
+    (("--fclk", "-20e6"), "--fclk -2e+07 is not a positive number"),
+    (("--mode", "offset-only"), "unknown mode 'offset-only'"),
+    (("--pdk", "nokit"), "not a sky130 process kit"),
+    (("--lut", "/nonexistent/lut"), "build them with kakapo-sizer lut"),
+])
+def test_bad_input_ends_cleanly_and_writes_nothing(tmp_path, words, message):
+    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), *words)
+    assert result.exit_code == 1, result.output
+    assert result.output.startswith("kakapo-sizer: ") and message in result.output, result.output
+    assert files_in(tmp_path / "build" / "column") == []
+
+
+def test_the_longest_clock_that_leaves_45_ns_passes():
+    # 20 MHz leaves 45 ns exactly; 20.01 MHz does not
+    assert ColumnSpec(fclk=20e6).checked().phase == pytest.approx(45e-9)
+    with pytest.raises(KakapoError, match="under the 45 ns"):
+        ColumnSpec(fclk=20.01e6).checked()
+
+
+# ---------------------------------------------------------------- equation 12
+
+
+def segment_resistance(segment, rs):
+    """Each body: two heads of 188.2 / (W - 0.056 + 1.41) ohm and its squares, as the kit's model reads it."""
+    effective_width = segment.width - 0.056
+    body = 2 * 188.2 / (effective_width + 1.41) + (segment.length - 0.0592) * rs / effective_width
+    return segment.pieces * body / segment.parallel
+
+
+def test_equation_12_from_unit_counts_and_ladder_ratio(kit):
+    spec = ColumnSpec().checked()
+    unit = design.mim_unit(kit)
+    step = design.step_voltage(spec)
+    ladder = design.ladder(kit, step, 0.9e-3, unit)
+
+    # hand: dVREF = VDD R_mid / R_total, G = N (C_LEFT + C_RIGHT) / (2 C_REF dVREF)
+    rs = design.sheet(kit)
+    resistances = {segment.name: segment_resistance(segment, rs) for segment in ladder.segments}
+    ratio = resistances["vref1_vref2"] / sum(resistances.values())
+    hand = 1024 * (2 + 2) / (2 * 4 * (1.8 * ratio))
+    assert hand == pytest.approx(1203.2, rel=2e-3)
+    assert design.gain(1024, 2, 4, 1.8 * ratio) == pytest.approx(hand, rel=1e-12)
+    assert spec.gain == pytest.approx(0.94 * 1024 / 0.8)
+
+
+def test_a_unit_of_mim_matches_the_kit_by_hand(kit):
+    # 2 fF/um2 on (5 + 0.15)^2 um2
+    assert design.mim_unit(kit) == pytest.approx(2e-15 * 5.15 ** 2, rel=1e-9)
+
+
+def test_a_segment_too_short_to_draw_is_refused(kit):
+    with pytest.raises(KakapoError, match="too short to draw"):
+        design.ladder(kit, 0.4255, 1e-6, design.mim_unit(kit))
+
+
+@pytest.mark.parametrize("current", design.LADDER_CURRENTS)
+def test_every_segment_draws_its_resistance(kit, current):
+    rs = design.sheet(kit)
+    ladder = design.ladder(kit, 0.4255, 0.9e-3, design.mim_unit(kit), current=current)
+    for segment in ladder.segments:
+        assert segment.length >= design.SHORTEST_BODY and segment.length <= design.PIECE_LENGTH
+        # lengths on the 5 nm grid; the shortest body is a few squares long
+        assert segment_resistance(segment, rs) == pytest.approx(segment.volts / current, rel=3e-3)
+
+
+def test_ladder_ratio_sigma_by_hand():
+    # two equal segments of 100 um2 at 4.64 %: sqrt(2) x 0.5 x 4.64 % / 10
+    segments = [design.Segment("vref1_vref2", "vref1", "vref2", 0.5, 100 / 2.85, 1, 2.85),
+                design.Segment("vref2_vss", "vref2", "vss", 0.5, 100 / 2.85, 1, 2.85)]
+    ladder = design.Ladder(segments, [])
+    assert design.ratio_sigma(ladder, 0.0464) == pytest.approx(math.sqrt(2) * 0.5 * 0.0464 / 10, rel=1e-9)
+
+
+def test_capacitor_ratio_sigma_by_hand():
+    # four units against four, 0.47 % / 5.15 um each
+    sigma = 0.0047 / 5.15
+    assert design.capacitor_ratio_sigma(5.0, 0.15, 0.0047, 2, 4) == pytest.approx(sigma * math.sqrt(0.5), rel=1e-9)
+
+
+# ---------------------------------------------------------------- netlist
+
+
+def test_netlist_repeats_instances_and_ties_the_source_reset_to_the_gate(kit):
+    unit = design.mim_unit(kit)
+    ladder = design.ladder(kit, 0.4255, 0.9e-3, unit)
+    text = design.netlist(design.Sizes(8, 16, {"packet": 2, "reference": 4, "bucket": 239}, ladder, (3.0, 3.0)))
+    assert " m=" not in text
+    assert len(re.findall(r"^XM5_\d+ ", text, re.M)) == 8
+    assert len(re.findall(r"^XM14_\d+ ", text, re.M)) == 16
+    assert len(re.findall(r"^XCREF_\d+ ", text, re.M)) == 4
+    assert re.search(r"^XMSOURCE\s+source\s+precharge\s+gate\s+vss\s+sky130_fd_pr__nfet_01v8 ", text, re.M)
+
+    # the reference path's transfer gate scales with C_REF
+    assert len(re.findall(r"^XMTRN_\d+ .*nfet_01v8_lvt w=3 ", text, re.M)) == 2
+    devices = set(re.findall(r"sky130_fd_pr__(\w+)", text))
+    assert devices <= {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "cap_mim_m3_1", "res_xhigh_po"}
+
+
+# ---------------------------------------------------------------- table figures
+
+
+GATES = np.round(np.arange(0.2, 1.0501, 0.05), 3)
+
+
+def test_chord_and_bow_of_a_parabola_by_hand():
+    # q = x^2 over 0 to 1: chord slope 1, largest distance 0.25 at x = 0.5
+    x = np.linspace(0, 1, 11)
+    slope, bow = sizer.chord(x, x ** 2, 0, 1)
+    assert slope == pytest.approx(1.0) and bow == pytest.approx(0.25)
+
+
+def test_chord_needs_three_gates():
+    with pytest.raises(KakapoError, match="too few"):
+        sizer.chord(np.array([0.2, 0.25]), np.array([1.0, 2.0]), 0.2, 1.05)
+
+
+@pytest.mark.parametrize("drop, top", [(0.0105, 1.05), (0.0108, 1.0)])
+def test_window_top_just_inside_and_just_past_the_slope_drop(drop, top):
+    # 17 steps; the last is weaker by drop, the chord by drop / 17, so the
+    # ratio is 0.99010 at 1.05 % and 0.98978 at 1.08 %
+    steps = np.full(len(GATES) - 1, -100e-15 * 0.05)
+    steps[-1] *= 1 - drop
+    charge = np.concatenate([[0.0], np.cumsum(steps)])
+    assert sizer.window_top(GATES, charge, 0.2, 1.05) == pytest.approx(top)
+
+
+def test_window_top_ends_at_the_first_weak_step():
+    steps = np.full(len(GATES) - 1, -100e-15 * 0.05)
+    steps[[5, 12]] *= 0.9
+    charge = np.concatenate([[0.0], np.cumsum(steps)])
+    assert sizer.window_top(GATES, charge, 0.2, 1.05) == pytest.approx(GATES[5])
+
+
+def test_leak_is_the_mean_slope_against_the_bucket():
+    buckets = np.array(packets.BUCKETS)
+    table = {"gates": GATES, "buckets": buckets,
+             "charge": np.outer(-2e-15 * buckets, np.ones(len(GATES))) + 100e-15}
+    assert sizer.leak(table, 0.2, 1.05) == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_takes_the_least_worst_bow_in_either_order(order):
+    screen = {(4, (3.0, 3.0)): {"tt": 1.2, "ss_hot": 2.5}, (8, (3.0, 3.0)): {"tt": 1.9, "ss_hot": 1.4}}
+    ordered = dict(list(screen.items())[::order])
+    assert sizer.choose(ordered) == (8, (3.0, 3.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_prefers_the_larger_pair_within_budget(order):
+    screen = {(4, (2.0, 2.0)): {"tt": 0.5}, (8, (4.0, 4.0)): {"tt": 0.99}, (8, (6.0, 6.0)): {"tt": 0.8},
+              (8, (3.0, 3.0)): {"tt": 1.01}}
+    ordered = dict(list(screen.items())[::order])
+    assert sizer.choose(ordered) == (8, (4.0, 4.0))
+
+
+def test_choose_refuses_an_empty_screen():
+    with pytest.raises(KakapoError, match="no candidate"):
+        sizer.choose({})
+
+
+def test_bucket_grows_just_past_the_leak_budget(kit):
+    unit = design.mim_unit(kit)
+    least = design.bucket_units(unit)
+    assert sizer.bucket_units(least * unit * sizer.LEAK_BUDGET * 0.999, unit) == least
+    assert sizer.bucket_units((least + 10) * unit * sizer.LEAK_BUDGET * 1.001, unit) == least + 11
+
+
+@pytest.mark.parametrize("separate, passes", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
+def test_leak_agreement_just_inside_and_past_its_limit(separate, passes):
+    if passes:
+        assert sizer.agreement(1.0, separate) == pytest.approx(separate - 1)
+    else:
+        with pytest.raises(KakapoError, match="past 25%"):
+            sizer.agreement(1.0, separate)
+
+
+@pytest.mark.parametrize("table, separate", [(float("nan"), 1.0), (1.0, 0.0), (-1.0, -1.0)])
+def test_leak_agreement_refuses_values_it_cannot_compare(table, separate):
+    with pytest.raises(KakapoError, match="no positive values"):
+        sizer.agreement(table, separate)
+
+
+def test_reference_figures_take_ones_after_the_settling_cycles():
+    rows = [(0, 1, 9.0, 99.0, 1.0), (1, 1, 9.0, 99.0, 1.0),
+            (2, 1, 1.0, 3.0, 5.0), (3, 0, 0.0, 0.0, 5.0), (4, 1, 2.0, 5.0, 8.0)]
+    steps, first, second, supply = sizer.reference_figures(rows)
+    assert list(steps) == [2.0, 3.0] and first == 1.5 and second == 4.0 and supply == 6.0
+
+
+def test_reference_figures_refuse_a_run_without_ones():
+    with pytest.raises(KakapoError, match="no decision of 1"):
+        sizer.reference_figures([(0, 1, 1, 2, 3), (1, 1, 1, 2, 3), (2, 0, 0, 0, 3)])
+
+
+# ---------------------------------------------------------------- logs
+
+
+def test_rows_refuse_a_garbled_missing_or_infinite_row():
+    good = "row 0.25 0.2 1.0 1e-13 1.01 1e-13\n"
+    assert packets.rows(good, 1).shape == (1, 6)
+    with pytest.raises(KakapoError, match="garbled"):
+        packets.rows("row 0.25 0.2 1.0\n", 1)
+    with pytest.raises(KakapoError, match="without numbers"):
+        packets.rows("row 0.25 0.2 1.0 x 1.01 1e-13\n", 1)
+    with pytest.raises(KakapoError, match="printed 1 rows, not 2"):
+        packets.rows(good, 2)
+    with pytest.raises(KakapoError, match="not a finite number"):
+        packets.rows("row 0.25 0.2 1.0 inf 1.01 1e-13\n", 1)
+
+
+def test_cycles_refuse_a_garbled_or_short_run():
+    good = "cycle 0 1 1e-13 2e-13 3e-13\ncycle 1 0 0 0 3e-13\n"
+    assert len(packets.cycles(good, 2)) == 2
+    with pytest.raises(KakapoError, match="garbled"):
+        packets.cycles("cycle 0 1 1e-13 2e-13\n", 1)
+    with pytest.raises(KakapoError, match="not 0 to 2"):
+        packets.cycles(good, 3)
+    with pytest.raises(KakapoError, match="not a finite number"):
+        packets.cycles("cycle 0 1 nan 2e-13 3e-13\n", 1)
+
+
+def test_phase_edges_keep_their_tenth_of_a_nanosecond_after_a_microsecond():
+    # edges were once printed to four digits, which moved them after 1 us
+    line = packets.pulse("V", "n", [packets.phases()[2]], 6)
+    assert "1052.500n" in line and "1052.600n" in line
+
+
+# ---------------------------------------------------------------- predictions
+
+
+def test_misses_list_a_prediction_just_past_each_limit():
+    inside = {"gain_error_pct": 2.99, "bow_lsb": 1.99, "current_ua": 9.99, "leak": 3.99e-4, "ladder_error_pct": -0.29}
+    past = {"gain_error_pct": -3.01, "bow_lsb": 2.01, "current_ua": 10.01, "leak": 4.01e-4, "ladder_error_pct": 0.31}
+    assert report.misses({"corners": {"tt": inside}}) == []
+    found = report.misses({"corners": {"tt": inside, "ss_hot": past}})
+    assert sorted(row for row, *_ in found) == sorted(
+        ["column:spec:gain", "column:spec:inl", "column:spec:current", "budget:pfet_leak", "budget:ladder"])
+    assert {corner for _, corner, *_ in found} == {"ss_hot"}
+
+
+# ---------------------------------------------------------------- supply charge
+
+
+def test_supply_charge_of_one_packet_against_a_hand_calculation(kit, tmp_path):
+    # hand: C_packet (VDD - V_gate - |V_GS| at the tail), 0.40 V at tt
+    unit = design.mim_unit(kit)
+    ladder = design.ladder(kit, 0.4255, 0.9e-3, unit)
+    paths = design.netlist(design.Sizes(8, 16, {"packet": 2, "reference": 4, "bucket": 239}, ladder, (3.0, 3.0)))
+    table = packets.signal_table(kit, "tt", 27.0, paths, tmp_path, gates=(0.6,), buckets=(0.25,))
+    hand = 2 * unit * (1.8 - 0.6 - 0.40)
+    assert table["supply"][0, 0] == pytest.approx(hand, rel=0.25)
+    assert table["charge"][0, 0] == pytest.approx(hand, rel=0.25)
+
+
+# ---------------------------------------------------------------- outputs
+
+
+def test_sizes_are_valid_toml_with_plain_numbers(kit):
+    import tomllib
+    unit = design.mim_unit(kit)
+    ladder = design.ladder(kit, 0.4255, 0.9e-3, unit, current=3e-6)
+    result = sizer.ColumnResult(spec=ColumnSpec(), fingers=12, switch=(3.0, 3.0), unit=unit,
+                                units={"packet": 2, "reference": 4, "bucket": 241}, ladder=ladder,
+                                step_voltage=np.float64(0.4406), preload=np.float64(0.9e-3), sigma_offset=4e-3,
+                                gain_sigma=2e-3, corners={}, screen={}, equations=[], paths="", fine_leak={},
+                                tables={})
+    found = tomllib.loads(report.sizes_toml(result))
+    assert found["m14"]["fingers"] == 24 and found["units"]["bucket"] == 241
+    assert found["reference"]["step_voltage_mv"] == pytest.approx(440.6)
+    assert [segment["name"] for segment in found["ladder"]["segment"]][1] == "vref1_vref2"
+    assert found["ladder"]["current_ua"] == pytest.approx(3.0)

@@ -3,9 +3,10 @@
 kakapo-sizer sizes, draws and characterises the column delta-sigma converter
 of a machine-vision imager on SKY130. The converter is the gain-corrected,
 path-switched modulator of Yap and Baker. This release holds the lut command,
-which measures the kit's MOS devices, and the first cell, the clocked
+which measures the kit's MOS devices, the first cell, the clocked
 comparator, sized from those tables and carried through Magic layout to
-sign-off.
+sign-off, and the first part of the column sizer, which sizes the transfer
+paths, capacitors and ladder from measured packet tables.
 
 ## Commands
 
@@ -28,6 +29,12 @@ figures through `kakapo-sizer predictions`:
 
     make comparator
 
+Size the column's transfer paths, capacitors and ladder from packet tables
+that ngspice measures at tt, ss_hot and ff_cold, into build/column
+(doc/column.rst). The column is not drawn or signed off yet:
+
+    make column
+
 Run the tests:
 
     make test
@@ -45,7 +52,7 @@ doc/studies in build/studies.
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Magic 8.3 | layout from the kit's device generators, extraction |
 | netgen, KLayout | LVS and DRC, run by `signoff` |
-| ngspice 45 | the lut sweeps and Monte Carlo, the comparator benches |
+| ngspice 45 | the lut sweeps and Monte Carlo, the comparator benches, the column's packet tables |
 | Python 3.11 | the package, with numpy, scipy, matplotlib, Jinja2, click and the klayout module; pytest for tests |
 | sky130A under `$PDK_ROOT` | models, Magic technology and device generators |
 
@@ -60,6 +67,6 @@ every failure stands on signoff/pending, which is not signed off.
 | benches | ngspice decks and bench commands named by signoff/comparator.toml |
 | signoff | configuration, the locked limits copies, the pending list |
 | tests | pytest tests, tests/cases (inputs written here), tests/fixtures, tests/faults |
-| doc | comparator datasheet, lut datasheet, design review, CI budget |
+| doc | comparator, column and lut datasheets, design review, CI budget |
 
 The build writes into build/ only, and nothing there is committed.
