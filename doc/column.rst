@@ -130,27 +130,34 @@ because a leak of 1e-3 a cycle forgets the bucket state within about 1000
 cycles. --fs runs from 0.2 to 0.8 V. --fclk may not leave a transfer under
 45 ns, so it may not exceed 20 MHz.
 
-The sizer works in four steps.
+The sizer works in five steps.
 
-1. Screen. A signal table at one bucket voltage (0.25 V) for each M5 of 4, 8
-   or 12 fingers of 1/1 um and each transfer gate of 2, 3, 4 or 6 um at
-   L = 0.15 um, at the three corners. The sizer keeps the candidate whose
-   worst bow over the corners is least. A candidate within 1 LSB at every
-   corner would be preferred, the larger M5 first, but none is.
-2. Tables. For the chosen paths, the signal table over 18 gates from 0.2 to
+1. Area. M5 and M6 of 4, 8, 12 or 16 fingers of 1/1 um are weighed against
+   the top of a half (third review, T4). The threshold sigma of the pair
+   follows from the lut's A_VT. A candidate is kept when a half at full
+   scale and the top of the gain row still holds its 3-sigma offset and a
+   pedestal of the next whole count above it.
+2. Screen. A signal table at one bucket voltage (0.25 V) for each kept M5
+   and each transfer gate of 2, 3, 4 or 6 um at L = 0.15 um, at the three
+   corners. The sizer keeps the candidate whose worst bow over the corners
+   is least. A candidate within 1 LSB at every corner would be preferred,
+   the larger M5 first, but none is.
+3. Tables. For the chosen paths, the signal table over 18 gates from 0.2 to
    1.05 V and 5 bucket voltages from 0.12 to 0.38 V, and whole-cycle
    reference runs at buckets of 0.12, 0.25 and 0.38 V. Each reference run
    holds 2 settling cycles and the decision pattern 1 0 1 1 1 0 0 1 0 1 1 0,
    with the gate of M14 switching as in operation and 3.5 fF on the source
    and 1 fF on the drain of M14 for the wiring that layout will add.
-3. Bucket. Each bucket is made large enough that the transfer leak stays
+4. Bucket. Each bucket is made large enough that the transfer leak stays
    within its share of 4e-4, and never smaller than the 6 pF that the ripple
    needs.
-4. Ladder. The step dVREF is solved from the operating K at each corner,
-   centring the three gain errors. The middle segment is then scaled until a
-   ngspice run of the drawn ladder with the switched M14 gives that step at
-   tt. The sizer takes the first ladder current of 2, 3 or 4 uA whose step
-   stays within 0.3 % of the target at every corner.
+5. Ladder. The reference runs with ideal taps give the gain error of each
+   corner, and the sizer aims K at tt so that the three errors are centred.
+   The middle segment is then scaled until a whole-cycle run with the drawn
+   ladder and the switched M14 gives that K at tt. The gain of each corner
+   comes from K in a run of the drawn ladder at that corner. The sizer takes
+   the first ladder current of 2, 3 or 4 uA whose dVREF at the transfer ends
+   stays within 0.3 % of its value at tt at the other corners.
 
 4.2 Equations
 -------------
@@ -160,7 +167,9 @@ gives the gain G = N (C_LEFT + C_RIGHT) / (2 C_REF dVREF) counts/V. The
 specification places full scale at 0.94 N, so G = 0.94 x 1024 / 0.8 V =
 1203.2 counts/V and dVREF = 425.53 mV for the unit counts of section 5. A
 unit test reproduces 1203.2 counts/V within 0.2 % from the unit counts and
-the resistances of the drawn ladder by hand. From the tables the sizer
+the resistances of the drawn ladder by hand. A second test compares the
+step of a ngspice run of the drawn ladder with its resistor ratio by hand.
+From the tables the sizer
 predicts at each corner the figures in the following table.
 
 ===============  =====================================================================
@@ -168,7 +177,10 @@ figure           equation
 ===============  =====================================================================
 slope            chord of the signal packet Q(V_gate) from 0.2 to 1.05 V at 0.25 V
 K                mean of Q(VREF2) - Q(VREF1) over the decisions of 1 after settling
-gain             G = N slope / K, then scaled by the step of the drawn ladder
+gain             G = N slope / K, K from the run of the drawn ladder
+dVREF error      VREF1 as the first transfer ends less VREF2 as the second
+                 ends, of the drawn ladder, against its value at tt
+headroom         N/2 - (0.94 N/2 x 1.03 + 3 sigma G/2 + pedestal) counts
 bow              largest distance of Q(V_gate) from its chord, over slope / G
 window top       highest gate below which no 50 mV step is 1 % weaker than the chord
 leak             a = (|dQ/dV_b| of a signal packet + 0.5 |dQ/dV_b| of the
@@ -210,65 +222,83 @@ tap decoupling          19 units on each of the five taps          1.008 pF each
 
 The switches marked provisional are sized in part 2 for settling at
 ss_hot. The ladder runs at 3 uA. Its segments are in the following table,
-each piece a res_xhigh_po body and the pieces in series.
+each piece a res_xhigh_po body and the pieces in series. The voltage of a
+segment is its unloaded share of VDD.
 
 ===============  =========  =========  ======  ============  ========
 segment          voltage    width um   pieces  length um     bodies
 ===============  =========  =========  ======  ============  ========
-vdd_vref1        850.0 mV   2.85       8       49.410        1
-vref1_vref2      440.6 mV   2.85       5       41.435        1
-vref2_vcm_high   288.5 mV   2.85       3       44.720        1
-vcm_high_vcm     0.883 mV   5.73       1       1.580         2
-vcm_vcm_low      0.883 mV   5.73       1       1.580         2
-vcm_low_vss      219.1 mV   2.85       3       33.945        1
+vdd_vref1        846.1 mV   2.85       8       49.410        1
+vref1_vref2      446.8 mV   2.85       5       41.740        1
+vref2_vcm_high   287.2 mV   2.85       3       44.720        1
+vcm_high_vcm     0.880 mV   5.73       1       1.580         2
+vcm_vcm_low      0.880 mV   5.73       1       1.580         2
+vcm_low_vss      218.1 mV   2.85       3       33.945        1
 ===============  =========  =========  ======  ============  ========
 
-The taps are VREF1 = 0.950 V, VREF2 = 0.509 V, VCM = 0.220 V and the preload
-taps at VCM +/- 0.883 mV, d = K / (8 C_BUCK). The solved dVREF of 440.6 mV
-is 3.5 % above the 425.5 mV of equation 12, because the slope of a signal
-packet carries the channel charge of its transfer gate while K does not
-(section 7.1).
+Unloaded, the taps lie at VREF1 = 0.954 V, VREF2 = 0.507 V and
+VCM = 0.219 V, with the preload taps 0.880 mV either side of VCM,
+d = K / (8 C_BUCK) from the K of equation 12. With M14 switching, the source
+of M14 gives charge to the taps every cycle and lifts them. The mean of
+VREF1 is then 0.969 V and of VCM 0.228 V at tt. dVREF at the transfer ends
+is 443.7 mV, 4.3 % above the 425.5 mV of equation 12, because the slope of
+a signal packet carries the channel charge of its transfer gate while K
+does not (section 7.1).
 
 6. Predicted figures
 ====================
 
-The figures of this section come from one run of ``make column`` on
-2026-12-23 on this machine with 8 ngspice runs at once, which took 3 min 8 s
-of wall time and 8.4 CPU-minutes. The predictions at each corner are in the
-following table.
+The figures of this section come from the column step of the CI run of
+2026-12-23 that doc/ci_budget.rst records, on 2 cores. The same command run
+on this machine with 6 ngspice runs at once gave the same figures. The
+predictions at each corner are in the following table.
 
 =====================  ==========  ==========  ==========  ===================
 figure                 tt          ss_hot      ff_cold     limit
 =====================  ==========  ==========  ==========  ===================
-gain error             -0.08 %     +0.16 %     -0.15 %     +/-3 % (gain row)
+gain error             -0.07 %     +0.16 %     +0.13 %     +/-3 % (gain row)
 bow                    1.48 LSB    1.27 LSB    1.62 LSB    2 LSB (INL row)
 window top             1.05 V      1.05 V      1.05 V      1.05 V
 leak a                 3.92e-4     4.00e-4     3.84e-4     4e-4 (pfet share)
 bucket span            0.199 to    0.199 to    0.200 to
                        0.241 V     0.241 V     0.240 V
-K                      91.67 fC    91.93 fC    91.12 fC
+K, drawn ladder        94.90 fC    95.00 fC    94.31 fC
 K range over pattern   0.011 %     0.009 %     0.015 %
-dVREF error            -0.012 %    -0.190 %    +0.234 %    0.3 %
+dVREF, drawn ladder    443.7 mV    443.0 mV    444.8 mV
+dVREF error            0           -0.169 %    +0.235 %    0.3 %
+VREF1, VCM             0.969,      0.968,      0.972,
+                       0.228 V     0.228 V     0.229 V
 packet current         2.70 uA     2.77 uA     2.54 uA
 packets and ladder     5.70 uA     5.77 uA     5.54 uA     10 uA (whole column)
 tail, last 5 ns        9.2 LSB     10.0 LSB    8.1 LSB
 =====================  ==========  ==========  ==========  ===================
 
-The bow of each candidate of the screen, worst over the three corners, is
-in the following table.
+The headroom at the top of a half for each M5 is in the following table.
+Only 12 and 16 fingers hold the offset, and the screen ran those two.
+
+==========  ============  ==========  ==========
+M5          sigma of VT   pedestal    headroom
+==========  ============  ==========  ==========
+4 x 1/1     7.50 mV       14          -11.25
+8 x 1/1     5.30 mV       10          -3.28
+12 x 1/1    4.33 mV       8           +0.47
+16 x 1/1    3.75 mV       7           +2.52
+==========  ============  ==========  ==========
+
+The bow of each screened candidate, worst over the three corners, is in the
+following table.
 
 ==========  ==========  ==========  ==========  ==========
 M5          gate 2 um   gate 3 um   gate 4 um   gate 6 um
 ==========  ==========  ==========  ==========  ==========
-4 x 1/1     3.82 LSB    3.19 LSB    2.98 LSB    3.04 LSB
-8 x 1/1     2.49 LSB    1.74 LSB    1.86 LSB    2.68 LSB
 12 x 1/1    2.14 LSB    1.62 LSB    2.29 LSB    3.55 LSB
+16 x 1/1    2.11 LSB    1.84 LSB    2.63 LSB    4.20 LSB
 ==========  ==========  ==========  ==========  ==========
 
 The separate leak run gave 2.412 fF of |dQ/dV_b| at a gate of 0.6 V, against
 2.412 fF from the tables. The threshold sigma of M5 against M6 is
-A_VT / sqrt(W L) = 14.99 mV um / sqrt(12 um2) = 4.33 mV, or 5.2 counts. The
-sigma of the gain from the capacitors and the ladder is 0.178 %, of which
+A_VT / sqrt(W L) = 14.99 mV um / sqrt(12 um2) = 4.33 mV, or 2.60 counts of a
+half. The sigma of the gain from the capacitors and the ladder is 0.178 %, of which
 0.065 % is the MiM ratio and 0.166 % the ladder ratio, against the 0.5 % of
 the gain spread row.
 
@@ -283,15 +313,16 @@ the INL row from the signal path alone.
 
 The transfer gate sets the linearity, not M5. With M5 of 12 x 1/1 um the
 sized gate bows 1.48 LSB at tt, and an ideal 1 kOhm switch in its place
-bows 0.66 LSB (studies/column_paths.py, run on 2026-12-23). The channel
-charge of the gate at the end of a transfer is shared between the packet
-capacitor, which the next precharge refills, and the source node. It
-therefore enters the packet, and it changes where one of the two devices
-turns off. A gate of equal lvt nfet and pfet widths cancels most of it. The
-best candidate misses the 1 LSB that this sizer allots to the bow, half of
-the INL row, and leaves 0.38 LSB of the INL row for everything else at
-ff_cold. The same charge raises the slope of a signal packet to 111 fF on a
-106 fF capacitor, which is why dVREF is solved 3.5 % above equation 12.
+bows 0.66 LSB (studies/column_paths.py, run on 2026-12-23). When the gate
+opens at the end of a transfer, its channel charge splits between the
+packet capacitor and the source node. The next precharge refills the
+capacitor, so that share adds to the packet, and it depends on the end
+voltage. Its slope changes where one of the two devices turns off. A gate of
+equal lvt nfet and pfet widths cancels most of it over the window. The best
+candidate misses the 1 LSB that this sizer allots to the bow, half of the
+INL row, and leaves 0.38 LSB of the INL row for everything else at ff_cold.
+The same charge raises the slope of a signal packet to 111 fF on a 106 fF
+capacitor, which is why dVREF is solved 4.3 % above equation 12.
 
 7.2 Source of M14
 -----------------
@@ -301,12 +332,15 @@ first packet after a 0 started from a different charge than the first
 packet after a 1, because the drain comes back to VCM from VSS instead of
 from the bucket. K after a 0 was 1.9 % smaller than in a run of ones
 (studies/column_paths.py, run on 2026-12-23). Through the density of zeros
-this bends the transfer curve by several LSB. Tying the source to VSS in the
-load phases removes the memory, but K is then 38 % larger than with the
-source tied to the gate, through the gate to well capacitance of M14. Tying it to the gate of M14, which M15 or M16 then
-holds, removes the memory (K varies by 0.01 % over the pattern) and leaves K
-within 1.5 % of C_REF dVREF. The charge that the source gives up goes into
-the taps every cycle whatever the decision, so the ladder solve includes it.
+this bends the transfer curve by several LSB. Tying the source to VSS in
+the load phases removes the memory, but K is then 38 % larger than with the
+source tied to the gate, through the gate to well capacitance of M14. Tying
+it to the gate of M14, which M15 or M16 then holds, removes the memory. K
+then varies by 0.01 % over the pattern and lies 1.5 % above C_REF dVREF
+with ideal taps at the dVREF of equation 12. The charge that the source
+gives up goes into the taps every cycle whatever the decision. It lifts
+VREF1 by about 15 mV and VCM by about 9 mV (section 5), and the ladder solve
+includes it.
 
 7.3 Leak and buckets
 --------------------
@@ -321,13 +355,23 @@ about 6400 um2 of MiM each. The reference pair now gives half of the leak.
 7.4 Ladder
 ----------
 
-With M14 of 24 fingers, a ladder of 2 uA held dVREF within 0.33 % of its
-target at the ss_hot and ff_cold corners, past the 0.3 % limit. The switched
-gate of M14 loads the middle segment, and its share moves with the resistor
-corners. At 3 uA the error is 0.234 % at worst. The tile's buffered VREF
-lines of architecture section 3.7 are not needed for this figure.
+With M14 of 24 fingers, a ladder of 2 uA moved dVREF by -0.295 % at ss_hot
+and +0.341 % at ff_cold against tt, past the 0.3 % limit. The switched gate
+and source of M14 load the middle segment, and their share moves with the
+resistor and capacitor corners. At 3 uA the error is 0.235 % at worst. The
+tile's buffered VREF lines of architecture section 3.7 are not needed for
+this figure, but the extra 1 uA counts against the current row.
 
-7.5 Gate window and tail
+7.5 Headroom
+------------
+
+The lut's A_VT of 14.99 mV um leaves only M5 and M6 of 12 um2 or more
+with headroom at the top of a half, and 12 fingers leave 0.47 counts at the
+top of the gain row. The predicted gain errors lie within 0.16 % of
+equation 12, not 3 %, so the margin at the predicted gain is about 14
+counts. The loop model of part 2 decides T4 with mismatch.
+
+7.6 Gate window and tail
 ------------------------
 
 No 50 mV step of the signal table falls 1 % below the chord's slope up to
@@ -351,7 +395,7 @@ The following points are not sized or not checked in this part.
 - The current row holds the whole column. The packets and ladder take 5.5 to
   5.8 uA, which leaves 4.2 uA for two comparators, the sinks and the logic.
   The signed-off comparator alone draws 3.26 uA at 5 MHz (doc/comparator.rst).
-- The headroom of the third review (T4), the loop model, the corner
-  crossings and the ss -40 C bow of T5 are not run.
+- The loop model that decides the headroom of the third review (T4) with
+  mismatch, the corner crossings and the ss -40 C bow of T5 are not run.
 - Every column:spec row stays on signoff/pending until the column is
   measured after extraction.

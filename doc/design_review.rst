@@ -58,8 +58,8 @@ The findings and their state in this release are in the following table.
        dropped, 1 pF of MiM on each tap, a load that does not depend on the
        decision.
      - In part. The column sizer solves the ladder with a ngspice run of the
-       drawn ladder and the switched gate of M14, and reports dVREF within
-       0.234 % of its target at the three corners at 3 uA (doc/column.rst).
+       drawn ladder and the switched gate of M14. At 3 uA dVREF moves by at
+       most 0.235 % between the three corners (doc/column.rst).
        M14 is drawn like M5 (third review). The gain and INL rows are not
        built yet.
    * - R4
@@ -281,9 +281,11 @@ section 6.
      - The column sizer closes the budget with the lut's A_VT and its loop
        model, by full scale at 0.92 N, a larger M5 and M6, or a faster path
        switch.
-     - Not built yet. The sizer chose M5 and M6 of 12 um2 for their bow,
-       which gives 4.33 mV of threshold sigma, 5.2 counts. The loop model
-       of part 2 closes the budget.
+     - In part. The column sizer keeps only M5 and M6 whose 3-sigma offset
+       and pedestal fit the top of a half at +3 % of gain, with the lut's
+       A_VT. It chose 12 um2, 4.33 mV of threshold sigma, which leaves 0.47
+       counts (doc/column.rst). The loop model of part 2 with mismatch is
+       not built yet.
    * - T5
      - The slope of a 4/1 packet falls 1 % by 1.0 V at tt. Over 0.25 to
        1.05 V it bows 1.5 LSB at tt and 1.8 at ss, and at ss -40 C 5.8 LSB.

@@ -265,6 +265,16 @@ def test_cycles_refuse_a_garbled_or_short_run():
         packets.cycles("cycle 0 1 nan 2e-13 3e-13\n", 1)
 
 
+def test_ladder_taps_refuse_a_garbled_or_upturned_line():
+    assert packets.ladder_taps("ladder 0.44 0.95 0.22\n") == (0.44, 0.95, 0.22)
+    with pytest.raises(KakapoError, match="printed no step"):
+        packets.ladder_taps("ladder 0.44 0.95\n")
+    with pytest.raises(KakapoError, match="not a number"):
+        packets.ladder_taps("ladder 0.44 x 0.22\n")
+    with pytest.raises(KakapoError, match="do not fall"):
+        packets.ladder_taps("ladder 0.44 0.22 0.95\n")
+
+
 def test_phase_edges_keep_their_tenth_of_a_nanosecond_after_a_microsecond():
     # edges were once printed to four digits, which moved them after 1 us
     line = packets.pulse("V", "n", [packets.phases()[2]], 6)
@@ -282,6 +292,10 @@ def test_misses_list_a_prediction_just_past_each_limit():
     assert sorted(row for row, *_ in found) == sorted(
         ["column:spec:gain", "column:spec:inl", "column:spec:current", "budget:pfet_leak", "budget:ladder"])
     assert {corner for _, corner, *_ in found} == {"ss_hot"}
+
+    # the gain sigma of capacitors and ladder against the spread row
+    assert report.misses({"corners": {}, "gain_sigma_pct": 0.499}) == []
+    assert report.misses({"corners": {}, "gain_sigma_pct": 0.501})[0][0] == "column:spec:gain_spread"
 
 
 # ---------------------------------------------------------------- supply charge
@@ -315,3 +329,155 @@ def test_sizes_are_valid_toml_with_plain_numbers(kit):
     assert found["reference"]["step_voltage_mv"] == pytest.approx(440.6)
     assert [segment["name"] for segment in found["ladder"]["segment"]][1] == "vref1_vref2"
     assert found["ladder"]["current_ua"] == pytest.approx(3.0)
+
+
+# ---------------------------------------------------------------- figures by hand
+
+
+def synthetic_tables():
+    """Linear packets of 110 fF, 2 fF/V against the bucket; K of 90 fC, 4 fF/V on the second packet."""
+    gates = np.array(ColumnSpec().gates)
+    buckets = np.array(packets.BUCKETS)
+    charge = 110e-15 * (1.8 - gates[None, :] - 0.4) - 2e-15 * (buckets[:, None] - 0.25)
+    signal = {"gates": gates, "buckets": buckets, "charge": charge, "tail": np.full(charge.shape, 5e-3),
+              "supply": charge.copy()}
+    pattern = (1,) * packets.SETTLE + packets.PATTERN
+
+    def rows(bucket):
+        second = 190e-15 - 4e-15 * (bucket - 0.25)
+        return [(index, value, 100e-15 if value else 0.0, second if value else 0.0, 300e-15)
+                for index, value in enumerate(pattern)]
+
+    return signal, {bucket: rows(bucket) for bucket in (0.12, 0.25, 0.38)}
+
+
+def test_corner_figures_against_a_hand_calculation():
+    spec = ColumnSpec().checked()
+    signal, references = synthetic_tables()
+    bucket = 12e-12
+    found = sizer.figures(spec, {"packet": 2, "reference": 4, "bucket": 226}, 53.045e-15, "tt", signal, references,
+                          bucket)
+
+    # slope 110 fF, K = 190 - 100 fC, G = 1024 x 110 / 90
+    assert found.slope == pytest.approx(110e-15) and found.step == pytest.approx(90e-15)
+    assert found.gain == pytest.approx(1024 * 110 / 90)
+    assert found.gain_error == pytest.approx((1024 * 110 / 90 / 1203.2 - 1) * 100, rel=1e-3)
+    assert found.bow == pytest.approx(0, abs=1e-6) and found.top == pytest.approx(1.05)
+
+    # leak: 2 fF/V of both signal packets, half of 4 fF/V of the reference pair
+    assert found.leak_capacitance == pytest.approx(4e-15) and found.leak == pytest.approx(4e-15 / bucket)
+
+    # ripple: 110 fF x 1.2 V + 2 fF/V x 0.13 V + 190 fC on 12 pF, and K / C_BUCK each side
+    ripple = (110e-15 * 1.2 + 2e-15 * 0.13 + 190e-15) / bucket
+    assert found.bucket_span[0] == pytest.approx(0.22 - ripple / 2 - 90e-15 / bucket)
+    assert found.bucket_span[1] == pytest.approx(0.22 + ripple / 2 + 90e-15 / bucket)
+
+    # current: two packets at 0.625 V of gate and 300 fC a reference cycle in 200 ns
+    assert found.packet_current == pytest.approx((2 * 110e-15 * (1.8 - 0.625 - 0.4) + 300e-15) / 200e-9)
+
+    # tail: 5 mV of end voltage against 110 fF / 1203.2 a code
+    assert found.tail == pytest.approx(5e-3 * 1203.2, rel=1e-3)
+
+    # the leak at the gate of the separate run
+    assert found.leak_at_gate == pytest.approx(2e-15)
+
+
+def test_step_of_the_drawn_ladder_against_its_resistor_ratio(kit, tmp_path):
+    # hand: VDD R_mid / R_total; the switched gate and source of M14 carry
+    # charge from VREF1 to VREF2 each cycle, which can only close the step
+    unit = design.mim_unit(kit)
+    ladder = design.ladder(kit, 0.4255, 0.9e-3, unit)
+    paths = design.netlist(design.Sizes(12, 24, {"packet": 2, "reference": 4, "bucket": 241}, ladder, (3.0, 3.0)))
+    step, top, middle, rows = packets.ladder_step(kit, "tt", 27.0, paths, tmp_path)
+    assert len(rows) == packets.SETTLE + len(packets.PATTERN)
+    rs = design.sheet(kit)
+    resistances = {segment.name: segment_resistance(segment, rs) for segment in ladder.segments}
+    total = sum(resistances.values())
+    hand = 1.8 * resistances["vref1_vref2"] / total
+    assert hand * 0.97 < step < hand
+
+    # the source of M14 gives its charge to the taps, which can only raise them
+    hand = 1.8 * (1 - resistances["vdd_vref1"] / total)
+    assert hand < top < hand * 1.03
+    hand = 1.8 * (resistances["vcm_vcm_low"] + resistances["vcm_low_vss"]) / total
+    assert hand < middle < hand * 1.1
+
+
+# ---------------------------------------------------------------- headroom
+
+
+def test_headroom_of_the_third_review_by_hand():
+    # 4/1 at 7 mV: 3 sigma = 3 x 7 mV x 601.6 counts/V = 12.63, pedestal 13,
+    # 481.28 x 1.03 + 12.63 + 13 = 521.4 against 512
+    spec = ColumnSpec().checked()
+    margin, pedestal = sizer.headroom(spec, 7e-3)
+    assert pedestal == 13
+    assert margin == pytest.approx(512 - (481.28 * 1.03 + 3 * 7e-3 * 601.6 + 13), abs=0.01)
+
+
+@pytest.mark.parametrize("offset, pedestal, fits", [(7.999, 8, True), (8.001, 9, False)])
+def test_headroom_just_inside_and_just_past_the_top(offset, pedestal, fits):
+    # 512 - 481.28 x 1.03 = 16.28 counts hold 3 sigma and the pedestal; the
+    # pedestal steps to 9 as 3 sigma passes 8, which leaves -0.72
+    spec = ColumnSpec().checked()
+    margin, found = sizer.headroom(spec, offset / (3 * spec.gain / 2))
+    assert found == pedestal and (margin >= 0) == fits
+
+
+# ---------------------------------------------------------------- the whole sizer on made-up tables
+
+
+@pytest.fixture
+def made_up_runs(monkeypatch):
+    """Linear tables in place of ngspice; the ladder run returns its design taps."""
+    signal, references = synthetic_tables()
+
+    def signal_table(kit, corner, temperature, paths, folder, gates=packets.GATES, buckets=packets.BUCKETS,
+                     name="signal", master=packets.MASTER):
+        gates, buckets = np.array(gates), np.array(buckets)
+        charge = 110e-15 * (1.8 - gates[None, :] - 0.4) - 2e-15 * (buckets[:, None] - 0.25)
+        return {"gates": gates, "buckets": buckets, "end": charge * 0, "charge": charge,
+                "tail": np.full(charge.shape, 5e-3), "supply": charge.copy()}
+
+    def reference_cycles(kit, corner, temperature, paths, folder, vref1, vref2, vcm, bucket, name="reference",
+                         master=packets.MASTER):
+        return references[bucket]
+
+    def ladder_step(kit, corner, temperature, paths, folder, name="ladder", master=packets.MASTER):
+        return 0.44, 0.95, 0.22, references[0.25]
+
+    monkeypatch.setattr(packets, "signal_table", signal_table)
+    monkeypatch.setattr(packets, "reference_cycles", reference_cycles)
+    monkeypatch.setattr(packets, "ladder_step", ladder_step)
+
+
+def test_size_column_on_made_up_tables(made_up_runs, tmp_path):
+    result = sizer.size_column(ColumnSpec(lut=str(LUT)), tmp_path, jobs=2)
+
+    # no bow anywhere: the largest M5 with headroom and the smallest gate
+    assert result.fingers == max(sizer.FINGERS) and result.switch == sizer.SWITCHES[0]
+    assert all(result.margins[count] < 0 for count in sizer.FINGERS if count not in result.matched)
+    assert set(result.corners) == {"tt", "ss_hot", "ff_cold"}
+
+    # K of 90 fC with the drawn ladder, 110 fF of slope
+    assert result.corners["tt"].gain == pytest.approx(1024 * 110 / 90)
+    assert result.corners["tt"].leak_at_gate == pytest.approx(2e-15)
+    assert result.fine_leak["difference"] == pytest.approx(0, abs=1e-9)
+
+    # the bucket holds 4 fF/V of leak at 4e-4
+    unit = result.unit
+    assert result.units["bucket"] == math.ceil(4e-15 / (4e-4 * unit))
+    assert result.corners["tt"].current == pytest.approx(result.corners["tt"].packet_current + result.ladder.current)
+
+    # every output renders
+    found = report.record(result)
+    assert found["corners"]["tt"]["vref1_v"] == pytest.approx(0.95)
+    assert "Predictions past a limit" in report.report(result)
+    assert report.tables(result)["reference"]["tt"]["0.25"][0][1] == 1
+
+
+def test_the_cli_writes_its_files_on_made_up_tables(made_up_runs, tmp_path):
+    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), "--jobs", "2")
+    assert result.exit_code == 0, result.output
+    assert {"sizes.toml", "predictions.json", "tables.json", "sizing.txt", "column_paths.spice"} <= \
+        set(files_in(tmp_path / "build" / "column"))

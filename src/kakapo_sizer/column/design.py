@@ -194,12 +194,16 @@ def ladder(kit, step, preload, unit, vdd=1.8, resistances=None, current=LADDER_C
     if not all(taps[index][1] > taps[index + 1][1] for index in range(len(taps) - 1)):
         raise KakapoError(f"the ladder's taps do not fall from VDD to VSS: {taps}")
     rs = sheet(kit)
+    wanted = {f"{top}_{bottom}": (high - low) / current for (top, high), (bottom, low) in zip(taps, taps[1:])}
+    wanted |= resistances or {}
+    total = sum(wanted.values())
     segments = []
-    for (top, high), (bottom, low) in zip(taps, taps[1:]):
+    for (top, _), (bottom, _) in zip(taps, taps[1:]):
         name = f"{top}_{bottom}"
-        resistance = (resistances or {}).get(name) or (high - low) / current
-        width, parallel, pieces, length = drawn(name, resistance, rs)
-        segments.append(Segment(name, top, bottom, high - low, length, pieces, width, parallel))
+        width, parallel, pieces, length = drawn(name, wanted[name], rs)
+
+        # the unloaded share of VDD, which given resistances move
+        segments.append(Segment(name, top, bottom, vdd * wanted[name] / total, length, pieces, width, parallel))
     decoupling = math.ceil(TAP_DECOUPLING / unit - 1e-9)
     return Ladder(segments, [Tap(name, decoupling) for name, _ in taps[1:-1]], current=current)
 

@@ -201,11 +201,17 @@ def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, p
                   f"let d{cycle} = e{cycle} - s{cycle}",
                   f"echo cycle {cycle} {decisions[cycle]} $&q{cycle}first $&q{cycle}second $&d{cycle}"]
     if ladder:
-        # the mean step over the pattern, after the settling cycles
-        lines += ["let difference = v(vref1) - v(vref2)",
-                  f"meas tran step avg difference from={SETTLE * period * 1e9:g}n to={cycles * period * 1e9:g}n",
+        # the step where it counts, VREF1 as the first transfer ends less VREF2
+        # as the second ends, averaged over the pattern after the settling cycles
+        for cycle in range(SETTLE, cycles):
+            base = cycle * period
+            lines += [f"meas tran upper{cycle} find v(vref1) at={(base + phi[2][1]) * 1e9:g}n",
+                      f"meas tran lower{cycle} find v(vref2) at={(base + phi[4][1]) * 1e9:g}n"]
+        terms = " + ".join(f"upper{cycle} - lower{cycle}" for cycle in range(SETTLE, cycles))
+        lines += [f"let step = ({terms}) / {cycles - SETTLE}",
                   f"meas tran top avg v(vref1) from={SETTLE * period * 1e9:g}n to={cycles * period * 1e9:g}n",
-                  "echo ladder $&step $&top"]
+                  f"meas tran middle avg v(vcm) from={SETTLE * period * 1e9:g}n to={cycles * period * 1e9:g}n",
+                  "echo ladder $&step $&top $&middle"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -239,17 +245,25 @@ def reference_cycles(kit, corner, temperature, paths, folder, vref1, vref2, vcm,
     return cycles(log, SETTLE + len(PATTERN))
 
 
-LADDER = re.compile(r"^ladder\s+(\S+)\s+(\S+)\s*$", re.M)
+LADDER = re.compile(r"^ladder\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
-def ladder_step(kit, corner, temperature, paths, folder, name="ladder", master=MASTER):
-    """Mean VREF1 - VREF2 and VREF1 of the drawn ladder while M14 switches, in V."""
-    deck = reference_deck(kit, corner, temperature, paths, 0, 0, 0, 0.22, ladder=True, master=master)
-    log = spice.run(deck, folder, name, files={".spiceinit": SPICEINIT, "paths.spice": paths})
+def ladder_taps(log):
+    """Mean VREF1 - VREF2, VREF1 and VCM printed by a ladder run, in V."""
     match = LADDER.search(log)
     if not match:
         raise KakapoError("the ladder run printed no step")
     try:
-        return float(match[1]), float(match[2])
+        found = tuple(float(value) for value in match.groups())
     except ValueError:
         raise KakapoError(f"the ladder run printed a step that is not a number: {match[0]!r}") from None
+    if not all(np.isfinite(found)) or not found[1] > found[2] > 0 or found[0] <= 0:
+        raise KakapoError(f"the ladder run printed taps that do not fall from VREF1 to VCM: {match[0]!r}")
+    return found
+
+
+def ladder_step(kit, corner, temperature, paths, folder, name="ladder", master=MASTER):
+    """Step, VREF1 and VCM of the drawn ladder while M14 switches, in V, and the cycles of that run."""
+    deck = reference_deck(kit, corner, temperature, paths, 0, 0, 0, 0.22, ladder=True, master=master)
+    log = spice.run(deck, folder, name, files={".spiceinit": SPICEINIT, "paths.spice": paths})
+    return (*ladder_taps(log), cycles(log, SETTLE + len(PATTERN)))

@@ -36,12 +36,21 @@ def corner_record(result):
         "packet_current_ua": round(result.packet_current * 1e6, 4),
         "current_ua":       round(result.current * 1e6, 4),
         "ladder_error_pct": round(result.ladder_error, 4),
+        "vref1_v":          round(result.vref1, 5),
+        "dvref_mv":         round(float(result.dvref) * 1e3, 4),
+        "vcm_v":            round(result.vcm, 5),
     }
+
+
+SPREAD_LIMIT = 0.5                  # %, sigma of the gain spread row
 
 
 def misses(record):
     """(row, corner, figure, value, limit) of every prediction past its limit."""
     found = []
+    if record.get("gain_sigma_pct", 0) > SPREAD_LIMIT:
+        found.append(("column:spec:gain_spread", "all", "gain_sigma_pct", record["gain_sigma_pct"],
+                      (None, SPREAD_LIMIT)))
     for corner, figures in record["corners"].items():
         for figure, row, low, high in ROWS:
             value = figures[figure]
@@ -61,6 +70,9 @@ def record(result):
                                                                        for name, bow in bows.items()}
                    for (fingers, switch), bows in result.screen.items()},
         "sigma_offset_mv": round(result.sigma_offset * 1e3, 3),
+        "headroom_counts": round(result.headroom, 2),
+        "headroom_of_candidates": {f"m5_{count}": round(value, 2) for count, value in result.margins.items()},
+        "pedestal_counts": result.pedestal,
         "gain_sigma_pct": round(result.gain_sigma * 100, 4),
         "fine_leak": {"gate_v": result.fine_leak["gate"], "slope_ff": round(result.fine_leak["slope"] * 1e15, 4),
                       "tables_slope_ff": round(result.corners["tt"].leak_at_gate * 1e15, 4),
@@ -150,16 +162,18 @@ def report(result):
              f"units      C_LEFT {result.units['packet']}, C_RIGHT {result.units['packet']}, "
              f"C_REF {result.units['reference']}, C_BUCK {result.units['bucket']} each",
              f"dVREF      {result.step_voltage * 1e3:.3f} mV", f"preload    {result.preload * 1e3:.3f} mV", "",
-             "Screen, worst bow over corners in LSB"]
+             "Headroom at the top of a half, counts (third review, T4)",
+             "  " + "  ".join(f"M5 {count} x 1/1 {value:+.2f}" for count, value in result.margins.items()), "",
+             "Screen of the candidates with headroom, worst bow over corners in LSB"]
     for (fingers, switch), bows in result.screen.items():
         lines.append(f"  M5 {fingers} x 1/1  switch {switch[0]:g}/{switch[1]:g}  "
                      + "  ".join(f"{name} {bow:5.2f}" for name, bow in bows.items()))
     lines += ["", f"{'corner':<9}{'gain %':>9}{'bow LSB':>9}{'top V':>7}{'leak':>10}{'span V':>15}"
-                  f"{'I uA':>8}{'ladder %':>10}"]
+                  f"{'I uA':>8}{'ladder %':>10}{'VREF1 V':>9}{'VCM V':>8}"]
     for name, corner in result.corners.items():
         lines.append(f"{name:<9}{corner.gain_error:>+9.2f}{corner.bow:>9.2f}{corner.top:>7.2f}{corner.leak:>10.2e}"
                      f"{corner.bucket_span[0]:>8.3f}-{corner.bucket_span[1]:.3f}{corner.current * 1e6:>8.2f}"
-                     f"{corner.ladder_error:>+10.3f}")
+                     f"{corner.ladder_error:>+10.3f}{corner.vref1:>9.4f}{corner.vcm:>8.4f}")
     lines += ["", "Equations"] + [f"  {line}" for line in result.equations]
     for name, corner in result.corners.items():
         lines += ["", f"Equations at {name}"] + [f"  {line}" for line in corner.equations]

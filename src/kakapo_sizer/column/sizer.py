@@ -14,6 +14,7 @@ from .. import kit as kits
 from ..errors import KakapoError
 from ..lut import pelgrom
 from . import design, packets
+from .spec import FULL_CODE
 
 
 # ---------------------------------------------------------------- conditions
@@ -21,7 +22,7 @@ from . import design, packets
 CORNERS = (("tt", "tt", 27.0), ("ss_hot", "ss", 85.0), ("ff_cold", "ff", -40.0))
 
 # M5 and M6 as fingers of 1/1 um; M14 has as many again for each extra unit of C_REF
-FINGERS = (4, 8, 12)
+FINGERS = (4, 8, 12, 16)
 
 # transfer gates, widths of the lvt nfet and the pfet in um
 SWITCHES = ((2.0, 2.0), (3.0, 3.0), (4.0, 4.0), (6.0, 6.0))
@@ -35,8 +36,8 @@ INL_LIMIT     = 2.0                 # LSB, the INL row
 GAIN_LIMIT    = 3.0                 # %, the gain row
 CURRENT_LIMIT = 10e-6               # A, the current row
 SLOPE_DROP    = 0.01                # the window ends where a step's slope falls 1 % below the chord
-LADDER_LIMIT  = 0.3                 # %, dVREF against its design at each corner
-LADDER_PASSES = 3
+LADDER_LIMIT  = 0.3                 # %, dVREF of the drawn ladder over the corners
+LADDER_PASSES = 4
 LEAK_AGREEMENT = 0.25               # the separate leak run against the tables
 
 # the separate leak run: one gate, fine bucket steps
@@ -98,6 +99,18 @@ def choose(screen, budget=BOW_BUDGET):
     return min(worst, key=lambda key: (worst[key], -key[0]))
 
 
+def headroom(spec, sigma):
+    """Counts left in a half at full scale and the top of the gain row, after 3 sigma and the pedestal.
+
+    The pedestal is the least whole count above the 3-sigma offset of a half
+    (second review, S4); the offset is M5 against M6 at half the gain.
+    """
+    half = spec.cycles / 2
+    offset = 3 * sigma * spec.gain / 2
+    pedestal = math.floor(offset) + 1
+    return half - (FULL_CODE * half * (1 + GAIN_LIMIT / 100) + offset + pedestal), pedestal
+
+
 def bucket_units(leak_capacitance, unit, budget=LEAK_BUDGET):
     """Units of each bucket: the ripple's 6 pF at least, more where the transfer leak asks for it."""
     needed = math.ceil(leak_capacitance / (budget * unit) - 1e-9)
@@ -133,6 +146,9 @@ class CornerResult:
     packet_current: float           # A, precharge charge a cycle over the cycle
     current: float                  # A, packets and ladder
     ladder_error: float = 0.0       # %, dVREF against its design value
+    vref1: float = 0.0              # V, mean tap of the drawn ladder with M14 switching
+    dvref: float = 0.0              # V, VREF1 - VREF2 at the transfer ends
+    vcm: float = 0.0                # V
     leak_at_gate: float = 0.0       # F, |dQ/dV_bucket| of a signal packet at FINE_GATE from the tables
     equations: list = field(default_factory=list)
 
@@ -145,7 +161,7 @@ class ColumnResult:
     unit: float
     units: dict
     ladder: design.Ladder
-    step_voltage: float             # V, dVREF that the ladder is solved for
+    step_voltage: float             # V, dVREF of the drawn ladder at the transfer ends at tt
     preload: float                  # V
     sigma_offset: float             # V, M5 against M6
     gain_sigma: float               # relative, capacitors and ladder
@@ -155,6 +171,10 @@ class ColumnResult:
     paths: str
     fine_leak: dict
     tables: dict
+    headroom: float = 0.0           # counts left at the top of a half (third review, T4)
+    pedestal: int = 0               # counts a half
+    margins: dict = field(default_factory=dict)   # headroom of each M5 candidate
+    matched: list = field(default_factory=list)   # the candidates with headroom
 
 
 # ---------------------------------------------------------------- figures of one corner
@@ -218,9 +238,11 @@ def figures(spec, units, unit, corner, signal, references, bucket):
     ]
     column = int(np.argmin(np.abs(gates - FINE_GATE)))
     at_gate = float(abs(np.polyfit(signal["buckets"], signal["charge"][:, column], 1)[0]))
-    return CornerResult(corner, abs(slope), bow, top, tail, step, float(np.ptp(steps)), gain, gain_error,
-                        leak_capacitance, leak_capacitance / bucket, parts, (span_low, span_high), packet_current,
-                        packet_current, 0.0, at_gate, equations)
+    return CornerResult(corner=corner, slope=abs(slope), bow=bow, top=top, tail=tail, step=step,
+                        step_spread=float(np.ptp(steps)), gain=gain, gain_error=gain_error,
+                        leak_capacitance=leak_capacitance, leak=leak_capacitance / bucket, leak_parts=parts,
+                        bucket_span=(span_low, span_high), packet_current=packet_current, current=packet_current,
+                        leak_at_gate=at_gate, equations=equations)
 
 
 # ---------------------------------------------------------------- sizing
@@ -251,11 +273,16 @@ def size_column(spec, folder=None, jobs=2):
     ladder = design.ladder(kit, step_voltage, preload, unit)
     taps = (design.VREF1, design.VREF1 - step_voltage, design.VCM)
 
+    # M5 and M6 large enough that the top of a half holds the offset (third review, T4)
+    margins = {fingers: headroom(spec, coefficients.sigma_vt(fingers * design.FINGER_W, design.TRANSFER_L))
+               for fingers in FINGERS}
+    matched = [fingers for fingers in FINGERS if margins[fingers][0] >= 0] or list(FINGERS)
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
 
         # screen: signal tables at one bucket for every candidate
         pending = {}
-        for fingers in FINGERS:
+        for fingers in matched:
             for switch in SWITCHES:
                 paths = paths_of(fingers, switch, ladder)
                 for name, process, temperature in CORNERS:
@@ -298,26 +325,35 @@ def size_column(spec, folder=None, jobs=2):
     preload = units["reference"] * unit * step_voltage / (8 * bucket)
     chosen = corner_figures(bucket)
 
-    # ladder: solve the step from the operating K at each corner, centring the gain errors
-    errors = [result.gain_error for result in chosen.values()]
-    centre = (max(errors) + min(errors)) / 2
+    # ladder: K at tt that centres the gain errors of the three corners, then
+    # the middle segment solved on K from runs of the drawn ladder
+    errors = {name: result.gain_error for name, result in chosen.items()}
+    centre = (max(errors.values()) + min(errors.values())) / 2
     target = step_voltage * (1 + centre / 100)
+    aim = spec.cycles * chosen["tt"].slope / (spec.gain * (1 + (errors["tt"] - centre) / 100))
     for current in design.LADDER_CURRENTS:
-        ladder, steps = solve_ladder(kit, folder / f"ladder_{current * 1e6:g}ua",
-                                     lambda drawn: paths_of(fingers, switch, drawn), target, preload, unit, jobs,
-                                     spec.master, current)
-        if max(abs(step / target - 1) for step in steps.values()) * 100 <= LADDER_LIMIT:
+        ladder, runs = solve_ladder(kit, folder / f"ladder_{current * 1e6:g}ua",
+                                    lambda drawn: paths_of(fingers, switch, drawn), target, aim, preload, unit,
+                                    jobs, spec.master, current)
+        spread = max(abs(run[0] / runs["tt"][0] - 1) for run in runs.values()) * 100
+        if spread <= LADDER_LIMIT:
             break
 
-    # gain with the solved ladder, K taken as proportional to its step
+    # gain with K from the run of the drawn ladder; dVREF against its value at tt
     for name, result in chosen.items():
-        scale = steps[name] / step_voltage
-        result.gain = result.gain / scale
+        drawn_step, result.vref1, result.vcm, rows = runs[name]
+        result.dvref = drawn_step
+        drawn_steps, *_ = reference_figures(rows)
+        result.gain = spec.cycles * result.slope / float(np.mean(drawn_steps))
         result.gain_error = (result.gain / spec.gain - 1) * 100
-        result.ladder_error = (steps[name] / target - 1) * 100
-        result.equations.append(f"dVREF = {steps[name] * 1e3:.3f} mV from the drawn ladder with M14 switching, "
-                                f"{result.ladder_error:+.3f} % against {target * 1e3:.3f} mV")
-        result.equations.append(f"G with the solved ladder = {result.gain:.1f} counts/V, {result.gain_error:+.2f} %")
+        result.ladder_error = (drawn_step / runs["tt"][0] - 1) * 100
+        result.equations.append(f"dVREF = {drawn_step * 1e3:.3f} mV at the transfer ends of the drawn ladder with "
+                                f"M14 switching, {result.ladder_error:+.3f} % against tt; "
+                                f"VREF1 = {result.vref1:.4f} V, VCM = {result.vcm:.4f} V")
+        result.equations.append(f"G with the drawn ladder = N slope / K = {spec.cycles} x "
+                                f"{result.slope * 1e15:.2f} fF / {np.mean(drawn_steps) * 1e15:.3f} fC = "
+                                f"{result.gain:.1f} counts/V, "
+                                f"{result.gain_error:+.2f} %")
         result.current = result.packet_current + ladder.current
         result.equations.append(f"I = I_packets + I_ladder = {result.packet_current * 1e6:.3f} uA + "
                                 f"{ladder.current * 1e6:g} uA = {result.current * 1e6:.3f} uA")
@@ -325,6 +361,7 @@ def size_column(spec, folder=None, jobs=2):
 
     paths = paths_of(fingers, switch, ladder)
     sigma = coefficients.sigma_vt(fingers * design.FINGER_W, design.TRANSFER_L)
+    margin, pedestal = margins[fingers]
     capacitor_sigma = design.capacitor_ratio_sigma(design.MIM_SIDE, design.mim_parameters(kit)[1],
                                                    design.mim_mismatch(kit), units["packet"], units["reference"])
     ladder_sigma = design.ratio_sigma(ladder, design.resistor_mismatch(kit))
@@ -340,38 +377,48 @@ def size_column(spec, folder=None, jobs=2):
         f"d = K / (8 C_bucket) = {units['reference']} x {unit * 1e15:.3f} fF x {step_voltage * 1e3:.3f} mV / "
         f"(8 x {bucket * 1e12:.3f} pF) = {preload * 1e3:.3f} mV",
         f"sigma(VT5 - VT6) = A_VT / sqrt(W L) = {coefficients.a_vt * 1e3:.2f} mV um / sqrt({fingers} um2) = "
-        f"{sigma * 1e3:.2f} mV = {sigma * spec.gain:.1f} counts",
+        f"{sigma * 1e3:.2f} mV = {sigma * spec.gain / 2:.2f} counts a half",
+        f"headroom = N/2 - (0.94 N/2 (1 + {GAIN_LIMIT:g} %) + 3 sigma + pedestal) = {spec.cycles // 2} - "
+        f"({FULL_CODE * spec.cycles / 2 * (1 + GAIN_LIMIT / 100):.2f} + {3 * sigma * spec.gain / 2:.2f} + "
+        f"{pedestal}) = "
+        f"{margin:+.2f} counts; "
+        + ", ".join(f"{count} fingers {margins[count][0]:+.2f}" for count in FINGERS),
         f"sigma(G) = sqrt(sigma_C^2 + sigma_ladder^2) = sqrt({capacitor_sigma * 100:.3f}^2 + "
         f"{ladder_sigma * 100:.3f}^2) % = {gain_sigma * 100:.3f} %",
         f"separate leak run at {fine['gate']:g} V: {fine['slope'] * 1e15:.3f} fF against the tables' "
         f"{chosen['tt'].leak_at_gate * 1e15:.3f} fF, {fine['difference']:+.1%}",
     ]
     tables = {"signal": signals, "reference": references}
-    return ColumnResult(spec, fingers, switch, unit, units, ladder, target, preload, sigma, gain_sigma, chosen,
-                        screen, equations, paths, fine, tables)
+    return ColumnResult(spec, fingers, switch, unit, units, ladder, runs["tt"][0], preload, sigma, gain_sigma, chosen,
+                        screen, equations, paths, fine, tables, margin, pedestal,
+                        {count: found[0] for count, found in margins.items()}, matched)
 
 
-def solve_ladder(kit, folder, paths_of, target, preload, unit, jobs=2, master=packets.MASTER,
+def solve_ladder(kit, folder, paths_of, target, aim, preload, unit, jobs=2, master=packets.MASTER,
                  current=design.LADDER_CURRENT):
-    """Scale the middle segment until the switched ladder gives the target step at tt; then each corner's step."""
+    """Scale the middle segment until the drawn ladder gives K = aim at tt; then run each corner."""
     ladder = design.ladder(kit, target, preload, unit, current=current)
+    rs = design.sheet(kit)
     for index in range(LADDER_PASSES):
-        step, _ = packets.ladder_step(kit, "tt", 27.0, paths_of(ladder), Path(folder) / "ladder" / f"pass_{index}",
-                                      master=master)
-        if abs(step / target - 1) * 100 <= LADDER_LIMIT / 10:
+        *_, rows = packets.ladder_step(kit, "tt", 27.0, paths_of(ladder), Path(folder) / "ladder" / f"pass_{index}",
+                                       master=master)
+        drawn = float(np.mean(reference_figures(rows)[0]))
+        if abs(drawn / aim - 1) * 100 <= LADDER_LIMIT / 10:
             break
-        rs = design.sheet(kit)
+
+        # dVREF grows as the middle's share of the string, so scale it by more
         resistances = {segment.name: segment.resistance(rs) for segment in ladder.segments}
-        resistances["vref1_vref2"] *= target / step
+        share = resistances["vref1_vref2"] / sum(resistances.values())
+        resistances["vref1_vref2"] *= (aim / drawn) ** (1 / (1 - share))
         ladder = design.ladder(kit, target, preload, unit, resistances=resistances, current=current)
-    steps = {}
+    runs = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(packets.ladder_step, kit, process, temperature, paths_of(ladder),
                                      Path(folder) / "ladder" / name, master=master)
                    for name, process, temperature in CORNERS}
         for name, future in futures.items():
-            steps[name] = future.result()[0]
-    return ladder, steps
+            runs[name] = future.result()
+    return ladder, runs
 
 
 def fine_leak(kit, folder, paths, master=packets.MASTER, gate=FINE_GATE):
