@@ -45,6 +45,12 @@ def read_sizes(path):
 
 SIZES = click.option("--sizes", type=click.Path(dir_okay=False), default=None,
                      help="TOML file of device groups with w and l in um (default: the starting sizes)")
+PDK   = click.option("--pdk", default="sky130A", show_default=True, help="process kit under PDK_ROOT")
+LUT   = click.option("--lut", "lut_folder", default=None, help="folder of the lut build (default: OUT/lut)")
+OUT   = click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False),
+                     help="build folder")
+JOBS  = click.option("-j", "--jobs", type=int, default=None,
+                     help="ngspice runs at once (default: every core this process may use)")
 
 
 # ---------------------------------------------------------------- lut
@@ -54,14 +60,14 @@ USED_DEVICES = "nfet_01v8,pfet_01v8,nfet_01v8_lvt,pfet_01v8_lvt"
 
 
 @main.command()
-@click.option("--pdk", default="sky130A", show_default=True, help="process kit under PDK_ROOT")
+@PDK
 @click.option("--devices", "device_list", default=USED_DEVICES, show_default=True,
               help="1.8 V MOS devices of the kit, joined by commas")
 @click.option("--corners", "corner_list", default="tt,ss,ff", show_default=True, help="MOS corners, joined by commas")
 @click.option("--temp", type=float, default=None,
               help="temperature in C for every corner (default: tt 27, ss 85, ff -40, sf and fs 27)")
-@click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False), help="build folder")
-@click.option("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: every core this process may use)")
+@OUT
+@JOBS
 @click.option("--seed", type=int, default=11, show_default=True, help="seed of the Pelgrom Monte Carlo")
 def lut(pdk, device_list, corner_list, temp, out, jobs, seed):
     """gm/ID tables and Pelgrom coefficients into OUT/lut."""
@@ -89,9 +95,9 @@ def lut(pdk, device_list, corner_list, temp, out, jobs, seed):
 @click.option("--overdrive", default="1m", show_default=True, help="overdrive of the decision time, V")
 @click.option("--fclk", default="5meg", show_default=True, help="clock rate of the current figure, Hz")
 @click.option("--noise", default="300u", show_default=True, help="input noise, V rms")
-@click.option("--pdk", default="sky130A", show_default=True, help="process kit under PDK_ROOT")
-@click.option("--lut", "lut_folder", default=None, help="folder of the lut build (default: OUT/lut)")
-@click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False), help="build folder")
+@PDK
+@LUT
+@OUT
 def comparator_command(topology, sigma_os, t_decide, cload, cm, overdrive, fclk, noise, pdk, lut_folder, out):
     """Size the StrongARM comparator from the lut into OUT/comparator."""
     import json
@@ -122,10 +128,10 @@ def comparator_command(topology, sigma_os, t_decide, cload, cm, overdrive, fclk,
 @click.option("--fs", default="0.8", show_default=True, help="full-scale differential input, V")
 @click.option("--fclk", default="20e6", show_default=True, help="master clock, Hz")
 @click.option("--mode", default="gain-offset", show_default=True, help="gain-offset or gain-only")
-@click.option("--pdk", default="sky130A", show_default=True, help="process kit under PDK_ROOT")
-@click.option("--lut", "lut_folder", default=None, help="folder of the lut build (default: OUT/lut)")
-@click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False), help="build folder")
-@click.option("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: every core this process may use)")
+@PDK
+@LUT
+@OUT
+@JOBS
 def column_command(bits, fs, fclk, mode, pdk, lut_folder, out, jobs):
     """Size the column's transfer paths, capacitors and ladder from packet tables into OUT/column."""
     import json
@@ -189,8 +195,8 @@ def predictions(predictions_path, report_path, pending_path):
 
 @main.command()
 @click.argument("cell", type=click.Choice(CELLS))
-@click.option("--pdk", default="sky130A", show_default=True, help="process kit under PDK_ROOT")
-@click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False), help="build folder")
+@PDK
+@OUT
 @SIZES
 def netlist(cell, pdk, out, sizes):
     """Write the cell's SPICE netlist into OUT/CELL."""
@@ -209,8 +215,8 @@ def netlist(cell, pdk, out, sizes):
 
 @main.command()
 @click.argument("cell", type=click.Choice(CELLS))
-@click.option("--pdk", default="sky130A", show_default=True, help="process kit under PDK_ROOT")
-@click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False), help="build folder")
+@PDK
+@OUT
 @SIZES
 def layout(cell, pdk, out, sizes):
     """Write the cell's Magic script and run it into OUT/CELL/CELL.gds."""

@@ -45,9 +45,6 @@ PIECE_LENGTH    = 50.0              # um, longest piece of the serpentine
 VREF1           = 0.95              # V, 0.528 VDD
 VCM             = 0.22              # V
 
-# the kit writes each as {nominal+corner_factor*shift} and a statistical term
-FIELD = re.compile(r"^\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", re.M)
-
 
 def _parameter(path, name, what):
     """A number that the kit's text gives as name = value."""
@@ -76,14 +73,10 @@ def resistor_mismatch(kit):
 def mim_parameters(kit):
     """The kit's nominal MiM area density in F/um2 and edge growth in um."""
     path = kit.root / "libs.tech" / "combined" / "continuous" / "parameters_cap_nom.spice"
-    try:
-        found = dict((name, float(value)) for name, value in FIELD.findall(path.read_text()))
-    except OSError as error:
-        raise KakapoError(f"cannot read the kit's capacitor parameters {path}: {error.strerror}") from None
-    if set(found) != {"sw_cap_mim_ca", "sw_cap_mim_dw"}:
-        raise KakapoError(f"{path} gives no sw_cap_mim_ca or sw_cap_mim_dw")
+
     # the subcircuit reads the edge in m
-    return found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6
+    return (_parameter(path, "sw_cap_mim_ca", "capacitor parameters"),
+            _parameter(path, "sw_cap_mim_dw", "capacitor parameters") * 1e6)
 
 
 def mim_unit(kit):
@@ -154,15 +147,8 @@ class Tap:
 
 def sheet(kit, corner="nom"):
     """Sheet resistance of res_xhigh_po in the kit's parameters, in ohm a square."""
-    path = kit.root / "libs.tech" / "combined" / "continuous" / f"parameters_res_{corner}.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise KakapoError(f"cannot read the kit's resistor parameters {path}: {error.strerror}") from None
-    match = re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", text)
-    if not match:
-        raise KakapoError(f"{path} gives no sheet resistance of res_xhigh_po")
-    return float(match[1])
+    return _parameter(kit.root / "libs.tech" / "combined" / "continuous" / f"parameters_res_{corner}.spice",
+                      "sw_sky130_fd_pr__res_xhigh_po_rs", "resistor parameters")
 
 
 def body_length(resistance, rs, width=RESISTOR_W):
