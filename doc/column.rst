@@ -94,14 +94,17 @@ precharge, precharge_b         input      high precharges C_REF and ties the sou
 transfer, transfer_b           input      high closes the transfer gate
 first, first_b                 input      high puts VREF1 on the gate of M14 (M15)
 second, second_b               input      high puts VREF2 on the gate of M14 (M16)
-to_image, to_image_b           input      high steers the drain to image_bucket
-to_reset, to_reset_b           input      high steers the drain to reset_bucket
-to_dump, to_dump_b             input      high steers the drain to vss
-drain_reset, drain_reset_b     input      high returns the drain to vcm
+to_image                       input      high steers the drain to image_bucket
+to_reset                       input      high steers the drain to reset_bucket
+to_dump                        input      high steers the drain to vss
+drain_reset                    input      high returns the drain to vcm
 vref1, vref2, vcm              input      ladder taps
 image_bucket, reset_bucket     inout      the two buckets
 vdd, vss                       supply     1.8 V and ground
 =============================  =========  ===========================================
+
+The drain of M14 stays below 0.4 V, so the four switches on it are nfets
+alone, without complements.
 
 The ladder subcircuit has the ports vref1, vref2, vcm_high, vcm, vcm_low,
 vdd and vss.
@@ -144,7 +147,8 @@ The sizer works in five steps.
    the larger M5 first, but none is.
 3. Tables. For the chosen paths, the signal table over 18 gates from 0.2 to
    1.05 V and 5 bucket voltages from 0.12 to 0.38 V, and whole-cycle
-   reference runs at buckets of 0.12, 0.25 and 0.38 V. Each reference run
+   reference runs with both buckets at 0.25 V and with the image bucket
+   0.1 V above and below the reset bucket. Each reference run
    holds 2 settling cycles and the decision pattern 1 0 1 1 1 0 0 1 0 1 1 0,
    with the gate of M14 switching as in operation and 3.5 fF on the source
    and 1 fF on the drain of M14 for the wiring that layout will add.
@@ -183,8 +187,9 @@ dVREF error      VREF1 as the first transfer ends less VREF2 as the second
 headroom         N/2 - (0.94 N/2 x 1.03 + 3 sigma G/2 + pedestal) counts
 bow              largest distance of Q(V_gate) from its chord, over slope / G
 window top       highest gate below which no 50 mV step is 1 % weaker than the chord
-leak             a = (|dQ/dV_b| of a signal packet + 0.5 |dQ/dV_b| of the
-                 reference pair) / C_BUCK, the reference pair after half the cycles
+leak             a = (|dQ/dV_b| of a signal packet + 0.5 dK/dv) / C_BUCK, with
+                 v the image bucket less the reset bucket, and K after half
+                 the cycles
 bucket span      VCM +/- half the largest charge of one cycle, +/- K / C_BUCK
 current          (2 supply charges of a signal packet at mid-scale + the supply
                  charge of a reference cycle) / 200 ns + the ladder current
@@ -216,7 +221,7 @@ source reset of M14     nfet_01v8 1/0.15, source to gate
 M15, M16, steering      nfet_01v8 and pfet_01v8 1/0.15 each        provisional
 C_LEFT, C_RIGHT         2 cap_mim_m3_1 units of 5 x 5 um           106.09 fF each
 C_REF                   4 units                                    212.18 fF
-C_BUCKL, C_BUCKR        241 units each                             12.784 pF each
+C_BUCKL, C_BUCKR        414 units each                             21.961 pF each
 tap decoupling          19 units on each of the five taps          1.008 pF each
 ======================  =========================================  ===============
 
@@ -228,20 +233,20 @@ segment is its unloaded share of VDD.
 ===============  =========  =========  ======  ============  ========
 segment          voltage    width um   pieces  length um     bodies
 ===============  =========  =========  ======  ============  ========
-vdd_vref1        846.1 mV   2.85       8       49.410        1
-vref1_vref2      446.8 mV   2.85       5       41.740        1
-vref2_vcm_high   287.2 mV   2.85       3       44.720        1
-vcm_high_vcm     0.880 mV   5.73       1       1.580         2
-vcm_vcm_low      0.880 mV   5.73       1       1.580         2
-vcm_low_vss      218.1 mV   2.85       3       33.945        1
+vdd_vref1        846.2 mV   2.85       8       49.410        1
+vref1_vref2      445.2 mV   2.85       5       41.585        1
+vref2_vcm_high   289.0 mV   2.85       3       44.990        1
+vcm_high_vcm     0.511 mV   5.73       1       1.850         4
+vcm_vcm_low      0.511 mV   5.73       1       1.850         4
+vcm_low_vss      218.5 mV   2.85       3       34.005        1
 ===============  =========  =========  ======  ============  ========
 
-Unloaded, the taps lie at VREF1 = 0.954 V, VREF2 = 0.507 V and
-VCM = 0.219 V, with the preload taps 0.880 mV either side of VCM,
+Unloaded, the taps lie at VREF1 = 0.954 V, VREF2 = 0.509 V and
+VCM = 0.219 V, with the preload taps 0.511 mV either side of VCM,
 d = K / (8 C_BUCK) from the K of equation 12. With M14 switching, the source
 of M14 gives charge to the taps every cycle and lifts them. The mean of
 VREF1 is then 0.969 V and of VCM 0.228 V at tt. dVREF at the transfer ends
-is 443.7 mV, 4.3 % above the 425.5 mV of equation 12, because the slope of
+is 442.2 mV, 3.9 % above the 425.5 mV of equation 12, because the slope of
 a signal packet carries the channel charge of its transfer gate while K
 does not (section 7.1).
 
@@ -256,18 +261,20 @@ predictions at each corner are in the following table.
 =====================  ==========  ==========  ==========  ===================
 figure                 tt          ss_hot      ff_cold     limit
 =====================  ==========  ==========  ==========  ===================
-gain error             -0.07 %     +0.16 %     +0.13 %     +/-3 % (gain row)
+gain error             -0.08 %     +0.08 %     +0.16 %     +/-3 % (gain row)
 bow                    1.48 LSB    1.27 LSB    1.62 LSB    2 LSB (INL row)
 window top             1.05 V      1.05 V      1.05 V      1.05 V
-leak a                 3.92e-4     4.00e-4     3.84e-4     4e-4 (pfet share)
-bucket span            0.199 to    0.199 to    0.200 to
-                       0.241 V     0.241 V     0.240 V
-K, drawn ladder        94.90 fC    95.00 fC    94.31 fC
-K range over pattern   0.011 %     0.009 %     0.015 %
-dVREF, drawn ladder    443.7 mV    443.0 mV    444.8 mV
-dVREF error            0           -0.169 %    +0.235 %    0.3 %
-VREF1, VCM             0.969,      0.968,      0.972,
-                       0.228 V     0.228 V     0.229 V
+dQ/dV_b, signal        2.37 fF     2.21 fF     2.40 fF
+dK/dv, reference       12.01 fF    13.11 fF    11.05 fF
+leak a                 3.81e-4     3.99e-4     3.61e-4     4e-4 (pfet share)
+bucket span            0.208 to    0.208 to    0.208 to
+                       0.232 V     0.232 V     0.232 V
+K, drawn ladder        94.90 fC    95.08 fC    94.29 fC
+K range over pattern   0.013 %     0.011 %     0.015 %
+dVREF, drawn ladder    442.2 mV    441.5 mV    443.2 mV
+dVREF error            0           -0.169 %    +0.231 %    0.3 %
+VREF1, VCM             0.969,      0.967,      0.972,
+                       0.228 V     0.228 V     0.228 V
 packet current         2.70 uA     2.77 uA     2.54 uA
 packets and ladder     5.70 uA     5.77 uA     5.54 uA     10 uA (whole column)
 tail, last 5 ns        9.2 LSB     10.0 LSB    8.1 LSB
@@ -298,8 +305,8 @@ M5          gate 2 um   gate 3 um   gate 4 um   gate 6 um
 The separate leak run gave 2.412 fF of |dQ/dV_b| at a gate of 0.6 V, against
 2.412 fF from the tables. The threshold sigma of M5 against M6 is
 A_VT / sqrt(W L) = 14.99 mV um / sqrt(12 um2) = 4.33 mV, or 2.60 counts of a
-half. The sigma of the gain from the capacitors and the ladder is 0.178 %, of which
-0.065 % is the MiM ratio and 0.166 % the ladder ratio, against the 0.5 % of
+half. The sigma of the gain from the capacitors and the ladder is 0.177 %, of which
+0.065 % is the MiM ratio and 0.165 % the ladder ratio, against the 0.5 % of
 the gain spread row.
 
 No prediction lies past the limit of its row. The bow is a prediction of
@@ -322,7 +329,7 @@ equal lvt nfet and pfet widths cancels most of it over the window. The best
 candidate misses the 1 LSB that this sizer allots to the bow, half of the
 INL row, and leaves 0.38 LSB of the INL row for everything else at ff_cold.
 The same charge raises the slope of a signal packet to 111 fF on a 106 fF
-capacitor, which is why dVREF is solved 4.3 % above equation 12.
+capacitor, which is why dVREF is solved 3.9 % above equation 12.
 
 7.2 Source of M14
 -----------------
@@ -333,10 +340,10 @@ packet after a 1, because the drain comes back to VCM from VSS instead of
 from the bucket. K after a 0 was 1.9 % smaller than in a run of ones
 (studies/column_paths.py, run on 2026-12-23). Through the density of zeros
 this bends the transfer curve by several LSB. Tying the source to VSS in
-the load phases removes the memory, but K is then 38 % larger than with the
+the load phases removes the memory, but K is then 39 % larger than with the
 source tied to the gate, through the gate to well capacitance of M14. Tying
 it to the gate of M14, which M15 or M16 then holds, removes the memory. K
-then varies by 0.01 % over the pattern and lies 1.5 % above C_REF dVREF
+then varies by 0.01 % over the pattern and lies 1.9 % above C_REF dVREF
 with ideal taps at the dVREF of equation 12. The charge that the source
 gives up goes into the taps every cycle whatever the decision. It lifts
 VREF1 by about 15 mV and VCM by about 9 mV (section 5), and the ladder solve
@@ -345,20 +352,33 @@ includes it.
 7.3 Leak and buckets
 --------------------
 
-At the worst corner the packets of one cycle change by 5.11 fF of charge per
-volt of bucket. On the 6 pF of the plan this is a leak of 8.5e-4, twice the
-pfet share of 4e-4. A pfet cascode between M5 and the bucket would need its gate below
-VSS, because M5 ends near 0.6 V of source at the lowest gate of 0.2 V. The
-sizer therefore takes the larger bucket, 241 units of 53 fF on each side,
-about 6400 um2 of MiM each. The reference pair now gives half of the leak.
+The loop state is the difference of the two buckets, so the leak is what a
+cycle takes off that difference. A signal packet loses 2.2 to 2.4 fF of
+charge per volt of its own bucket, through the drain of M5. K grows by 11.0
+to 13.1 fF per volt of the state after a decision of 1. Most of that is the
+drain node of M14, which carries its charge from the image bucket into the
+reset bucket each cycle and is reset to VCM before the image bucket takes
+it again. The rest is the drain of M14 itself. The node holds the drains of
+24 fingers, four switches and 1 fF of wiring, far above the 1 fF of
+architecture section 3.4. The four switches are nfets alone, because a pfet
+passes nothing below 0.4 V and only adds capacitance there.
+
+On the 6 pF of the plan the worst corner would leak 1.5e-3, nearly four
+times the pfet share of 4e-4. A pfet cascode between M5 and the bucket
+would need its gate below VSS, because M5 ends near 0.6 V of source at the
+lowest gate of 0.2 V. The sizer therefore takes the larger bucket, 414 units
+of 53 fF on each side, about 11 000 um2 of MiM each against the 3000 um2 of
+the plan. Resetting the drain of M14 to VCM in PHI3 as well, shared drain
+diffusions in M14 and smaller switches on that node would each cut it. Part
+2 sizes those switches.
 
 7.4 Ladder
 ----------
 
-With M14 of 24 fingers, a ladder of 2 uA moved dVREF by -0.295 % at ss_hot
-and +0.341 % at ff_cold against tt, past the 0.3 % limit. The switched gate
+With M14 of 24 fingers, a ladder of 2 uA moved dVREF by -0.303 % at ss_hot
+and +0.335 % at ff_cold against tt, past the 0.3 % limit. The switched gate
 and source of M14 load the middle segment, and their share moves with the
-resistor and capacitor corners. At 3 uA the error is 0.235 % at worst. The
+resistor and capacitor corners. At 3 uA the error is 0.231 % at worst. The
 tile's buffered VREF lines of architecture section 3.7 are not needed for
 this figure, but the extra 1 uA counts against the current row.
 
@@ -387,7 +407,8 @@ the same clock, so this moves the signal and reference slopes together.
 The following points are not sized or not checked in this part.
 
 - The column is not drawn. The wiring on the nodes of M14 is the fixed
-  3.5 fF and 1 fF of section 4.1, not an extraction.
+  3.5 fF and 1 fF of section 4.1, not an extraction. Each bucket of
+  21.96 pF is about 11 000 um2 of MiM, which sets the height of the column.
 - No mismatch is drawn in the packet tables. The gain sigma of section 6
   is a hand figure from the kit's mismatch coefficients.
 - The switches other than the transfer gates are provisional 1/0.15 um

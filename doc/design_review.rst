@@ -59,7 +59,7 @@ The findings and their state in this release are in the following table.
        decision.
      - In part. The column sizer solves the ladder with a ngspice run of the
        drawn ladder and the switched gate of M14. At 3 uA dVREF moves by at
-       most 0.235 % between the three corners (doc/column.rst).
+       most 0.231 % between the three corners (doc/column.rst).
        M14 is drawn like M5 (third review). The gain and INL rows are not
        built yet.
    * - R4
@@ -94,11 +94,11 @@ The findings and their state in this release are in the following table.
      - major
      - A budget of 1e-3, L of 2 um or more for M5, M6 and M14, 6 pF buckets,
        gain-boosted sinks of at most 40 nS.
-     - In part. The column sizer predicts the pfet leak from its tables and
-       compares it with a separate sweep of 11 bucket voltages. It sizes
-       each bucket at 12.8 pF to hold 4e-4 (doc/column.rst). The linearity
-       bench, the sinks and the DNL, missing-code and offset rows are not
-       built yet.
+     - In part. The column sizer predicts the pfet leak of the bucket
+       difference from its tables, and compares the signal part with a
+       separate sweep of 11 bucket voltages. It sizes each bucket at
+       22.0 pF to hold 4e-4 (doc/column.rst). The linearity bench, the sinks
+       and the DNL, missing-code and offset rows are not built yet.
    * - R8
      - One bucket can take 291 fC in one cycle, 65 mV on 4.5 pF against a
        50 mV budget.

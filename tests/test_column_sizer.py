@@ -285,8 +285,10 @@ def test_phase_edges_keep_their_tenth_of_a_nanosecond_after_a_microsecond():
 
 
 def test_misses_list_a_prediction_just_past_each_limit():
-    inside = {"gain_error_pct": 2.99, "bow_lsb": 1.99, "current_ua": 9.99, "leak": 3.99e-4, "ladder_error_pct": -0.29}
-    past = {"gain_error_pct": -3.01, "bow_lsb": 2.01, "current_ua": 10.01, "leak": 4.01e-4, "ladder_error_pct": 0.31}
+    inside = {"gain_error_pct": 2.99, "bow_lsb": 1.99, "current_ua": 9.99, "leak_magnitude": 3.99e-4,
+              "ladder_error_pct": -0.29}
+    past = {"gain_error_pct": -3.01, "bow_lsb": 2.01, "current_ua": 10.01, "leak_magnitude": 4.01e-4,
+            "ladder_error_pct": 0.31}
     assert report.misses({"corners": {"tt": inside}}) == []
     found = report.misses({"corners": {"tt": inside, "ss_hot": past}})
     assert sorted(row for row, *_ in found) == sorted(
@@ -343,12 +345,13 @@ def synthetic_tables():
               "supply": charge.copy()}
     pattern = (1,) * packets.SETTLE + packets.PATTERN
 
-    def rows(bucket):
-        second = 190e-15 - 4e-15 * (bucket - 0.25)
+    def rows(levels):
+        # K grows by 4 fF for each volt of image less reset
+        second = 190e-15 + 4e-15 * (levels[0] - levels[1])
         return [(index, value, 100e-15 if value else 0.0, second if value else 0.0, 300e-15)
                 for index, value in enumerate(pattern)]
 
-    return signal, {bucket: rows(bucket) for bucket in (0.12, 0.25, 0.38)}
+    return signal, {levels: rows(levels) for levels in (packets.MIDDLE, *packets.DIFFERENTIAL)}
 
 
 def test_corner_figures_against_a_hand_calculation():
@@ -364,7 +367,7 @@ def test_corner_figures_against_a_hand_calculation():
     assert found.gain_error == pytest.approx((1024 * 110 / 90 / 1203.2 - 1) * 100, rel=1e-3)
     assert found.bow == pytest.approx(0, abs=1e-6) and found.top == pytest.approx(1.05)
 
-    # leak: 2 fF/V of both signal packets, half of 4 fF/V of the reference pair
+    # leak: 2 fF/V of each signal packet, half of 4 fF/V of K against the state
     assert found.leak_capacitance == pytest.approx(4e-15) and found.leak == pytest.approx(4e-15 / bucket)
 
     # ripple: 110 fF x 1.2 V + 2 fF/V x 0.13 V + 190 fC on 12 pF, and K / C_BUCK each side
@@ -441,10 +444,10 @@ def made_up_runs(monkeypatch):
 
     def reference_cycles(kit, corner, temperature, paths, folder, vref1, vref2, vcm, bucket, name="reference",
                          master=packets.MASTER):
-        return references[bucket]
+        return references[tuple(bucket)]
 
     def ladder_step(kit, corner, temperature, paths, folder, name="ladder", master=packets.MASTER):
-        return 0.44, 0.95, 0.22, references[0.25]
+        return 0.44, 0.95, 0.22, references[packets.MIDDLE]
 
     monkeypatch.setattr(packets, "signal_table", signal_table)
     monkeypatch.setattr(packets, "reference_cycles", reference_cycles)
@@ -473,7 +476,7 @@ def test_size_column_on_made_up_tables(made_up_runs, tmp_path):
     found = report.record(result)
     assert found["corners"]["tt"]["vref1_v"] == pytest.approx(0.95)
     assert "Predictions past a limit" in report.report(result)
-    assert report.tables(result)["reference"]["tt"]["0.25"][0][1] == 1
+    assert report.tables(result)["reference"]["tt"]["0.25_0.25"][0][1] == 1
 
 
 def test_the_cli_writes_its_files_on_made_up_tables(made_up_runs, tmp_path):
@@ -481,3 +484,16 @@ def test_the_cli_writes_its_files_on_made_up_tables(made_up_runs, tmp_path):
     assert result.exit_code == 0, result.output
     assert {"sizes.toml", "predictions.json", "tables.json", "sizing.txt", "column_paths.spice"} <= \
         set(files_in(tmp_path / "build" / "column"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_state_leak_takes_its_sign_from_the_runs(order):
+    # K 0.4 fC larger at a state of +0.1 V than at -0.1 V: 2 fF
+    pattern = (1,) * packets.SETTLE + packets.PATTERN
+
+    def rows(step):
+        return [(index, value, 100e-15, 100e-15 + step, 0.0) for index, value in enumerate(pattern)]
+
+    higher, lower = rows(90.2e-15), rows(89.8e-15)
+    runs = (higher, lower) if order == 1 else (lower, higher)
+    assert sizer.state_leak(*runs) == pytest.approx(order * 2e-15)

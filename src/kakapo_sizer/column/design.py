@@ -230,8 +230,8 @@ def switch_sizes(sizes):
     scale = sizes.units["reference"] // sizes.units["packet"]
     n_width, p_width = sizes.transfer_switch
     switches = {"precharge": dict(SWITCH_P), "source_reset": dict(SWITCH_N)}
-    for name in ("gate", "steer"):
-        switches[f"{name}_n"], switches[f"{name}_p"] = dict(SWITCH_N), dict(SWITCH_P)
+    switches["gate_n"], switches["gate_p"] = dict(SWITCH_N), dict(SWITCH_P)
+    switches["steer_n"] = dict(SWITCH_N)
     for path, fingers in (("transfer", 1), ("reference_transfer", scale)):
         switches[f"{path}_n"] = {"kind": TRANSFER_N, "w": n_width, "l": TRANSFER_SWITCH_L, "fingers": fingers}
         switches[f"{path}_p"] = {"kind": TRANSFER_P, "w": p_width, "l": TRANSFER_SWITCH_L, "fingers": fingers}

@@ -35,6 +35,12 @@ DRAIN_WIRING  = 1.0e-15
 PATTERN = (1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0)
 SETTLE  = 2                         # cycles before the pattern, all ones
 
+# bench buckets of the reference runs, image and reset: both at the middle
+# of the window, and a state of 0.1 V either way for the leak of the pair
+MIDDLE      = (0.25, 0.25)
+STATE       = 0.1                   # V, image less reset
+DIFFERENTIAL = ((0.25 + STATE / 2, 0.25 - STATE / 2), (0.25 - STATE / 2, 0.25 + STATE / 2))
+
 
 def window(start, end):
     """A phase from start to end, inside its non-overlap."""
@@ -58,8 +64,6 @@ def pulse(name, node, spans, cycles, high=1.8, low=0.0, period=4 * MASTER, edge=
 
 def complement(name, node, spans, cycles, **keywords):
     return pulse(name, node, spans, cycles, high=0.0, low=1.8, **keywords)
-
-
 
 
 # ---------------------------------------------------------------- signal table
@@ -140,16 +144,20 @@ def signal_table(kit, corner, temperature, paths, folder, gates=GATES, buckets=B
 
 def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, pattern=PATTERN,
                    source_wiring=SOURCE_WIRING, drain_wiring=DRAIN_WIRING, ladder=False, master=MASTER):
-    """Whole cycles with the gate of M14 switching as in operation, packets steered by the pattern."""
+    """Whole cycles with the gate of M14 switching as in operation, packets steered by the pattern.
+
+    bucket is one level for both bench buckets, or the image and reset levels.
+    """
     phi, period = phases(master), 4 * master
+    levels = tuple(bucket) if isinstance(bucket, (tuple, list)) else (bucket, bucket)
     decisions = (1,) * SETTLE + tuple(pattern)
     cycles = len(decisions)
     ones = [index for index, value in enumerate(decisions) if value]
     zeros = [index for index, value in enumerate(decisions) if not value]
 
-    def steered(name, node, phases, chosen, invert=False):
+    def steered(name, node, phases, chosen):
         """High in the given phases of the chosen cycles only."""
-        low, high = (1.8, 0.0) if invert else (0.0, 1.8)
+        low, high = 0.0, 1.8
         points = [(0.0, low)]
         for cycle in chosen:
             for phase in phases:
@@ -172,21 +180,19 @@ def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, p
              complement("Vfirstb", "first_b", [(phi[1][0], phi[2][1])], cycles, period=period),
              pulse("Vsecond", "second", [(phi[3][0], phi[4][1])], cycles, period=period),
              complement("Vsecondb", "second_b", [(phi[3][0], phi[4][1])], cycles, period=period),
-             steered("Vimage", "to_image", [2], ones), steered("Vimageb", "to_image_b", [2], ones, True),
-             steered("Vreset", "to_reset", [4], ones), steered("Vresetb", "to_reset_b", [4], ones, True),
+             steered("Vimage", "to_image", [2], ones), steered("Vreset", "to_reset", [4], ones),
              # after a 0 both packets go to vss
-             steered("Vdump", "to_dump", [2, 4], zeros), steered("Vdumpb", "to_dump_b", [2, 4], zeros, True),
+             steered("Vdump", "to_dump", [2, 4], zeros),
              pulse("Vdrain", "drain_reset", [phi[1]], cycles, period=period),
-             complement("Vdrainb", "drain_reset_b", [phi[1]], cycles, period=period),
              pulse("Vbench", "bench_reset", [phi[1]], cycles, high=1.0, period=period),
-             f"Vlevel level 0 {bucket:g}",
+             f"Vimagelevel image_level 0 {levels[0]:g}", f"Vresetlevel reset_level 0 {levels[1]:g}",
              f"Cimage image 0 {BENCH_BUCKET:g}", f"Creset reset 0 {BENCH_BUCKET:g}",
-             "Simage image level bench_reset 0 bench_switch", "Sreset reset level bench_reset 0 bench_switch",
+             "Simage image image_level bench_reset 0 bench_switch",
+             "Sreset reset reset_level bench_reset 0 bench_switch",
              ".model bench_switch sw vt=0.5 vh=0 ron=10 roff=1e15",
              f"Csource xdut.source 0 {source_wiring:g}", f"Cdrain xdut.drain 0 {drain_wiring:g}",
-             "xdut precharge precharge_b transfer transfer_b first first_b second second_b to_image to_image_b "
-             "to_reset to_reset_b to_dump to_dump_b drain_reset drain_reset_b vref1 vref2 vcm image reset "
-             "vdd vss reference_packet", "", ".control", f"tran 0.2n {cycles * period * 1e9:g}n",
+             "xdut precharge precharge_b transfer transfer_b first first_b second second_b to_image to_reset "
+             "to_dump drain_reset vref1 vref2 vcm image reset vdd vss reference_packet", "", ".control", f"tran 0.2n {cycles * period * 1e9:g}n",
              # meas integ over a window is unreliable here, so integrate once and difference
              "let drawn = -integ(i(Vdd))"]
     for cycle in range(cycles):

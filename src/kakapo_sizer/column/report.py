@@ -16,7 +16,7 @@ ROWS = (
     ("gain_error_pct",   "column:spec:gain",    -sizer.GAIN_LIMIT,   sizer.GAIN_LIMIT),
     ("bow_lsb",          "column:spec:inl",      None,               sizer.INL_LIMIT),
     ("current_ua",       "column:spec:current",  None,               sizer.CURRENT_LIMIT * 1e6),
-    ("leak",             "budget:pfet_leak",     None,               sizer.LEAK_BUDGET),
+    ("leak_magnitude",   "budget:pfet_leak",     None,               sizer.LEAK_BUDGET),
     ("ladder_error_pct", "budget:ladder",       -sizer.LADDER_LIMIT, sizer.LADDER_LIMIT),
 )
 
@@ -31,6 +31,7 @@ def corner_record(result):
         "step_fc":          round(result.step * 1e15, 3),
         "step_spread_pct":  round(result.step_spread / result.step * 100, 4),
         "leak":             float(f"{result.leak:.4g}"),
+        "leak_magnitude":   float(f"{abs(result.leak):.4g}"),
         "leak_parts":       {name: float(f"{value:.4g}") for name, value in result.leak_parts.items()},
         "bucket_span_v":    [round(value, 4) for value in result.bucket_span],
         "packet_current_ua": round(result.packet_current * 1e6, 4),
@@ -143,8 +144,8 @@ def tables(result):
     signal = {name: {key: np.asarray(value).tolist() for key, value in table.items()}
               for name, table in result.tables["signal"].items()}
     reference = {}
-    for (name, bucket), rows in result.tables["reference"].items():
-        reference.setdefault(name, {})[f"{bucket:g}"] = [list(row) for row in rows]
+    for (name, levels), rows in result.tables["reference"].items():
+        reference.setdefault(name, {})[f"{levels[0]:g}_{levels[1]:g}"] = [list(row) for row in rows]
     return {"pattern": list((1,) * packets.SETTLE + packets.PATTERN), "signal": signal, "reference": reference}
 
 

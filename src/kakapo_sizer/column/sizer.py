@@ -77,6 +77,16 @@ def leak(table, gate_low, gate_high):
     return float(np.mean(np.abs(slopes)))
 
 
+def state_leak(higher, lower, state=packets.STATE):
+    """dK/dv of the reference pair, from runs with the image bucket higher and lower by state, in F.
+
+    Positive where a larger state removes more, so that the difference decays.
+    """
+    raised, _, _, _ = reference_figures(higher)
+    lowered, _, _, _ = reference_figures(lower)
+    return float(np.mean(raised) - np.mean(lowered)) / (2 * state)
+
+
 def reference_figures(rows):
     """K of each 1-cycle after the settling ones, the mean first and second packets of 1-cycles, supply charge."""
     settled = rows[packets.SETTLE:]
@@ -194,16 +204,15 @@ def figures(spec, units, unit, corner, signal, references, bucket):
     tail_voltage = float(np.max(np.abs(signal["tail"][middle_row][inside])))
     tail = tail_voltage * abs(slope) / lsb
 
-    steps, first, second, reference_supply = reference_figures(references[SCREEN_BUCKET])
+    steps, first, second, reference_supply = reference_figures(references[packets.MIDDLE])
     step = float(np.mean(steps))
     gain = spec.cycles * abs(slope) / step
     gain_error = (gain / spec.gain - 1) * 100
 
-    # leak: both signal packets every cycle, the reference pair after a 1, half the cycles at mid-scale
+    # leak of the bucket difference: each signal packet against its own
+    # bucket, and K against the state after a 1, half the cycles at mid-scale
     signal_leak = leak(signal, low, high)
-    lowest, highest = references[packets.BUCKETS[0]], references[packets.BUCKETS[-1]]
-    span = packets.BUCKETS[-1] - packets.BUCKETS[0]
-    reference_leak = abs(reference_figures(highest)[2] - reference_figures(lowest)[2]) / span
+    reference_leak = state_leak(references[packets.DIFFERENTIAL[0]], references[packets.DIFFERENTIAL[1]])
     capacitances = {"signal": signal_leak, "reference": 0.5 * reference_leak}
     leak_capacitance = sum(capacitances.values())
     parts = {name: value / bucket for name, value in capacitances.items()}
@@ -228,7 +237,7 @@ def figures(spec, units, unit, corner, signal, references, bucket):
         f"top of the gate window, where a step's slope falls {SLOPE_DROP:.0%} below the chord: {top:.2f} V",
         f"tail = max |V_end - V_end({packets.TAIL * 1e9:g} ns earlier)| x slope / LSB = {tail_voltage * 1e3:.2f} mV x "
         f"{abs(slope) * 1e15:.2f} fF / {lsb * 1e18:.1f} aC = {tail:.2f} LSB",
-        f"a = (|dQ/dV_b|_signal + 0.5 |dQ/dV_b|_reference) / C_bucket = ({signal_leak * 1e15:.3f} + 0.5 x "
+        f"a = (|dQ/dV_b|_signal + 0.5 dK/dv) / C_bucket = ({signal_leak * 1e15:.3f} + 0.5 x "
         f"{reference_leak * 1e15:.3f}) fF / {bucket * 1e12:.3f} pF = {leak_capacitance / bucket:.2e}",
         f"ripple = (Q_signal,max + Q(VREF2)) / C_bucket = {most * 1e15:.1f} fC / {bucket * 1e12:.3f} pF = "
         f"{ripple * 1e3:.1f} mV",
@@ -304,10 +313,10 @@ def size_column(spec, folder=None, jobs=2):
             base = folder / "tables" / name
             signals[name] = pool.submit(packets.signal_table, kit, process, temperature, paths, base / "signal",
                                         gates=spec.gates, master=spec.master)
-            for bucket in (packets.BUCKETS[0], SCREEN_BUCKET, packets.BUCKETS[-1]):
-                references[name, bucket] = pool.submit(
-                    packets.reference_cycles, kit, process, temperature, paths, base / f"reference_{bucket:g}",
-                    *taps, bucket, master=spec.master)
+            for levels in (packets.MIDDLE, *packets.DIFFERENTIAL):
+                references[name, levels] = pool.submit(
+                    packets.reference_cycles, kit, process, temperature, paths,
+                    base / f"reference_{levels[0]:g}_{levels[1]:g}", *taps, levels, master=spec.master)
         fine = pool.submit(fine_leak, kit, folder, paths, spec.master)
         signals = {name: future.result() for name, future in signals.items()}
         references = {key: future.result() for key, future in references.items()}
@@ -320,7 +329,7 @@ def size_column(spec, folder=None, jobs=2):
                 for name, _, _ in CORNERS}
 
     first = corner_figures(units["bucket"] * unit)
-    units["bucket"] = bucket_units(max(result.leak_capacitance for result in first.values()), unit)
+    units["bucket"] = bucket_units(max(abs(result.leak_capacitance) for result in first.values()), unit)
     bucket = units["bucket"] * unit
     preload = units["reference"] * unit * step_voltage / (8 * bucket)
     chosen = corner_figures(bucket)
@@ -366,7 +375,7 @@ def size_column(spec, folder=None, jobs=2):
                                                    design.mim_mismatch(kit), units["packet"], units["reference"])
     ladder_sigma = design.ratio_sigma(ladder, design.resistor_mismatch(kit))
     gain_sigma = math.hypot(capacitor_sigma, ladder_sigma)
-    worst_leak = max(result.leak_capacitance for result in chosen.values())
+    worst_leak = max(abs(result.leak_capacitance) for result in chosen.values())
     equations = [
         f"G_spec = 0.94 N / fs = 0.94 x {spec.cycles} / {spec.fs:g} V = {spec.gain:.1f} counts/V",
         f"dVREF = N (C_LEFT + C_RIGHT) / (2 C_REF G) = {spec.cycles} x {2 * units['packet']} / "
