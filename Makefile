@@ -46,10 +46,12 @@ $(SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard src
           src/kakapo_sizer/templates/comparator.spice.j2
 	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 3m --t-decide 10n --cload 15f
 
-# the packet tables decide the column's sizes, so the decks are inputs too
+# the packet tables decide the column's sizes, so the decks are inputs too;
+# the loop model takes the comparator's offset and noise
 column: $(COLUMN)
 
-$(COLUMN): build/lut/lut.json $(wildcard src/kakapo_sizer/column/*.py) src/kakapo_sizer/templates/column_paths.spice.j2
+$(COLUMN): build/lut/lut.json $(SIZES) $(wildcard src/kakapo_sizer/column/*.py) \
+           src/kakapo_sizer/templates/column_paths.spice.j2
 	$(PYTHON) -m kakapo_sizer column --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
 
 # ---------------------------------------------------------------- build

@@ -389,7 +389,8 @@ The lut's A_VT of 14.99 mV um leaves only M5 and M6 of 12 um2 or more
 with headroom at the top of a half, and 12 fingers leave 0.47 counts at the
 top of the gain row. The predicted gain errors lie within 0.16 % of
 equation 12, not 3 %, so the margin at the predicted gain is about 14
-counts. The loop model of part 2 decides T4 with mismatch.
+counts. The loop model of section 8 leaves at least 15 decisions of 0 in
+the fuller half at 0.8 V over its 30 samples at every corner.
 
 7.6 Gate window and tail
 ------------------------
@@ -401,7 +402,65 @@ at 45 ns. Its end voltage moves 6.8 to 8.3 mV in the last 5 ns, about 2 LSB
 a nanosecond of phase length. Every packet sees the same phase length from
 the same clock, so this moves the signal and reference slopes together.
 
-8. Open points
+8. Loop model
+=============
+
+The package holds the behavioural loop of the converter
+(kakapo_sizer.column.loop), moved from the study of the second review. It
+converts with the packet of each path taken from the tt, ss_hot or ff_cold
+signal table at a bucket of 0.25 V, K from the run of the drawn ladder, and
+the leak of section 6. It carries the state across the half switch with its
+sign, mirrors the comparator and the paths after the swap, adds the pedestal
+of each half in signal sense and subtracts it from the count. The column
+command runs it after sizing on a nominal column and on 30 columns of drawn
+mismatch, with inputs from 0 to 0.8 V at 8 points a code. The draws, from
+seed 11, are in the following table.
+
+=======================  ======================  ================================================
+mismatch                 sigma                   source
+=======================  ======================  ================================================
+M5 against M6            4.33 mV                 the lut's A_VT over 12 um2
+comparator offset        2.30 mV                 the comparator sizer's prediction
+comparator noise         105, 122 and 85 uV      the same, each decision, tt, ss_hot, ff_cold
+C_LEFT against C_RIGHT   0.091 %                 the kit's MiM coefficient
+K                        0.177 %                 C_REF and the ladder, section 6
+sinks                    9 fC a firing           3 % of 300 fC, until part 2 sizes the sinks
+=======================  ======================  ================================================
+
+The pedestal is 8 counts a half, the least whole count above the 3-sigma
+offset of a half. The predictions of the same run as section 6 are in the
+following table. The offset is the shift of the first transition against the
+same loop with ideal packets, and the spare decisions are the decisions of 0
+left in the fuller half at 0.8 V in the worst sample.
+
+=====================  ==========  ==========  ==========  ===================
+figure                 tt          ss_hot      ff_cold     limit
+=====================  ==========  ==========  ==========  ===================
+gain error, nominal    -0.16 %     +0.01 %     +0.07 %     +/-3 %
+INL, nominal           1.69 LSB    1.13 LSB    1.71 LSB
+INL, worst sample      1.76 LSB    1.24 LSB    1.88 LSB    2 LSB
+DNL, worst sample      -0.13 LSB   -0.25 LSB   -0.13 LSB   -0.9 LSB
+missing codes          0           0           0           0
+offset, nominal        +0.25 LSB   +0.25 LSB   +0.25 LSB
+offset, mean + 3 sigma 1.77 LSB    1.80 LSB    1.78 LSB    4 LSB
+gain spread, sigma     0.135 %     0.135 %     0.137 %     0.5 %
+spare decisions        16          15          15          at least 1
+=====================  ==========  ==========  ==========  ===================
+
+No predicted row misses its limit. The INL is the bow of section 7.1
+through the loop, and it leaves 0.12 LSB of the INL row at ff_cold.
+
+With the state carried across the half switch, the comparator offset does
+not cancel. The second half ends at the mirrored threshold, so the code
+moves by the offset times C_BUCK / K, 0.53 LSB for 2.30 mV on 21.96 pF. A
+unit test checks this against a hand figure, and it is most of the offset
+sigma of 0.50 LSB above. The larger bucket of section 7.3 raises it.
+
+The loop model is compared with a hand calculation of a conversion of four
+cycles in each mode. It is not yet compared with a ngspice transient of the
+column netlist, which part 2 builds.
+
+9. Open points
 ==============
 
 The following points are not sized or not checked in this part.
@@ -416,7 +475,8 @@ The following points are not sized or not checked in this part.
 - The current row holds the whole column. The packets and ladder take 5.5 to
   5.8 uA, which leaves 4.2 uA for two comparators, the sinks and the logic.
   The signed-off comparator alone draws 3.26 uA at 5 MHz (doc/comparator.rst).
-- The loop model that decides the headroom of the third review (T4) with
-  mismatch, the corner crossings and the ss -40 C bow of T5 are not run.
+- The sinks, the common-mode comparator and the switches are not in the
+  loop model, which takes the sink mismatch as a fixed figure. The corner
+  crossings and the ss -40 C bow of T5 are not run.
 - Every column:spec row stays on signoff/pending until the column is
   measured after extraction.

@@ -284,8 +284,9 @@ section 6.
      - In part. The column sizer keeps only M5 and M6 whose 3-sigma offset
        and pedestal fit the top of a half at +3 % of gain, with the lut's
        A_VT. It chose 12 um2, 4.33 mV of threshold sigma, which leaves 0.47
-       counts (doc/column.rst). The loop model of part 2 with mismatch is
-       not built yet.
+       counts. Its loop model leaves at least 15 decisions of 0 in the
+       fuller half at 0.8 V over 30 mismatch samples at each corner
+       (doc/column.rst). The mismatch bench is not built yet.
    * - T5
      - The slope of a 4/1 packet falls 1 % by 1.0 V at tt. Over 0.25 to
        1.05 V it bows 1.5 LSB at tt and 1.8 at ss, and at ss -40 C 5.8 LSB.

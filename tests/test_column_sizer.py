@@ -19,6 +19,7 @@ from kakapo_sizer.errors import KakapoError
 
 ROOT = Path(__file__).resolve().parents[1]
 LUT = ROOT / "build" / "lut"
+COMPARATOR = ROOT / "tests" / "cases" / "comparator_predictions.json"
 
 
 @pytest.fixture(scope="module")
@@ -48,9 +49,12 @@ def run(*words):
     (("--mode", "offset-only"), "unknown mode 'offset-only'"),
     (("--pdk", "nokit"), "not a sky130 process kit"),
     (("--lut", "/nonexistent/lut"), "build them with kakapo-sizer lut"),
+    (("--comparator", "/nonexistent/predictions.json"), "size it first with kakapo-sizer comparator"),
+    (("--comparator", str(ROOT / "tests" / "cases" / "comparator_predictions_short.json")), "noise_uv of each"),
+    (("--comparator", str(ROOT / "pyproject.toml")), "give no offset_mv"),
 ])
 def test_bad_input_ends_cleanly_and_writes_nothing(tmp_path, words, message):
-    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), *words)
+    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), "--comparator", str(COMPARATOR), *words)
     assert result.exit_code == 1, result.output
     assert result.output.startswith("kakapo-sizer: ") and message in result.output, result.output
     assert files_in(tmp_path / "build" / "column") == []
@@ -287,6 +291,13 @@ def test_phase_edges_keep_their_tenth_of_a_nanosecond_after_a_microsecond():
 def test_misses_list_a_prediction_just_past_each_limit():
     inside = {"gain_error_pct": 2.99, "bow_lsb": 1.99, "current_ua": 9.99, "leak_magnitude": 3.99e-4,
               "ladder_error_pct": -0.29}
+    loop_inside = {"gain_error_pct": -2.99, "worst_inl_lsb": 1.99, "worst_dnl_lsb": -0.89, "worst_missing_codes": 0,
+                   "offset_3sigma_lsb": 3.99, "gain_spread_pct": 0.499, "spare_decisions": 1}
+    loop_past = {"gain_error_pct": 3.01, "worst_inl_lsb": 2.01, "worst_dnl_lsb": -0.91, "worst_missing_codes": 1,
+                 "offset_3sigma_lsb": 4.01, "gain_spread_pct": 0.501, "spare_decisions": 0}
+    assert report.misses({"corners": {}, "loop": {"tt": loop_inside}}) == []
+    found = report.misses({"corners": {}, "loop": {"tt": loop_inside, "ff_cold": loop_past}})
+    assert len(found) == len(loop_past) and {corner for _, corner, *_ in found} == {"ff_cold"}
     past = {"gain_error_pct": -3.01, "bow_lsb": 2.01, "current_ua": 10.01, "leak_magnitude": 4.01e-4,
             "ladder_error_pct": 0.31}
     assert report.misses({"corners": {"tt": inside}}) == []
@@ -455,7 +466,9 @@ def made_up_runs(monkeypatch):
 
 
 def test_size_column_on_made_up_tables(made_up_runs, tmp_path):
+    from kakapo_sizer.column import predict
     result = sizer.size_column(ColumnSpec(lut=str(LUT)), tmp_path, jobs=2)
+    result.loop = predict.predict(result, 2.3e-3, {"tt": 1e-4, "ss_hot": 1e-4, "ff_cold": 1e-4}, 1e-3, samples=2)
 
     # no bow anywhere: the largest M5 with headroom and the smallest gate
     assert result.fingers == max(sizer.FINGERS) and result.switch == sizer.SWITCHES[0]
@@ -476,11 +489,12 @@ def test_size_column_on_made_up_tables(made_up_runs, tmp_path):
     found = report.record(result)
     assert found["corners"]["tt"]["vref1_v"] == pytest.approx(0.95)
     assert "Predictions past a limit" in report.report(result)
+    assert set(found["loop"]) == {"tt", "ss_hot", "ff_cold"} and found["loop"]["tt"]["missing_codes"] == 0
     assert report.tables(result)["reference"]["tt"]["0.25_0.25"][0][1] == 1
 
 
 def test_the_cli_writes_its_files_on_made_up_tables(made_up_runs, tmp_path):
-    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), "--jobs", "2")
+    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), "--comparator", str(COMPARATOR), "--jobs", "2")
     assert result.exit_code == 0, result.output
     assert {"sizes.toml", "predictions.json", "tables.json", "sizing.txt", "column_paths.spice"} <= \
         set(files_in(tmp_path / "build" / "column"))

@@ -130,12 +130,14 @@ def comparator_command(topology, sigma_os, t_decide, cload, cm, overdrive, fclk,
 @click.option("--mode", default="gain-offset", show_default=True, help="gain-offset or gain-only")
 @PDK
 @LUT
+@click.option("--comparator", "comparator_path", default=None,
+              help="the comparator sizer's predictions (default: OUT/comparator/predictions.json)")
 @OUT
 @JOBS
-def column_command(bits, fs, fclk, mode, pdk, lut_folder, out, jobs):
+def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, out, jobs):
     """Size the column's transfer paths, capacitors and ladder from packet tables into OUT/column."""
     import json
-    from .column import report, sizer, spec as column_spec
+    from .column import design, predict, report, sizer, spec as column_spec
     from .units import parse
     try:
         try:
@@ -144,12 +146,17 @@ def column_command(bits, fs, fclk, mode, pdk, lut_folder, out, jobs):
             raise KakapoError(f"--bits {bits!r} is not a whole number") from None
         spec = column_spec.ColumnSpec(bits=resolution, fs=parse(fs, "--fs"), fclk=parse(fclk, "--fclk"), mode=mode,
                                       pdk=pdk, lut=lut_folder or str(Path(out) / "lut")).checked()
-        kit.resolve(pdk)
+        process = kit.resolve(pdk)
         jobs = len(os.sched_getaffinity(0)) if jobs is None else jobs
         if jobs < 1:
             raise KakapoError(f"--jobs {jobs} is not a positive count")
+        offset, noise = predict.comparator_figures(
+            comparator_path or Path(out) / "comparator" / "predictions.json", [name for name, *_ in sizer.CORNERS])
         with staged(Path(out) / "column") as scratch:
             result = sizer.size_column(spec, scratch / "runs", jobs=jobs)
+            mim_sigma = design.packet_ratio_sigma(design.MIM_SIDE, design.mim_parameters(process)[1],
+                                                  design.mim_mismatch(process), result.units["packet"])
+            result.loop = predict.predict(result, offset, noise, mim_sigma)
             found = report.record(result)
             (scratch / "sizes.toml").write_text(report.sizes_toml(result))
             (scratch / "predictions.json").write_text(json.dumps(found, indent=2) + "\n")

@@ -207,6 +207,11 @@ def ratio_sigma(ladder, mismatch):
     return math.sqrt(variance)
 
 
+def packet_ratio_sigma(unit_side, dw, mismatch, packet_units):
+    """Relative sigma of C_LEFT / C_RIGHT from independent units."""
+    return mismatch / math.sqrt((unit_side + dw) ** 2) * math.sqrt(2 / packet_units)
+
+
 def capacitor_ratio_sigma(unit_side, dw, mismatch, packet_units, reference_units):
     """Relative sigma of (C_LEFT + C_RIGHT) / C_REF from independent units."""
     sigma = mismatch / math.sqrt((unit_side + dw) ** 2)

@@ -6,7 +6,7 @@ import json
 
 import numpy as np
 
-from . import design, packets, sizer
+from . import design, packets, predict, sizer
 
 
 # ---------------------------------------------------------------- rows
@@ -45,6 +45,37 @@ def corner_record(result):
 
 SPREAD_LIMIT = 0.5                  # %, sigma of the gain spread row
 
+# the loop model's figures against the rows
+LOOP_ROWS = (
+    ("gain_error_pct",        "column:spec:gain",          -3.0,  3.0),
+    ("worst_inl_lsb",         "column:spec:inl",           None,  2.0),
+    ("worst_dnl_lsb",         "column:spec:dnl",           -0.9,  None),
+    ("worst_missing_codes",   "column:spec:missing_codes", None,  0),
+    ("offset_3sigma_lsb",     "column:spec:offset",        None,  4.0),
+    ("gain_spread_pct",       "column:spec:gain_spread",   None,  SPREAD_LIMIT),
+    ("spare_decisions",       "headroom:top_of_a_half",    1,     None),
+)
+
+
+def loop_record(found):
+    return {
+        "gain_error_pct":      round(float(found.gain_error), 3),
+        "inl_lsb":             round(found.inl, 3),
+        "dnl_lsb":             round(found.dnl, 3),
+        "missing_codes":       found.missing,
+        "offset_lsb":          round(found.offset, 3),
+        "code_at_0v":          found.lowest,
+        "code_at_full_scale":  found.highest,
+        "gain_spread_pct":     round(found.gain_spread, 4),
+        "offset_mean_lsb":     round(found.offset_mean, 3),
+        "offset_sigma_lsb":    round(found.offset_sigma, 3),
+        "offset_3sigma_lsb":   round(abs(found.offset_mean) + 3 * found.offset_sigma, 3),
+        "worst_inl_lsb":       round(found.worst_inl, 3),
+        "worst_dnl_lsb":       round(found.worst_dnl, 3),
+        "worst_missing_codes": found.worst_missing,
+        "spare_decisions":     found.spare,
+    }
+
 
 def misses(record):
     """(row, corner, figure, value, limit) of every prediction past its limit."""
@@ -52,11 +83,12 @@ def misses(record):
     if record.get("gain_sigma_pct", 0) > SPREAD_LIMIT:
         found.append(("column:spec:gain_spread", "all", "gain_sigma_pct", record["gain_sigma_pct"],
                       (None, SPREAD_LIMIT)))
-    for corner, figures in record["corners"].items():
-        for figure, row, low, high in ROWS:
-            value = figures[figure]
-            if (low is not None and value < low) or (high is not None and value > high):
-                found.append((row, corner, figure, value, (low, high)))
+    for rows, part in ((ROWS, record["corners"]), (LOOP_ROWS, record.get("loop", {}))):
+        for corner, figures in part.items():
+            for figure, row, low, high in rows:
+                value = figures[figure]
+                if (low is not None and value < low) or (high is not None and value > high):
+                    found.append((row, corner, figure, value, (low, high)))
     return found
 
 
@@ -67,6 +99,7 @@ def record(result):
                  "gain": round(spec.gain, 3), "gate_window_v": [round(value, 4) for value in spec.gate_window]},
         "sizes": sizes(result),
         "corners": {name: corner_record(corner) for name, corner in result.corners.items()},
+        "loop": {name: loop_record(found) for name, found in result.loop.items()},
         "screen": {f"m5_{fingers}_switch_{switch[0]:g}_{switch[1]:g}": {name: round(bow, 3)
                                                                        for name, bow in bows.items()}
                    for (fingers, switch), bows in result.screen.items()},
@@ -175,6 +208,15 @@ def report(result):
         lines.append(f"{name:<9}{corner.gain_error:>+9.2f}{corner.bow:>9.2f}{corner.top:>7.2f}{corner.leak:>10.2e}"
                      f"{corner.bucket_span[0]:>8.3f}-{corner.bucket_span[1]:.3f}{corner.current * 1e6:>8.2f}"
                      f"{corner.ladder_error:>+10.3f}{corner.vref1:>9.4f}{corner.vcm:>8.4f}")
+    if result.loop:
+        lines += ["", f"Loop model, nominal column and {predict.SAMPLES} mismatch samples",
+                  f"{'corner':<9}{'gain %':>8}{'INL':>7}{'DNL':>7}{'miss':>5}{'offset':>8}{'spread %':>9}"
+                  f"{'off 3s':>8}{'INL max':>8}{'DNL min':>8}{'spare':>6}"]
+        for name, found in result.loop.items():
+            lines.append(f"{name:<9}{found.gain_error:>+8.2f}{found.inl:>7.2f}{found.dnl:>7.2f}{found.missing:>5d}"
+                         f"{found.offset:>+8.2f}{found.gain_spread:>9.3f}"
+                         f"{abs(found.offset_mean) + 3 * found.offset_sigma:>8.2f}{found.worst_inl:>8.2f}"
+                         f"{found.worst_dnl:>8.2f}{found.spare:>6d}")
     lines += ["", "Equations"] + [f"  {line}" for line in result.equations]
     for name, corner in result.corners.items():
         lines += ["", f"Equations at {name}"] + [f"  {line}" for line in corner.equations]

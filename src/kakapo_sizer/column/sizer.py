@@ -158,6 +158,7 @@ class CornerResult:
     ladder_error: float = 0.0       # %, dVREF against its design value
     vref1: float = 0.0              # V, mean tap of the drawn ladder with M14 switching
     dvref: float = 0.0              # V, VREF1 - VREF2 at the transfer ends
+    drawn_step: float = 0.0         # C, K with the drawn ladder
     vcm: float = 0.0                # V
     leak_at_gate: float = 0.0       # F, |dQ/dV_bucket| of a signal packet at FINE_GATE from the tables
     equations: list = field(default_factory=list)
@@ -185,6 +186,7 @@ class ColumnResult:
     pedestal: int = 0               # counts a half
     margins: dict = field(default_factory=dict)   # headroom of each M5 candidate
     matched: list = field(default_factory=list)   # the candidates with headroom
+    loop: dict = field(default_factory=dict)      # loop model's predictions of each corner
 
 
 # ---------------------------------------------------------------- figures of one corner
@@ -353,7 +355,8 @@ def size_column(spec, folder=None, jobs=2):
         drawn_step, result.vref1, result.vcm, rows = runs[name]
         result.dvref = drawn_step
         drawn_steps, *_ = reference_figures(rows)
-        result.gain = spec.cycles * result.slope / float(np.mean(drawn_steps))
+        result.drawn_step = float(np.mean(drawn_steps))
+        result.gain = spec.cycles * result.slope / result.drawn_step
         result.gain_error = (result.gain / spec.gain - 1) * 100
         result.ladder_error = (drawn_step / runs["tt"][0] - 1) * 100
         result.equations.append(f"dVREF = {drawn_step * 1e3:.3f} mV at the transfer ends of the drawn ladder with "
