@@ -51,7 +51,7 @@ $(SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard src
 column: $(COLUMN)
 
 $(COLUMN): build/lut/lut.json $(SIZES) $(wildcard src/kakapo_sizer/column/*.py) \
-           src/kakapo_sizer/templates/column_paths.spice.j2
+           src/kakapo_sizer/templates/column_paths.spice.j2 src/kakapo_sizer/templates/column_core.spice.j2
 	$(PYTHON) -m kakapo_sizer column --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
 
 # ---------------------------------------------------------------- build

@@ -457,11 +457,36 @@ unit test checks this against a hand figure, and it is most of the offset
 sigma of 0.50 LSB above. The larger bucket of section 7.3 raises it.
 
 The loop model is compared with a hand calculation of a conversion of four
-cycles in each mode. It is not yet compared with a ngspice transient of the
-column netlist, which part 2 builds.
+cycles in each mode, and with a ngspice transient of the column core of
+section 9.
 
-9. Open points
+9. Column core
 ==============
+
+The template src/kakapo_sizer/templates/column_core.spice.j2 joins the
+sized paths into a core of the column for the first half. It holds the
+input select of transmission gates driven by SLT and SLB, the two signal
+paths, the reference path, the two buckets as MiM arrays, the signed-off
+comparator strobed in PHI1 while no packet moves, and the decision gating.
+The gating is static CMOS of single 1/0.15 um fingers. After a 1 it steers
+the first reference packet to the image bucket in PHI2 and the second to
+the reset bucket in PHI4, and after a 0 it steers both to vss. The sinks,
+the bucket exchange, the reset with preload and the phase logic are not in
+the core yet. The column command writes it as build/column/column_core.spice.
+
+The column command runs the core at tt for 12 cycles with PWL phases, the
+drawn ladder, an input of 0.5 V and the buckets started at their preloads.
+It compares the decisions and the bucket difference after each cycle with
+the loop model of the same corner over the same cycles. The check fails if
+the count of decisions of 1 differs by more than one or the last state by
+more than 0.3 K. Unit tests show that a feedback of swapped sense or a K
+twice as large fails it. In the run of section 6 both gave 7 decisions of 1
+in 12 cycles. The core made its ninth decision a 1 and its tenth a 0 where
+the model made them the other way round, with the state 0.01 K from the
+threshold, and the last states differ by 0.016 K.
+
+10. Open points
+===============
 
 The following points are not sized or not checked in this part.
 

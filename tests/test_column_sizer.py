@@ -12,14 +12,14 @@ from click.testing import CliRunner
 
 from kakapo_sizer import kit as kits
 from kakapo_sizer.cli import main
-from kakapo_sizer.column import design, packets, report, sizer
+from kakapo_sizer.column import core, design, packets, report, sizer
 from kakapo_sizer.column.spec import ColumnSpec
 from kakapo_sizer.errors import KakapoError
 
 
 ROOT = Path(__file__).resolve().parents[1]
 LUT = ROOT / "build" / "lut"
-COMPARATOR = ROOT / "tests" / "cases" / "comparator_predictions.json"
+COMPARATOR = ROOT / "tests" / "cases" / "comparator" / "predictions.json"
 
 
 @pytest.fixture(scope="module")
@@ -463,6 +463,9 @@ def made_up_runs(monkeypatch):
     monkeypatch.setattr(packets, "signal_table", signal_table)
     monkeypatch.setattr(packets, "reference_cycles", reference_cycles)
     monkeypatch.setattr(packets, "ladder_step", ladder_step)
+    monkeypatch.setattr(core, "transient", lambda *arguments, **keywords: {
+        "decisions": [1, 0], "model_decisions": [1, 0], "states": [0.1, 0.2], "model_states": [0.1, 0.2],
+        "count_difference": 0, "state_difference": 0.0})
 
 
 def test_size_column_on_made_up_tables(made_up_runs, tmp_path):
@@ -496,8 +499,9 @@ def test_size_column_on_made_up_tables(made_up_runs, tmp_path):
 def test_the_cli_writes_its_files_on_made_up_tables(made_up_runs, tmp_path):
     result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), "--comparator", str(COMPARATOR), "--jobs", "2")
     assert result.exit_code == 0, result.output
-    assert {"sizes.toml", "predictions.json", "tables.json", "sizing.txt", "column_paths.spice"} <= \
-        set(files_in(tmp_path / "build" / "column"))
+    assert {"sizes.toml", "predictions.json", "tables.json", "sizing.txt", "column_paths.spice",
+            "column_core.spice"} <= set(files_in(tmp_path / "build" / "column"))
+    assert "Core transient at tt" in (tmp_path / "build" / "column" / "sizing.txt").read_text()
 
 
 @pytest.mark.parametrize("order", [1, -1])

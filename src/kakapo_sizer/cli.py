@@ -123,6 +123,12 @@ def comparator_command(topology, sigma_os, t_decide, cload, cm, overdrive, fclk,
 # ---------------------------------------------------------------- column
 
 
+def read_comparator_sizes(predictions_path, out):
+    """The comparator's sizes.toml beside its predictions."""
+    folder = Path(predictions_path).parent if predictions_path else Path(out) / "comparator"
+    return read_sizes(folder / "sizes.toml")
+
+
 @main.command("column")
 @click.option("--bits", default="10", show_default=True, help="resolution, N = 2^bits cycles")
 @click.option("--fs", default="0.8", show_default=True, help="full-scale differential input, V")
@@ -137,7 +143,7 @@ def comparator_command(topology, sigma_os, t_decide, cload, cm, overdrive, fclk,
 def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, out, jobs):
     """Size the column's transfer paths, capacitors and ladder from packet tables into OUT/column."""
     import json
-    from .column import design, predict, report, sizer, spec as column_spec
+    from .column import core, design, predict, report, sizer, spec as column_spec
     from .units import parse
     try:
         try:
@@ -152,12 +158,15 @@ def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, out, 
             raise KakapoError(f"--jobs {jobs} is not a positive count")
         offset, noise = predict.comparator_figures(
             comparator_path or Path(out) / "comparator" / "predictions.json", [name for name, *_ in sizer.CORNERS])
+        comparator_sizes = read_comparator_sizes(comparator_path, out)
         with staged(Path(out) / "column") as scratch:
             result = sizer.size_column(spec, scratch / "runs", jobs=jobs)
             mim_sigma = design.packet_ratio_sigma(design.MIM_SIDE, design.mim_parameters(process)[1],
                                                   design.mim_mismatch(process), result.units["packet"])
             result.loop = predict.predict(result, offset, noise, mim_sigma)
+            result.transient = core.transient(process, scratch / "runs" / "core", result, comparator_sizes)
             found = report.record(result)
+            (scratch / "column_core.spice").write_text(core.netlist(result.units, comparator_sizes))
             (scratch / "sizes.toml").write_text(report.sizes_toml(result))
             (scratch / "predictions.json").write_text(json.dumps(found, indent=2) + "\n")
             (scratch / "tables.json").write_text(json.dumps(report.tables(result)) + "\n")

@@ -65,9 +65,10 @@ class Conversion:
     reset:    float = RESET_LEVELS[0]
     noise:    float = 0.0           # V rms at the comparator, a decision
     seed:     int   = 11
+    start:    float = PRELOAD       # state at the reset, in K
 
 
-def convert(paths, vin, draw=Draw(), conversion=Conversion(), halves_out=None):
+def convert(paths, vin, draw=Draw(), conversion=Conversion(), halves_out=None, trace=None):
     """Codes of the loop for each input, pedestal subtracted.
 
     The state is the bucket difference in units of K, image bucket less reset
@@ -84,7 +85,7 @@ def convert(paths, vin, draw=Draw(), conversion=Conversion(), halves_out=None):
     generator = np.random.default_rng(conversion.seed)
 
     count = np.zeros(vin.shape, dtype=np.int64)
-    state = np.full(vin.shape, PRELOAD)
+    state = np.full(vin.shape, conversion.start)
     before = count.copy()
     image, reset = conversion.reset - vin, np.full(vin.shape, conversion.reset)
     for mirror, cycles in halves:
@@ -106,6 +107,8 @@ def convert(paths, vin, draw=Draw(), conversion=Conversion(), halves_out=None):
             count += decision
             state += signal - decision + (sink if cycle % 2 else -sink)
             state *= 1 - paths.leak
+            if trace is not None:
+                trace.append((decision.copy(), state.copy()))
         if halves_out is not None:
             halves_out.append(count - before)
         before = count.copy()

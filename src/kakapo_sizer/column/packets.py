@@ -192,7 +192,8 @@ def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, p
              ".model bench_switch sw vt=0.5 vh=0 ron=10 roff=1e15",
              f"Csource xdut.source 0 {source_wiring:g}", f"Cdrain xdut.drain 0 {drain_wiring:g}",
              "xdut precharge precharge_b transfer transfer_b first first_b second second_b to_image to_reset "
-             "to_dump drain_reset vref1 vref2 vcm image reset vdd vss reference_packet", "", ".control", f"tran 0.2n {cycles * period * 1e9:g}n",
+             "to_dump drain_reset vref1 vref2 vcm image reset vdd vss reference_packet", "",
+             ".control", f"tran 0.2n {cycles * period * 1e9:g}n",
              # meas integ over a window is unreliable here, so integrate once and difference
              "let drawn = -integ(i(Vdd))"]
     for cycle in range(cycles):

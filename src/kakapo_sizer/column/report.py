@@ -100,6 +100,7 @@ def record(result):
         "sizes": sizes(result),
         "corners": {name: corner_record(corner) for name, corner in result.corners.items()},
         "loop": {name: loop_record(found) for name, found in result.loop.items()},
+        "transient": result.transient,
         "screen": {f"m5_{fingers}_switch_{switch[0]:g}_{switch[1]:g}": {name: round(bow, 3)
                                                                        for name, bow in bows.items()}
                    for (fingers, switch), bows in result.screen.items()},
@@ -217,6 +218,13 @@ def report(result):
                          f"{found.offset:>+8.2f}{found.gain_spread:>9.3f}"
                          f"{abs(found.offset_mean) + 3 * found.offset_sigma:>8.2f}{found.worst_inl:>8.2f}"
                          f"{found.worst_dnl:>8.2f}{found.spare:>6d}")
+    if result.transient:
+        found = result.transient
+        lines += ["", f"Core transient at tt against the loop model, {len(found['decisions'])} cycles",
+                  "  decisions  " + " ".join(str(value) for value in found["decisions"]),
+                  "  model      " + " ".join(str(value) for value in found["model_decisions"]),
+                  f"  count difference {found['count_difference']:+d}, last state difference "
+                  f"{found['state_difference']:+.3f} K"]
     lines += ["", "Equations"] + [f"  {line}" for line in result.equations]
     for name, corner in result.corners.items():
         lines += ["", f"Equations at {name}"] + [f"  {line}" for line in corner.equations]

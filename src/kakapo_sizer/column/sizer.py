@@ -187,6 +187,7 @@ class ColumnResult:
     margins: dict = field(default_factory=dict)   # headroom of each M5 candidate
     matched: list = field(default_factory=list)   # the candidates with headroom
     loop: dict = field(default_factory=dict)      # loop model's predictions of each corner
+    transient: dict = field(default_factory=dict) # the core transient against the loop model
 
 
 # ---------------------------------------------------------------- figures of one corner
