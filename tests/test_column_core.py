@@ -48,6 +48,8 @@ def test_steps_refuse_a_garbled_short_or_infinite_log():
         core.steps("step 0 high 0.004\n", 1)
     with pytest.raises(KakapoError, match="not 0 to 2"):
         core.steps(good, 3)
+    with pytest.raises(KakapoError, match="not 0 to 0"):
+        core.steps("step 1 1.79 0.004\n", 1)
     with pytest.raises(KakapoError, match="not a finite number"):
         core.steps("step 0 nan 0.004\n", 1)
 

@@ -267,6 +267,8 @@ def test_cycles_refuse_a_garbled_or_short_run():
         packets.cycles(good, 3)
     with pytest.raises(KakapoError, match="not a finite number"):
         packets.cycles("cycle 0 1 nan 2e-13 3e-13\n", 1)
+    with pytest.raises(KakapoError, match="neither 0 nor 1"):
+        packets.cycles("cycle 0 2 1e-13 2e-13 3e-13\n", 1)
 
 
 def test_ladder_taps_refuse_a_garbled_or_upturned_line():

@@ -2,7 +2,6 @@
 # core.py  transistor-level column core against the loop model
 # =============================================================================
 
-import re
 from importlib import resources
 
 import jinja2
@@ -87,25 +86,9 @@ def deck(kit, corner, temperature, preload, vin=INPUT, cycles=CYCLES, master=pac
     return "\n".join(lines)
 
 
-STEP = re.compile(r"^step\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
-
-
 def steps(log, count):
     """(decision, bucket difference in V) of each cycle; a missing or garbled line is refused."""
-    found = []
-    for line in log.splitlines():
-        if line.startswith("step"):
-            match = STEP.match(line)
-            if not match:
-                raise KakapoError(f"the core transient printed a garbled step: {line.strip()!r}")
-            try:
-                found.append((int(match[1]), float(match[2]), float(match[3])))
-            except ValueError:
-                raise KakapoError(f"the core transient printed a step without numbers: {line.strip()!r}") from None
-    if [row[0] for row in found] != list(range(count)):
-        raise KakapoError(f"the core transient printed steps {[row[0] for row in found]}, not 0 to {count - 1}")
-    if not np.all(np.isfinite([row[1:] for row in found])):
-        raise KakapoError("the core transient printed a value that is not a finite number")
+    found = packets.indexed(log, "step", count, 2, "core transient")
     return np.array([row[1] > HIGH for row in found]), np.array([row[2] for row in found])
 
 

@@ -223,25 +223,32 @@ def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, p
     return "\n".join(lines)
 
 
-CYCLE = re.compile(r"^cycle\s+(\d+)\s+([01])\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+def indexed(log, word, count, fields, run):
+    """Lines 'word index value ...' numbered 0 to count - 1, each with fields finite numbers."""
+    pattern = re.compile(rf"^{word}\s+(\d+)" + r"\s+(\S+)" * fields + r"\s*$")
+    found = []
+    for line in log.splitlines():
+        if line.startswith(word):
+            match = pattern.match(line)
+            if not match:
+                raise KakapoError(f"the {run} printed a garbled {word}: {line.strip()!r}")
+            try:
+                found.append((int(match[1]), *(float(value) for value in match.groups()[1:])))
+            except ValueError:
+                raise KakapoError(f"the {run} printed a {word} without numbers: {line.strip()!r}") from None
+    if [row[0] for row in found] != list(range(count)):
+        raise KakapoError(f"the {run} printed {word}s {[row[0] for row in found]}, not 0 to {count - 1}")
+    if not all(np.isfinite(row[1:]).all() for row in found):
+        raise KakapoError(f"the {run} printed a value that is not a finite number")
+    return found
 
 
 def cycles(log, count):
-    found = []
-    for line in log.splitlines():
-        if line.startswith("cycle"):
-            match = CYCLE.match(line)
-            if not match:
-                raise KakapoError(f"the reference run printed a garbled cycle: {line.strip()!r}")
-            try:
-                found.append((int(match[1]), int(match[2]), float(match[3]), float(match[4]), float(match[5])))
-            except ValueError:
-                raise KakapoError(f"the reference run printed a cycle without numbers: {line.strip()!r}") from None
-    if [row[0] for row in found] != list(range(count)):
-        raise KakapoError(f"the reference run printed cycles {[row[0] for row in found]}, not 0 to {count - 1}")
-    if not all(np.isfinite(row[2:]).all() for row in found):
-        raise KakapoError("the reference run printed a charge that is not a finite number")
-    return found
+    """(cycle, decision, first packet, second packet, supply charge) of a reference run."""
+    found = indexed(log, "cycle", count, 4, "reference run")
+    if any(row[1] not in (0.0, 1.0) for row in found):
+        raise KakapoError("the reference run printed a decision that is neither 0 nor 1")
+    return [(row[0], int(row[1]), *row[2:]) for row in found]
 
 
 def reference_cycles(kit, corner, temperature, paths, folder, vref1, vref2, vcm, bucket, name="reference",
