@@ -18,7 +18,7 @@ LUT_CORNERS := tt,ss,ff
 SIZES       := build/comparator/sizes.toml
 COLUMN      := build/column/sizes.toml
 
-.PHONY: all signoff test lut comparator column predictions netlist layout drc lvs pex spec studies clean
+.PHONY: all signoff test lut comparator column sinks predictions netlist layout drc lvs pex spec studies clean
 
 all: signoff
 
@@ -53,6 +53,12 @@ column: $(COLUMN)
 $(COLUMN): build/lut/lut.json $(SIZES) $(wildcard src/kakapo_sizer/column/*.py) \
            src/kakapo_sizer/templates/column_paths.spice.j2 src/kakapo_sizer/templates/column_core.spice.j2
 	$(PYTHON) -m kakapo_sizer column --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
+
+# the matched sinks of the column at three corners
+sinks: build/sinks/sinks.json
+
+build/sinks/sinks.json: build/lut/lut.json src/kakapo_sizer/column/sinks.py src/kakapo_sizer/templates/column_sinks.spice.j2
+	$(PYTHON) -m kakapo_sizer sinks
 
 # ---------------------------------------------------------------- build
 

@@ -178,6 +178,25 @@ def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, out, 
     click.echo(f"wrote {Path(out) / 'column'}")
 
 
+# ---------------------------------------------------------------- sinks
+
+
+@main.command("sinks")
+@PDK
+@LUT
+@click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False), help="build folder")
+@click.option("--search", "choose", is_flag=True, help="choose the kick capacitor before the corners")
+def sinks_command(pdk, lut_folder, out, choose):
+    """Characterise the column's matched sinks at three corners into OUT/sinks."""
+    from .column import sinks
+    try:
+        with staged(Path(out) / "sinks") as scratch:
+            sinks.main(lut_folder or str(Path(out) / "lut"), scratch, pdk, choose)
+    except KakapoError as error:
+        fail(error)
+    click.echo(f"wrote {Path(out) / 'sinks'}")
+
+
 # ---------------------------------------------------------------- predictions
 
 

@@ -489,19 +489,3 @@ def main(lut="build/lut", out="build/sinks", kit_name="sky130A", choose=False):
     print(table(result))
     return result
 
-
-if __name__ == "__main__":
-    import click
-
-    @click.command()
-    @click.option("--lut", default="build/lut", show_default=True, help="Folder of the Pelgrom coefficients.")
-    @click.option("--out", default="build/sinks", show_default=True, help="Folder of the runs and figures.")
-    @click.option("--pdk", default="sky130A", show_default=True, help="Process kit under PDK_ROOT.")
-    @click.option("--search", "choose", is_flag=True, help="Choose the kick from KICKS before the corners.")
-    def command(lut, out, pdk, choose):
-        try:
-            main(lut, out, pdk, choose)
-        except KakapoError as error:
-            raise click.ClickException(str(error)) from None
-
-    command()
