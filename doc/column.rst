@@ -485,7 +485,53 @@ in 12 cycles. The core made its ninth decision a 1 and its tenth a 0 where
 the model made them the other way round, with the state 0.01 K from the
 threshold, and the last states differ by 0.016 K.
 
-10. Open points
+10. Matched sinks
+=================
+
+The template src/kakapo_sizer/templates/column_sinks.spice.j2 holds the
+pair of common-mode sinks with their one replica branch, and
+``kakapo-sizer sinks`` characterises them at the three corners into
+build/sinks. When the common-mode comparator fires them, each sink takes a
+charge of about 316 fC from one bucket in one 45 ns phase. The select input
+swaps the buckets at every firing (second review, S2).
+
+Each sink is a main nfet_01v8 of 48 fingers of 1/1 um biased from the
+replica, with an nfet_01v8_lvt cascode of 4 x 1/0.15 on each bucket. A
+booster, an nfet-mirrored pfet pair of 4/1 with a res_xhigh_po tail that
+fire switches on, holds the cascode source at the replica's reference of
+about 90 mV. Select steers the booster to one cascode gate and holds the
+other at vss, so no node moves between the buckets. The replica is a
+res_xhigh_po string of about 8 MOhm into a self-cascode, held by two MiM
+capacitors of about 1.9 pF. Small MiM capacitors from fire and fire_b start
+the booster near its working point and cancel the kick on the bias.
+
+The figures of the sinks step of the CI run of 2026-12-23 at commit c4b7bb5
+are in the following table.
+
+==================================  ==========  ==========  ==========  ============
+figure                              tt          ss          ff          limit
+==================================  ==========  ==========  ==========  ============
+charge a firing at 0.20 V           316.1 fC    324.0 fC    306.6 fC
+hand figure, 48 x replica x 45 ns   327.9 fC    334.9 fC    318.6 fC
+dQ/dV_b at 0.2 V                    1.24 fF     -4.14 fF    4.11 fF
+the same over 45 ns                 27.5 nS     -91.9 nS    91.4 nS     40 nS
+output conductance while on         26.6 nS     57.8 nS     13.9 nS     40 nS
+sigma of the pair difference        6.0 fC      6.5 fC      6.2 fC
+exchange node                       0.51 fF     0.55 fF     0.46 fF     1 fF
+static current                      0.152 uA    0.155 uA    0.148 uA
+mean current at the firing rate     0.88 uA     0.94 uA     0.80 uA     1 uA
+==================================  ==========  ==========  ==========  ============
+
+The 40 nS of the plan is missed at ss and ff, by the turn-on transient
+before the booster takes hold. The plan set that figure for 6 pF buckets.
+At 0.71 firings a cycle on 21.96 pF the worst dQ/dV_b of 4.14 fF is a leak
+of 1.3e-4 a cycle, within the sinks' share of 6e-4. The firing rate is the
+common-mode inflow of the second review at 0.8 V over the charge a firing.
+The sigma of the pair difference comes from the lut's Pelgrom coefficients,
+not from a Monte Carlo. The loop model of section 8 still takes its fixed
+9 fC for the sink mismatch, and the sinks are not in the column core.
+
+11. Open points
 ===============
 
 The following points are not sized or not checked in this part.
