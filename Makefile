@@ -16,9 +16,10 @@ LUT_DEVICES := nfet_01v8,pfet_01v8,nfet_01v8_lvt,pfet_01v8_lvt
 LUT_CORNERS := tt,ss,ff
 
 SIZES       := build/comparator/sizes.toml
+CM_SIZES    := build/comparator_cm/sizes.toml
 COLUMN      := build/column/sizes.toml
 
-.PHONY: all signoff test lut comparator column sinks predictions netlist layout drc lvs pex spec studies clean
+.PHONY: all signoff test lut comparator comparator_cm column sinks predictions netlist layout drc lvs pex spec studies clean
 
 all: signoff
 
@@ -45,6 +46,15 @@ comparator: $(SIZES)
 $(SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard src/kakapo_sizer/layout/*.py) \
           src/kakapo_sizer/templates/comparator.spice.j2
 	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 3m --t-decide 10n --cload 15f
+
+# the column's common-mode comparator, sized with a looser offset and time for
+# the local logic's load, then checked with split inputs at three corners
+comparator_cm: $(CM_SIZES)
+
+$(CM_SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard src/kakapo_sizer/layout/*.py) \
+             src/kakapo_sizer/templates/comparator.spice.j2 src/kakapo_sizer/column/common_mode.py
+	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 5m --t-decide 15n --cload 5f \
+	    --name comparator_cm --common-mode
 
 # the packet tables decide the column's sizes, so the decks are inputs too;
 # the loop model takes the comparator's offset and noise

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -95,29 +96,68 @@ def lut(pdk, device_list, corner_list, temp, out, jobs, seed):
 @click.option("--overdrive", default="1m", show_default=True, help="overdrive of the decision time, V")
 @click.option("--fclk", default="5meg", show_default=True, help="clock rate of the current figure, Hz")
 @click.option("--noise", default="300u", show_default=True, help="input noise, V rms")
+@click.option("--name", default="comparator", show_default=True, help="folder under OUT for this sizing")
+@click.option("--common-mode", "common_mode", is_flag=True,
+              help="check the form with split inputs in ngspice at three corners, into OUT/NAME")
 @PDK
 @LUT
 @OUT
-def comparator_command(topology, sigma_os, t_decide, cload, cm, overdrive, fclk, noise, pdk, lut_folder, out):
-    """Size the StrongARM comparator from the lut into OUT/comparator."""
+def comparator_command(topology, sigma_os, t_decide, cload, cm, overdrive, fclk, noise, name, common_mode, pdk,
+                       lut_folder, out):
+    """Size the StrongARM comparator from the lut into OUT/NAME."""
     import json
     from . import comparator_sizer as sizer
     from .units import parse
     try:
-        values = {name: parse(text, f"--{name.replace('_', '-')}") for name, text in
+        checked_name(name)
+        values = {key: parse(text, f"--{key.replace('_', '-')}") for key, text in
                   (("sigma_os", sigma_os), ("t_decide", t_decide), ("cload", cload), ("cm", cm),
                    ("overdrive", overdrive), ("fclk", fclk), ("noise", noise))}
         spec = sizer.ComparatorSpec(topology=topology, pdk=pdk, lut=lut_folder or str(Path(out) / "lut"), **values)
         result = sizer.size_comparator(spec)
-        cell = sizer.cell_size(kit.resolve(pdk), result.sizes)
-        with staged(Path(out) / "comparator") as scratch:
+        process = kit.resolve(pdk)
+        cell = sizer.cell_size(process, result.sizes)
+        with staged(Path(out) / name) as scratch:
             (scratch / "sizes.toml").write_text(sizer.sizes_toml(result.sizes))
             (scratch / "predictions.json").write_text(json.dumps(sizer.record(result, cell), indent=2) + "\n")
             (scratch / "sizing.txt").write_text(sizer.report(result, cell))
+            checked = common_mode_check(process, result, scratch) if common_mode else ""
     except KakapoError as error:
         fail(error)
     click.echo(sizer.report(result, cell), nl=False)
-    click.echo(f"wrote {Path(out) / 'comparator'}")
+    click.echo(checked, nl=False)
+    click.echo(f"wrote {Path(out) / name}")
+
+
+def common_mode_check(process, result, scratch):
+    """The split-input form's figures as text.  Past a limit they are shown and nothing is written."""
+    import json
+    from .column import common_mode as check
+    spec = result.spec
+    corners, checks = check.characterise(process, result.sizes, spec.cload, result.sigma_os, spec.lut,
+                                         scratch / "runs")
+    found = check.record(corners, checks, result.sigma_os, spec.cload)
+    text = "\nCommon-mode form in ngspice\n" + check.table(found)
+    if not all(met for *_, met in checks):
+        click.echo(text, nl=False)
+        check.refuse(checks)
+    (scratch / "common_mode_comparator.spice").write_text(comparator.netlist(result.sizes, common_mode=True))
+    (scratch / "common_mode.json").write_text(json.dumps(found, indent=2) + "\n")
+    (scratch / "common_mode.txt").write_text(text.lstrip())
+    return text
+
+
+# folders that other steps write under OUT
+TAKEN_NAMES = ("lut", "column", "sinks", "signoff", "ci", "studies")
+
+
+def checked_name(name):
+    """A sizing's folder name, one plain path part that no other step writes."""
+    if not re.fullmatch(r"[A-Za-z0-9][A-Za-z0-9_-]*", name):
+        raise KakapoError(f"--name {name!r} is not a folder name of letters, digits, _ and -")
+    if name in TAKEN_NAMES:
+        raise KakapoError(f"--name {name!r} is a folder that another step writes under OUT; choose another")
+    return name
 
 
 # ---------------------------------------------------------------- column

@@ -30,6 +30,10 @@ STARTING_SIZES = {
 
 PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
 
+# common-mode form, outp high with the mean of left and right above vcm
+COMMON_MODE_CELL  = "common_mode_comparator"
+COMMON_MODE_PORTS = ("left", "right", "vcm", "clk", "outp", "outn", "vdd", "vss")
+
 # kit minimum for the 1.8 V devices
 MINIMUM_W = 0.42
 MINIMUM_L = 0.15
@@ -82,15 +86,31 @@ def checked_sizes(sizes):
 # ---------------------------------------------------------------- netlist
 
 
-def netlist(sizes=None, template=None):
-    """The comparator subcircuit as SPICE text."""
+def netlist(sizes=None, template=None, common_mode=False):
+    """The comparator subcircuit as SPICE text, or its common-mode form with the inp side split in halves."""
     sizes = checked_sizes(STARTING_SIZES if sizes is None else sizes)
     text = template if template is not None else \
         resources.files(__package__).joinpath("templates/comparator.spice.j2").read_text()
+    if common_mode:
+        cell, title, ports = COMMON_MODE_CELL, "StrongARM common-mode comparator, inputs split", COMMON_MODE_PORTS
+        halves = split(sizes["input"])
+    else:
+        cell, title, ports = "comparator", "StrongARM latch with PMOS inputs and SR latch", PORTS
+        halves = None
     try:
         template = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True).from_string(text)
-        return template.render(sizes=sizes, ports=" ".join(PORTS), diffusion=DIFFUSION)
+        return template.render(sizes=sizes, ports=" ".join(ports), diffusion=DIFFUSION, cell=cell, title=title,
+                               halves=halves)
     except jinja2.TemplateSyntaxError as error:
         raise KakapoError(f"comparator template is garbled at line {error.lineno}: {error.message}") from None
     except jinja2.UndefinedError as error:
         raise KakapoError(f"comparator template needs a value it was not given: {error}") from None
+
+
+def split(entry):
+    """Half the input fingers for each bucket.  An odd count is refused, as a half-width finger would not match."""
+    fingers = entry["fingers"]
+    if fingers % 2:
+        raise KakapoError(f"the common-mode form splits the input device in halves, so it needs an even finger "
+                          f"count, not {fingers}")
+    return dict(entry, fingers=fingers // 2)
