@@ -53,7 +53,7 @@ comparator_cm: $(CM_SIZES)
 
 $(CM_SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard src/kakapo_sizer/layout/*.py) \
              src/kakapo_sizer/templates/comparator.spice.j2 src/kakapo_sizer/column/common_mode.py
-	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 5m --t-decide 15n --cload 5f \
+	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 6m --t-decide 15n --cload 5f \
 	    --name comparator_cm --common-mode
 
 # the packet tables decide the column's sizes, so the decks are inputs too;

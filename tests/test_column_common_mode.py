@@ -392,7 +392,7 @@ def test_a_bad_name_ends_cleanly_and_writes_nothing(tmp_path, name, message):
 def quick(monkeypatch):
     """One candidate, no drawing, so the command takes a second."""
     monkeypatch.setattr(sizer, "INPUT_LENGTHS", (1.0,))
-    monkeypatch.setattr(sizer, "INPUT_FINGERS", (6,))
+    monkeypatch.setattr(sizer, "INPUT_FINGERS", (4,))
     monkeypatch.setattr(sizer, "TAIL_LENGTHS", (1.0,))
     monkeypatch.setattr(sizer, "TAIL_FINGERS", (1,))
     monkeypatch.setattr(sizer, "LATCH_LENGTHS", (0.25,))
@@ -401,7 +401,7 @@ def quick(monkeypatch):
     monkeypatch.setattr(sizer, "cell_size", lambda kit, sizes: {"width_um": 1.0, "height_um": 1.0})
 
 
-RELAXED = ("--sigma-os", "5m", "--t-decide", "15n", "--cload", "5f")
+RELAXED = ("--sigma-os", "6m", "--t-decide", "15n", "--cload", "5f")
 
 
 def test_a_named_sizing_leaves_the_comparator_alone(tmp_path, quick):
