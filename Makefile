@@ -19,7 +19,7 @@ SIZES       := build/comparator/sizes.toml
 CM_SIZES    := build/comparator_cm/sizes.toml
 COLUMN      := build/column/sizes.toml
 
-.PHONY: all signoff test lut comparator comparator_cm column sinks predictions netlist layout drc lvs pex spec studies clean
+.PHONY: all signoff test lut comparator comparator_cm column sinks logic predictions netlist layout drc lvs pex spec studies clean
 
 all: signoff
 
@@ -56,19 +56,27 @@ $(CM_SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard 
 	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 6m --t-decide 15n --cload 5f \
 	    --name comparator_cm --common-mode
 
-# the packet tables decide the column's sizes, so the decks are inputs too;
-# the loop model takes the comparator's offset and noise
-column: $(COLUMN)
-
-$(COLUMN): build/lut/lut.json $(SIZES) $(wildcard src/kakapo_sizer/column/*.py) \
-           src/kakapo_sizer/templates/column_paths.spice.j2 src/kakapo_sizer/templates/column_core.spice.j2
-	$(PYTHON) -m kakapo_sizer column --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
-
 # the matched sinks of the column at three corners
 sinks: build/sinks/sinks.json
 
-build/sinks/sinks.json: build/lut/lut.json src/kakapo_sizer/column/sinks.py src/kakapo_sizer/templates/column_sinks.spice.j2
+build/sinks/sinks.json: build/lut/lut.json src/kakapo_sizer/column/sinks.py src/kakapo_sizer/column/packets.py \
+                        src/kakapo_sizer/templates/column_sinks.spice.j2
 	$(PYTHON) -m kakapo_sizer sinks
+
+# the column's local logic at three corners
+logic: build/logic/logic.json
+
+build/logic/logic.json: $(VENV)/installed src/kakapo_sizer/column/logic.py src/kakapo_sizer/templates/column_logic.spice.j2
+	$(PYTHON) -m kakapo_sizer logic
+
+# the packet tables decide the column's sizes, so the decks are inputs too;
+# the loop model takes both comparators and the sinks, and the whole netlist
+# holds every template
+column: $(COLUMN)
+
+$(COLUMN): build/lut/lut.json $(SIZES) $(CM_SIZES) build/sinks/sinks.json $(wildcard src/kakapo_sizer/column/*.py) \
+           $(wildcard src/kakapo_sizer/templates/*.spice.j2)
+	$(PYTHON) -m kakapo_sizer column --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
 
 # ---------------------------------------------------------------- build
 

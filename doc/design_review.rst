@@ -156,9 +156,14 @@ stays open on signoff/pending until the column shows it.
      - Carry the loop state across the half switch with its sign, by
        exchanging the two bucket capacitors, and reset once at the start of
        the conversion. The loop model then lost no code at any offset.
-     - Not built yet. Planned: the DNL and missing-code rows run with M5 and
-       M6 mismatch and with the comparator offset of comparator_offset.
-       Pending row column:spec:dnl/path_mismatch_interleave.
+     - Netlist: the subcircuit buckets of column_buckets.spice.j2 holds
+       the crossbar XMSTRAIGHTL, XMSTRAIGHTR, XMCROSSL and XMCROSSR, which
+       the local logic switches from straight to cross at the half switch,
+       and XMRESETL and XMRESETR, which the reset input closes once. The
+       loop model carries the state across the swap, and the whole column
+       transient of doc/column.rst section 12 crosses the half switch. The
+       row stays open until the column is measured. Pending row
+       column:spec:dnl/path_mismatch_interleave.
    * - S2
      - A sink threshold mismatch of 1.5 mV at under 0.1 V of overdrive is 2.5
        to 3 % of each sink packet, 37 counts a half at 0.8 V. One half clips
@@ -168,8 +173,12 @@ stays open on signoff/pending until the column shows it.
      - Exchange the two sinks between the buckets at every firing, so that
        their mismatch averages within each half. A node switched between the
        buckets stays below about 1 fF or is reset, since it leaks.
-     - Not built yet. Planned: the mismatch bench at 0 V and 0.8 V.
-       Pending row column:spec:gain/sink_mismatch_clipping.
+     - Netlist: the sinks subcircuit (column_sinks.spice.j2) steers each
+       booster to one cascode gate by select, and the toggle of
+       column_logic flips select after every firing. The loop model draws
+       the sinks' pair mismatch and swaps it at each firing. The row stays
+       open until the mismatch bench runs. Pending row
+       column:spec:gain/sink_mismatch_clipping.
    * - S3
      - With the transfer switch at the pfet's drain, the channel charge of M5
        enters the bucket with the packet. A ngspice transient at tt gave 27.5 %
@@ -178,10 +187,12 @@ stays open on signoff/pending until the column shows it.
      - major
      - Put the transfer switch between the packet capacitor and the source of
        M5, M6 and M14, with each well tied to that node.
-     - In part. The column sizer's paths carry the switch at the source, and
-       its tables give a gain within 0.16 % of equation 12 at three corners
-       after the ladder solve (doc/column.rst). The gain row is not built
-       yet. Pending row column:spec:gain/channel_charge.
+     - Netlist: XMTRN and XMTRP of signal_packet and reference_packet
+       (column_paths.spice.j2) sit between the packet capacitor and the
+       source of M5, M6 and M14, and each transfer pfet's body is its
+       source. The tables give a gain within 0.16 % of equation 12 at three
+       corners after the ladder solve (doc/column.rst). Pending row
+       column:spec:gain/channel_charge.
    * - S4
      - The one-sided feedback cannot count below zero, so at zero input a
        column with 6 mV of M5 and M6 mismatch reads 4 to 5 codes and its INL
@@ -191,8 +202,12 @@ stays open on signoff/pending until the column shows it.
        over its cycles and larger than its 3-sigma offset, and subtract it
        in the counter. This replaces the "no pedestal" of R10. A pedestal
        put on the buckets at reset does not help.
-     - Not built yet. Planned: the INL row with mismatch samples, including
-       0 V. Pending row column:spec:inl/dark_input_pedestal.
+     - Netlist: the pedestal input of the column and the steering of
+       column_logic, which sends the reference pair in reverse after a 0 in
+       a pedestal cycle and to vss after a 1 (doc/column.rst section 11).
+       The loop model runs the same schedule and subtracts the count, and
+       its mismatch samples include 0 V. Pending row
+       column:spec:inl/dark_input_pedestal.
 
 4. Further findings of the studies
 ==================================

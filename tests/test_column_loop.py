@@ -53,6 +53,75 @@ def test_the_pedestal_is_counted_and_subtracted():
     assert abs(int(lifted[0]) - int(plain[0])) <= 1
 
 
+def test_pedestal_steps_are_spread_where_the_floor_rises():
+    # 3 steps in 8 cycles: floor(3 (i + 1) / 8) rises after cycles 2, 5 and 7
+    assert list(np.flatnonzero(loop.pedestal_cycles(3, 8))) == [2, 5, 7]
+    assert loop.pedestal_cycles(0, 8).sum() == 0 and loop.pedestal_cycles(8, 8).all()
+
+
+@pytest.mark.parametrize("count", [-1, 9])
+def test_a_pedestal_that_does_not_fit_is_refused(count):
+    with pytest.raises(KakapoError, match="does not fit"):
+        loop.pedestal_cycles(count, 8)
+
+
+def test_a_pedestal_cycle_adds_a_step_after_a_0_and_nothing_after_a_1():
+    # signal 0, one pedestal step in each of 2 cycles, from 0.25:
+    #   0.25 -> 1, 1 and pedestal cancel, 0.25; 0.25 -> 1, 0.25
+    # and from -0.25: 0 and pedestal add a step, 0.75; 1, pedestal, 0.75
+    trace = []
+    loop.convert(unit_paths(), [0.0], conversion=loop.Conversion(cycles=2, mode="gain-only", pedestal=2),
+                 trace=trace)
+    assert [float(step[1][0]) for step in trace] == pytest.approx([0.25, 0.25])
+    trace = []
+    codes = loop.convert(unit_paths(), [0.0], conversion=loop.Conversion(cycles=2, mode="gain-only", pedestal=2,
+                                                                         start=-0.25), trace=trace)
+    assert [float(step[1][0]) for step in trace] == pytest.approx([0.75, 0.75])
+    assert list(codes) == [1 - 2]
+
+
+# ---------------------------------------------------------------- sinks
+
+
+def flat_paths(sink_charge, sink_slope=0.0):
+    """Both packets equal, so the difference holds only the loop and the sinks."""
+    return loop.Paths(gates=np.array([0.0, 2.0]), charge=np.array([1.0, 1.0]) * STEP, step=STEP, leak=0.0,
+                      bucket=BUCKET, sink_charge=sink_charge, sink_slope=sink_slope)
+
+
+def test_the_sinks_fire_on_the_common_mode_and_swap_buckets_at_each_firing():
+    # inflow K a bucket a cycle, a firing takes 2 K: no, fire, no, fire
+    # sink A takes 0.1 K more; the first firing has A on the image bucket:
+    #   0.25 -> 1, -0.75; 0, fire, -0.85; 0, -0.85; 0, fire with A on reset, -0.75
+    trace = []
+    draw = loop.Draw(sink_error=0.1 * STEP)
+    loop.convert(flat_paths(2 * STEP), [0.0], draw, loop.Conversion(cycles=4, mode="gain-only"), trace=trace)
+    assert [bool(step[2][0]) for step in trace] == [False, True, False, True]
+    assert [float(step[1][0]) for step in trace] == pytest.approx([-0.75, -0.85, -0.85, -0.75])
+
+
+def test_a_sink_that_takes_more_from_the_higher_bucket_decays_the_state():
+    # a slope of 1 % of the bucket a firing: -0.75, then x 0.99 at each firing
+    trace = []
+    loop.convert(flat_paths(2 * STEP, 0.01 * BUCKET), [0.0], conversion=loop.Conversion(cycles=2, mode="gain-only"),
+                 trace=trace)
+    assert [float(step[1][0]) for step in trace] == pytest.approx([-0.75, -0.75 * 0.99])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_exchange_at_each_firing_holds_a_sink_mismatch_within_a_count(sign):
+    paths = loop.Paths(gates=np.array([0.0, 2.0]), charge=np.array([2.0, 0.0]) * STEP, step=STEP, leak=0.0,
+                       bucket=BUCKET, first=0.5 * STEP, second=1.5 * STEP, sink_charge=2.5 * STEP)
+    vin = np.linspace(0.1, 0.7, 25)
+    draw = loop.Draw(sink_error=sign * 0.05 * STEP)
+    clean = loop.convert(paths, vin, conversion=loop.Conversion(cycles=256))
+    moved = loop.convert(paths, vin, draw, loop.Conversion(cycles=256))
+    kept = loop.convert(paths, vin, draw, loop.Conversion(cycles=256, mode="gain-only"))
+    clean_only = loop.convert(paths, vin, conversion=loop.Conversion(cycles=256, mode="gain-only"))
+    assert np.max(np.abs(moved - clean)) <= 1
+    assert np.max(np.abs(kept - clean_only)) <= 1
+
+
 # ---------------------------------------------------------------- the half switch
 
 

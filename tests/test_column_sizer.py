@@ -12,7 +12,7 @@ from click.testing import CliRunner
 
 from kakapo_sizer import kit as kits
 from kakapo_sizer.cli import main
-from kakapo_sizer.column import core, design, packets, report, sizer
+from kakapo_sizer.column import cell, design, packets, report, sizer, switches
 from kakapo_sizer.column.spec import ColumnSpec
 from kakapo_sizer.errors import KakapoError
 
@@ -20,6 +20,9 @@ from kakapo_sizer.errors import KakapoError
 ROOT = Path(__file__).resolve().parents[1]
 LUT = ROOT / "build" / "lut"
 COMPARATOR = ROOT / "tests" / "cases" / "comparator" / "predictions.json"
+COMMON     = ROOT / "tests" / "cases" / "comparator_cm" / "predictions.json"
+SINKS      = ROOT / "tests" / "cases" / "sinks" / "sinks.json"
+INPUTS     = ("--comparator", str(COMPARATOR), "--common-mode", str(COMMON), "--sinks", str(SINKS))
 
 
 @pytest.fixture(scope="module")
@@ -52,9 +55,13 @@ def run(*words):
     (("--comparator", "/nonexistent/predictions.json"), "size it first with kakapo-sizer comparator"),
     (("--comparator", str(ROOT / "tests" / "cases" / "comparator_predictions_short.json")), "noise_uv of each"),
     (("--comparator", str(ROOT / "pyproject.toml")), "give no offset_mv"),
+    (("--common-mode", "/nonexistent/predictions.json"), "size it first with kakapo-sizer comparator --name"),
+    (("--common-mode", str(ROOT / "pyproject.toml")), "give no offset_mv"),
+    (("--sinks", "/nonexistent/sinks.json"), "characterise them first with kakapo-sizer sinks"),
+    (("--sinks", str(COMPARATOR)), "gives no charge at 0.22 V"),
 ])
 def test_bad_input_ends_cleanly_and_writes_nothing(tmp_path, words, message):
-    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), "--comparator", str(COMPARATOR), *words)
+    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), *INPUTS, *words)
     assert result.exit_code == 1, result.output
     assert result.output.startswith("kakapo-sizer: ") and message in result.output, result.output
     assert files_in(tmp_path / "build" / "column") == []
@@ -465,15 +472,26 @@ def made_up_runs(monkeypatch):
     monkeypatch.setattr(packets, "signal_table", signal_table)
     monkeypatch.setattr(packets, "reference_cycles", reference_cycles)
     monkeypatch.setattr(packets, "ladder_step", ladder_step)
-    monkeypatch.setattr(core, "transient", lambda *arguments, **keywords: {
-        "decisions": [1, 0], "model_decisions": [1, 0], "states": [0.1, 0.2], "model_states": [0.1, 0.2],
-        "count_difference": 0, "state_difference": 0.0})
+    monkeypatch.setattr(cell, "transient", lambda *arguments, **keywords: {
+        "decisions": [1, 0], "model_decisions": [1, 0], "firings": [1, 0], "model_firings": [1, 0],
+        "states": [0.1, 0.2], "model_states": [0.1, 0.2], "count_difference": 0, "firing_difference": 0,
+        "state_difference": 0.0, "supply_ua": 9.0})
+
+    # the provisional switches, with the narrowest exchange and reset
+    def size(kit, folder, render, bucket_units, lut, jobs=2, base=None):
+        render(base)
+        return base | {"exchange": switches.device("nfet_01v8", 2.0), "reset": switches.device("nfet_01v8", 0.5)}, {}
+
+    monkeypatch.setattr(switches, "size", size)
+    monkeypatch.setattr(switches, "reset_at", lambda kit, folder, record, *arguments, **keywords: record)
 
 
 def test_size_column_on_made_up_tables(made_up_runs, tmp_path):
     from kakapo_sizer.column import predict
     result = sizer.size_column(ColumnSpec(lut=str(LUT)), tmp_path, jobs=2)
-    result.loop = predict.predict(result, 2.3e-3, {"tt": 1e-4, "ss_hot": 1e-4, "ff_cold": 1e-4}, 1e-3, samples=2)
+    sinks = predict.sink_figures(SINKS, ["tt", "ss_hot", "ff_cold"])
+    result.loop = predict.predict(result, 2.3e-3, {"tt": 1e-4, "ss_hot": 1e-4, "ff_cold": 1e-4}, 1e-3, sinks, 6e-3,
+                                  samples=2)
 
     # no bow anywhere: the largest M5 with headroom and the smallest gate
     assert result.fingers == max(sizer.FINGERS) and result.switch == sizer.SWITCHES[0]
@@ -499,11 +517,16 @@ def test_size_column_on_made_up_tables(made_up_runs, tmp_path):
 
 
 def test_the_cli_writes_its_files_on_made_up_tables(made_up_runs, tmp_path):
-    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), "--comparator", str(COMPARATOR), "--jobs", "2")
+    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), *INPUTS, "--jobs", "2")
     assert result.exit_code == 0, result.output
     assert {"sizes.toml", "predictions.json", "tables.json", "sizing.txt", "column_paths.spice",
-            "column_core.spice"} <= set(files_in(tmp_path / "build" / "column"))
-    assert "Core transient at tt" in (tmp_path / "build" / "column" / "sizing.txt").read_text()
+            "column.spice"} <= set(files_in(tmp_path / "build" / "column"))
+    assert "Whole column transient at tt" in (tmp_path / "build" / "column" / "sizing.txt").read_text()
+    text = (tmp_path / "build" / "column" / "column.spice").read_text()
+    assert " m=" not in text
+    for block in ("column", "ladder", "signal_packet", "reference_packet", "buckets", "column_logic", "comparator",
+                  "common_mode_comparator", "sinks"):
+        assert re.search(rf"^\.subckt {block}\s", text, re.M), block
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -178,12 +178,16 @@ def read_comparator_sizes(predictions_path, out):
 @LUT
 @click.option("--comparator", "comparator_path", default=None,
               help="the comparator sizer's predictions (default: OUT/comparator/predictions.json)")
+@click.option("--common-mode", "common_path", default=None,
+              help="the common-mode comparator's predictions (default: OUT/comparator_cm/predictions.json)")
+@click.option("--sinks", "sinks_path", default=None,
+              help="the sinks' record (default: OUT/sinks/sinks.json)")
 @OUT
 @JOBS
-def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, out, jobs):
-    """Size the column's transfer paths, capacitors and ladder from packet tables into OUT/column."""
+def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, common_path, sinks_path, out, jobs):
+    """Size the column from packet tables and write its whole netlist into OUT/column."""
     import json
-    from .column import core, design, predict, report, sizer, spec as column_spec
+    from .column import cell, design, predict, report, sizer, spec as column_spec
     from .units import parse
     try:
         try:
@@ -196,17 +200,23 @@ def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, out, 
         jobs = len(os.sched_getaffinity(0)) if jobs is None else jobs
         if jobs < 1:
             raise KakapoError(f"--jobs {jobs} is not a positive count")
+        corners = [name for name, *_ in sizer.CORNERS]
         offset, noise = predict.comparator_figures(
-            comparator_path or Path(out) / "comparator" / "predictions.json", [name for name, *_ in sizer.CORNERS])
+            comparator_path or Path(out) / "comparator" / "predictions.json", corners)
         comparator_sizes = read_comparator_sizes(comparator_path, out)
+        common_path = common_path or Path(out) / "comparator_cm" / "predictions.json"
+        common = predict.common_offset(common_path)
+        common_sizes = read_sizes(Path(common_path).parent / "sizes.toml")
+        sink_figures = predict.sink_figures(sinks_path or Path(out) / "sinks" / "sinks.json", corners)
         with staged(Path(out) / "column") as scratch:
             result = sizer.size_column(spec, scratch / "runs", jobs=jobs)
             mim_sigma = design.packet_ratio_sigma(design.MIM_SIDE, design.mim_parameters(process)[1],
                                                   design.mim_mismatch(process), result.units["packet"])
-            result.loop = predict.predict(result, offset, noise, mim_sigma)
-            result.transient = core.transient(process, scratch / "runs" / "core", result, comparator_sizes)
+            result.loop = predict.predict(result, offset, noise, mim_sigma, sink_figures, common)
+            text = cell.netlist(result, comparator_sizes, common_sizes)
+            result.transient = cell.transient(process, scratch / "runs" / "column", result, text, sink_figures)
             found = report.record(result)
-            (scratch / "column_core.spice").write_text(core.netlist(result.units, comparator_sizes))
+            (scratch / "column.spice").write_text(text)
             (scratch / "sizes.toml").write_text(report.sizes_toml(result))
             (scratch / "predictions.json").write_text(json.dumps(found, indent=2) + "\n")
             (scratch / "tables.json").write_text(json.dumps(report.tables(result)) + "\n")
@@ -235,6 +245,24 @@ def sinks_command(pdk, lut_folder, out, choose):
     except KakapoError as error:
         fail(error)
     click.echo(f"wrote {Path(out) / 'sinks'}")
+
+
+# ---------------------------------------------------------------- logic
+
+
+@main.command("logic")
+@PDK
+@click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False), help="build folder")
+@click.option("--search", "choose", is_flag=True, help="choose the delay stages before the corners")
+def logic_command(pdk, out, choose):
+    """Check the column's local logic at three corners into OUT/logic."""
+    from .column import logic
+    try:
+        with staged(Path(out) / "logic") as scratch:
+            logic.main(scratch, pdk, choose)
+    except KakapoError as error:
+        fail(error)
+    click.echo(f"wrote {Path(out) / 'logic'}")
 
 
 # ---------------------------------------------------------------- predictions

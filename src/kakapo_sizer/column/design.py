@@ -23,7 +23,7 @@ TRANSFER_L      = 1.0               # um, M5, M6 and M14 (architecture section 3
 FINGER_W        = 1.0               # um, the tables' reference width
 DIFFUSION       = 0.29              # um, one contacted finger
 
-# provisional switches until part 2 sizes them for settling at ss_hot
+# provisional switches, which switches.size replaces with sizes for settling at ss_hot
 SWITCH_N = {"kind": "nfet_01v8", "w": 1.0, "l": 0.15, "fingers": 1}
 SWITCH_P = {"kind": "pfet_01v8", "w": 1.0, "l": 0.15, "fingers": 1}
 
@@ -228,6 +228,7 @@ class Sizes:
     units: dict
     ladder: Ladder
     transfer_switch: tuple = (4.0, 4.0)     # um, widths of the nfet and pfet
+    switches: dict = None                   # sized switches over the provisional ones
 
 
 def switch_sizes(sizes):
@@ -240,7 +241,8 @@ def switch_sizes(sizes):
     for path, fingers in (("transfer", 1), ("reference_transfer", scale)):
         switches[f"{path}_n"] = {"kind": TRANSFER_N, "w": n_width, "l": TRANSFER_SWITCH_L, "fingers": fingers}
         switches[f"{path}_p"] = {"kind": TRANSFER_P, "w": p_width, "l": TRANSFER_SWITCH_L, "fingers": fingers}
-    return switches
+    return switches | {key: dict(value) for key, value in (sizes.switches or {}).items()
+                       if key not in ("exchange", "reset")}
 
 
 def netlist(sizes, template=None):

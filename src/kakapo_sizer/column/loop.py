@@ -25,11 +25,15 @@ EXTRAPOLATION   = 0.03              # V, beyond the table's gates for a drawn th
 @dataclass(frozen=True)
 class Paths:
     """What the loop takes from the packet tables of one corner."""
-    gates:   np.ndarray             # V
-    charge:  np.ndarray             # C, signal packet at each gate
-    step:    float                  # C, K of a decision of 1
-    leak:    float                  # a, of the bucket difference a cycle
-    bucket:  float                  # F, each bucket
+    gates:        np.ndarray        # V
+    charge:       np.ndarray        # C, signal packet at each gate
+    step:         float             # C, K of a decision of 1
+    leak:         float             # a, of the bucket difference a cycle, transfer pfets
+    bucket:       float             # F, each bucket
+    first:        float = 0.0       # C, reference packet with VREF1 on M14
+    second:       float = 0.0       # C, reference packet with VREF2 on M14
+    sink_charge:  float = 0.0       # C, taken from each bucket by a firing
+    sink_slope:   float = 0.0       # C/V, of the bucket difference a firing, positive where it decays
 
     def packet(self, gate):
         """Signal packet at a gate, linear between the table's gates and along its end steps beyond them."""
@@ -53,7 +57,8 @@ class Draw:
     comparator_offset: float = 0.0  # V, on the bucket difference
     packet_ratio:      float = 0.0  # C_LEFT / C_RIGHT - 1
     step_ratio:        float = 0.0  # K / K nominal - 1, C_REF and the ladder
-    sink_error:        float = 0.0  # C, charge difference of the two sinks a cycle
+    sink_error:        float = 0.0  # C, sink A less sink B a firing
+    common_offset:     float = 0.0  # V, of the common-mode comparator
 
 
 @dataclass(frozen=True)
@@ -66,6 +71,15 @@ class Conversion:
     noise:    float = 0.0           # V rms at the comparator, a decision
     seed:     int   = 11
     start:    float = PRELOAD       # state at the reset, in K
+    common:   float = 0.0           # C a bucket above VCM at the reset
+
+
+def pedestal_cycles(count, cycles):
+    """Cycles of a half that carry a pedestal step, spread evenly: where floor(i count / cycles) rises."""
+    if count < 0 or count > cycles:
+        raise KakapoError(f"a pedestal of {count} steps does not fit {cycles} cycles")
+    index = np.arange(cycles)
+    return (index + 1) * count // cycles > index * count // cycles
 
 
 def convert(paths, vin, draw=Draw(), conversion=Conversion(), halves_out=None, trace=None):
@@ -75,6 +89,11 @@ def convert(paths, vin, draw=Draw(), conversion=Conversion(), halves_out=None, t
     bucket in the frame of the first half. At the half switch the inputs swap,
     the buckets exchange with their charge and the comparator follows, so
     every error that arises after the swap changes sign in the frame.
+
+    A cycle runs as the column does: both comparators decide on the state of
+    the last cycle, the reference pair goes to the buckets when the decision
+    and the pedestal step differ (reversed for a pedestal), the signal packets
+    and the sinks move, then the leak acts.
     """
     if conversion.mode not in ("gain-offset", "gain-only"):
         raise KakapoError(f"unknown mode {conversion.mode!r}")
@@ -86,6 +105,8 @@ def convert(paths, vin, draw=Draw(), conversion=Conversion(), halves_out=None, t
 
     count = np.zeros(vin.shape, dtype=np.int64)
     state = np.full(vin.shape, conversion.start)
+    common = np.full(vin.shape, conversion.common)   # C a bucket above VCM
+    select = np.ones(vin.shape, dtype=bool)          # sink A on bucket_left after the reset
     before = count.copy()
     image, reset = conversion.reset - vin, np.full(vin.shape, conversion.reset)
     for mirror, cycles in halves:
@@ -96,19 +117,32 @@ def convert(paths, vin, draw=Draw(), conversion=Conversion(), halves_out=None, t
         if mirror < 0:
             left = paths.packet(image - draw.input_offset / 2) * (1 - draw.packet_ratio / 2)
             right = paths.packet(reset + draw.input_offset / 2) * (1 + draw.packet_ratio / 2)
-        signal = (left - right) / step + conversion.pedestal / cycles
+        signal = (left - right) / step
+        inflow = (left + right) / 2
+        pair = (paths.first + paths.second) * (1 + draw.step_ratio) / 2
         threshold = mirror * draw.comparator_offset * paths.bucket / step
-        sink = mirror * draw.sink_error / step
+        common_threshold = draw.common_offset * paths.bucket
+        pedestal = pedestal_cycles(conversion.pedestal, cycles)
 
         for cycle in range(cycles):
             noise = generator.normal(0.0, conversion.noise, vin.shape) * paths.bucket / step \
                 if conversion.noise else 0.0
             decision = state > threshold + noise
+            fire = common > common_threshold
+            moved = decision != pedestal[cycle]
             count += decision
-            state += signal - decision + (sink if cycle % 2 else -sink)
+            state += signal - decision + pedestal[cycle]
+
+            # sink A takes bucket_left while select is high, the image
+            # bucket's node in the first half
+            sign = np.where(select, 1.0, -1.0) * mirror
+            state -= fire * sign * draw.sink_error / step
+            state *= 1 - fire * paths.sink_slope / paths.bucket
             state *= 1 - paths.leak
+            common += inflow + moved * pair - fire * paths.sink_charge
+            select ^= fire
             if trace is not None:
-                trace.append((decision.copy(), state.copy()))
+                trace.append((decision.copy(), state.copy(), fire.copy()))
         if halves_out is not None:
             halves_out.append(count - before)
         before = count.copy()
@@ -194,15 +228,17 @@ class Sigmas:
     packet_ratio:      float        # relative
     step_ratio:        float        # relative
     sink_error:        float = 0.0  # C
+    common_offset:     float = 0.0  # V
 
 
 def draws(sigmas, count, seed):
     """Mismatch of count columns from a fixed seed."""
     generator = np.random.default_rng(seed)
-    columns = [generator.normal(0.0, 1.0, 5) for _ in range(count)]
+    columns = [generator.normal(0.0, 1.0, 6) for _ in range(count)]
     return [Draw(input_offset=sigmas.input_offset * row[0], comparator_offset=sigmas.comparator_offset * row[1],
                  packet_ratio=sigmas.packet_ratio * row[2], step_ratio=sigmas.step_ratio * row[3],
-                 sink_error=sigmas.sink_error * row[4]) for row in columns]
+                 sink_error=sigmas.sink_error * row[4], common_offset=sigmas.common_offset * row[5])
+            for row in columns]
 
 
 def worst(values, key):

@@ -42,6 +42,32 @@ STATE       = 0.1                   # V, image less reset
 DIFFERENTIAL = ((0.25 + STATE / 2, 0.25 - STATE / 2), (0.25 - STATE / 2, 0.25 + STATE / 2))
 
 
+# the specification's corners pair the slow devices with high resistors and
+# capacitors and the fast with low, as signoff/column.limits.toml does;
+# sky130.lib.spice's .lib ss and ff keep the passives nominal
+PASSIVES   = {"tt": "nom", "ss": "high", "ff": "low"}
+CONTINUOUS = ("models_global", "models_fet", "models_resistors", "models_capacitors")
+
+
+def models(kit, process, temperature):
+    """Deck lines of a corner: its fet, resistor and capacitor parameters, the continuous models, the temperature."""
+    if process not in PASSIVES:
+        raise KakapoError(f"unknown process corner {process!r}; the column runs at {', '.join(PASSIVES)}")
+    folder = kit.root / "libs.tech" / "combined" / "continuous"
+    passive = PASSIVES[process]
+    files = [folder / f"parameters_fet_{process}.spice", folder / f"parameters_res_{passive}.spice",
+             folder / f"parameters_cap_{passive}.spice", *(folder / f"{name}.spice" for name in CONTINUOUS)]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise KakapoError(f"the kit lacks {', '.join(missing)}")
+
+    # the continuous models alone, since the legacy ones of sky130.lib.spice
+    # cost seconds a run and hold no device of the column
+    return [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+            ".param process_mc_factor=1", ".param mismatch_factor=1",
+            *(f".include {path}" for path in files), f".temp {temperature:g}"]
+
+
 def window(start, end):
     """A phase from start to end, inside its non-overlap."""
     return start + NON_OVERLAP, end - NON_OVERLAP
@@ -73,7 +99,7 @@ def signal_deck(kit, corner, temperature, paths, gates=GATES, buckets=BUCKETS, n
     """Two cycles a point; the second cycle's packet is the table's."""
     phi, period = phases(master), 4 * master
     lines = [f"* {name} packet table at {corner}",
-             f".lib {kit.models} {corner}", f".temp {temperature:g}", ".include paths.spice", "",
+             *models(kit, corner, temperature), ".include paths.spice", "",
              "Vdd vdd 0 1.8", "Vss vss 0 0",
              complement("Vprecharge", "precharge_b", [phi[2]], 2, period=period),
              pulse("Vtransfer", "transfer", [phi[3]], 2, period=period),
@@ -167,7 +193,7 @@ def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, p
         return f"{name} {node} 0 pwl({text})"
 
     lines = [f"* reference packet cycles at {corner}",
-             f".lib {kit.models} {corner}", f".temp {temperature:g}", ".include paths.spice", "",
+             *models(kit, corner, temperature), ".include paths.spice", "",
              "Vdd vdd 0 1.8", "Vss vss 0 0",
              *(["xladder vref1 vref2 vcm_high vcm vcm_low vdd vss ladder"] if ladder else
                [f"Vvref1 vref1 0 {vref1:.6g}", f"Vvref2 vref2 0 {vref2:.6g}", f"Vvcm vcm 0 {vcm:g}"]),

@@ -15,8 +15,9 @@ from . import loop
 
 SAMPLES        = 30                 # mismatch columns a corner, as the rows
 SEED           = 11
-SINK_CHARGE    = 300e-15            # C a firing, until part 2 sizes the sinks
-SINK_MISMATCH  = 0.03               # of a firing, the case of the second review (S2)
+
+# the sinks' record names its corners by process
+SINK_CORNERS   = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}
 
 
 # ---------------------------------------------------------------- inputs
@@ -40,32 +41,71 @@ def comparator_figures(path, corners):
     return offset, noise
 
 
-def paths_of(result, corner):
-    """The loop's view of one corner: signal packets at the middle bucket, K of the drawn ladder, the leak."""
+def sink_figures(path, corners):
+    """Charge a firing at VCM, slope and pair sigma of the sinks at each corner, in C, C/V and C."""
+    try:
+        found = json.loads(open(path).read())
+        figures = {}
+        for name in corners:
+            corner = found["corners"][SINK_CORNERS[name]]
+            figures[name] = (float(corner["charge_fc"]["0.22"]) * 1e-15, float(corner["slope_fc_per_v"]) * 1e-15,
+                             float(corner["pair_sigma_booster_fc"]) * 1e-15)
+    except OSError as error:
+        raise KakapoError(f"cannot read the sinks' record {path}: {error.strerror}; "
+                          f"characterise them first with kakapo-sizer sinks") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise KakapoError(f"the sinks' record {path} gives no charge at 0.22 V, slope or pair sigma of each "
+                          f"corner ({error})") from None
+    for name, (charge, slope, sigma) in figures.items():
+        if not (math.isfinite(slope) and charge > 0 and sigma > 0):
+            raise KakapoError(f"the sinks' record {path} holds a charge or pair sigma at {name} that is not positive")
+    return figures
+
+
+def common_offset(path):
+    """Offset sigma of the common-mode comparator's predictions, in V."""
+    try:
+        offset = float(json.loads(open(path).read())["offset_mv"]) * 1e-3
+    except OSError as error:
+        raise KakapoError(f"cannot read the common-mode comparator's predictions {path}: {error.strerror}; "
+                          f"size it first with kakapo-sizer comparator --name comparator_cm") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise KakapoError(f"the common-mode comparator's predictions {path} give no offset_mv ({error})") from None
+    if not (math.isfinite(offset) and offset > 0):
+        raise KakapoError(f"the common-mode comparator's predictions {path} hold an offset that is not positive")
+    return offset
+
+
+def paths_of(result, corner, sinks=None):
+    """The loop's view of one corner: signal packets at the middle bucket, K and the pair of the drawn ladder,
+    the transfer leak and, where given, the sinks."""
     table = result.tables["signal"][corner]
     row = int(np.argmin(np.abs(np.asarray(table["buckets"]) - 0.25)))
     found = result.corners[corner]
+    charge, slope = (sinks[corner][0], sinks[corner][1]) if sinks else (0.0, 0.0)
     return loop.Paths(gates=np.asarray(table["gates"]), charge=np.asarray(table["charge"])[row],
-                      step=found.drawn_step, leak=found.leak, bucket=result.units["bucket"] * result.unit)
+                      step=found.drawn_step, leak=found.leak, bucket=result.units["bucket"] * result.unit,
+                      first=found.first, second=found.second, sink_charge=charge, sink_slope=slope)
 
 
-def sigmas_of(result, comparator_offset, mim_sigma):
-    """Mismatch of a column: M5 against M6, comparator, C_LEFT against C_RIGHT, K, sinks."""
+def sigmas_of(result, comparator_offset, mim_sigma, sink_sigma=0.0, common=0.0):
+    """Mismatch of a column: M5 against M6, comparator, C_LEFT against C_RIGHT, K, sinks, common-mode comparator."""
     return loop.Sigmas(input_offset=result.sigma_offset, comparator_offset=comparator_offset,
-                       packet_ratio=mim_sigma, step_ratio=result.gain_sigma,
-                       sink_error=SINK_MISMATCH * SINK_CHARGE)
+                       packet_ratio=mim_sigma, step_ratio=result.gain_sigma, sink_error=sink_sigma,
+                       common_offset=common)
 
 
 # ---------------------------------------------------------------- predictions
 
 
-def predict(result, comparator_offset, noise, mim_sigma, samples=SAMPLES, seed=SEED):
-    """Loop predictions at each corner of the sized column."""
+def predict(result, comparator_offset, noise, mim_sigma, sinks, common, samples=SAMPLES, seed=SEED):
+    """Loop predictions at each corner of the sized column, with the sinks' figures of each corner."""
     spec = result.spec
-    sigmas = sigmas_of(result, comparator_offset, mim_sigma)
     found = {}
     for name in result.corners:
+        sigmas = sigmas_of(result, comparator_offset, mim_sigma, sinks[name][2], common)
         conversion = loop.Conversion(cycles=spec.cycles, mode=spec.mode, pedestal=result.pedestal,
                                      noise=noise[name], seed=seed)
-        found[name] = loop.predict_corner(name, paths_of(result, name), spec, sigmas, conversion, samples, seed)
+        found[name] = loop.predict_corner(name, paths_of(result, name, sinks), spec, sigmas, conversion, samples,
+                                          seed)
     return found

@@ -6,7 +6,7 @@ import json
 
 import numpy as np
 
-from . import design, packets, predict, sizer
+from . import design, packets, predict, sizer, switches
 
 
 # ---------------------------------------------------------------- rows
@@ -101,6 +101,7 @@ def record(result):
         "corners": {name: corner_record(corner) for name, corner in result.corners.items()},
         "loop": {name: loop_record(found) for name, found in result.loop.items()},
         "transient": result.transient,
+        "switches": switches.serial(result.switch_record) if result.switch_record else {},
         "screen": {f"m5_{fingers}_switch_{switch[0]:g}_{switch[1]:g}": {name: round(bow, 3)
                                                                        for name, bow in bows.items()}
                    for (fingers, switch), bows in result.screen.items()},
@@ -129,6 +130,7 @@ def sizes(result):
                 "fingers": reference_units * result.fingers},
         "transfer_switch": {"n_device": design.TRANSFER_N, "p_device": design.TRANSFER_P, "n_w": switch_n,
                             "p_w": switch_p, "l": design.TRANSFER_SWITCH_L},
+        "switches": {key: dict(value) for key, value in (result.switches or {}).items()},
         "step_voltage_mv": round(float(result.step_voltage) * 1e3, 4),
         "preload_mv": round(float(result.preload) * 1e3, 4),
         "ladder": {"current_ua": round(result.ladder.current * 1e6, 3),
@@ -157,6 +159,11 @@ def sizes_toml(result):
     for name in ("units", "m5", "m14", "transfer_switch"):
         lines.append(f"[{name}]")
         lines += [f"{key:<10} = {toml_value(value)}" for key, value in found[name].items()]
+        lines.append("")
+    if found["switches"]:
+        lines.append("[switches]")
+        lines += [f"{key:<26} = {{ kind = {json.dumps(value['kind'])}, w = {value['w']!r}, l = {value['l']!r}, "
+                  f"fingers = {value['fingers']!r} }}" for key, value in found["switches"].items()]
         lines.append("")
     lines += ["[reference]", f"step_voltage_mv = {found['step_voltage_mv']!r}",
               f"preload_mv      = {found['preload_mv']!r}", f"unit_ff         = {found['unit_ff']!r}", ""]
@@ -220,11 +227,17 @@ def report(result):
                          f"{found.worst_dnl:>8.2f}{found.spare:>6d}")
     if result.transient:
         found = result.transient
-        lines += ["", f"Core transient at tt against the loop model, {len(found['decisions'])} cycles",
+        lines += ["", f"Whole column transient at tt against the loop model, {len(found['decisions'])} cycles, "
+                      f"half switch after {len(found['decisions']) // 2}",
                   "  decisions  " + " ".join(str(value) for value in found["decisions"]),
                   "  model      " + " ".join(str(value) for value in found["model_decisions"]),
-                  f"  count difference {found['count_difference']:+d}, last state difference "
-                  f"{found['state_difference']:+.3f} K"]
+                  "  firings    " + " ".join(str(value) for value in found["firings"]),
+                  "  model      " + " ".join(str(value) for value in found["model_firings"]),
+                  f"  count difference {found['count_difference']:+d}, firing difference "
+                  f"{found['firing_difference']:+d}, last state difference {found['state_difference']:+.3f} K"]
+    if result.switch_record:
+        lines += ["", "Switches, sized for settling at ss_hot"] + \
+            [f"  {line}" for line in switches.table(result.switch_record).splitlines()]
     lines += ["", "Equations"] + [f"  {line}" for line in result.equations]
     for name, corner in result.corners.items():
         lines += ["", f"Equations at {name}"] + [f"  {line}" for line in corner.equations]

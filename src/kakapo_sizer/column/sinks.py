@@ -17,7 +17,7 @@ from .. import kit as kits
 from .. import spice
 from ..errors import KakapoError
 from ..lut import pelgrom
-from .packets import SPICEINIT
+from .packets import SPICEINIT, models
 
 
 # ---------------------------------------------------------------- conditions
@@ -25,6 +25,7 @@ from .packets import SPICEINIT
 # cycle 0 settles, cycles 1 and 2 are counted
 
 MASTER       = 50e-9                # s, master period
+MINUTES      = 40                   # a run, a guard against a hung ngspice
 PERIOD       = 4 * MASTER           # s, one cycle
 NON_OVERLAP  = 2.5e-9               # s
 FIRING       = (MASTER + NON_OVERLAP, 2 * MASTER - NON_OVERLAP)
@@ -175,7 +176,7 @@ def deck(kit, corner, temperature, sizes=Sizes(), bench=None, dc=True):
     """
     bench = runs() if bench is None else bench
     stop = CYCLES * PERIOD + 1e-9
-    lines = [f"* sinks at {corner}", f".lib {kit.models} {corner}", f".temp {temperature:g}",
+    lines = [f"* sinks at {corner}", *models(kit, corner, temperature),
              ".include sinks.spice", "",
              f"Vdd vdd 0 {VDD:g}", "Vss vss 0 0",
 
@@ -400,7 +401,8 @@ def measure(kit, corner, temperature, folder, sizes=Sizes(), bench=None, dc=True
     """Figures of one corner from one ngspice run."""
     bench = runs() if bench is None else bench
     name = name or f"sinks_{corner}"
-    log = spice.run(deck(kit, corner, temperature, sizes, bench, dc), folder, name,
+    # a run takes about 150 s of CPU, several times that on a loaded machine
+    log = spice.run(deck(kit, corner, temperature, sizes, bench, dc), folder, name, minutes=MINUTES,
                     files={".spiceinit": SPICEINIT, "sinks.spice": netlist(sizes)})
     return corner_figures(corner, temperature, rows(log, bench), dc_row(log) if dc else None)
 

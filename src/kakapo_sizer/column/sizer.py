@@ -13,7 +13,7 @@ import numpy as np
 from .. import kit as kits
 from ..errors import KakapoError
 from ..lut import pelgrom
-from . import design, packets
+from . import design, packets, switches
 from .spec import FULL_CODE
 
 
@@ -113,10 +113,12 @@ def headroom(spec, sigma):
     """Counts left in a half at full scale and the top of the gain row, after 3 sigma and the pedestal.
 
     The pedestal is the least whole count above the 3-sigma offset of a half
-    (second review, S4); the offset is M5 against M6 at half the gain.
+    (second review, S4); the offset is M5 against M6 at the gain of a half.
+    In gain-only mode the whole conversion is one half.
     """
-    half = spec.cycles / 2
-    offset = 3 * sigma * spec.gain / 2
+    halves = 2 if spec.mode == "gain-offset" else 1
+    half = spec.cycles / halves
+    offset = 3 * sigma * spec.gain / halves
     pedestal = math.floor(offset) + 1
     return half - (FULL_CODE * half * (1 + GAIN_LIMIT / 100) + offset + pedestal), pedestal
 
@@ -161,6 +163,8 @@ class CornerResult:
     drawn_step: float = 0.0         # C, K with the drawn ladder
     vcm: float = 0.0                # V
     leak_at_gate: float = 0.0       # F, |dQ/dV_bucket| of a signal packet at FINE_GATE from the tables
+    first: float = 0.0              # C, mean VREF1 packet of 1-cycles with the drawn ladder
+    second: float = 0.0             # C, mean VREF2 packet
     equations: list = field(default_factory=list)
 
 
@@ -187,7 +191,9 @@ class ColumnResult:
     margins: dict = field(default_factory=dict)   # headroom of each M5 candidate
     matched: list = field(default_factory=list)   # the candidates with headroom
     loop: dict = field(default_factory=dict)      # loop model's predictions of each corner
-    transient: dict = field(default_factory=dict) # the core transient against the loop model
+    transient: dict = field(default_factory=dict) # the whole column transient against the loop model
+    switches: dict = field(default_factory=dict)  # sized switches, design.switch_sizes keys, exchange, reset
+    switch_record: dict = field(default_factory=dict)
 
 
 # ---------------------------------------------------------------- figures of one corner
@@ -277,8 +283,8 @@ def size_column(spec, folder=None, jobs=2):
     step_voltage = design.step_voltage(spec)
     reference_units = units["reference"] // units["packet"]
 
-    def paths_of(fingers, switch, ladder):
-        return design.netlist(design.Sizes(fingers, reference_units * fingers, units, ladder, switch))
+    def paths_of(fingers, switch, ladder, sized=None):
+        return design.netlist(design.Sizes(fingers, reference_units * fingers, units, ladder, switch, sized))
 
     # first ladder from the design taps; the tables take the taps as ideal sources
     preload = units["reference"] * step_voltage / (8 * units["bucket"])
@@ -308,7 +314,14 @@ def size_column(spec, folder=None, jobs=2):
             slope, bow_charge = chord(table["gates"], table["charge"][0], *spec.gate_window)
             screen.setdefault((fingers, switch), {})[name] = bow_charge / (abs(slope) / spec.gain)
         fingers, switch = choose(screen)
-        paths = paths_of(fingers, switch, ladder)
+
+    # every other switch for settling at ss_hot, on the chosen paths
+    part_one = design.switch_sizes(design.Sizes(fingers, reference_units * fingers, units, ladder, switch))
+    sized, switch_record = switches.size(kit, folder / "switches",
+                                         lambda candidate: paths_of(fingers, switch, ladder, candidate),
+                                         units["bucket"], spec.lut, jobs, part_one)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        paths = paths_of(fingers, switch, ladder, sized)
 
         # whole tables of the chosen paths
         signals, references = {}, {}
@@ -345,7 +358,7 @@ def size_column(spec, folder=None, jobs=2):
     aim = spec.cycles * chosen["tt"].slope / (spec.gain * (1 + (errors["tt"] - centre) / 100))
     for current in design.LADDER_CURRENTS:
         ladder, runs = solve_ladder(kit, folder / f"ladder_{current * 1e6:g}ua",
-                                    lambda drawn: paths_of(fingers, switch, drawn), target, aim, preload, unit,
+                                    lambda drawn: paths_of(fingers, switch, drawn, sized), target, aim, preload, unit,
                                     jobs, spec.master, current)
         spread = max(abs(run[0] / runs["tt"][0] - 1) for run in runs.values()) * 100
         if spread <= LADDER_LIMIT:
@@ -355,7 +368,7 @@ def size_column(spec, folder=None, jobs=2):
     for name, result in chosen.items():
         drawn_step, result.vref1, result.vcm, rows = runs[name]
         result.dvref = drawn_step
-        drawn_steps, *_ = reference_figures(rows)
+        drawn_steps, result.first, result.second, _ = reference_figures(rows)
         result.drawn_step = float(np.mean(drawn_steps))
         result.gain = spec.cycles * result.slope / result.drawn_step
         result.gain_error = (result.gain / spec.gain - 1) * 100
@@ -372,9 +385,11 @@ def size_column(spec, folder=None, jobs=2):
                                 f"{ladder.current * 1e6:g} uA = {result.current * 1e6:.3f} uA")
     fine["difference"] = agreement(chosen["tt"].leak_at_gate, fine["slope"])
 
-    paths = paths_of(fingers, switch, ladder)
+    paths = paths_of(fingers, switch, ladder, sized)
+    switch_record = switches.reset_at(kit, folder / "switches", switch_record, sized, paths, units["bucket"], jobs)
     sigma = coefficients.sigma_vt(fingers * design.FINGER_W, design.TRANSFER_L)
     margin, pedestal = margins[fingers]
+    half = spec.cycles // 2 if spec.mode == "gain-offset" else spec.cycles
     capacitor_sigma = design.capacitor_ratio_sigma(design.MIM_SIDE, design.mim_parameters(kit)[1],
                                                    design.mim_mismatch(kit), units["packet"], units["reference"])
     ladder_sigma = design.ratio_sigma(ladder, design.resistor_mismatch(kit))
@@ -391,9 +406,9 @@ def size_column(spec, folder=None, jobs=2):
         f"(8 x {bucket * 1e12:.3f} pF) = {preload * 1e3:.3f} mV",
         f"sigma(VT5 - VT6) = A_VT / sqrt(W L) = {coefficients.a_vt * 1e3:.2f} mV um / sqrt({fingers} um2) = "
         f"{sigma * 1e3:.2f} mV = {sigma * spec.gain / 2:.2f} counts a half",
-        f"headroom = N/2 - (0.94 N/2 (1 + {GAIN_LIMIT:g} %) + 3 sigma + pedestal) = {spec.cycles // 2} - "
-        f"({FULL_CODE * spec.cycles / 2 * (1 + GAIN_LIMIT / 100):.2f} + {3 * sigma * spec.gain / 2:.2f} + "
-        f"{pedestal}) = "
+        f"headroom = H - (0.94 H (1 + {GAIN_LIMIT:g} %) + 3 sigma + pedestal), H = {half} cycles of a half = "
+        f"{half} - ({FULL_CODE * half * (1 + GAIN_LIMIT / 100):.2f} + "
+        f"{3 * sigma * spec.gain * half / spec.cycles:.2f} + {pedestal}) = "
         f"{margin:+.2f} counts; "
         + ", ".join(f"{count} fingers {margins[count][0]:+.2f}" for count in FINGERS),
         f"sigma(G) = sqrt(sigma_C^2 + sigma_ladder^2) = sqrt({capacitor_sigma * 100:.3f}^2 + "
@@ -404,7 +419,8 @@ def size_column(spec, folder=None, jobs=2):
     tables = {"signal": signals, "reference": references}
     return ColumnResult(spec, fingers, switch, unit, units, ladder, runs["tt"][0], preload, sigma, gain_sigma, chosen,
                         screen, equations, paths, fine, tables, margin, pedestal,
-                        {count: found[0] for count, found in margins.items()}, matched)
+                        {count: found[0] for count, found in margins.items()}, matched, switches=sized,
+                        switch_record=switch_record)
 
 
 def solve_ladder(kit, folder, paths_of, target, aim, preload, unit, jobs=2, master=packets.MASTER,

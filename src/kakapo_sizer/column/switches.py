@@ -29,7 +29,6 @@ CORNERS = {
     "ff_cold":  ("ff",    -40.0,        "low"),
 }
 SIZING = "ss_hot"
-CONTINUOUS = ("models_global", "models_fet", "models_resistors", "models_capacitors")
 
 
 # ---------------------------------------------------------------- candidates
@@ -41,7 +40,7 @@ WIDEST       = 4.0                  # um, of one finger
 CANDIDATES   = {
     "precharge":    (0.5, 1.0, 2.0, 4.0, 8.0),
     "source_reset": (0.5, 1.0, 2.0, 4.0, 8.0),
-    "gate":         (2.0, 4.0, 8.0, 16.0, 32.0),
+    "gate":         (1.0, 2.0, 4.0, 8.0, 16.0),
     "steer_n":      (0.5, 1.0, 2.0, 4.0, 8.0),
     "exchange":     (0.5, 1.0, 2.0, 4.0, 8.0),
     "reset":        (0.5, 1.0, 2.0, 4.0, 8.0),
@@ -55,6 +54,14 @@ KINDS        = {
     "reset":        ("nfet_01v8",),
 }
 LEVELS       = len(CANDIDATES["precharge"])
+
+# the narrowest of these, whatever their residue: what is left at the end
+# of their phase is the same every cycle and a part of K, which the packet
+# tables measure and the ladder solve takes in, while width costs more
+#   gate     each um of M15 and M16 loads the ladder; 32 um moved dVREF
+#            1.8 % at ss_hot and ff_cold against tt
+#   steer_n  each um adds about 1 fF on the drain of M14, which is leak
+NARROWEST    = ("gate", "steer_n")
 
 
 # ---------------------------------------------------------------- limits
@@ -157,22 +164,11 @@ def level(index, base=None):
 
 
 def models(kit, corner):
-    """Deck lines that load the corner's fet, resistor and capacitor parameters and the continuous models."""
+    """Deck lines of one of the specification's corners, passives included."""
     if corner not in CORNERS:
         raise KakapoError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
-    process, temperature, passive = CORNERS[corner]
-    folder = kit.root / "libs.tech" / "combined" / "continuous"
-    files = [folder / f"parameters_fet_{process}.spice", folder / f"parameters_res_{passive}.spice",
-             folder / f"parameters_cap_{passive}.spice", *(folder / f"{name}.spice" for name in CONTINUOUS)]
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        raise KakapoError(f"the kit lacks {', '.join(missing)}")
-
-    # load the continuous models alone, since the legacy ones of
-    # sky130.lib.spice cost seconds a run and hold no device used here
-    return [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-            ".param process_mc_factor=1", ".param mismatch_factor=1",
-            *(f".include {path}" for path in files), f".temp {temperature:g}"]
+    process, temperature, _ = CORNERS[corner]
+    return packets.models(kit, process, temperature)
 
 
 def corner_parameter(kit, corner, kind, name):
@@ -1138,7 +1134,7 @@ def size(kit, folder, render, bucket_units, lut, jobs=2, base=None):
             figures, waves, (found, drains) = levels[index]
             judged.append(judge(switch, figures, waves, changes_of(found, widths_at[index]).get(switch),
                                 reset.get(resets[index][0]), thevenin, value, drains))
-        index, met = choose(judged)
+        index, met = (0, judged[0].met) if switch in NARROWEST else choose(judged)
         chosen[switch] = values[index]
         candidates[switch] = [{"width_um": value, "value": judgement.value, "limit": judgement.limit,
                                "unit": judgement.unit, "met": judgement.met, "worst": judgement.worst}
@@ -1346,6 +1342,44 @@ def table(record):
         lines.append(f"{row['corner']:8s} check {row['check']:56s} {row['difference']:+7.1%} within "
                      f"{row['limit']:.0%} {verdict}")
     return "\n".join(lines)
+
+
+def reset_at(kit, folder, record, sizes, paths, units, jobs=2):
+    """The chosen reset at every corner on the final buckets; the record's reset figures replaced.
+
+    The switches are sized before the packet tables fix the buckets, and
+    only the reset's length depends on them.
+    """
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {corner: pool.submit(reset_run, kit, corner, [("chosen", sizes)], paths, units,
+                                       folder / corner / "reset_final") for corner in CORNERS}
+        found = {corner: future.result() for corner, future in futures.items()}
+    failures = []
+    for corner, (resets, hand) in found.items():
+        reset = resets["chosen"]
+        record["corners"][corner]["reset"] |= {
+            "load_ff": reset.load * 1e15, "phase_ns": reset.periods * MASTER * 1e9,
+            "tau_ns": hand["tau_common_us"] * 1e3, "settle_us": reset.settle * 1e6, "periods": reset.periods,
+            "share": reset.r_on / (hand["thevenin_kohm"] * 1e3), "hand": hand}
+        name = "reset settling on the final buckets against the hand ladder"
+        try:
+            difference, failure = agreement(f"{name} at {corner}", reset.settle, hand["coupled_us"] * 1e-6,
+                                            RESET_AGREEMENT), None
+        except KakapoError as error:
+            difference, failure = math.nan, str(error)
+        record["checks"].append({"corner": corner, "check": name, "measured": reset.settle,
+                                 "hand": hand["coupled_us"] * 1e-6, "difference": difference,
+                                 "limit": RESET_AGREEMENT, "failure": failure})
+        if failure:
+            failures.append(failure)
+    record["bucket_units"] = units
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "record.json").write_text(json.dumps(serial(record), indent=1) + "\n")
+    (folder / "table.txt").write_text(table(record) + "\n")
+    if failures:
+        raise KakapoError("; ".join(failures) + f"; the record is in {folder / 'record.json'}")
+    return record
 
 
 def serial(value):
