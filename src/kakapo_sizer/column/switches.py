@@ -480,10 +480,10 @@ def events(decisions=DECISIONS, measured=MEASURED, swap=SWAP_CYCLE):
         if one:
             found += [
                 Event("steer_n", f"drain to the image bucket in PHI2 of cycle {cycle}",
-                      (("xreference.xmimage", "steer_n"),), 1, "xreference.drain", image, p2,
+                      (("xreference.xmleft", "steer_n"),), 1, "xreference.drain", image, p2,
                       floating="xreference.drain", kind="series"),
                 Event("steer_n", f"drain to the reset bucket in PHI4 of cycle {cycle}",
-                      (("xreference.xmreset", "steer_n"),), 1, "xreference.drain", reset, p4,
+                      (("xreference.xmright", "steer_n"),), 1, "xreference.drain", reset, p4,
                       floating="xreference.drain", kind="series"),
                 Event("exchange", f"image bucket, first reference packet, PHI2 of cycle {cycle}",
                       ((left_switch, "exchange"),), 1, image, left_plate, p2, kind="series"),

@@ -5,8 +5,9 @@ of a machine-vision imager on SKY130. The converter is the gain-corrected,
 path-switched modulator of Yap and Baker. This release holds the lut command,
 which measures the kit's MOS devices, the first cell, the clocked
 comparator, sized from those tables and carried through Magic layout to
-sign-off, and the first part of the column sizer, which sizes the transfer
-paths, capacitors and ladder from measured packet tables.
+sign-off, and the column sizer, which sizes the transfer paths, capacitors,
+ladder and switches from measured packet tables and writes the whole column
+netlist at transistor level. The column is not drawn or signed off yet.
 
 ## Commands
 
@@ -29,9 +30,15 @@ figures through `kakapo-sizer predictions`:
 
     make comparator
 
-Size the column's transfer paths, capacitors and ladder from packet tables
-that ngspice measures at tt, ss_hot and ff_cold, into build/column
-(doc/column.rst). The column is not drawn or signed off yet:
+Size the column's common-mode comparator, characterise its matched sinks
+and check its local logic at tt, ss_hot and ff_cold, into
+build/comparator_cm, build/sinks and build/logic:
+
+    make comparator_cm sinks logic
+
+Size the column from packet tables that ngspice measures at tt, ss_hot and
+ff_cold, write its whole netlist and run it against the loop model, into
+build/column (doc/column.rst). This needs the three steps above:
 
     make column
 
