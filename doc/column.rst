@@ -1,10 +1,10 @@
 .. =============================================================================
-.. column.rst  datasheet of the column as far as it is sized
+.. column.rst  datasheet of the column converter as sized
 .. =============================================================================
 
-==========================================
-Column converter, transfer paths and ladder
-==========================================
+================
+Column converter
+================
 
 1. Design
 =========
@@ -12,11 +12,13 @@ Column converter, transfer paths and ladder
 The column converts the difference of a pixel's reset and image levels with
 the gain-corrected, path-switched delta-sigma modulator of Yap and Baker
 ("Gain Error Correction for CMOS Image Sensor using Delta-Sigma Modulation",
-section IV). This datasheet covers the part that the rest of the column
-depends on. It holds the two signal paths, the reference path, the unit
-counts of the capacitors and the resistor ladder. The switches, sinks, bucket
-exchange, pedestal, local logic and loop model follow in part 2 of the column
-sizer. Nothing of the column is drawn or signed off yet.
+section IV). This datasheet covers the column as the column sizer sizes it
+and writes it, a transistor-level netlist of kit devices. It holds the two
+signal paths, the reference path, the unit counts of the capacitors, the
+resistor ladder, the switches, the buckets with their exchange and reset,
+both comparators, the matched sinks, the local logic and the loop model.
+Nothing of the column is drawn or signed off yet, so every figure here is a
+prediction from schematic runs.
 
 A signal path precharges its packet capacitor to VDD and then discharges it
 through a transfer pfet whose gate holds the input. The pfet conducts until
@@ -42,35 +44,94 @@ The ladder is one res_xhigh_po string from VDD to VSS with taps at VREF1,
 VREF2, VCM and the two preload taps VCM + d and VCM - d. Each tap carries
 MiM decoupling against the kick of the reference packets.
 
+The buckets are two MiM arrays behind an exchange crossbar. The crossbar
+puts C_BUCKL on the node of M5 in the first half and on the node of M6 in
+the second, so the loop state crosses the half switch with its sign
+(second review, S1). Reset switches load the preload taps onto the plates
+once at the start of a conversion. The main comparator decides the bucket
+difference in PHI1, and a smaller common-mode comparator decides whether
+the matched sinks fire in PHI3. The local logic makes every switch control
+from the four Verilog phases.
+
+The blocks of the column netlist are in the following table, each a
+subcircuit from its own template in src/kakapo_sizer/templates.
+
+=======================  ========================  ==================================================
+subcircuit               template                  contents
+=======================  ========================  ==================================================
+column                   column.spice.j2           input select, the blocks below, the slt inverter
+ladder                   column_paths.spice.j2     res_xhigh_po string and tap decoupling
+signal_packet            column_paths.spice.j2     C_LEFT or C_RIGHT, precharge, transfer gate, M5
+reference_packet         column_paths.spice.j2     C_REF, precharge, transfer gate, M14, source tie,
+                                                   M15, M16, drain steering and drain reset
+buckets                  column_buckets.spice.j2   C_BUCKL, C_BUCKR, exchange crossbar, reset
+comparator               comparator.spice.j2       the signed-off StrongARM and SR latch
+common_mode_comparator   comparator.spice.j2       the same with its input pair split
+sinks                    column_sinks.spice.j2     two gain-boosted sinks and their replica
+column_logic             column_logic.spice.j2     non-overlap, complements, steering, toggle
+=======================  ========================  ==================================================
+
+Every device is a kit device, every finger and every MiM unit is its own
+instance, and no subcircuit carries an m= multiplier.
+
 2. Phases
 =========
 
-A modulator cycle is four periods of the 20 MHz master clock. Each phase lies
-inside 2.5 ns of non-overlap on either side, so every transfer lasts 45 ns.
-The work of each phase is in the following table.
+A modulator cycle is four periods of the 20 MHz master clock. The column
+control drives the four phases PHI1 to PHI4, one master period each, with
+coinciding edges. The local logic delays the start of each phase by about
+2 to 3 ns and ends it at once, so that switches on the same node never
+meet and every transfer lasts at least 45 ns (section 13). The packet
+tables of section 4 take 2.5 ns of non-overlap on either side of a phase,
+so their transfers last 45 ns. The work of each phase is in the following
+table.
 
 =======  ============================================  ==========================================
-phase    reference path                                signal paths
+phase    reference path and buckets                    signal paths and comparators
 =======  ============================================  ==========================================
-PHI1     C_REF precharges, VREF1 on the gate of M14,   hold
+PHI1     C_REF precharges, VREF1 on the gate of M14,   hold; both comparators decide
          source of M14 to its gate, drain to VCM
-PHI2     first packet through M14                      C_LEFT and C_RIGHT precharge
-PHI3     C_REF precharges, VREF2 on the gate of M14,   transfer through M5 and M6
-         source of M14 to its gate
-PHI4     second packet through M14                     hold
+PHI2     first packet through M14 to a bucket node     C_LEFT and C_RIGHT precharge
+         or to vss
+PHI3     C_REF precharges, VREF2 on the gate of M14,   transfer through M5 and M6; the sinks
+         source of M14 to its gate                     fire after a common-mode decision of 1
+PHI4     second packet through M14 to a bucket node    hold
+         or to vss
 =======  ============================================  ==========================================
 
 The gate of M14 is driven through M15 for the whole of PHI1 and PHI2 and
-through M16 for PHI3 and PHI4. The packet benches of section 4 drive these
-phases as PWL sources.
+through M16 for PHI3 and PHI4. The buckets are exchanged at the start of
+PHI1 of the first cycle of the second half, while no packet moves, and the
+comparators strobe only after the exchange has made.
 
 3. Ports
 ========
 
-The template src/kakapo_sizer/templates/column_paths.spice.j2 writes three
-subcircuits from kit devices only, with every finger and every MiM unit its
-own instance and no m= multiplier. The ports of the signal path are in the
+The column command writes the whole column into build/column/column.spice,
+the subcircuit column first and every subcircuit under it after it. The
+ports of the column, which the Verilog of the next issue drives, are in the
 following table.
+
+===========  =========  ==========================================================
+port         direction  function
+===========  =========  ==========================================================
+image_in     input      V_IMAGE of the pixel
+reset_in     input      V_RESET of the pixel
+phi1..phi4   input      the four phases, one master period each, edges coinciding
+slt          input      high in the first half, low in the second; changes only
+                        at the rising edge of phi1; high for all N cycles in
+                        gain-only mode
+reset        input      high while the buckets take their preload, at the start
+                        of a conversion, with the phases held low; at least 474
+                        master periods (section 12)
+pedestal     input      high for the whole of a cycle that carries a pedestal
+                        step; changes at the rising edge of phi1 (section 14)
+decision     output     the decision in the frame of the bucket capacitors, to
+                        be counted in PHI2 to PHI4
+vdd, vss     supply     1.8 V and ground
+===========  =========  ==========================================================
+
+The ports of the signal path are in the following table.
 
 ===========  =========  ===============================================
 port         direction  function
@@ -94,12 +155,12 @@ precharge, precharge_b         input      high precharges C_REF and ties the sou
 transfer, transfer_b           input      high closes the transfer gate
 first, first_b                 input      high puts VREF1 on the gate of M14 (M15)
 second, second_b               input      high puts VREF2 on the gate of M14 (M16)
-to_image                       input      high steers the drain to image_bucket
-to_reset                       input      high steers the drain to reset_bucket
+to_left                        input      high steers the drain to bucket_left
+to_right                       input      high steers the drain to bucket_right
 to_dump                        input      high steers the drain to vss
 drain_reset                    input      high returns the drain to vcm
 vref1, vref2, vcm              input      ladder taps
-image_bucket, reset_bucket     inout      the two buckets
+bucket_left, bucket_right      inout      the two bucket nodes
 vdd, vss                       supply     1.8 V and ground
 =============================  =========  ===========================================
 
@@ -107,7 +168,10 @@ The drain of M14 stays below 0.4 V, so the four switches on it are nfets
 alone, without complements.
 
 The ladder subcircuit has the ports vref1, vref2, vcm_high, vcm, vcm_low,
-vdd and vss.
+vdd and vss. The buckets subcircuit has the ports bucket_left,
+bucket_right, straight, cross, reset, vcm_high, vcm_low and vss. The sinks
+have fire, fire_b, select, select_b, bucket_left, bucket_right, vdd and vss,
+and the ports of column_logic are those of the table of section 13.
 
 4. Sizing
 =========
@@ -124,16 +188,20 @@ measures at tt 27 C, ss 85 C and ff -40 C. The Python interface is
 
     kakapo-sizer column --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
 
-The command writes sizes.toml, predictions.json, sizing.txt (the equations
-with their values), tables.json (every measured table) and
-column_paths.spice into build/column. A bad --bits, --fs, --fclk or --mode,
-a value that does not parse, a missing lut or an unknown kit ends the
-command with a message and writes nothing there. --bits runs from 6 to 10,
+It reads the comparator's and the common-mode comparator's predictions and
+the sinks' record, from build/comparator, build/comparator_cm and
+build/sinks unless --comparator, --common-mode or --sinks names others. The
+command writes sizes.toml, predictions.json, sizing.txt (the equations
+with their values and the switch table), tables.json (every measured
+table), column_paths.spice and the whole column.spice into build/column. A bad --bits, --fs, --fclk or --mode,
+a value that does not parse, a missing lut, a missing or garbled
+prediction or sinks' record, or an unknown kit ends the command with a
+message and writes nothing there. --bits runs from 6 to 10,
 because a leak of 1e-3 a cycle forgets the bucket state within about 1000
 cycles. --fs runs from 0.2 to 0.8 V. --fclk may not leave a transfer under
 45 ns, so it may not exceed 20 MHz.
 
-The sizer works in five steps.
+The sizer works in the following steps.
 
 1. Area. M5 and M6 of 4, 8, 12 or 16 fingers of 1/1 um are weighed against
    the top of a half (third review, T4). The threshold sigma of the pair
@@ -145,23 +213,38 @@ The sizer works in five steps.
    corners. The sizer keeps the candidate whose worst bow over the corners
    is least. A candidate within 1 LSB at every corner would be preferred,
    the larger M5 first, but none is.
-3. Tables. For the chosen paths, the signal table over 18 gates from 0.2 to
+3. Switches. Every other switch of the paths and the buckets is sized for
+   settling within its phase at ss_hot on the chosen paths (section 11).
+4. Tables. For the chosen paths, the signal table over 18 gates from 0.2 to
    1.05 V and 5 bucket voltages from 0.12 to 0.38 V, and whole-cycle
    reference runs with both buckets at 0.25 V and with the image bucket
    0.1 V above and below the reset bucket. Each reference run
    holds 2 settling cycles and the decision pattern 1 0 1 1 1 0 0 1 0 1 1 0,
    with the gate of M14 switching as in operation and 3.5 fF on the source
    and 1 fF on the drain of M14 for the wiring that layout will add.
-4. Bucket. Each bucket is made large enough that the transfer leak stays
+5. Bucket. Each bucket is made large enough that the transfer leak stays
    within its share of 4e-4, and never smaller than the 6 pF that the ripple
    needs.
-5. Ladder. The reference runs with ideal taps give the gain error of each
+6. Ladder. The reference runs with ideal taps give the gain error of each
    corner, and the sizer aims K at tt so that the three errors are centred.
    The middle segment is then scaled until a whole-cycle run with the drawn
    ladder and the switched M14 gives that K at tt. The gain of each corner
    comes from K in a run of the drawn ladder at that corner. The sizer takes
    the first ladder current of 2, 3 or 4 uA whose dVREF at the transfer ends
    stays within 0.3 % of its value at tt at the other corners.
+7. Reset. The reset of the chosen switch runs on the final buckets and the
+   drawn ladder at each corner for its length.
+8. Loop and netlist. The loop model predicts the rows at each corner with
+   mismatch draws (section 8). The whole netlist is written and run at tt
+   against the loop model (section 9).
+
+Every ngspice run of the column loads the specification's corners from the
+kit's continuous models: tt with nominal passives, ss at 85 C with high
+resistors and capacitors, ff at -40 C with low ones, as in
+signoff/column.limits.toml. The kit's ``.lib ss`` and ``.lib ff`` keep the
+passives nominal, so part 1 of the sizer ran its ss_hot and ff_cold tables
+without the passive corners. The figures of this datasheet come from runs
+with them.
 
 4.2 Equations
 -------------

@@ -161,7 +161,7 @@ stays open on signoff/pending until the column shows it.
        the local logic switches from straight to cross at the half switch,
        and XMRESETL and XMRESETR, which the reset input closes once. The
        loop model carries the state across the swap, and the whole column
-       transient of doc/column.rst section 12 crosses the half switch. The
+       transient of doc/column.rst section 9 crosses the half switch. The
        row stays open until the column is measured. Pending row
        column:spec:dnl/path_mismatch_interleave.
    * - S2
@@ -204,7 +204,7 @@ stays open on signoff/pending until the column shows it.
        put on the buckets at reset does not help.
      - Netlist: the pedestal input of the column and the steering of
        column_logic, which sends the reference pair in reverse after a 0 in
-       a pedestal cycle and to vss after a 1 (doc/column.rst section 11).
+       a pedestal cycle and to vss after a 1 (doc/column.rst section 14).
        The loop model runs the same schedule and subtracts the count, and
        its mismatch samples include 0 V. Pending row
        column:spec:inl/dark_input_pedestal.

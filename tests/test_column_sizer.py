@@ -319,6 +319,10 @@ def test_misses_list_a_prediction_just_past_each_limit():
     assert report.misses({"corners": {}, "gain_sigma_pct": 0.499}) == []
     assert report.misses({"corners": {}, "gain_sigma_pct": 0.501})[0][0] == "column:spec:gain_spread"
 
+    # the whole column's supply at tt against the current row
+    assert report.misses({"corners": {}, "transient": {"supply_ua": 9.99}}) == []
+    assert report.misses({"corners": {}, "transient": {"supply_ua": 10.01}})[0][:2] == ("column:spec:current", "tt")
+
 
 # ---------------------------------------------------------------- supply charge
 

@@ -43,7 +43,8 @@ def corner_record(result):
     }
 
 
-SPREAD_LIMIT = 0.5                  # %, sigma of the gain spread row
+SPREAD_LIMIT  = 0.5                 # %, sigma of the gain spread row
+CURRENT_LIMIT = 10.0                # uA, the current row, the whole column
 
 # the loop model's figures against the rows
 LOOP_ROWS = (
@@ -89,6 +90,11 @@ def misses(record):
                 value = figures[figure]
                 if (low is not None and value < low) or (high is not None and value > high):
                     found.append((row, corner, figure, value, (low, high)))
+
+    # the whole column's supply in its transient at tt
+    supply = record.get("transient", {}).get("supply_ua")
+    if supply is not None and supply > CURRENT_LIMIT:
+        found.append(("column:spec:current", "tt", "transient supply_ua", supply, (None, CURRENT_LIMIT)))
     return found
 
 
