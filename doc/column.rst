@@ -122,7 +122,7 @@ slt          input      high in the first half, low in the second; changes only
                         at the rising edge of phi1; high for all N cycles in
                         gain-only mode
 reset        input      high while the buckets take their preload, at the start
-                        of a conversion, with the phases held low; at least 474
+                        of a conversion, with the phases held low; at least 347
                         master periods (section 12)
 pedestal     input      high for the whole of a cycle that carries a pedestal
                         step; changes at the rising edge of phi1 (section 14)
@@ -267,10 +267,10 @@ K                mean of Q(VREF2) - Q(VREF1) over the decisions of 1 after settl
 gain             G = N slope / K, K from the run of the drawn ladder
 dVREF error      VREF1 as the first transfer ends less VREF2 as the second
                  ends, of the drawn ladder, against its value at tt
-headroom         N/2 - (0.94 N/2 x 1.03 + 3 sigma G/2 + pedestal) counts
+headroom         N/2 - (0.94 N/2 x 1.03 + 3 sigma G/2 + pedestal) counts, per half
 bow              largest distance of Q(V_gate) from its chord, over slope / G
 window top       highest gate below which no 50 mV step is 1 % weaker than the chord
-leak             a = (|dQ/dV_b| of a signal packet + 0.5 dK/dv) / C_BUCK, with
+leak             a = (abs(dQ/dV_b) of a signal packet + 0.5 dK/dv) / C_BUCK, with
                  v the image bucket less the reset bucket, and K after half
                  the cycles
 bucket span      VCM +/- half the largest charge of one cycle, +/- K / C_BUCK
@@ -299,72 +299,84 @@ M5, M6                  pfet_01v8_lvt, 12 fingers of 1/1 um        12 um2 each
 M14                     pfet_01v8_lvt, 24 fingers of 1/1 um        24 um2
 transfer gate, signal   nfet_01v8_lvt 3/0.15 and pfet_01v8 3/0.15
 transfer gate, ref.     two fingers of each of the above
-precharge               pfet_01v8 1/0.15
-source reset of M14     nfet_01v8 1/0.15, source to gate
-M15, M16, steering      nfet_01v8 and pfet_01v8 1/0.15 each        provisional
 C_LEFT, C_RIGHT         2 cap_mim_m3_1 units of 5 x 5 um           106.09 fF each
 C_REF                   4 units                                    212.18 fF
-C_BUCKL, C_BUCKR        414 units each                             21.961 pF each
+C_BUCKL, C_BUCKR        401 units each                             21.271 pF each
 tap decoupling          19 units on each of the five taps          1.008 pF each
+input select            nfet_01v8 and pfet_01v8 1/0.15 each
 ======================  =========================================  ===============
 
-The switches marked provisional are sized in part 2 for settling at
-ss_hot. The ladder runs at 3 uA. Its segments are in the following table,
-each piece a res_xhigh_po body and the pieces in series. The voltage of a
+The other switches, sized in section 11, are in the following table. Each
+has L = 0.15 um.
+
+==============================  ================  ==========
+switch                          device            width
+==============================  ================  ==========
+precharge, each path            pfet_01v8         2 um
+source tie of M14               nfet_01v8         2 x 4 um
+M15, M16                        nfet_01v8 and     1 um each
+                                pfet_01v8
+drain steering and reset of     nfet_01v8         0.5 um each
+M14, four
+bucket exchange, four           nfet_01v8         2 um
+bucket reset, two               nfet_01v8         0.5 um
+==============================  ================  ==========
+
+The ladder runs at 4 uA. Its segments are in the following table, each
+piece a res_xhigh_po body and the pieces in series. The voltage of a
 segment is its unloaded share of VDD.
 
 ===============  =========  =========  ======  ============  ========
 segment          voltage    width um   pieces  length um     bodies
 ===============  =========  =========  ======  ============  ========
-vdd_vref1        846.2 mV   2.85       8       49.410        1
-vref1_vref2      445.2 mV   2.85       5       41.585        1
-vref2_vcm_high   289.0 mV   2.85       3       44.990        1
-vcm_high_vcm     0.511 mV   5.73       1       1.850         4
-vcm_vcm_low      0.511 mV   5.73       1       1.850         4
-vcm_low_vss      218.5 mV   2.85       3       34.005        1
+vdd_vref1        847.0 mV   2.85       6       49.410        1
+vref1_vref2      451.9 mV   2.85       4       39.525        1
+vref2_vcm_high   281.3 mV   2.85       2       49.230        1
+vcm_high_vcm     0.529 mV   5.73       1       1.415         4
+vcm_vcm_low      0.529 mV   5.73       1       1.415         4
+vcm_low_vss      218.7 mV   2.85       2       38.260        1
 ===============  =========  =========  ======  ============  ========
 
-Unloaded, the taps lie at VREF1 = 0.954 V, VREF2 = 0.509 V and
-VCM = 0.219 V, with the preload taps 0.511 mV either side of VCM,
-d = K / (8 C_BUCK) from the K of equation 12. With M14 switching, the source
-of M14 gives charge to the taps every cycle and lifts them. The mean of
-VREF1 is then 0.969 V and of VCM 0.228 V at tt. dVREF at the transfer ends
-is 442.2 mV, 3.9 % above the 425.5 mV of equation 12, because the slope of
-a signal packet carries the channel charge of its transfer gate while K
-does not (section 7.1).
+With M14 switching, the source of M14 gives charge to the taps every cycle
+and lifts them. The mean of VREF1 is then 0.968 V and of VCM 0.228 V at tt,
+and dVREF at the transfer ends is 448.7 mV, 5.4 % above the 425.5 mV of
+equation 12. The slope of a signal packet carries the channel charge of its
+transfer gate while K does not (section 7.1), and the gate of M14 ends each
+transfer 0.3 % of dVREF off its tap (section 11).
 
 6. Predicted figures
 ====================
 
-The figures of this section come from the column step of the CI run of
-2026-12-23 that doc/ci_budget.rst records, on 2 cores. The same command run
-on this machine with 6 ngspice runs at once gave the same figures. The
-predictions at each corner are in the following table.
+The figures of this section and of sections 8, 9, 11 and 12 come from one
+run of the command of section 4.1 on this machine on 2026-12-23 at commit
+f28dd90, with 6 ngspice runs at once. The predictions of the tables at each
+corner are in the following table.
 
 =====================  ==========  ==========  ==========  ===================
 figure                 tt          ss_hot      ff_cold     limit
 =====================  ==========  ==========  ==========  ===================
-gain error             -0.08 %     +0.08 %     +0.16 %     +/-3 % (gain row)
-bow                    1.48 LSB    1.27 LSB    1.62 LSB    2 LSB (INL row)
-window top             1.05 V      1.05 V      1.05 V      1.05 V
-dQ/dV_b, signal        2.37 fF     2.21 fF     2.40 fF
-dK/dv, reference       12.01 fF    13.11 fF    11.05 fF
-leak a                 3.81e-4     3.99e-4     3.61e-4     4e-4 (pfet share)
-bucket span            0.208 to    0.208 to    0.208 to
-                       0.232 V     0.232 V     0.232 V
-K, drawn ladder        94.90 fC    95.08 fC    94.29 fC
-K range over pattern   0.013 %     0.011 %     0.015 %
-dVREF, drawn ladder    442.2 mV    441.5 mV    443.2 mV
-dVREF error            0           -0.169 %    +0.231 %    0.3 %
-VREF1, VCM             0.969,      0.967,      0.972,
-                       0.228 V     0.228 V     0.228 V
-packet current         2.70 uA     2.77 uA     2.54 uA
-packets and ladder     5.70 uA     5.77 uA     5.54 uA     10 uA (whole column)
-tail, last 5 ns        9.2 LSB     10.0 LSB    8.1 LSB
+gain error             -0.04 %     +0.08 %     -0.06 %     +/-3 % (gain row)
+bow                    1.59 LSB    1.50 LSB    2.24 LSB    2 LSB (INL row)
+window top             1.05 V      1.05 V      0.20 V      1.05 V
+dQ/dV_b, signal        2.38 fF     2.56 fF     2.13 fF
+dK/dv, reference       10.81 fF    11.90 fF    9.82 fF
+leak a                 3.66e-4     4.00e-4     3.31e-4     4e-4 (pfet share)
+bucket span            0.208 to    0.206 to    0.210 to
+                       0.232 V     0.234 V     0.230 V
+K, drawn ladder        95.27 fC    109.27 fC   82.26 fC
+dVREF, drawn ladder    448.7 mV    446.8 mV    450.5 mV
+dVREF error            0           -0.420 %    +0.403 %    0.3 %
+VREF1, VCM             0.968,      0.969,      0.968,
+                       0.228 V     0.229 V     0.227 V
+packet current         2.72 uA     3.18 uA     2.23 uA
+packets and ladder     6.72 uA     7.18 uA     6.23 uA     10 uA (whole column)
+tail, last 5 ns        9.2 LSB     10.3 LSB    8.0 LSB
 =====================  ==========  ==========  ==========  ===================
 
-The headroom at the top of a half for each M5 is in the following table.
-Only 12 and 16 fingers hold the offset, and the screen ran those two.
+K and the slopes move with the MiM corner, since both scale with the unit,
+and the gain does not. The headroom at the top of a half for each M5 is in
+the following table. Only 12 and 16 fingers hold the offset, and the
+screen ran those two.
 
 ==========  ============  ==========  ==========
 M5          sigma of VT   pedestal    headroom
@@ -381,19 +393,23 @@ following table.
 ==========  ==========  ==========  ==========  ==========
 M5          gate 2 um   gate 3 um   gate 4 um   gate 6 um
 ==========  ==========  ==========  ==========  ==========
-12 x 1/1    2.14 LSB    1.62 LSB    2.29 LSB    3.55 LSB
-16 x 1/1    2.11 LSB    1.84 LSB    2.63 LSB    4.20 LSB
+12 x 1/1    2.63 LSB    2.15 LSB    2.87 LSB    4.38 LSB
+16 x 1/1    2.56 LSB    2.35 LSB    3.24 LSB    5.39 LSB
 ==========  ==========  ==========  ==========  ==========
 
-The separate leak run gave 2.412 fF of |dQ/dV_b| at a gate of 0.6 V, against
-2.412 fF from the tables. The threshold sigma of M5 against M6 is
-A_VT / sqrt(W L) = 14.99 mV um / sqrt(12 um2) = 4.33 mV, or 2.60 counts of a
-half. The sigma of the gain from the capacitors and the ladder is 0.177 %, of which
-0.065 % is the MiM ratio and 0.165 % the ladder ratio, against the 0.5 % of
-the gain spread row.
+The separate leak run gave 2.419 fF of abs(dQ/dV_b) at a gate of 0.6 V, against
+2.419 fF from the tables. The threshold sigma of M5 against M6 is
+A_VT / sqrt(W L) = 14.99 mV um / sqrt(12 um2) = 4.33 mV, or 2.60 counts of
+a half. The sigma of the gain from the capacitors and the ladder is
+0.200 %, of which 0.065 % is the MiM ratio and 0.189 % the ladder ratio,
+against the 0.5 % of the gain spread row.
 
-No prediction lies past the limit of its row. The bow is a prediction of
-the INL row from the signal path alone.
+Three predictions lie past a limit, and each stands on signoff/pending as
+a kakapo:miss row. The bow at ff_cold is 2.24 LSB against the 2 LSB of the
+INL row, and no screened candidate stays under 2 LSB at every corner. The
+drawn ladder misses its 0.3 % at 4 uA, the largest current the sizer
+tries (section 7.4). The whole column draws more than the current row
+(section 16).
 
 7. Findings of the sizing
 =========================
@@ -403,16 +419,18 @@ the INL row from the signal path alone.
 
 The transfer gate sets the linearity, not M5. With M5 of 12 x 1/1 um the
 sized gate bows 1.48 LSB at tt, and an ideal 1 kOhm switch in its place
-bows 0.66 LSB (studies/column_paths.py, run on 2026-12-23). When the gate
-opens at the end of a transfer, its channel charge splits between the
-packet capacitor and the source node. The next precharge refills the
-capacitor, so that share adds to the packet, and it depends on the end
-voltage. Its slope changes where one of the two devices turns off. A gate of
-equal lvt nfet and pfet widths cancels most of it over the window. The best
-candidate misses the 1 LSB that this sizer allots to the bow, half of the
-INL row, and leaves 0.38 LSB of the INL row for everything else at ff_cold.
-The same charge raises the slope of a signal packet to 111 fF on a 106 fF
-capacitor, which is why dVREF is solved 3.9 % above equation 12.
+bows 0.66 LSB (studies/column_paths.py, run on 2026-12-23, before the
+passive corners). When the gate opens at the end of a transfer, its
+channel charge splits between the packet capacitor and the source node.
+The next precharge refills the capacitor, so that share adds to the
+packet, and it depends on the end voltage. Its slope changes where one of
+the two devices turns off. A gate of equal lvt nfet and pfet widths
+cancels most of it over the window at tt and ss_hot. At ff_cold with low
+capacitors the same gate bows 2.24 LSB, and the slope of the first 50 mV
+step lies more than 1 % off the chord, so the window top of that corner
+reads 0.20 V. The same charge raises the slope of a signal packet to
+111.9 fF on a 106.1 fF capacitor at tt, which is why dVREF is solved above
+equation 12.
 
 7.2 Source of M14
 -----------------
@@ -426,78 +444,92 @@ this bends the transfer curve by several LSB. Tying the source to VSS in
 the load phases removes the memory, but K is then 39 % larger than with the
 source tied to the gate, through the gate to well capacitance of M14. Tying
 it to the gate of M14, which M15 or M16 then holds, removes the memory. K
-then varies by 0.01 % over the pattern and lies 1.9 % above C_REF dVREF
-with ideal taps at the dVREF of equation 12. The charge that the source
-gives up goes into the taps every cycle whatever the decision. It lifts
-VREF1 by about 15 mV and VCM by about 9 mV (section 5), and the ladder solve
-includes it.
+then varies by at most 0.03 fC over the pattern. The charge that the source
+gives up goes into the taps every cycle whatever the decision and lifts
+them (section 5), and the ladder solve includes it.
 
 7.3 Leak and buckets
 --------------------
 
 The loop state is the difference of the two buckets, so the leak is what a
-cycle takes off that difference. A signal packet loses 2.2 to 2.4 fF of
-charge per volt of its own bucket, through the drain of M5. K grows by 11.0
-to 13.1 fF per volt of the state after a decision of 1. Most of that is the
+cycle takes off that difference. A signal packet loses 2.1 to 2.6 fF of
+charge per volt of its own bucket, through the drain of M5. K grows by 9.8
+to 11.9 fF per volt of the state after a decision of 1. Most of that is the
 drain node of M14, which carries its charge from the image bucket into the
 reset bucket each cycle and is reset to VCM before the image bucket takes
-it again. The rest is the drain of M14 itself. The node holds the drains of
-24 fingers, four switches and 1 fF of wiring, far above the 1 fF of
-architecture section 3.4. The four switches are nfets alone, because a pfet
-passes nothing below 0.4 V and only adds capacitance there.
+it again. The node holds the drains of 24 fingers, four switches and 1 fF
+of wiring, far above the 1 fF of architecture section 3.4. The four
+switches are nfets of 0.5 um, the narrowest of section 11, because a pfet
+passes nothing below 0.4 V and every um there is leak.
 
-On the 6 pF of the plan the worst corner would leak 1.5e-3, nearly four
+On the 6 pF of the plan the worst corner would leak 1.4e-3, more than three
 times the pfet share of 4e-4. A pfet cascode between M5 and the bucket
 would need its gate below VSS, because M5 ends near 0.6 V of source at the
-lowest gate of 0.2 V. The sizer therefore takes the larger bucket, 414 units
-of 53 fF on each side, about 11 000 um2 of MiM each against the 3000 um2 of
-the plan. Resetting the drain of M14 to VCM in PHI3 as well, shared drain
-diffusions in M14 and smaller switches on that node would each cut it. Part
-2 sizes those switches.
+lowest gate of 0.2 V. The sizer therefore takes the larger bucket, 401
+units of 53 fF on each side, about 10 600 um2 of MiM each against the
+3000 um2 of the plan. Resetting the drain of M14 to VCM in PHI3 as well and
+shared drain diffusions in M14 would each cut it.
 
 7.4 Ladder
 ----------
 
-With M14 of 24 fingers, a ladder of 2 uA moved dVREF by -0.303 % at ss_hot
-and +0.335 % at ff_cold against tt, past the 0.3 % limit. The switched gate
-and source of M14 load the middle segment, and their share moves with the
-resistor and capacitor corners. At 3 uA the error is 0.231 % at worst. The
-tile's buffered VREF lines of architecture section 3.7 are not needed for
-this figure, but the extra 1 uA counts against the current row.
+With the passive corners of the specification the drawn ladder misses its
+0.3 % at every current that the sizer tries. At 4 uA dVREF at the transfer
+ends moves -0.420 % at ss_hot and +0.403 % at ff_cold against tt. The
+switched gate and source of M14 load the middle segment, and their share
+moves with the resistor and capacitor corners, which now move together
+against the transistors. Part 1 of the sizer, run without the passive
+corners, held 0.231 % at 3 uA. The tile's buffered VREF lines of
+architecture section 3.7 are the planned remedy. They are not designed,
+and the miss stands as kakapo:miss:column_ladder_prediction.
 
 7.5 Headroom
 ------------
 
-The lut's A_VT of 14.99 mV um leaves only M5 and M6 of 12 um2 or more
-with headroom at the top of a half, and 12 fingers leave 0.47 counts at the
-top of the gain row. The predicted gain errors lie within 0.16 % of
-equation 12, not 3 %, so the margin at the predicted gain is about 14
-counts. The loop model of section 8 leaves at least 15 decisions of 0 in
-the fuller half at 0.8 V over its 30 samples at every corner.
+The third review's T4 is closed by larger M5 and M6, not by full scale at
+0.92 N or a faster path switch. Full scale at 0.92 N would change the
+specification's gain of 1203.2 counts/V, and a faster path switch would
+cost an exchange and its charge injection at every swap. With the lut's
+A_VT of 14.99 mV um only M5 and M6 of 12 um2 or more keep headroom at the
+top of a half, and 12 fingers leave 0.47 counts at the top of the gain row
+by the budget of section 4.2. The predicted gain errors lie within 0.16 %
+of equation 12, not 3 %, so the margin at the predicted gain is about 14
+counts. The loop model of section 8 leaves 17 to 18 decisions of 0 in the
+fuller half at 0.8 V in the worst of its 30 samples at every corner. The
+larger M5 costs only area and the channel charge of its gate, which the
+tables include.
 
 7.6 Gate window and tail
 ------------------------
 
-No 50 mV step of the signal table falls 1 % below the chord's slope up to
-1.05 V at any of the three corners, so the whole input window of the
-specification is used (third review, T5). A transfer is still on its tail
-at 45 ns. Its end voltage moves 6.8 to 8.3 mV in the last 5 ns, about 2 LSB
-a nanosecond of phase length. Every packet sees the same phase length from
-the same clock, so this moves the signal and reference slopes together.
+At tt and ss_hot no 50 mV step of the signal table falls 1 % below the
+chord's slope up to 1.05 V, so the whole input window of the specification
+is used there (third review, T5). At ff_cold the first step does
+(section 7.1). A transfer is still on its tail at 45 ns. Its end voltage
+moves 6.7 to 8.5 mV in the last 5 ns, about 2 LSB a nanosecond of phase
+length. Every packet sees the same phase length from the same clock, so
+this moves the signal and reference slopes together.
 
 8. Loop model
 =============
 
 The package holds the behavioural loop of the converter
-(kakapo_sizer.column.loop), moved from the study of the second review. It
-converts with the packet of each path taken from the tt, ss_hot or ff_cold
-signal table at a bucket of 0.25 V, K from the run of the drawn ladder, and
-the leak of section 6. It carries the state across the half switch with its
-sign, mirrors the comparator and the paths after the swap, adds the pedestal
-of each half in signal sense and subtracts it from the count. The column
-command runs it after sizing on a nominal column and on 30 columns of drawn
-mismatch, with inputs from 0 to 0.8 V at 8 points a code. The draws, from
-seed 11, are in the following table.
+(kakapo_sizer.column.loop). It converts with the packet of each path taken
+from the signal table of its corner at a bucket of 0.25 V, K and the
+reference pair from the run of the drawn ladder, and the leak of section 6.
+Each cycle runs as the column does. Both comparators decide on the state of
+the last cycle. The reference pair goes to the buckets when the decision
+and the pedestal differ, reversed in a pedestal cycle (section 14). The
+signal packets move, and the sinks fire when the common mode of the last
+cycle lay above VCM, taking the charge of the sinks' record from each
+bucket. Their pair difference acts on the state with the sign of select,
+which toggles at each firing, and their slope acts as a leak at each
+firing. The state crosses the half switch with its sign, and the
+comparator and the paths are mirrored after the swap.
+
+The column command runs it after sizing on a nominal column and on 30
+columns of drawn mismatch, with inputs from 0 to 0.8 V at 8 points a code.
+The draws, from seed 11, are in the following table.
 
 =======================  ======================  ================================================
 mismatch                 sigma                   source
@@ -506,67 +538,73 @@ M5 against M6            4.33 mV                 the lut's A_VT over 12 um2
 comparator offset        2.30 mV                 the comparator sizer's prediction
 comparator noise         105, 122 and 85 uV      the same, each decision, tt, ss_hot, ff_cold
 C_LEFT against C_RIGHT   0.091 %                 the kit's MiM coefficient
-K                        0.177 %                 C_REF and the ladder, section 6
-sinks                    9 fC a firing           3 % of 300 fC, until part 2 sizes the sinks
+K                        0.200 %                 C_REF and the ladder, section 6
+sinks, a firing          6.0, 5.5 and 7.5 fC     the sinks' record, tt, ss_hot, ff_cold
+common-mode offset       4.53 mV                 the common-mode comparator's prediction
 =======================  ======================  ================================================
 
 The pedestal is 8 counts a half, the least whole count above the 3-sigma
-offset of a half. The predictions of the same run as section 6 are in the
-following table. The offset is the shift of the first transition against the
-same loop with ideal packets, and the spare decisions are the decisions of 0
+offset of a half. The predictions at each corner are in the following
+table. The offset is the shift of the first transition against the same
+loop with ideal packets, and the spare decisions are the decisions of 0
 left in the fuller half at 0.8 V in the worst sample.
 
-=====================  ==========  ==========  ==========  ===================
-figure                 tt          ss_hot      ff_cold     limit
-=====================  ==========  ==========  ==========  ===================
-gain error, nominal    -0.16 %     +0.01 %     +0.07 %     +/-3 %
-INL, nominal           1.69 LSB    1.13 LSB    1.71 LSB
-INL, worst sample      1.76 LSB    1.24 LSB    1.88 LSB    2 LSB
-DNL, worst sample      -0.13 LSB   -0.25 LSB   -0.13 LSB   -0.9 LSB
-missing codes          0           0           0           0
-offset, nominal        +0.25 LSB   +0.25 LSB   +0.25 LSB
-offset, mean + 3 sigma 1.77 LSB    1.80 LSB    1.78 LSB    4 LSB
-gain spread, sigma     0.135 %     0.135 %     0.137 %     0.5 %
-spare decisions        16          15          15          at least 1
-=====================  ==========  ==========  ==========  ===================
+======================  ==========  ==========  ==========  ===================
+figure                  tt          ss_hot      ff_cold     limit
+======================  ==========  ==========  ==========  ===================
+gain error, nominal     -0.14 %     +0.01 %     -0.16 %     +/-3 %
+INL, nominal            1.85 LSB    1.12 LSB    2.39 LSB
+INL, worst sample       2.14 LSB    1.80 LSB    2.76 LSB    2 LSB
+DNL, worst sample       -0.50 LSB   -0.38 LSB   -0.63 LSB   -0.9 LSB
+missing codes           0           0           0           0
+offset, nominal         +0.25 LSB   +0.25 LSB   +0.25 LSB
+offset, mean + 3 sigma  1.62 LSB    1.51 LSB    1.92 LSB    4 LSB
+gain spread, sigma      0.195 %     0.194 %     0.195 %     0.5 %
+spare decisions         18          17          18          at least 1
+======================  ==========  ==========  ==========  ===================
 
-No predicted row misses its limit. The INL is the bow of section 7.1
-through the loop, and it leaves 0.12 LSB of the INL row at ff_cold.
+The INL row is predicted to miss at tt and ff_cold, through the bow of
+section 7.1, and stands as kakapo:miss:column_inl_prediction. With the
+state carried across the half switch, the comparator offset does not
+cancel. The second half ends at the mirrored threshold, so the code moves
+by the offset times C_BUCK / K. A unit test checks this against a hand
+figure.
 
-With the state carried across the half switch, the comparator offset does
-not cancel. The second half ends at the mirrored threshold, so the code
-moves by the offset times C_BUCK / K, 0.53 LSB for 2.30 mV on 21.96 pF. A
-unit test checks this against a hand figure, and it is most of the offset
-sigma of 0.50 LSB above. The larger bucket of section 7.3 raises it.
+Unit tests compare the model with hand calculations of short conversions:
+four cycles in each mode, a leak, a pedestal cycle after a 0 and after a 1,
+firings on the common mode with the sinks exchanged at each, and the sink
+slope as a leak.
 
-The loop model is compared with a hand calculation of a conversion of four
-cycles in each mode, and with a ngspice transient of the column core of
-section 9.
+9. Whole column transient
+=========================
 
-9. Column core
-==============
+The column command runs the whole netlist at tt with Verilog-like phases
+as PWL sources, coinciding edges, V_RESET = 1.0 V and an input of 0.5 V.
+The phases are held for 2 cycles of reset with the plates started near
+their preloads, then 6 cycles run in the first half, slt falls at PHI1
+and 6 cycles run in the second half. The pedestal input carries 2 steps in
+each half on the schedule of section 14. After each cycle the run reads
+the decision, the firing of the sinks and both plates. The loop model of
+tt runs the same 12 cycles from the plates and the common mode measured at
+the end of the reset. The check fails if the count of decisions of 1 or
+of firings differs by more than one, or the last state by more than
+0.3 K. Unit tests show that a feedback of swapped sense, a K twice as
+large and plates whose state changes sign at the half switch each fail it.
 
-The template src/kakapo_sizer/templates/column_core.spice.j2 joins the
-sized paths into a core of the column for the first half. It holds the
-input select of transmission gates driven by SLT and SLB, the two signal
-paths, the reference path, the two buckets as MiM arrays, the signed-off
-comparator strobed in PHI1 while no packet moves, and the decision gating.
-The gating is static CMOS of single 1/0.15 um fingers. After a 1 it steers
-the first reference packet to the image bucket in PHI2 and the second to
-the reset bucket in PHI4, and after a 0 it steers both to vss. The sinks,
-the bucket exchange, the reset with preload and the phase logic are not in
-the core yet. The column command writes it as build/column/column_core.spice.
+The results of the run of section 6 are in the following table.
 
-The column command runs the core at tt for 12 cycles with PWL phases, the
-drawn ladder, an input of 0.5 V and the buckets started at their preloads.
-It compares the decisions and the bucket difference after each cycle with
-the loop model of the same corner over the same cycles. The check fails if
-the count of decisions of 1 differs by more than one or the last state by
-more than 0.3 K. Unit tests show that a feedback of swapped sense or a K
-twice as large fails it. In the run of section 6 both gave 7 decisions of 1
-in 12 cycles. The core made its ninth decision a 1 and its tenth a 0 where
-the model made them the other way round, with the state 0.01 K from the
-threshold, and the last states differ by 0.016 K.
+=========  =================================
+decisions  1 0 1 1 1 1 1 1 0 1 1 1
+model      1 0 1 1 1 1 1 1 0 1 1 1
+firings    1 0 0 1 0 1 0 1 1 1 0 1
+model      1 0 0 1 0 1 0 1 1 1 0 1
+=========  =================================
+
+Every decision and every firing agrees, and the last states differ by
+0.070 K. The first cycle after the reset lands 0.13 K above the
+model, because the reference path starts from the nodes that the held
+phases left. The run drew 12.26 uA from vdd over the 12 cycles
+(section 16).
 
 10. Matched sinks
 =================
@@ -588,49 +626,337 @@ res_xhigh_po string of about 8 MOhm into a self-cascode, held by two MiM
 capacitors of about 1.9 pF. Small MiM capacitors from fire and fire_b start
 the booster near its working point and cancel the kick on the bias.
 
-The figures of the sinks step of the CI run of 2026-12-23 at commit c4b7bb5
-are in the following table.
+The figures of ``kakapo-sizer sinks`` run on this machine on 2026-12-23
+with the sinks of commit a5a1c0e, with the passive corners, are in the
+following table. Its bench fires the sinks in PHI2, where the column fires
+them in PHI3. The pulse is the same 45 ns.
 
 ==================================  ==========  ==========  ==========  ============
-figure                              tt          ss          ff          limit
+figure                              tt          ss_hot      ff_cold     limit
 ==================================  ==========  ==========  ==========  ============
-charge a firing at 0.20 V           316.1 fC    324.0 fC    306.6 fC
-hand figure, 48 x replica x 45 ns   327.9 fC    334.9 fC    318.6 fC
-dQ/dV_b at 0.2 V                    1.24 fF     -4.14 fF    4.11 fF
-the same over 45 ns                 27.5 nS     -91.9 nS    91.4 nS     40 nS
-output conductance while on         26.6 nS     57.8 nS     13.9 nS     40 nS
-sigma of the pair difference        6.0 fC      6.5 fC      6.2 fC
-exchange node                       0.51 fF     0.55 fF     0.46 fF     1 fF
-static current                      0.152 uA    0.155 uA    0.148 uA
-mean current at the firing rate     0.88 uA     0.94 uA     0.80 uA     1 uA
+charge a firing at 0.22 V           316.5 fC    277.0 fC    373.3 fC
+hand figure, 48 x replica x 45 ns   327.9 fC    293.2 fC    372.7 fC
+dQ/dV_b at 0.2 V                    1.24 fF     -3.31 fF    4.33 fF
+the same over 45 ns                 27.5 nS     -73.6 nS    96.1 nS     40 nS
+output conductance while on         26.6 nS     46.7 nS     16.9 nS     40 nS
+sigma of the pair difference        6.0 fC      5.5 fC      7.5 fC
+exchange node                       0.51 fF     0.37 fF     0.67 fF     1 fF
+static current                      0.152 uA    0.136 uA    0.173 uA
+mean current at the firing rate     0.88 uA     0.95 uA     0.79 uA     1 uA
 ==================================  ==========  ==========  ==========  ============
 
-The 40 nS of the plan is missed at ss and ff, by the turn-on transient
-before the booster takes hold. The plan set that figure for 6 pF buckets.
-At 0.71 firings a cycle on 21.96 pF the worst dQ/dV_b of 4.14 fF is a leak
-of 1.3e-4 a cycle, within the sinks' share of 6e-4. The firing rate is the
-common-mode inflow of the second review at 0.8 V over the charge a firing.
-The sigma of the pair difference comes from the lut's Pelgrom coefficients,
-not from a Monte Carlo. The loop model of section 8 still takes its fixed
-9 fC for the sink mismatch, and the sinks are not in the column core.
+The charge follows the replica's resistor, which the passive corners move
+by about 12 % either way. The 40 nS of the plan is missed at ss_hot and
+ff_cold, by the turn-on transient before the booster takes hold. The plan
+set that figure for 6 pF buckets. At the firing rate of the loop model, at
+most one a cycle, the worst dQ/dV_b of 4.33 fF on 21.27 pF is a leak of at
+most 2.0e-4 a cycle, within the sinks' share of 6e-4. The loop model takes
+the charge, the slope and the pair sigma of each corner from this record.
+The sigma of the pair difference comes from the lut's Pelgrom
+coefficients, not from a Monte Carlo.
+11. Switches
+============
 
-11. Open points
+The module kakapo_sizer.column.switches sizes every switch of the paths
+and the buckets, other than the transfer gates of section 4, for settling
+within its phase at ss_hot. Each candidate width, at L = 0.15 um, runs in
+whole cycles of the chosen paths with the drawn ladder, the image gate at
+0.2 V and the reset gate at 1.05 V. Copies of the paths in the same run
+give K and the image packet at twice each series switch's width. The rule
+of each switch is in the following table.
+
+==============  =============================  ==================================================
+switch          device                         rule at ss_hot
+==============  =============================  ==================================================
+precharge       pfet_01v8                      residue at the end of the phase times the node's
+                                               load under 0.01 LSB
+source tie      nfet_01v8                      the same, on the source of M14
+M15, M16        nfet_01v8 and pfet_01v8        the narrowest candidate (below)
+drain steering  nfet_01v8, four on the drain   the narrowest candidate (below)
+exchange        nfet_01v8, four                K and the image packet within 0.01 LSB of their
+                                               value at twice the width
+reset           nfet_01v8, two                 R_on under 10 % of the tap's Thevenin resistance
+==============  =============================  ==================================================
+
+M15, M16 and the drain switches take the narrowest candidate whatever
+their residue. What is left at the end of their phase is the same every
+cycle, so it is a part of K that the packet tables measure and the ladder
+solve takes in. Width costs more there. Wider gate switches load the
+ladder, and 32 um moved dVREF by 1.8 % at ss_hot and ff_cold against tt in
+a run of the switch sizing. Each um of drain switch adds about 1 fF to the
+drain of M14, which is leak (section 7.3). The switch table below marks
+both as missed against the settling rule, and they stay so.
+
+The figures of each switch at ss_hot, from the run of section 6, are in
+the following table. The residue is the voltage left across the switch at
+the end of its phase, the peak the largest during it, and the injection
+the charge that turning off puts on the node.
+
+==============  ==========  ==========  ==========  ==========  ==========  ==========
+switch          R_on        load        residue     peak        injection   junction
+==============  ==========  ==========  ==========  ==========  ==========  ==========
+precharge       1.95 kOhm   252.9 fF    2.2 uV      1321 mV     1.59 fC     1.30 fF
+source tie      3.26 kOhm   58.5 fF     5.5 uV      315 mV      -5.10 fC    4.33 fF
+M15, M16        16.5 kOhm   112.5 fF    1340 uV     707 mV      -12.2 fC    2.03 fF
+drain steering  4.48 kOhm   14.7 fF     2559 uV     514 mV      -0.81 fC    1.42 fF
+exchange        0.82 kOhm   bucket      497 uV      94 mV       0.83 fC     2.85 fF
+reset           3.33 kOhm   bucket      0.1 mV      158 mV      -0.43 fC    0.36 fF
+==============  ==========  ==========  ==========  ==========  ==========  ==========
+
+Each rule's figure at ss_hot is in the following table, against its limit.
+
+==============  ====================================  ==========  ==========  ==========
+switch          figure                                value       limit       judged
+==============  ====================================  ==========  ==========  ==========
+precharge       residue charge                        0.0064 LSB  0.01 LSB    met
+source tie      residue charge                        0.0038 LSB  0.01 LSB    met
+M15, M16        gate against its tap                  0.32 %      0.01 %      missed
+drain steering  K against twice the width             0.036 LSB   0.01 LSB    missed
+exchange        K or packet against twice the width   0.0064 LSB  0.01 LSB    met
+reset           R_on against the tap's resistance     3.0 %       10 %        met
+==============  ====================================  ==========  ==========  ==========
+
+The two misses are those of the narrowest rule above. The gate lies 0.29
+to 0.32 % of dVREF off its tap at the three corners, and the drain
+steering moves K by 0.036 LSB of a signal packet, 3 aC of the 109 fC of K. The exchange puts
+0.83 and 0.71 fC on the two plates at the half switch at ss_hot, 1.2e-3 K
+between them. The module compares R_on with the lut's table and each time
+constant, peak, residue and injection with a hand figure in unit tests.
+
+12. Buckets, exchange and reset
+===============================
+
+The template src/kakapo_sizer/templates/column_buckets.spice.j2 holds the
+two bucket capacitors, the exchange crossbar and the reset. XMSTRAIGHTL and
+XMSTRAIGHTR connect each plate to its own bucket node while straight is
+high. XMCROSSL and XMCROSSR connect them the other way while cross is high.
+XMRESETL puts plate_left on vcm_high and XMRESETR puts plate_right on
+vcm_low while reset is high, whatever slt says, so the state starts at
++0.25 K (architecture section 3.4).
+
+The taps sit behind the ladder, so the reset is long. Both plates settle
+their common mode through one Thevenin resistance, since the preload taps
+lie about 0.5 mV apart. The reset length that the column control must hold,
+from runs of the chosen switch on the final buckets and the drawn ladder
+from plates at 0.38 and 0.12 V to within 0.1 mV of their taps, is in the
+following table with the hand figure of R_th (2 C_BUCK + 3 C_tap) ln(30 mV
+/ 0.1 mV).
+
+==============================  ==========  ==========  ==========
+figure                          tt          ss_hot      ff_cold
+==============================  ==========  ==========  ==========
+tap Thevenin resistance         48.3 kOhm   55.5 kOhm   41.1 kOhm
+reset in the run                12.97 us    17.31 us    9.42 us
+hand figure                     12.61 us    16.77 us    9.19 us
+master periods                  260         347         189
+==============================  ==========  ==========  ==========
+
+The column control holds reset for at least 347 master periods, 8.5 % of a
+conversion of 204.8 us. The reset switches add 4 to 6 % to the tap
+resistance.
+13. Local logic
 ===============
 
-The following points are not sized or not checked in this part.
+The template src/kakapo_sizer/templates/column_logic.spice.j2 holds the
+subcircuit column_logic and its cells, static CMOS of 136 nfet_01v8 and 136
+pfet_01v8 with every finger its own instance. It turns the four Verilog
+phases, whose edges coincide, into the column's switch controls with their
+non-overlap, and holds the complements, the decision gating, the pedestal
+steering, the XOR for the half and the sinks' toggle.
+
+One delay chain of two slow stages (nfet 0.42/2 um, pfet 0.64/2 um) delays
+the OR of PHI1 and PHI3, so PHI1 and PHI3 start after its rise and PHI2 and
+PHI4 after its fall, while every phase ends at once. VREF1 and VREF2 each
+have a latch, and each gates the other, so M15 and M16 are never on
+together, even at power-up. The exchange breaks on slt and makes after a
+second chain. The strobe of both comparators waits for slt through a third
+chain, so no comparator decides on a node that is being exchanged. The XOR
+of decision and pedestal is latched in PHI1 for the steering of PHI2 and
+PHI4. The sinks' select is a toggle of two latches whose slave copies in
+PHI4, after fire has fallen, and reset forces it high.
+
+The controls that the logic drives are in the following table.
+
+=======================  =========================================================
+output                   on during
+=======================  =========================================================
+precharge_b              PHI2, low, precharge of C_LEFT and C_RIGHT
+transfer, transfer_b     PHI3, the transfer gates of M5 and M6
+reference_precharge      PHI1 and PHI3, precharge of C_REF and the source tie
+reference_transfer       PHI2 and PHI4, the transfer gate of M14
+first, second            PHI1 to PHI2 (M15), PHI3 to PHI4 (M16)
+drain_reset              PHI1, the drain of M14 to VCM
+strobe                   PHI1, both comparators, after the exchange has made
+to_left, to_right,       PHI2 and PHI4, the drain of M14 to a bucket node or
+to_dump                  to vss, by decision, pedestal and slt (section 14)
+straight, cross          slt high, slt low, the bucket exchange
+fire, fire_b             PHI3 of a cycle whose common-mode decision is 1
+select, select_b         toggles after each firing, high after reset
+decision                 the decision in the frame of the bucket capacitors
+=======================  =========================================================
+
+``kakapo-sizer logic`` checks the logic by ngspice at the three corners
+into build/logic, with 50 fF on every output and Verilog-like phases over
+10 cycles. The stimulus covers a reset with the phases held and running,
+both halves, every combination of slt, decision and pedestal, five firings
+and one held off by reset, phase edges of 0.1 and 0.5 ns, phases that
+overlap by 0.3 ns, and slt and pedestal 0.3 ns off their edge. The check
+compares every cycle's steering, decision, fire and select with values
+computed in Python from the same stimulus, and fails past a limit. The
+figures of its run on this machine on 2026-12-23, with the logic of commit
+a5a1c0e, are in the following table. A gate is on above 0.9 V for an nfet
+and below it for a pfet.
+
+===================================  ==========  ==========  ==========  ==========
+figure at 0.9 V                      tt          ss_hot      ff_cold     limit
+===================================  ==========  ==========  ==========  ==========
+gap precharge/transfer               2.73 ns     3.24 ns     2.20 ns     1 ns
+gap reference precharge/transfer     2.23 ns     2.95 ns     1.70 ns     1 ns
+gap first/second                     2.83 ns     3.37 ns     2.23 ns     1 ns
+gap drain_reset/to_dump, least       2.54 ns     3.18 ns     1.98 ns     1 ns
+gap straight/cross                   2.09 ns     2.65 ns     1.63 ns     1 ns
+gap fire/select change               2.37 ns     3.10 ns     1.71 ns     1 ns
+strobe after the exchange makes      6.01 ns     7.54 ns     4.78 ns     1 ns
+transfer length                      46.18 ns    45.63 ns    46.71 ns    45 ns
+reference transfer length            47.18 ns    46.40 ns    47.78 ns    45 ns
+supply charge a cycle                2.389 pC    2.403 pC    2.372 pC
+of it, the logic itself              0.466 pC    0.479 pC    0.448 pC
+===================================  ==========  ==========  ==========  ==========
+
+Every cycle matched its expected steering, decision, fire and select at
+every corner. The supply charge at tt is 1.24 times the C V of the 50 fF
+loads, and each gap lies within 0.75 to 1.5 times the delay of a separate
+copy of its chain in the same deck. The logic's own charge is 2.3 uA at
+5 MHz, against the 1 uA that architecture section 4.4 allots to the logic
+and the switch drive together. In the cycles where slt changes, the strobe
+rises 8.6 to 12.6 ns after PHI1, so the comparator must decide by about
+28 ns into PHI1 at ss_hot. The decision output glitches inside PHI1 in
+those cycles, so the counter samples it in PHI2 to PHI4.
+
+14. Pedestal and modes
+======================
+
+A decision of 1 removes one step K from the bucket difference, and a
+decision of 0 removes nothing, so the loop cannot count below zero. Each
+half therefore carries a pedestal of signal sense, a whole number P of
+steps spread evenly over its cycles and larger than the 3-sigma offset of
+a half (second review, S4). The counter subtracts P from each half.
+
+The pedestal uses the reference pair of its cycle and needs no packet of
+its own. In a pedestal cycle the logic steers the pair in reverse after a
+0, the first packet to the reset bucket and the second to the image bucket,
+which adds K. After a 1 it dumps both, which is the removal of the 1 and
+the addition of the pedestal at once. In the frame of the bucket
+capacitors a pedestal cycle thus changes the difference by K - d K, and the
+count by d, whatever the decision. The steering rule is the following,
+with d the decision and p the pedestal input of the cycle.
+
+::
+
+    e = d XOR p,  first packet to the image bucket if e and d, to the reset
+    bucket if e and not d, to vss if not e; second packet the other way
+
+The column control marks cycle i of a half of H cycles as a pedestal cycle
+where floor((i + 1) P / H) > floor(i P / H). The loop model uses the same
+schedule (loop.pedestal_cycles).
+
+In gain-offset mode the conversion has two halves of N/2 cycles with the
+half switch between them. In gain-only mode slt stays high for all N
+cycles, the buckets are reset once and never exchanged, and the pedestal
+is one of N cycles, the least whole count above the 3-sigma offset of the
+whole conversion. The netlist is the same for both modes. The mode is an
+input of the column control, which drives slt and the pedestal, and the
+column command's --mode sets the pedestal and the loop predictions.
+
+15. Common-mode comparator
+==========================
+
+The second comparator is the StrongARM of the main comparator rendered
+from the same template with its input pair split. On one side two halves
+take bucket_left and bucket_right, and on the other the whole device takes
+vcm, so it compares the mean of the buckets with VCM. Its sizes come from
+the comparator command with a looser offset, a shorter decision time
+limit and the logic's lighter load, which ``make comparator_cm`` runs.
+
+::
+
+    kakapo-sizer comparator --topology strongarm --sigma-os 6m --t-decide 15n --cload 5f \
+        --name comparator_cm --common-mode
+
+The sizer took an input pair of 4 x 1/1 um pfet_01v8 a side, a tail of
+1/1 um and the minimum latch, with a predicted offset sigma of 4.53 mV. The
+--common-mode option checks the split form by ngspice at the three corners,
+strobed at 5 MHz with 5 fF loads. Each run sweeps the common mode in 1 mV
+steps about VCM with the bucket difference at -10, 0 and +10 mV. The
+figures of the command run on this machine on 2026-12-23 at commit 9fc2d16
+are in the following table.
+
+======================================  ==========  ==========  ==========  ==========
+figure                                  tt          ss_hot      ff_cold     limit
+======================================  ==========  ==========  ==========  ==========
+threshold shift over the differences    1 mV        1 mV        1 mV        2 mV
+decision time, 1 mV or more             3.76 ns     4.20 ns     3.31 ns     15 ns
+current at 5 MHz, decision changing     0.610 uA    0.652 uA    0.557 uA
+======================================  ==========  ==========  ==========  ==========
+
+The threshold is read in 1 mV steps, so the shift is one step. The
+systematic threshold of 0.5 mV and three sigma of 4.53 mV add to 14.1 mV
+against 15 mV. The sizer's equations for the charge and the decision time
+lie 27 % below ngspice, inside the 30 % that the check allows. The split
+form has no layout, and its offset is the sizer's prediction, not a Monte
+Carlo result.
+
+16. Current
+===========
+
+The current row holds the whole column averaged over a conversion at VDD.
+The whole column transient of section 9 drew 12.26 uA at tt, 2.26 uA past
+the 10 uA row, and the miss stands as kakapo:miss:column_current_prediction.
+The parts from their own runs are in the following table, as a hand check
+of that figure.
+
+==================================  ==========  ===============================================
+consumer                            tt          source
+==================================  ==========  ===============================================
+packets                             2.72 uA     the packet tables, section 6
+ladder                              4.00 uA     the drawn ladder, section 5
+main comparator                     3.26 uA     the comparator sizer's prediction at 5 MHz
+common-mode comparator              0.61 uA     its check, section 15
+sinks                               0.88 uA     the sinks' record, section 10
+local logic, its own charge         2.33 uA     the logic check, section 13
+sum                                 13.80 uA
+whole column transient              12.26 uA    section 9
+==================================  ==========  ===============================================
+
+The transient lies 11 % below the sum of the parts. The parts count the
+logic's charge into its own 50 fF bench loads apart and leave out the
+switch gates, while the comparator's prediction counts a decision that
+changes every cycle. The ladder at 4 uA, the main comparator and the
+logic are the largest shares. Reaching 10 uA needs the tile's buffered
+VREF lines in place of the per-column ladder, a main comparator sized for
+the loop rather than for 3 mV of offset (architecture section 3.6), and
+less charge in the logic.
+
+17. Open points
+===============
+
+The following points are not sized or not checked.
 
 - The column is not drawn. The wiring on the nodes of M14 is the fixed
   3.5 fF and 1 fF of section 4.1, not an extraction. Each bucket of
-  21.96 pF is about 11 000 um2 of MiM, which sets the height of the column.
+  21.27 pF is about 10 600 um2 of MiM, which sets the height of the column.
+- Three predictions miss their limits and stand as kakapo:miss rows: the
+  INL row at tt and ff_cold (section 8), the dVREF of the drawn ladder
+  (section 7.4) and the current row (section 16).
 - No mismatch is drawn in the packet tables. The gain sigma of section 6
-  is a hand figure from the kit's mismatch coefficients.
-- The switches other than the transfer gates are provisional 1/0.15 um
-  devices.
-- The current row holds the whole column. The packets and ladder take 5.5 to
-  5.8 uA, which leaves 4.2 uA for two comparators, the sinks and the logic.
-  The signed-off comparator alone draws 3.26 uA at 5 MHz (doc/comparator.rst).
-- The sinks, the common-mode comparator and the switches are not in the
-  loop model, which takes the sink mismatch as a fixed figure. The corner
+  is a hand figure from the kit's mismatch coefficients. The sinks' pair
+  sigma and the common-mode comparator's offset are predictions, not
+  Monte Carlo results.
+- The common-mode comparator and the local logic have no layout. The
+  logic's bench loads are 50 fF, not the switch gates.
+- The Verilog of the column control, which drives slt, reset and the
+  pedestal on the schedules of sections 12 and 14, is not written.
+- The whole column transient runs at tt only, over 12 cycles. The corner
   crossings and the ss -40 C bow of T5 are not run.
 - Every column:spec row stays on signoff/pending until the column is
   measured after extraction.

@@ -58,8 +58,10 @@ The findings and their state in this release are in the following table.
        dropped, 1 pF of MiM on each tap, a load that does not depend on the
        decision.
      - In part. The column sizer solves the ladder with a ngspice run of the
-       drawn ladder and the switched gate of M14. At 3 uA dVREF moves by at
-       most 0.231 % between the three corners (doc/column.rst).
+       drawn ladder and the switched gate of M14. With the specification's
+       passive corners dVREF moves by up to 0.420 % between the three
+       corners even at 4 uA, past 0.3 % (doc/column.rst section 7.4,
+       kakapo:miss:column_ladder_prediction).
        M14 is drawn like M5 (third review). The gain and INL rows are not
        built yet.
    * - R4
@@ -97,8 +99,10 @@ The findings and their state in this release are in the following table.
      - In part. The column sizer predicts the pfet leak of the bucket
        difference from its tables, and compares the signal part with a
        separate sweep of 11 bucket voltages. It sizes each bucket at
-       22.0 pF to hold 4e-4 (doc/column.rst). The linearity bench, the sinks
-       and the DNL, missing-code and offset rows are not built yet.
+       21.3 pF to hold 4e-4 (doc/column.rst). The gain-boosted sinks leak at
+       most 2.0e-4 against their 6e-4 while missing the 40 nS of the plan
+       at ss_hot and ff_cold (doc/column.rst section 10). The linearity
+       bench and the DNL, missing-code and offset rows are not built yet.
    * - R8
      - One bucket can take 291 fC in one cycle, 65 mV on 4.5 pF against a
        50 mV budget.
@@ -190,7 +194,7 @@ stays open on signoff/pending until the column shows it.
      - Netlist: XMTRN and XMTRP of signal_packet and reference_packet
        (column_paths.spice.j2) sit between the packet capacitor and the
        source of M5, M6 and M14, and each transfer pfet's body is its
-       source. The tables give a gain within 0.16 % of equation 12 at three
+       source. The tables give a gain within 0.08 % of equation 12 at three
        corners after the ladder solve (doc/column.rst). Pending row
        column:spec:gain/channel_charge.
    * - S4
@@ -262,9 +266,9 @@ section 6.
        ties the source of M14 to its gate in the load phases, because left
        floating it made K after a 0 1.9 % smaller than in a run of ones.
      - In part. The column sizer's whole-cycle reference runs at three
-       corners, with 3.5 fF of wiring on the source, give K within 0.015 %
-       over the pattern and a gain within 0.16 % of equation 12 after the
-       ladder solve. studies/column_paths.py shows the memory with the
+       corners, with 3.5 fF of wiring on the source, give K within 0.04 %
+       over the pattern and a gain within 0.08 % of equation 12 after the
+       ladder solve (doc/column.rst section 6). studies/column_paths.py shows the memory with the
        source floating. The gain row is not built yet.
    * - T2
      - Raising the gates of M14 to 0.77 and 1.20 V cuts K by 1.8 to 2.0 %
@@ -287,8 +291,9 @@ section 6.
        the 1 fF rule.
      - In part. The reference path resets the drain in PHI1, and the
        sizer's reference runs carry 1 fF on it with runs of ones and zeros.
-       K varies by at most 0.015 % over the pattern at the three corners.
-       The model_agreement and INL rows are not built yet.
+       K varies by at most 0.04 % over the pattern at the three corners.
+       The drain switches are the narrowest nfets, 0.5 um. The
+       model_agreement and INL rows are not built yet.
    * - T4
      - A half needs 481.3 counts at 0.8 V. A 4/1 pair at 3 sigma with a
        pedestal of 13 needs 506.9, so a gain above +1.06 % clips the top.
@@ -296,19 +301,22 @@ section 6.
      - The column sizer closes the budget with the lut's A_VT and its loop
        model, by full scale at 0.92 N, a larger M5 and M6, or a faster path
        switch.
-     - In part. The column sizer keeps only M5 and M6 whose 3-sigma offset
-       and pedestal fit the top of a half at +3 % of gain, with the lut's
-       A_VT. It chose 12 um2, 4.33 mV of threshold sigma, which leaves 0.47
-       counts. Its loop model leaves at least 15 decisions of 0 in the
-       fuller half at 0.8 V over 30 mismatch samples at each corner
-       (doc/column.rst). The mismatch bench is not built yet.
+     - Closed in the sizer by larger M5 and M6 (doc/column.rst section
+       7.5). The sizer keeps only M5 and M6 whose 3-sigma offset and
+       pedestal fit the top of a half at +3 % of gain, with the lut's A_VT,
+       and chose 12 um2, 4.33 mV of threshold sigma, which leaves 0.47
+       counts. Its loop model leaves 17 to 18 decisions of 0 in the fuller
+       half at 0.8 V in the worst of 30 mismatch samples at each corner.
+       The mismatch bench is not built yet.
    * - T5
      - The slope of a 4/1 packet falls 1 % by 1.0 V at tt. Over 0.25 to
        1.05 V it bows 1.5 LSB at tt and 1.8 at ss, and at ss -40 C 5.8 LSB.
      - minor
      - The top of the gate window is set from the packet tables. The ss
        -40 C crossing is run and listed with its INL.
-     - In part. The sizer's tables find no step 1 % below the chord up to
-       1.05 V at tt, ss_hot and ff_cold, and predict a bow of 1.27 to
-       1.62 LSB over 0.2 to 1.05 V. The crossing is not run
+     - In part. With the specification's passive corners the sizer's
+       tables find no step 1 % below the chord up to 1.05 V at tt and
+       ss_hot, but at ff_cold the first step from 0.2 V is. They predict a
+       bow of 1.50 to 2.24 LSB over 0.2 to 1.05 V, past the INL row at
+       ff_cold (kakapo:miss:column_inl_prediction). The crossing is not run
        (kakapo:study:crossings).
