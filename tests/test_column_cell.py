@@ -50,11 +50,6 @@ def test_the_schedule_spreads_the_pedestal_over_each_half():
     assert [index for index, row in enumerate(rows) if row[1]] == [2, 5, 8, 11]
 
 
-def test_a_pwl_source_is_high_inside_its_spans():
-    text = cell.spans_pwl("Va", "a", [(10e-9, 20e-9)])
-    assert text == "Va a 0 pwl(0.000n 0 10.000n 0 10.100n 1.8 20.000n 1.8 20.100n 0)"
-
-
 # ---------------------------------------------------------------- log
 
 

@@ -16,7 +16,6 @@ from . import design, logic, loop, packets, sinks, switches
 
 SELECT_N    = {"kind": "nfet_01v8", "w": 1.0, "l": 0.15, "fingers": 1}
 SELECT_P    = {"kind": "pfet_01v8", "w": 1.0, "l": 0.15, "fingers": 1}
-EDGE        = 0.1e-9                # s, of every Verilog phase in the bench
 RESET       = 2                     # cycles of the bench's reset, phases held low
 HALF        = 6                     # cycles of each half of the bench
 PEDESTAL    = 2                     # steps a half of the bench
@@ -59,17 +58,6 @@ def netlist(result, comparator_sizes, common_sizes, sink_sizes=sinks.Sizes()):
 # ---------------------------------------------------------------- transient
 
 
-def spans_pwl(name, node, spans, high=1.8, low=0.0):
-    """A PWL source at high inside the absolute spans and low elsewhere."""
-    points = [(0.0, high if spans and spans[0][0] <= 0 else low)]
-    for start, end in spans:
-        if start > 0:
-            points += [(start, low), (start + EDGE, high)]
-        points += [(end, high), (end + EDGE, low)]
-    text = " ".join(f"{time * 1e9:.3f}n {value:g}" for time, value in points)
-    return f"{name} {node} 0 pwl({text})"
-
-
 def schedule(half=HALF, pedestal=PEDESTAL):
     """(slt, pedestal) of each conversion cycle of the bench, first half then second."""
     steps = loop.pedestal_cycles(pedestal, half)
@@ -90,10 +78,10 @@ def deck(kit, corner, temperature, preload, vin=INPUT, half=HALF, pedestal=PEDES
              ".include column.spice", "",
              "Vdd vdd 0 1.8", "Vss vss 0 0",
              f"Vimage image_in 0 {reset_level - vin:g}", f"Vresetlevel reset_in 0 {reset_level:g}"]
-    lines += [spans_pwl(f"Vphi{phase}", f"phi{phase}", spans(phase, lambda row: True)) for phase in (1, 2, 3, 4)]
-    lines += [spans_pwl("Vslt", "slt", [(0.0, begin + half * period)]),
-              spans_pwl("Vreset", "reset", [(0.0, begin)]),
-              spans_pwl("Vpedestal", "pedestal", [(begin + index * period, begin + (index + 1) * period)
+    lines += [sinks.pwl(f"Vphi{phase}", f"phi{phase}", spans(phase, lambda row: True)) for phase in (1, 2, 3, 4)]
+    lines += [sinks.pwl("Vslt", "slt", [(0.0, begin + half * period)]),
+              sinks.pwl("Vreset", "reset", [(0.0, begin)]),
+              sinks.pwl("Vpedestal", "pedestal", [(begin + index * period, begin + (index + 1) * period)
                                                   for index, row in enumerate(cycles) if row[1]])]
     lines += ["xcolumn " + " ".join(PORTS) + " column",
               f".ic v(xcolumn.xbuckets.plate_left)={design.VCM + preload:.6g} "

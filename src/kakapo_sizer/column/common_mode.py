@@ -10,6 +10,7 @@ from pathlib import Path
 from .. import comparator, spice
 from .. import comparator_sizer as sizer
 from ..errors import KakapoError
+from . import packets
 from .packets import SPICEINIT
 
 
@@ -156,13 +157,7 @@ RISE = re.compile(r"^rise\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
 
 
 def number(word, line):
-    try:
-        value = float(word)
-    except ValueError:
-        raise KakapoError(f"the common-mode bench printed a row without numbers: {line.strip()!r}") from None
-    if not math.isfinite(value):
-        raise KakapoError(f"the common-mode bench printed a value that is not a finite number: {line.strip()!r}")
-    return value
+    return packets.number(word, line, "common-mode bench")
 
 
 def printed(log, prefix, pattern, wanted):

@@ -15,6 +15,7 @@ from .. import kit as kits
 from .. import spice
 from ..errors import KakapoError
 from .packets import SPICEINIT, indexed
+from .sinks import Fet
 
 
 # ---------------------------------------------------------------- conditions
@@ -98,14 +99,6 @@ LENGTHS = ("transfer", "reference_transfer")
 
 
 # ---------------------------------------------------------------- sizes
-
-
-@dataclass(frozen=True)
-class Fet:
-    kind: str
-    w: float                        # um, one finger
-    l: float                        # um
-    fingers: int = 1
 
 
 @dataclass(frozen=True)

@@ -2,6 +2,7 @@
 # packets.py  measured packet tables of the transfer paths
 # =============================================================================
 
+import math
 import re
 
 import numpy as np
@@ -247,6 +248,17 @@ def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, p
                   "echo ladder $&step $&top $&middle"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def number(word, line, bench):
+    """A finite number printed by a bench; a garbled or infinite one is refused."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise KakapoError(f"the {bench} printed a row without numbers: {line.strip()!r}") from None
+    if not math.isfinite(value):
+        raise KakapoError(f"the {bench} printed a value that is not a finite number: {line.strip()!r}")
+    return value
 
 
 def indexed(log, word, count, fields, run):

@@ -17,6 +17,7 @@ from .. import kit as kits
 from .. import spice
 from ..errors import KakapoError
 from ..lut import pelgrom
+from . import packets
 from .packets import SPICEINIT, models
 
 
@@ -234,13 +235,7 @@ DC = re.compile(r"^dc\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
 def number(word, line):
-    try:
-        value = float(word)
-    except ValueError:
-        raise KakapoError(f"the sinks bench printed a row without numbers: {line.strip()!r}") from None
-    if not math.isfinite(value):
-        raise KakapoError(f"the sinks bench printed a value that is not a finite number: {line.strip()!r}")
-    return value
+    return packets.number(word, line, "sinks bench")
 
 
 def rows(log, bench):
