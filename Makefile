@@ -19,7 +19,7 @@ SIZES       := build/comparator/sizes.toml
 CM_SIZES    := build/comparator_cm/sizes.toml
 COLUMN      := build/column/sizes.toml
 
-.PHONY: all signoff test lut comparator comparator_cm column sinks logic predictions netlist layout drc lvs pex spec studies clean
+.PHONY: all signoff test lut comparator comparator_cm column column-search sinks logic predictions netlist layout drc lvs pex spec studies clean
 
 all: signoff
 
@@ -72,11 +72,22 @@ build/logic/logic.json: $(VENV)/installed src/kakapo_sizer/column/logic.py src/k
 # the packet tables decide the column's sizes, so the decks are inputs too;
 # the loop model takes both comparators and the sinks, and the whole netlist
 # holds every template
+COLUMN_SPEC   := --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
+COLUMN_INPUTS := build/lut/lut.json $(SIZES) $(CM_SIZES) build/sinks/sinks.json \
+                 $(wildcard src/kakapo_sizer/column/*.py) $(wildcard src/kakapo_sizer/templates/*.spice.j2)
+
+# the searches' picks, so that CI measures only the chosen design; column-search
+# runs every candidate, and doc/ci_budget.rst names its run
+COLUMN_PICKS  := --m5-fingers 12 --transfer-gate 3 --ladder-current 4u \
+                 --switch-widths precharge=2,source_reset=8,gate=1,steer_n=0.5,exchange=2,reset=0.5
+
 column: $(COLUMN)
 
-$(COLUMN): build/lut/lut.json $(SIZES) $(CM_SIZES) build/sinks/sinks.json $(wildcard src/kakapo_sizer/column/*.py) \
-           $(wildcard src/kakapo_sizer/templates/*.spice.j2)
-	$(PYTHON) -m kakapo_sizer column --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
+$(COLUMN): $(COLUMN_INPUTS)
+	$(PYTHON) -m kakapo_sizer column $(COLUMN_SPEC) $(COLUMN_PICKS)
+
+column-search: $(COLUMN_INPUTS)
+	$(PYTHON) -m kakapo_sizer column $(COLUMN_SPEC)
 
 # ---------------------------------------------------------------- build
 

@@ -181,12 +181,30 @@ and the ports of column_logic are those of the table of section 13.
 
 ``kakapo-sizer column`` sizes the part from packet tables that ngspice
 measures at tt 27 C, ss 85 C and ff -40 C. The Python interface is
-``size_column(ColumnSpec(...))`` in kakapo_sizer.column.sizer. CI and
-``make column`` run the following command.
+``size_column(ColumnSpec(...))`` in kakapo_sizer.column.sizer.
+``make column-search`` runs the whole search with the following command.
 
 ::
 
     kakapo-sizer column --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
+
+CI and ``make column`` give the search's picks in its place, so that the
+command measures the chosen design alone.
+
+::
+
+    kakapo-sizer column --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset \
+        --m5-fingers 12 --transfer-gate 3 --ladder-current 4u \
+        --switch-widths precharge=2,source_reset=8,gate=1,steer_n=0.5,exchange=2,reset=0.5
+
+Each pick must be one of its search's candidates, or the command ends with a
+message and writes nothing. With picks, step 2 screens one pair, step 3 runs
+one level of switches with the series pairs at twice their width, and step 6
+tries one ladder current. Every table of the chosen design, the ladder
+solve, the reset, the loop model and the whole transient run as in the
+search. The equations in sizing.txt name the picks that were given. The
+whole search takes about 28 CPU-minutes, too many for the CI bound beside
+the comparator's sign-off (doc/ci_budget.rst).
 
 It reads the comparator's and the common-mode comparator's predictions and
 the sinks' record, from build/comparator, build/comparator_cm and
@@ -196,7 +214,7 @@ with their values and the switch table), tables.json (every measured
 table), column_paths.spice and the whole column.spice into build/column. A bad --bits, --fs, --fclk or --mode,
 a value that does not parse, a missing lut, a missing or garbled
 prediction or sinks' record, or an unknown kit ends the command with a
-message and writes nothing there. --bits runs from 6 to 10,
+message and writes nothing there, as does a pick off its search. --bits runs from 6 to 10,
 because a leak of 1e-3 a cycle forgets the bucket state within about 1000
 cycles. --fs runs from 0.2 to 0.8 V. --fclk may not leave a transfer under
 45 ns, so it may not exceed 20 MHz.
@@ -722,6 +740,11 @@ steering moves K by 0.036 LSB of a signal packet, 3 aC of the 109 fC of K. The e
 0.83 and 0.71 fC on the two plates at the half switch at ss_hot, 1.2e-3 K
 between them. The module compares R_on with the lut's table and each time
 constant, peak, residue and injection with a hand figure in unit tests.
+The input select takes single 1/0.15 um transmission gates, since the
+gates of M5 and M6 change only at the half switch, two phases before the
+next transfer. The sinks' exchange switches steer the boosters onto the
+cascode gates and are part of the sinks' characterisation of section 10,
+not of this table.
 
 12. Buckets, exchange and reset
 ===============================

@@ -24,6 +24,9 @@ COMMON     = ROOT / "tests" / "cases" / "comparator_cm" / "predictions.json"
 SINKS      = ROOT / "tests" / "cases" / "sinks" / "sinks.json"
 INPUTS     = ("--comparator", str(COMPARATOR), "--common-mode", str(COMMON), "--sinks", str(SINKS))
 
+# the picks of the Makefile's column target
+FAST_WIDTHS = "precharge=2,source_reset=8,gate=1,steer_n=0.5,exchange=2,reset=0.5"
+
 
 @pytest.fixture(scope="module")
 def kit():
@@ -59,6 +62,18 @@ def run(*words):
     (("--common-mode", str(ROOT / "pyproject.toml")), "give no offset_mv"),
     (("--sinks", "/nonexistent/sinks.json"), "characterise them first with kakapo-sizer sinks"),
     (("--sinks", str(COMPARATOR)), "gives no charge at 0.22 V"),
+    (("--m5-fingers", "10"), "--m5-fingers 10 is not one of the search's 4, 8, 12, 16"),
+    (("--m5-fingers", "twelve"), "--m5-fingers 'twelve' is not a whole number"),
+    (("--transfer-gate", "5"), "--transfer-gate 5 um is not one of the search's 2, 3, 4, 6 um"),
+    (("--transfer-gate", "3um"), "--transfer-gate '3um' is not a number"),
+    (("--ladder-current", "4.1u"), "is not one of the search's 2e-06, 3e-06, 4e-06 A"),
+    (("--ladder-current", "four"), "--ladder-current 'four' is not a number"),
+    (("--switch-widths", "precharge=2"), "--switch-widths must give a width for each of"),
+    (("--switch-widths", FAST_WIDTHS.replace("precharge=2", "precharge=3")),
+     "the precharge switch of 3 um is not one of the search's 0.5, 1, 2, 4, 8 um"),
+    (("--switch-widths", FAST_WIDTHS.replace("precharge=2", "precharge2")), "'precharge2' is not a switch=um pair"),
+    (("--switch-widths", FAST_WIDTHS + ",gate=1"), "gives the gate switch twice"),
+    (("--switch-widths", FAST_WIDTHS.replace("reset=0.5", "reset=half")), "--switch-widths reset 'half' is not"),
 ])
 def test_bad_input_ends_cleanly_and_writes_nothing(tmp_path, words, message):
     result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), *INPUTS, *words)
@@ -482,12 +497,15 @@ def made_up_runs(monkeypatch):
         "state_difference": 0.0, "supply_ua": 9.0})
 
     # the provisional switches, with the narrowest exchange and reset
-    def size(kit, folder, render, bucket_units, lut, jobs=2, base=None):
+    def size(kit, folder, render, bucket_units, lut, jobs=2, base=None, choices=switches.CANDIDATES):
         render(base)
+        offered.append(choices)
         return base | {"exchange": switches.device("nfet_01v8", 2.0), "reset": switches.device("nfet_01v8", 0.5)}, {}
 
     monkeypatch.setattr(switches, "size", size)
     monkeypatch.setattr(switches, "reset_at", lambda kit, folder, record, *arguments, **keywords: record)
+    offered = []
+    return offered
 
 
 def test_size_column_on_made_up_tables(made_up_runs, tmp_path):
@@ -544,3 +562,45 @@ def test_state_leak_takes_its_sign_from_the_runs(order):
     higher, lower = rows(90.2e-15), rows(89.8e-15)
     runs = (higher, lower) if order == 1 else (lower, higher)
     assert sizer.state_leak(*runs) == pytest.approx(order * 2e-15)
+
+
+# ---------------------------------------------------------------- fast path
+
+
+def test_picks_of_the_makefile_parse_and_name_themselves():
+    picks = sizer.Picks.parse("12", "3", "4u", FAST_WIDTHS)
+    assert (picks.fingers, picks.gate, picks.current) == (12, 3.0, pytest.approx(4e-6))
+    assert picks.widths == {"precharge": 2, "source_reset": 8, "gate": 1, "steer_n": 0.5, "exchange": 2,
+                            "reset": 0.5}
+    assert picks.given() == ("M5 12 fingers; transfer gate 3 um; ladder 4 uA; switches precharge 2 um, "
+                             "source_reset 8 um, gate 1 um, steer_n 0.5 um, exchange 2 um, reset 0.5 um")
+    assert sizer.Picks().checked().given() == ""
+
+
+@pytest.mark.parametrize("current, fits", [(4e-6, True), (4.01e-6, False), (1.99e-6, False)])
+def test_a_ladder_current_just_off_its_candidate_is_refused(current, fits):
+    picks = sizer.Picks(current=current)
+    if fits:
+        assert picks.checked() is picks
+    else:
+        with pytest.raises(KakapoError, match="is not one of the search's"):
+            picks.checked()
+
+
+def test_given_picks_run_only_the_chosen_design(made_up_runs, tmp_path):
+    picks = sizer.Picks.parse("8", "4", "3u", FAST_WIDTHS)
+    result = sizer.size_column(ColumnSpec(lut=str(LUT)), tmp_path, jobs=2, picks=picks)
+    assert list(result.screen) == [(8, (4.0, 4.0))]
+    assert (result.fingers, result.switch) == (8, (4.0, 4.0))
+
+    # the made-up ladder holds at every current, so the search would take 2 uA
+    assert result.ladder.current == pytest.approx(3e-6)
+    assert made_up_runs[-1] == {key: (value,) for key, value in picks.widths.items()}
+    assert result.equations[-1].endswith(picks.given())
+
+
+def test_without_picks_the_searches_run_whole(made_up_runs, tmp_path):
+    result = sizer.size_column(ColumnSpec(lut=str(LUT)), tmp_path, jobs=2)
+    assert len(result.screen) == len(result.matched) * len(sizer.SWITCHES)
+    assert made_up_runs[-1] is switches.CANDIDATES
+    assert not result.equations[-1].startswith("given")

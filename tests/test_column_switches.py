@@ -126,6 +126,35 @@ def test_every_candidate_list_doubles_and_has_one_length():
 # ---------------------------------------------------------------- corners
 
 
+def test_restricted_candidates_hold_one_width_of_each_search():
+    widths = {key: values[2] for key, values in switches.CANDIDATES.items()}
+    assert switches.restricted(widths) == {key: (value,) for key, value in widths.items()}
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"precharge": 3.0}, "the precharge switch of 3 um is not one of the search's"),
+    ({"reset": 16.0}, "the reset switch of 16 um is not one of the search's"),
+    ({"spare": 1.0}, "must give a width for each of"),
+])
+def test_restricted_refuses_a_width_off_the_search_or_an_unknown_switch(change, message):
+    widths = {key: values[0] for key, values in switches.CANDIDATES.items()} | change
+    with pytest.raises(KakapoError, match=message):
+        switches.restricted(widths)
+
+
+def test_restricted_refuses_a_missing_switch():
+    widths = {key: values[0] for key, values in switches.CANDIDATES.items() if key != "gate"}
+    with pytest.raises(KakapoError, match="must give a width for each of"):
+        switches.restricted(widths)
+
+
+def test_sizing_refuses_unequal_candidate_lists(tmp_path):
+    choices = dict(switches.CANDIDATES) | {"gate": (1.0, 2.0)}
+    with pytest.raises(KakapoError, match="as many widths for each"):
+        switches.size(None, tmp_path, None, 401, None, choices=choices)
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_each_corner_loads_its_passives(kit):
     text = "\n".join(switches.models(kit, "ss_hot"))
     assert "parameters_fet_ss.spice" in text and "parameters_res_high.spice" in text

@@ -182,9 +182,15 @@ def read_comparator_sizes(predictions_path, out):
               help="the common-mode comparator's predictions (default: OUT/comparator_cm/predictions.json)")
 @click.option("--sinks", "sinks_path", default=None,
               help="the sinks' record (default: OUT/sinks/sinks.json)")
+@click.option("--m5-fingers", default=None, help="M5 and M6 fingers of 1/1 um, one of the search's (default: search)")
+@click.option("--transfer-gate", default=None, help="transfer gate width in um, one of the search's (default: search)")
+@click.option("--ladder-current", default=None, help="ladder current in A, one of the search's (default: search)")
+@click.option("--switch-widths", default=None,
+              help="switch=um for each switch, comma separated, each one of the search's (default: search)")
 @OUT
 @JOBS
-def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, common_path, sinks_path, out, jobs):
+def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, common_path, sinks_path, m5_fingers,
+                   transfer_gate, ladder_current, switch_widths, out, jobs):
     """Size the column from packet tables and write its whole netlist into OUT/column."""
     import json
     from .column import cell, design, predict, report, sizer, spec as column_spec
@@ -197,6 +203,7 @@ def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, commo
         spec = column_spec.ColumnSpec(bits=resolution, fs=parse(fs, "--fs"), fclk=parse(fclk, "--fclk"), mode=mode,
                                       pdk=pdk, lut=lut_folder or str(Path(out) / "lut")).checked()
         process = kit.resolve(pdk)
+        picks = sizer.Picks.parse(m5_fingers, transfer_gate, ladder_current, switch_widths)
         jobs = len(os.sched_getaffinity(0)) if jobs is None else jobs
         if jobs < 1:
             raise KakapoError(f"--jobs {jobs} is not a positive count")
@@ -209,7 +216,7 @@ def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, commo
         common_sizes = read_sizes(Path(common_path).parent / "sizes.toml")
         sink_figures = predict.sink_figures(sinks_path or Path(out) / "sinks" / "sinks.json", corners)
         with staged(Path(out) / "column") as scratch:
-            result = sizer.size_column(spec, scratch / "runs", jobs=jobs)
+            result = sizer.size_column(spec, scratch / "runs", jobs=jobs, picks=picks)
             mim_sigma = design.packet_ratio_sigma(design.MIM_SIDE, design.mim_parameters(process)[1],
                                                   design.mim_mismatch(process), result.units["packet"])
             result.loop = predict.predict(result, offset, noise, mim_sigma, sink_figures, common)

@@ -13,6 +13,7 @@ import numpy as np
 from .. import kit as kits
 from ..errors import KakapoError
 from ..lut import pelgrom
+from ..units import parse
 from . import design, packets, switches
 from .spec import FULL_CODE
 
@@ -42,6 +43,70 @@ LEAK_AGREEMENT = 0.25               # the separate leak run against the tables
 
 # the separate leak run: one gate, fine bucket steps
 FINE_GATE = 0.6
+
+
+# ---------------------------------------------------------------- fast path
+# the searches' picks, given, so that a run measures only the chosen design;
+# each must be one of the search's candidates
+
+
+@dataclass(frozen=True)
+class Picks:
+    fingers: int = None             # M5 and M6
+    gate:    float = None           # um, the transfer gate's nfet and pfet
+    current: float = None           # A, the ladder
+    widths:  dict = None            # um, each switch of switches.CANDIDATES
+
+    @classmethod
+    def parse(cls, fingers=None, gate=None, current=None, widths=None):
+        """Picks from the command line's words, each checked against its search."""
+        count = None
+        if fingers is not None:
+            try:
+                count = int(fingers)
+            except ValueError:
+                raise KakapoError(f"--m5-fingers {fingers!r} is not a whole number") from None
+        found = None
+        if widths is not None:
+            found = {}
+            for word in widths.split(","):
+                key, equals, value = word.partition("=")
+                key = key.strip()
+                if not equals or not key:
+                    raise KakapoError(f"--switch-widths {word!r} is not a switch=um pair")
+                if key in found:
+                    raise KakapoError(f"--switch-widths gives the {key} switch twice")
+                found[key] = parse(value, f"--switch-widths {key}")
+        return cls(count, None if gate is None else parse(gate, "--transfer-gate"),
+                   None if current is None else parse(current, "--ladder-current"), found).checked()
+
+    def given(self):
+        """The picks as words, or none where the searches ran."""
+        words = []
+        if self.fingers is not None:
+            words.append(f"M5 {self.fingers} fingers")
+        if self.gate is not None:
+            words.append(f"transfer gate {self.gate:g} um")
+        if self.current is not None:
+            words.append(f"ladder {self.current * 1e6:g} uA")
+        if self.widths is not None:
+            words.append("switches " + ", ".join(f"{key} {value:g} um" for key, value in self.widths.items()))
+        return "; ".join(words)
+
+    def checked(self):
+        if self.fingers is not None and self.fingers not in FINGERS:
+            raise KakapoError(f"--m5-fingers {self.fingers!r} is not one of the search's "
+                              f"{', '.join(str(count) for count in FINGERS)}")
+        if self.gate is not None and (self.gate, self.gate) not in SWITCHES:
+            raise KakapoError(f"--transfer-gate {self.gate:g} um is not one of the search's "
+                              f"{', '.join(f'{gate[0]:g}' for gate in SWITCHES)} um")
+        if self.current is not None and not any(math.isclose(self.current, value)
+                                                for value in design.LADDER_CURRENTS):
+            raise KakapoError(f"--ladder-current {self.current:g} A is not one of the search's "
+                              f"{', '.join(f'{value:g}' for value in design.LADDER_CURRENTS)} A")
+        if self.widths is not None:
+            switches.restricted(self.widths)
+        return self
 
 
 # ---------------------------------------------------------------- figures of a table
@@ -266,15 +331,17 @@ def figures(spec, units, unit, corner, signal, references, bucket):
 # ---------------------------------------------------------------- sizing
 
 
-def size_column(spec, folder=None, jobs=2):
-    """Unit counts, transfer devices and ladder, from packet tables at the three corners.
+def size_column(spec, folder=None, jobs=2, picks=Picks()):
+    """Unit counts, transfer devices, switches and ladder, from packet tables at the three corners.
 
     The ngspice runs go into folder, or into a scratch folder that is removed.
+    Picks, where given, stand for the searches.
     """
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="kakapo-column-") as scratch:
-            return size_column(spec, scratch, jobs)
+            return size_column(spec, scratch, jobs, picks)
     spec = spec.checked()
+    picks = picks.checked()
     kit = kits.resolve(spec.pdk)
     coefficients = pelgrom.load(Path(spec.lut), kit.name, "pfet_01v8_lvt")
     folder = Path(folder)
@@ -294,14 +361,15 @@ def size_column(spec, folder=None, jobs=2):
     # M5 and M6 large enough that the top of a half holds the offset (third review, T4)
     margins = {fingers: headroom(spec, coefficients.sigma_vt(fingers * design.FINGER_W, design.TRANSFER_L))
                for fingers in FINGERS}
-    matched = [fingers for fingers in FINGERS if margins[fingers][0] >= 0] or list(FINGERS)
+    tried = FINGERS if picks.fingers is None else (picks.fingers,)
+    matched = [fingers for fingers in tried if margins[fingers][0] >= 0] or list(tried)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
 
         # screen: signal tables at one bucket for every candidate
         pending = {}
         for fingers in matched:
-            for switch in SWITCHES:
+            for switch in (SWITCHES if picks.gate is None else ((picks.gate, picks.gate),)):
                 paths = paths_of(fingers, switch, ladder)
                 for name, process, temperature in CORNERS:
                     where = folder / "screen" / f"m5_{fingers}_switch_{switch[0]:g}_{switch[1]:g}" / name
@@ -319,7 +387,9 @@ def size_column(spec, folder=None, jobs=2):
     part_one = design.switch_sizes(design.Sizes(fingers, reference_units * fingers, units, ladder, switch))
     sized, switch_record = switches.size(kit, folder / "switches",
                                          lambda candidate: paths_of(fingers, switch, ladder, candidate),
-                                         units["bucket"], spec.lut, jobs, part_one)
+                                         units["bucket"], spec.lut, jobs, part_one,
+                                         choices=switches.CANDIDATES if picks.widths is None else
+                                         switches.restricted(picks.widths))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         paths = paths_of(fingers, switch, ladder, sized)
 
@@ -356,7 +426,7 @@ def size_column(spec, folder=None, jobs=2):
     centre = (max(errors.values()) + min(errors.values())) / 2
     target = step_voltage * (1 + centre / 100)
     aim = spec.cycles * chosen["tt"].slope / (spec.gain * (1 + (errors["tt"] - centre) / 100))
-    for current in design.LADDER_CURRENTS:
+    for current in (design.LADDER_CURRENTS if picks.current is None else (picks.current,)):
         ladder, runs = solve_ladder(kit, folder / f"ladder_{current * 1e6:g}ua",
                                     lambda drawn: paths_of(fingers, switch, drawn, sized), target, aim, preload, unit,
                                     jobs, spec.master, current)
@@ -416,6 +486,8 @@ def size_column(spec, folder=None, jobs=2):
         f"separate leak run at {fine['gate']:g} V: {fine['slope'] * 1e15:.3f} fF against the tables' "
         f"{chosen['tt'].leak_at_gate * 1e15:.3f} fF, {fine['difference']:+.1%}",
     ]
+    if picks.given():
+        equations.append(f"given in place of the searches, each one of their candidates: {picks.given()}")
     tables = {"signal": signals, "reference": references}
     return ColumnResult(spec, fingers, switch, unit, units, ladder, runs["tt"][0], preload, sigma, gain_sigma, chosen,
                         screen, equations, paths, fine, tables, margin, pedestal,

@@ -1105,17 +1105,33 @@ def changes_of(found, widths):
             for switch in ("steer_n", "exchange")}
 
 
-def size(kit, folder, render, bucket_units, lut, jobs=2, base=None):
+def restricted(widths):
+    """Candidates of one width for each switch, each of them among the search's."""
+    if set(widths) != set(CANDIDATES):
+        raise KakapoError(f"--switch-widths must give a width for each of {', '.join(CANDIDATES)}, "
+                          f"not {', '.join(widths) or 'none'}")
+    for key, value in widths.items():
+        if value not in CANDIDATES[key]:
+            raise KakapoError(f"the {key} switch of {value:g} um is not one of the search's "
+                              f"{', '.join(f'{width:g}' for width in CANDIDATES[key])} um")
+    return {key: (widths[key],) for key in CANDIDATES}
+
+
+def size(kit, folder, render, bucket_units, lut, jobs=2, base=None, choices=CANDIDATES):
     """Switch sizes for settling at ss_hot and a record of figures at every corner.
 
     render(switches) gives the column_paths netlist for a size dict; base,
-    where given, holds part 1's transfer gates, which these sizes leave.
+    where given, holds part 1's transfer gates, which these sizes leave;
+    choices holds the widths to try, as many of each.
     """
+    counts = {len(values) for values in choices.values()}
+    if set(choices) != set(CANDIDATES) or len(counts) != 1:
+        raise KakapoError(f"the switch candidates must give as many widths for each of {', '.join(CANDIDATES)}")
     folder = Path(folder)
     tables = {corner: load_tables(lut, kit, corner) for corner in CORNERS}
-    widths_at = [{key: values[index] for key, values in CANDIDATES.items()} for index in range(LEVELS)]
+    widths_at = [{key: values[index] for key, values in choices.items()} for index in range(counts.pop())]
     resets = [(f"w{value:g}".replace(".", "p"), switch_set(widths_at[index], base))
-              for index, value in enumerate(CANDIDATES["reset"])]
+              for index, value in enumerate(choices["reset"])]
 
     # candidates at ss_hot: a run a level with its series pair, and every reset side by side
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -1128,7 +1144,7 @@ def size(kit, folder, render, bucket_units, lut, jobs=2, base=None):
         reset, reset_hand = reset.result()
     thevenin = reset_hand["thevenin_kohm"] * 1e3
     candidates, chosen, misses = {}, {}, []
-    for switch, values in CANDIDATES.items():
+    for switch, values in choices.items():
         judged = []
         for index, value in enumerate(values):
             figures, waves, (found, drains) = levels[index]
@@ -1144,7 +1160,7 @@ def size(kit, folder, render, bucket_units, lut, jobs=2, base=None):
     sizes = switch_set(chosen, base)
 
     # the chosen sizes at every corner, the reset of ss_hot taken from its candidates
-    picked = resets[CANDIDATES["reset"].index(chosen["reset"])][0]
+    picked = resets[choices["reset"].index(chosen["reset"])][0]
     paths = render(sizes)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         columns = {corner: pool.submit(column_run, kit, corner, sizes, render, bucket_units, folder / corner / "column",
