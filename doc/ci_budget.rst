@@ -10,18 +10,23 @@ CI budget
 ======
 
 .ci/run installs the package into .venv, builds the gm/ID tables and Pelgrom
-coefficients with ``make lut``, runs the tests with ``make test``, sizes the
-comparator with ``make comparator``, sizes the column's transfer paths,
-capacitors and ladder from their packet tables with ``make column``,
-characterises the column's sinks with ``make sinks``, builds
-the comparator's netlist and layout with ``make layout``, runs ``signoff run
-signoff/comparator.toml`` whole and compares the comparator sizer's
-predictions with its figures through ``make predictions``. The figures below
-come from one run of .ci/run on 2026-12-23 at commit c4b7bb5, which added the
-sinks to CI, on a fresh clone of the repository, with an
-empty HOME and under ``taskset -c 0,1``, so on 2 cores of this machine.
-.ci/run measured each step with /usr/bin/time and printed the table at its
-end. The run ended in SIGNOFF PASS and PREDICTIONS PASS.
+coefficients with ``make lut`` and runs the tests with ``make test``. The
+blocks step then runs ``make -j2 comparator comparator_cm sinks logic``,
+which sizes the comparator and the common-mode comparator, characterises the
+column's sinks and checks its local logic side by side. ``make column``
+sizes the column from its packet tables with the searches' picks and writes
+the whole column netlist (doc/column.rst section 4.1). ``make layout``
+builds the comparator's netlist and layout, ``signoff run
+signoff/comparator.toml`` runs whole, and ``make predictions`` compares the
+comparator sizer's predictions with its figures.
+
+The figures below come from one run of .ci/run on 2026-12-23 at commit
+1b08c7d, which gave the column command the searches' picks, on a fresh
+clone of the repository, with an empty HOME and under ``taskset -c 0,1``,
+so on 2 cores of this machine. The whole column search ran on the other 6
+cores at the same time (section 3). .ci/run measured each step with
+/usr/bin/time and printed the table at its end. The run ended in SIGNOFF
+PASS and PREDICTIONS PASS, with 707 tests passed.
 
 2. Steps
 ========
@@ -32,29 +37,28 @@ of the step and all its children.
 ===========  =============  ==========  ==============================================
 step         CPU            wall        contents
 ===========  =============  ==========  ==============================================
-install      18.6 s         39 s        venv, pip, the package with numpy, scipy,
+install      25.7 s         27 s        venv, pip, the package with numpy, scipy,
                                         matplotlib, Jinja2, click, klayout and pytest
-lut          203.4 s        197 s       12 sweeps, 4 Monte Carlo runs of 200 draws,
+lut          276.2 s        147 s       12 sweeps, 4 Monte Carlo runs of 200 draws,
                                         3 operating-point checks, 12 charts
-tests        140.4 s        165 s       pytest, 420 tests, with Magic layout builds
+tests        163.7 s        151 s       pytest, 707 tests, with Magic layout builds
                                         and extractions, ngspice runs of the noise
                                         bench, three Monte Carlo runs of 100 draws,
-                                        short packet, ladder and sink runs
-comparator   117.7 s        146 s       the sizer's search, two passes with a layout
-                                        drawn and extracted after each
-column       561.6 s        586 s       the column sizer: 24 screening tables, 3
-                                        signal tables, 9 reference runs, 11 ladder
-                                        runs, the leak sweep, the loop model and
-                                        the core transient of 12 cycles
-sinks        457.0 s        314 s       the sinks at three corners
-build        2.8 s          3 s         netlist, Magic layout, guard-ring check
-signoff      874.0 s        439 s       drc, lvs, pex and spec of the comparator
-predictions  0.1 s          0 s         the prediction check
-total        2375.6 s       1889 s      31 min 29 s from start to end
+                                        short packet, ladder, switch and sink runs
+blocks       968.2 s        494 s       both comparator sizers with their layouts,
+                                        the common-mode check at three corners, the
+                                        sinks and the logic at three corners
+column       529.6 s        424 s       the column sizer with picks: 3 screening
+                                        tables, one switch level with its series
+                                        copies and the resets, 3 signal tables,
+                                        9 reference runs, the leak sweep, the
+                                        ladder solve and corners, the loop model,
+                                        and the whole column transient of 12 cycles
+build        2.5 s          3 s         netlist, Magic layout, guard-ring check
+signoff      972.2 s        488 s       drc, lvs, pex and spec of the comparator
+predictions  0.1 s          1 s         the prediction check
+total        2938.2 s       1735 s      28 min 55 s from start to end
 ===========  =============  ==========  ==============================================
-
-Several steps took more wall time than CPU, so the machine's other load
-slowed this run. The CPU column is the measure of the budget.
 
 Within the signoff step, signoff printed the wall time of each group, in the
 following table. The spec group holds 40 offset samples at tt, the delay bench
@@ -63,25 +67,57 @@ at three corners and the noise bench at three corners.
 =========  ==========
 group      wall
 =========  ==========
-drc        3 s
+drc        5 s
 lvs        1 s
 pex        1 s
-spec       439 s
+spec       488 s
 =========  ==========
 
-3. Against the plan
+3. Whole column search
+======================
+
+The packet tables of the chosen column run in CI at all three corners.
+The search over M5, the transfer gate, the switch widths and the ladder
+current ran once, outside CI, with the following command.
+
+::
+
+    taskset -c 2-7 /usr/bin/time -f "%U %S %e" make column-search
+
+Its CPU is in the following table.
+
+==================  =============  ==========  ==============================================
+run                 CPU            wall        contents
+==================  =============  ==========  ==============================================
+column search       1179.4 s       571 s       24 screening tables, 5 switch levels with
+                                               their series copies, the ladder at 2, 3
+                                               and 4 uA, and all that the picks run,
+                                               on 6 cores at commit 1b08c7d
+==================  =============  ==========  ==============================================
+
+It chose the design that the picks give. The CI run of section 1 wrote the
+same sizes.toml, column.spice and column_paths.spice. Its predictions
+differ only in the switch candidates that it did not run and in the
+figures of the one switch level at ss_hot, such as the exchange load of
+6870.4 fF against 6868.5 fF. In CI the search would add about 650 CPU
+seconds, about 5.4 minutes on 2 cores at the speed of this run. An earlier
+CI run on 2026-12-23, on the machine of an earlier try, ran the lut step
+at 483 s CPU against 276 s here. At that speed the run with the whole
+search would take about 60 minutes and leave no margin. CI therefore gives
+the picks.
+
+4. Against the plan
 ===================
 
 The plan of the column allows 5 CPU-minutes for the lut step, 5 for the
 comparator benches and 8 for DRC, LVS and extraction of both cells. The lut
-step took 3.4 CPU-minutes. It held 2 371 100 operating points (doc/lut.rst).
-The signoff step of the comparator took 14.6 CPU-minutes, nearly all of it
-in the spec group, against 5.2 before the comparator sizer. The offset bench
-evaluates for 25 ns (doc/comparator.rst section 6), which lengthens each of
-its 40 runs. The comparator benches are therefore about 9 CPU-minutes over
-their line of the plan, which the column's lines must absorb. The two sizers
-took 2.0 and 9.4 CPU-minutes and the sinks 7.6, and none of them has a line
-in the plan. The column sizer's packet tables run in CI at all three
-corners. The column's linearity, conversion, mismatch, papercheck and fault
-runs are not built yet, and their share of the 60 minutes is not measured.
-The run above leaves 28 minutes of the bound.
+step took 4.6 CPU-minutes. It held 2 371 100 operating points (doc/lut.rst).
+The signoff step of the comparator took 16.2 CPU-minutes, nearly all of it
+in the spec group. The offset bench evaluates for 25 ns (doc/comparator.rst
+section 6), which lengthens each of its 40 runs. The comparator benches are
+therefore about 11 CPU-minutes over their line of the plan, which the
+column's lines must absorb. The blocks step took 16.1 CPU-minutes and the
+column step 8.8, and neither has a line in the plan. The column's
+linearity, conversion, mismatch, papercheck and fault runs are not built
+yet, and their share of the 60 minutes is not measured. The run above
+leaves 31 minutes of the bound.

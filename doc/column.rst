@@ -203,8 +203,9 @@ one level of switches with the series pairs at twice their width, and step 6
 tries one ladder current. Every table of the chosen design, the ladder
 solve, the reset, the loop model and the whole transient run as in the
 search. The equations in sizing.txt name the picks that were given. The
-whole search takes about 28 CPU-minutes, too many for the CI bound beside
-the comparator's sign-off (doc/ci_budget.rst).
+whole search took 19.7 CPU-minutes in the run of ``make column-search``
+named in section 6, against 8.8 for the picks in CI. CI gives the picks to
+keep a margin in its 60-minute bound (doc/ci_budget.rst).
 
 It reads the comparator's and the common-mode comparator's predictions and
 the sinks' record, from build/comparator, build/comparator_cm and
@@ -367,8 +368,10 @@ transfer 0.3 % of dVREF off its tap (section 11).
 
 The figures of this section and of sections 8, 9, 11 and 12 come from one
 run of the command of section 4.1 on this machine on 2026-12-23 at commit
-f28dd90, with 6 ngspice runs at once. The predictions of the tables at each
-corner are in the following table.
+f28dd90, with 6 ngspice runs at once. ``make column-search`` at commit
+1b08c7d on 2026-12-23, with 6 ngspice runs at once, gave the same figures
+in the tables of sections 6, 8, 9, 11 and 12. The predictions of the tables
+at each corner are in the following table.
 
 =====================  ==========  ==========  ==========  ===================
 figure                 tt          ss_hot      ff_cold     limit
@@ -672,6 +675,7 @@ most 2.0e-4 a cycle, within the sinks' share of 6e-4. The loop model takes
 the charge, the slope and the pair sigma of each corner from this record.
 The sigma of the pair difference comes from the lut's Pelgrom
 coefficients, not from a Monte Carlo.
+
 11. Switches
 ============
 
@@ -777,6 +781,7 @@ master periods                  260         347         189
 The column control holds reset for at least 347 master periods, 8.5 % of a
 conversion of 204.8 us. The reset switches add 4 to 6 % to the tap
 resistance.
+
 13. Local logic
 ===============
 
