@@ -38,9 +38,12 @@ build/comparator_cm, build/sinks and build/logic:
 
 Size the column from packet tables that ngspice measures at tt, ss_hot and
 ff_cold, write its whole netlist and run it against the loop model, into
-build/column (doc/column.rst). This needs the three steps above:
+build/column (doc/column.rst). This needs the three steps above. `make
+column` gives the column command the picks of the search and measures the
+chosen design. `make column-search` runs every candidate of the search:
 
     make column
+    make column-search
 
 Run the tests:
 
