@@ -903,7 +903,7 @@ The second comparator is the StrongARM of the main comparator rendered
 from the same template with its input pair split. On one side two halves
 take bucket_left and bucket_right, and on the other the whole device takes
 vcm, so it compares the mean of the buckets with VCM. Its sizes come from
-the comparator command with a looser offset, a shorter decision time
+the comparator command with a looser offset, a longer decision time
 limit and the logic's lighter load, which ``make comparator_cm`` runs.
 
 ::
@@ -929,7 +929,9 @@ current at 5 MHz, decision changing     0.610 uA    0.652 uA    0.557 uA
 
 The threshold is read in 1 mV steps, so the shift is one step. The
 systematic threshold of 0.5 mV and three sigma of 4.53 mV add to 14.1 mV
-against 15 mV. The sizer's equations for the charge and the decision time
+against 15 mV. The threshold is the midpoint between the steps on either
+side, so the true one may lie up to 0.5 mV farther from VCM. The budget is
+then 14.6 mV, still under 15 mV. The sizer's equations for the charge and the decision time
 lie 27 % below ngspice, inside the 30 % that the check allows. The split
 form has no layout, and its offset is the sizer's prediction, not a Monte
 Carlo result.

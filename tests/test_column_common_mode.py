@@ -263,6 +263,14 @@ def test_the_worst_corner_is_taken_in_either_order(order):
     assert row[1] == "ss_hot" and row[2] == 9e-9
 
 
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_a_hand_figure_that_is_not_a_number_is_refused_in_either_order(order):
+    hand = {"tt": 4e-9, "ss_hot": float("nan")}
+    corners = [corner(name, hand_decision=hand[name]) for name in order]
+    with pytest.raises(KakapoError, match="no finite figure to judge at ss_hot"):
+        check.limits(corners, 1e-3)
+
+
 @pytest.mark.parametrize("times", [[3e-9, 7e-9, 5e-9], [7e-9, 3e-9, 5e-9]])
 def test_the_slowest_decision_is_taken_in_either_order(times):
     assert check.slowest(times, "decision") == 7e-9

@@ -373,9 +373,14 @@ def hand(sizes, cload, lut, kit):
 
 
 def worst(corners, figure):
-    """The corner with the greatest figure."""
+    """The corner with the greatest figure; a figure that is not finite is refused."""
     if not corners:
         raise KakapoError("no corner to judge")
+
+    # max() passes over a NaN that follows a number, so refuse it first
+    for corner in corners:
+        if not math.isfinite(figure(corner)):
+            raise KakapoError(f"the common-mode comparator has no finite figure to judge at {corner.corner}")
     return max(corners, key=figure)
 
 
