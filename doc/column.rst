@@ -210,11 +210,13 @@ keep a margin in its 60-minute bound (doc/ci_budget.rst).
 It reads the comparator's and the common-mode comparator's predictions and
 the sinks' record, from build/comparator, build/comparator_cm and
 build/sinks unless --comparator, --common-mode or --sinks names others. The
+common-mode comparator's check of section 15, common_mode.json beside its
+predictions, must stand with every limit met. The
 command writes sizes.toml, predictions.json, sizing.txt (the equations
 with their values and the switch table), tables.json (every measured
 table), column_paths.spice and the whole column.spice into build/column. A bad --bits, --fs, --fclk or --mode,
 a value that does not parse, a missing lut, a missing or garbled
-prediction or sinks' record, or an unknown kit ends the command with a
+prediction, common-mode check or sinks' record, or an unknown kit ends the command with a
 message and writes nothing there, as does a pick off its search. --bits runs from 6 to 10,
 because a leak of 1e-3 a cycle forgets the bucket state within about 1000
 cycles. --fs runs from 0.2 to 0.8 V. --fclk may not leave a transfer under

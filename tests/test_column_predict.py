@@ -52,10 +52,33 @@ def test_a_missing_or_garbled_sinks_record_is_refused(tmp_path, text, message):
 # ---------------------------------------------------------------- common-mode comparator
 
 
+def common_mode_check(*met):
+    return json.dumps({"limits": [{"figure": f"figure {index}", "met": value} for index, value in enumerate(met)]})
+
+
 def test_the_common_mode_offset_is_read_in_volts(tmp_path):
     path = tmp_path / "predictions.json"
     path.write_text(json.dumps({"offset_mv": 6.5}))
+    (tmp_path / "common_mode.json").write_text(common_mode_check(True, True))
     assert predict.common_offset(path) == pytest.approx(6.5e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the common-mode comparator's check"),
+    ("{", "gives no met of each limit"),
+    ('{"limits": [{"figure": "decision time"}]}', "gives no met of each limit"),
+    (common_mode_check(), "since it holds none"),
+    (common_mode_check(True, False), "does not meet figure 1"),
+    (common_mode_check(False, True), "does not meet figure 0"),
+    (common_mode_check(True, "yes"), "does not meet figure 1"),
+])
+def test_a_missing_garbled_or_missed_common_mode_check_is_refused(tmp_path, text, message):
+    path = tmp_path / "predictions.json"
+    path.write_text(json.dumps({"offset_mv": 6.5}))
+    if text is not None:
+        (tmp_path / "common_mode.json").write_text(text)
+    with pytest.raises(KakapoError, match=message):
+        predict.common_offset(path)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -4,6 +4,7 @@
 
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -73,6 +74,20 @@ def common_offset(path):
         raise KakapoError(f"the common-mode comparator's predictions {path} give no offset_mv ({error})") from None
     if not (math.isfinite(offset) and offset > 0):
         raise KakapoError(f"the common-mode comparator's predictions {path} hold an offset that is not positive")
+
+    # the split form's check at three corners must stand beside them, every limit met
+    check = Path(path).parent / "common_mode.json"
+    try:
+        limits = json.loads(check.read_text())["limits"]
+        missed = [row["figure"] for row in limits if row["met"] is not True]
+    except OSError as error:
+        raise KakapoError(f"cannot read the common-mode comparator's check {check}: {error.strerror}; "
+                          f"run kakapo-sizer comparator --name comparator_cm --common-mode") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise KakapoError(f"the common-mode comparator's check {check} gives no met of each limit ({error})") from None
+    if not limits or missed:
+        raise KakapoError(f"the common-mode comparator's check {check} does not meet "
+                          f"{', '.join(missed) or 'any limit, since it holds none'}")
     return offset
 
 
