@@ -735,3 +735,50 @@ def test_part_one_sizes_that_are_garbled_are_refused(tmp_path, changes, message)
         switches.read_sizes(path)
     with pytest.raises(KakapoError, match="cannot read the sizes"):
         switches.read_sizes(tmp_path / "none.toml")
+
+
+# ---------------------------------------------------------------- review finds
+
+
+def test_a_ladder_without_its_bottom_segment_is_refused(tmp_path):
+    text = sizes_text()
+    start = text.index('[[ladder.segment]]\nname     = "vcm_low_vss"')
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:start] + text[text.index("[ladder.tap_units]"):])
+    with pytest.raises(KakapoError, match="holds 5 segments, not the 6 from vdd to vss"):
+        switches.read_sizes(path)
+
+
+@pytest.mark.parametrize("start, fits", [((0.2201, 0.2200), False), ((0.2205, 0.2199), True)])
+def test_a_reset_that_starts_within_its_target_of_the_taps_is_refused(start, fits):
+    # taps' midpoint 0.22 V, target 0.1 mV
+    if fits:
+        assert switches.reset_by_hand(70e3, 25e-12, (0.2205, 0.2195), start=start)["coupled_us"] > 0
+    else:
+        with pytest.raises(KakapoError, match="give the reset no settling"):
+            switches.reset_by_hand(70e3, 25e-12, (0.2205, 0.2195), start=start)
+
+
+def test_sizing_refuses_empty_candidate_lists(tmp_path):
+    with pytest.raises(KakapoError, match="as many widths for each"):
+        switches.size(None, tmp_path, None, 401, None, choices={key: () for key in switches.CANDIDATES})
+
+
+@pytest.mark.parametrize("r_on, met", [(4.9e3, True), (5.1e3, False)])
+def test_the_final_reset_replaces_its_limit_row(tmp_path, monkeypatch, r_on, met):
+    # R_th 50 kohm on the final ladder: 10 % is 5 kohm
+    hand = {"thevenin_kohm": 50.0, "tau_common_us": 1.0, "coupled_us": 12.0, "alone_us": 1.0, "tau_alone_us": 1.0}
+    final = switches.ResetFigures("chosen", r_on, 12e-6, 240, 21e-12, (0.2205, 0.2195), (1e-5, -1e-5), 0.15)
+    monkeypatch.setattr(switches, "reset_run", lambda *arguments: ({"chosen": final}, hand))
+    stale = {"corner": "tt", "switch": "reset", "figure": "R_on against the tap's Thevenin resistance",
+             "value": 0.03, "limit": 0.1, "unit": "of R_th", "met": True, "worst": "w0p5"}
+    record = {"corners": {corner: {"k_fc": 90.0, "reset": {"r_on_kohm": 3.0, "junction_ff": 0.3}}
+                          for corner in switches.CORNERS},
+              "limits": [dict(stale, corner=corner) for corner in switches.CORNERS], "checks": []}
+    monkeypatch.setattr(switches, "table", lambda record: "")
+    found = switches.reset_at(None, tmp_path, record, {}, "", 401)
+    row = [limit for limit in found["limits"] if limit["corner"] == "tt"][0]
+    assert row["value"] == pytest.approx(r_on / 50e3) and row["met"] is met and row["worst"] == "chosen"
+    assert found["corners"]["tt"]["reset"]["r_on_kohm"] == pytest.approx(r_on / 1e3)
+    assert found["corners"]["tt"]["reset"]["junction_ff"] == 0.3
+    assert found["corners"]["tt"]["reset"]["share"] == pytest.approx(r_on / 50e3)

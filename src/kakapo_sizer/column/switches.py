@@ -895,6 +895,9 @@ def reset_by_hand(resistance, plate, taps, decoupling=0.0, r_on=0.0, start=RESET
     and their difference much faster; alone takes one plate on its tap, R C.
     """
     common = abs((start[0] + start[1]) / 2 - (taps[0] + taps[1]) / 2)
+    if common <= error:
+        raise KakapoError(f"plates that start {common * 1e3:.3g} mV from their taps' midpoint give the reset "
+                          f"no settling to time against {error * 1e3:g} mV")
     tau_common = (resistance + r_on / 2) * (2 * plate + decoupling)
     coupled = tau_common * math.log(common / error)
     alone = (resistance + r_on) * plate * math.log(max(abs(start[0] - taps[0]), abs(start[1] - taps[1])) / error)
@@ -1125,7 +1128,7 @@ def size(kit, folder, render, bucket_units, lut, jobs=2, base=None, choices=CAND
     choices holds the widths to try, as many of each.
     """
     counts = {len(values) for values in choices.values()}
-    if set(choices) != set(CANDIDATES) or len(counts) != 1:
+    if set(choices) != set(CANDIDATES) or len(counts) != 1 or counts == {0}:
         raise KakapoError(f"the switch candidates must give as many widths for each of {', '.join(CANDIDATES)}")
     folder = Path(folder)
     tables = {corner: load_tables(lut, kit, corner) for corner in CORNERS}
@@ -1244,6 +1247,25 @@ def finite(values):
     return [value for value in values if math.isfinite(value)]
 
 
+def reset_row(reset, hand, step):
+    """The reset's figures of one corner; its residue is the settling target, not a measurement."""
+    injection = max(reset.injection, key=abs) * reset.load
+    return {
+        "r_on_kohm":      reset.r_on / 1e3,
+        "load_ff":        reset.load * 1e15,
+        "phase_ns":       reset.periods * MASTER * 1e9,
+        "tau_ns":         hand["tau_common_us"] * 1e3,
+        "residue_uv":     RESET_ERROR * 1e6,
+        "peak_mv":        reset.peak * 1e3,
+        "rise_mv":        math.nan,
+        "injection_fc":   injection * 1e15,
+        "settle_us":      reset.settle * 1e6,
+        "periods":        reset.periods,
+        "share":          reset.r_on / (hand["thevenin_kohm"] * 1e3),
+        "hand":           hand,
+        "injection_k":    (reset.injection[0] - reset.injection[1]) * reset.load / step}
+
+
 def corner_figures(corner, figures, waves, changes, reset, hand, tables, chosen, units, kit, paths, drains):
     """Per switch: R_on, load, phase, tau, residue, peak, injection and junction of one corner."""
     junction = junctions(tables, chosen)
@@ -1253,22 +1275,7 @@ def corner_figures(corner, figures, waves, changes, reset, hand, tables, chosen,
     found = {}
     for switch in CANDIDATES:
         if switch == "reset":
-            injection = max(reset.injection, key=abs) * reset.load
-            found[switch] = {
-                "r_on_kohm":      reset.r_on / 1e3,
-                "load_ff":        reset.load * 1e15,
-                "phase_ns":       reset.periods * MASTER * 1e9,
-                "tau_ns":         hand["tau_common_us"] * 1e3,
-                "residue_uv":     RESET_ERROR * 1e6,
-                "peak_mv":        reset.peak * 1e3,
-                "rise_mv":        math.nan,
-                "injection_fc":   injection * 1e15,
-                "junction_ff":    junction[switch] * 1e15,
-                "settle_us":      reset.settle * 1e6,
-                "periods":        reset.periods,
-                "share":          reset.r_on / (hand["thevenin_kohm"] * 1e3),
-                "hand":           hand,
-                "injection_k":    (reset.injection[0] - reset.injection[1]) * reset.load / step}
+            found[switch] = reset_row(reset, hand, step) | {"junction_ff": junction[switch] * 1e15}
             continue
         mine = [item for item in figures if item.event.switch == switch]
         if not mine:
@@ -1374,10 +1381,16 @@ def reset_at(kit, folder, record, sizes, paths, units, jobs=2):
     failures = []
     for corner, (resets, hand) in found.items():
         reset = resets["chosen"]
-        record["corners"][corner]["reset"] |= {
-            "load_ff": reset.load * 1e15, "phase_ns": reset.periods * MASTER * 1e9,
-            "tau_ns": hand["tau_common_us"] * 1e3, "settle_us": reset.settle * 1e6, "periods": reset.periods,
-            "share": reset.r_on / (hand["thevenin_kohm"] * 1e3), "hand": hand}
+        row = record["corners"][corner]
+        row["reset"] |= reset_row(reset, hand, row["k_fc"] * 1e-15)
+
+        # the reset's limit on the final buckets and the drawn ladder
+        judgement = judge("reset", reset=reset, thevenin=hand["thevenin_kohm"] * 1e3)
+        rows = [limit for limit in record["limits"] if limit["corner"] == corner and limit["switch"] == "reset"]
+        if len(rows) != 1:
+            raise KakapoError(f"the switch record holds {len(rows)} reset limits at {corner}, not one")
+        rows[0] |= {"figure": judgement.figure, "value": judgement.value, "limit": judgement.limit,
+                    "unit": judgement.unit, "met": judgement.met, "worst": judgement.worst}
         name = "reset settling on the final buckets against the hand ladder"
         try:
             difference, failure = agreement(f"{name} at {corner}", reset.settle, hand["coupled_us"] * 1e-6,
@@ -1433,6 +1446,9 @@ def read_sizes(path):
                 raise KakapoError(f"the ladder of {path} holds {segment['name']} where {top}_{bottom} belongs")
             segments.append(design.Segment(segment["name"], top, bottom, segment["volts"], segment["length"],
                                            segment["pieces"], segment["width"], segment["parallel"]))
+        if len(segments) != len(TAPS) - 1:
+            raise KakapoError(f"the ladder of {path} holds {len(segments)} segments, not the {len(TAPS) - 1} "
+                              f"from {TAPS[0]} to {TAPS[-1]}")
         taps = [design.Tap(name, found["ladder"]["tap_units"][name]) for name in TAPS[1:-1]]
         ladder = design.Ladder(segments, taps, current=found["ladder"]["current_ua"] * 1e-6)
         units = {name: found["units"][name] for name in ("packet", "reference", "bucket")}
