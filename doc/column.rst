@@ -372,7 +372,8 @@ The figures of this section and of sections 8, 9, 11 and 12 come from one
 run of the command of section 4.1 on this machine on 2026-12-23 at commit
 f28dd90, with 6 ngspice runs at once. ``make column-search`` at commit
 1b08c7d on 2026-12-23, with 6 ngspice runs at once, gave the same figures
-in the tables of sections 6, 8, 9, 11 and 12. The predictions of the tables
+in the tables of sections 6, 8, 9, 11 and 12. The reset rows of section 11
+come from a later run, named there. The predictions of the tables
 at each corner are in the following table.
 
 =====================  ==========  ==========  ==========  ===================
@@ -714,7 +715,12 @@ both as missed against the settling rule, and they stay so.
 The figures of each switch at ss_hot, from the run of section 6, are in
 the following table. The residue is the voltage left across the switch at
 the end of its phase, the peak the largest during it, and the injection
-the charge that turning off puts on the node.
+the charge that turning off puts on the node. The reset's residue is the
+0.1 mV to which its length is set (section 12), not a measurement. Its row
+and its rule come from the runs on the final buckets and the drawn ladder
+in a run of ``make column`` at commit f0ff5ed on 2026-12-23. Before that
+commit the record kept R_on and its share from the sizing runs, on the
+first buckets and ladder, and gave 3.0 % at ss_hot.
 
 ==============  ==========  ==========  ==========  ==========  ==========  ==========
 switch          R_on        load        residue     peak        injection   junction
@@ -724,7 +730,7 @@ source tie      3.26 kOhm   58.5 fF     5.5 uV      315 mV      -5.10 fC    4.33
 M15, M16        16.5 kOhm   112.5 fF    1340 uV     707 mV      -12.2 fC    2.03 fF
 drain steering  4.48 kOhm   14.7 fF     2559 uV     514 mV      -0.81 fC    1.42 fF
 exchange        0.82 kOhm   bucket      497 uV      94 mV       0.83 fC     2.85 fF
-reset           3.33 kOhm   bucket      0.1 mV      158 mV      -0.43 fC    0.36 fF
+reset           3.38 kOhm   bucket      0.1 mV      160 mV      -0.44 fC    0.36 fF
 ==============  ==========  ==========  ==========  ==========  ==========  ==========
 
 Each rule's figure at ss_hot is in the following table, against its limit.
@@ -737,7 +743,7 @@ source tie      residue charge                        0.0038 LSB  0.01 LSB    me
 M15, M16        gate against its tap                  0.32 %      0.01 %      missed
 drain steering  K against twice the width             0.036 LSB   0.01 LSB    missed
 exchange        K or packet against twice the width   0.0064 LSB  0.01 LSB    met
-reset           R_on against the tap's resistance     3.0 %       10 %        met
+reset           R_on against the tap's resistance     6.1 %       10 %        met
 ==============  ====================================  ==========  ==========  ==========
 
 The two misses are those of the narrowest rule above. The gate lies 0.29
