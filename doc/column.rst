@@ -750,8 +750,8 @@ The two misses are those of the narrowest rule above. The gate lies 0.29
 to 0.32 % of dVREF off its tap at the three corners, and the drain
 steering moves K by 0.036 LSB of a signal packet, 3 aC of the 109 fC of K. The exchange puts
 0.83 and 0.71 fC on the two plates at the half switch at ss_hot, 1.2e-3 K
-between them, in the sizing runs on buckets of 6.9 pF before the leak set
-them to 21.27 pF. The module compares R_on with the lut's table and each time
+between them, in the sizing runs on the first buckets of about 6 pF,
+before the leak set them to 401 units. The module compares R_on with the lut's table and each time
 constant, peak, residue and injection with a hand figure in unit tests.
 The input select takes single 1/0.15 um transmission gates, since the
 gates of M5 and M6 change only at the half switch, two phases before the
