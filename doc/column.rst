@@ -710,7 +710,9 @@ solve takes in. Width costs more there. Wider gate switches load the
 ladder, and 32 um moved dVREF by 1.8 % at ss_hot and ff_cold against tt in
 a run of the switch sizing. Each um of drain switch adds about 1 fF to the
 drain of M14, which is leak (section 7.3). The switch table below marks
-both as missed against the settling rule, and they stay so.
+both as missed against the settling rule, and they stay so. A miss of any
+other switch at any corner is listed in sizing.txt among the predictions
+past a limit, as budget:switch_settling.
 
 The figures of each switch at ss_hot, from the run of section 6, are in
 the following table. The residue is the voltage left across the switch at

@@ -339,6 +339,19 @@ def test_misses_list_a_prediction_just_past_each_limit():
     assert report.misses({"corners": {}, "transient": {"supply_ua": 10.01}})[0][:2] == ("column:spec:current", "tt")
 
 
+def test_misses_list_a_switch_past_its_settling_rule_but_not_the_narrowest():
+    def row(switch, value, corner="ss_hot"):
+        return {"corner": corner, "switch": switch, "figure": "residue", "value": value, "limit": 0.01,
+                "met": value <= 0.01}
+
+    record = {"corners": {}, "switches": {"limits": [row("precharge", 0.0099), row("gate", 0.03),
+                                                     row("steer_n", 0.02)]}}
+    assert report.misses(record) == []
+    record["switches"]["limits"] += [row("exchange", 0.0101, "tt"), row("precharge", 0.0101)]
+    assert [(name, corner, figure) for name, corner, figure, *_ in report.misses(record)] == [
+        ("budget:switch_settling", "tt", "exchange residue"), ("budget:switch_settling", "ss_hot", "precharge residue")]
+
+
 # ---------------------------------------------------------------- supply charge
 
 

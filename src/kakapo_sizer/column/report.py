@@ -91,6 +91,12 @@ def misses(record):
                 if (low is not None and value < low) or (high is not None and value > high):
                     found.append((row, corner, figure, value, (low, high)))
 
+    # settling rules of the switches, but for the narrowest ones, which miss by design
+    for row in record.get("switches", {}).get("limits", []):
+        if row["met"] is not True and row["switch"] not in switches.NARROWEST:
+            found.append(("budget:switch_settling", row["corner"], f"{row['switch']} {row['figure']}", row["value"],
+                          (None, row["limit"])))
+
     # the whole column's supply in its transient at tt
     supply = record.get("transient", {}).get("supply_ua")
     if supply is not None and supply > CURRENT_LIMIT:
