@@ -21,12 +21,11 @@ signoff/comparator.toml`` runs whole, and ``make predictions`` compares the
 comparator sizer's predictions with its figures.
 
 The figures below come from one run of .ci/run on 2026-12-23 at commit
-1b08c7d, which gave the column command the searches' picks, on a fresh
-clone of the repository, with an empty HOME and under ``taskset -c 0,1``,
-so on 2 cores of this machine. The whole column search ran on the other 6
-cores at the same time (section 3). .ci/run measured each step with
-/usr/bin/time and printed the table at its end. The run ended in SIGNOFF
-PASS and PREDICTIONS PASS, with 707 tests passed.
+c416da8, on a fresh clone of the repository, with an empty HOME and under
+``taskset -c 0,1``, so on 2 cores of this machine. No other ngspice,
+Magic or sizer run used the machine at the time. .ci/run measured each step with /usr/bin/time and
+printed the table at its end. The run ended in SIGNOFF PASS and
+PREDICTIONS PASS, with 723 tests passed, and exited with 0.
 
 2. Steps
 ========
@@ -37,27 +36,27 @@ of the step and all its children.
 ===========  =============  ==========  ==============================================
 step         CPU            wall        contents
 ===========  =============  ==========  ==============================================
-install      25.7 s         27 s        venv, pip, the package with numpy, scipy,
+install      20.4 s         23 s        venv, pip, the package with numpy, scipy,
                                         matplotlib, Jinja2, click, klayout and pytest
-lut          276.2 s        147 s       12 sweeps, 4 Monte Carlo runs of 200 draws,
+lut          225.6 s        120 s       12 sweeps, 4 Monte Carlo runs of 200 draws,
                                         3 operating-point checks, 12 charts
-tests        163.7 s        151 s       pytest, 707 tests, with Magic layout builds
+tests        143.4 s        132 s       pytest, 723 tests, with Magic layout builds
                                         and extractions, ngspice runs of the noise
                                         bench, three Monte Carlo runs of 100 draws,
                                         short packet, ladder, switch and sink runs
-blocks       968.2 s        494 s       both comparator sizers with their layouts,
+blocks       988.6 s        504 s       both comparator sizers with their layouts,
                                         the common-mode check at three corners, the
                                         sinks and the logic at three corners
-column       529.6 s        424 s       the column sizer with picks: 3 screening
+column       455.6 s        367 s       the column sizer with picks: 3 screening
                                         tables, one switch level with its series
                                         copies and the resets, 3 signal tables,
                                         9 reference runs, the leak sweep, the
                                         ladder solve and corners, the loop model,
                                         and the whole column transient of 12 cycles
-build        2.5 s          3 s         netlist, Magic layout, guard-ring check
-signoff      972.2 s        488 s       drc, lvs, pex and spec of the comparator
-predictions  0.1 s          1 s         the prediction check
-total        2938.2 s       1735 s      28 min 55 s from start to end
+build        2.3 s          2 s         netlist, Magic layout, guard-ring check
+signoff      888.5 s        447 s       drc, lvs, pex and spec of the comparator
+predictions  0.1 s          0 s         the prediction check
+total        2724.5 s       1595 s      26 min 35 s from start to end
 ===========  =============  ==========  ==============================================
 
 Within the signoff step, signoff printed the wall time of each group, in the
@@ -67,10 +66,10 @@ at three corners and the noise bench at three corners.
 =========  ==========
 group      wall
 =========  ==========
-drc        5 s
+drc        4 s
 lvs        1 s
 pex        1 s
-spec       488 s
+spec       446 s
 =========  ==========
 
 3. Whole column search
@@ -96,28 +95,30 @@ column search       1179.4 s       571 s       24 screening tables, 5 switch lev
 ==================  =============  ==========  ==============================================
 
 It chose the design that the picks give. The CI run of section 1 wrote the
-same sizes.toml, column.spice and column_paths.spice. Its predictions
-differ only in the switch candidates that it did not run and in the
-figures of the one switch level at ss_hot, such as the exchange load of
-6870.4 fF against 6868.5 fF. In CI the search would add about 650 CPU
-seconds, about 5.4 minutes on 2 cores at the speed of this run. An earlier
-CI run on 2026-12-23, on the machine of an earlier try, ran the lut step
-at 483 s CPU against 276 s here. At that speed the run with the whole
-search would take about 60 minutes and leave no margin. CI therefore gives
-the picks.
+same sizes.toml, column.spice and column_paths.spice, compared byte for
+byte. Its sizing.txt differs from the search's in three ways. It lists
+only the switch candidates that it ran. The figures of its one switch
+level at ss_hot differ slightly, such as an exchange load of 6870.4 fF
+against 6868.5 fF. Its reset rows come from the final buckets, which
+commit f0ff5ed brought in after the search ran. In CI the search would add
+about 720 CPU seconds, about 6 minutes on 2 cores at the speed of this
+run. An earlier CI run on 2026-12-23, on the machine of an earlier try,
+ran the lut step at 483 s CPU against 226 s here. At that speed the run
+with the whole search would take about 70 minutes. CI therefore gives the
+picks.
 
 4. Against the plan
 ===================
 
 The plan of the column allows 5 CPU-minutes for the lut step, 5 for the
 comparator benches and 8 for DRC, LVS and extraction of both cells. The lut
-step took 4.6 CPU-minutes. It held 2 371 100 operating points (doc/lut.rst).
-The signoff step of the comparator took 16.2 CPU-minutes, nearly all of it
+step took 3.8 CPU-minutes. It held 2 371 100 operating points (doc/lut.rst).
+The signoff step of the comparator took 14.8 CPU-minutes, nearly all of it
 in the spec group. The offset bench evaluates for 25 ns (doc/comparator.rst
 section 6), which lengthens each of its 40 runs. The comparator benches are
-therefore about 11 CPU-minutes over their line of the plan, which the
-column's lines must absorb. The blocks step took 16.1 CPU-minutes and the
-column step 8.8, and neither has a line in the plan. The column's
+therefore about 10 CPU-minutes over their line of the plan, which the
+column's lines must absorb. The blocks step took 16.5 CPU-minutes and the
+column step 7.6, and neither has a line in the plan. The column's
 linearity, conversion, mismatch, papercheck and fault runs are not built
 yet, and their share of the 60 minutes is not measured. The run above
-leaves 31 minutes of the bound.
+leaves 33 minutes of the bound.

@@ -204,7 +204,8 @@ tries one ladder current. Every table of the chosen design, the ladder
 solve, the reset, the loop model and the whole transient run as in the
 search. The equations in sizing.txt name the picks that were given. The
 whole search took 19.7 CPU-minutes in the run of ``make column-search``
-named in section 6, against 8.8 for the picks in CI. CI gives the picks to
+named in section 6, against 7.6 for the picks in the CI run that
+doc/ci_budget.rst names. CI gives the picks to
 keep a margin in its 60-minute bound (doc/ci_budget.rst).
 
 It reads the comparator's and the common-mode comparator's predictions and
