@@ -534,6 +534,13 @@ def test_units_and_fingers_are_counted_inside_their_subcircuit():
         switches.count_units(text, "signal_packet", "XCPACKET")
 
 
+def test_a_device_of_one_finger_counts_as_a_finger_but_not_as_a_unit():
+    text = ".subckt reference_packet a\nXM14 a b c d m\nXCREF_1 a vss c\n.ends\n"
+    assert switches.count_fingers(text, "reference_packet", "XM14") == 1
+    with pytest.raises(KakapoError, match="holds no XM14 units"):
+        switches.count_units(text, "reference_packet", "XM14")
+
+
 # ---------------------------------------------------------------- one switch in ngspice
 # a 1/0.15 nfet from a step of 0.22 V onto 100 fF and onto 10 pF at ss_hot;
 # each kind of figure of a run against the lut's tables or by hand

@@ -244,12 +244,13 @@ def renamed(text, suffix):
     return text
 
 
-def count_units(text, subcircuit, stem):
-    """MiM units named stem_N inside one subcircuit of text."""
+def count_units(text, subcircuit, stem, single=False):
+    """Instances named stem_N inside one subcircuit of text, and stem alone where single."""
     match = re.search(rf"^\.subckt\s+{subcircuit}\b(.*?)^\.ends", text, re.M | re.S)
     if not match:
         raise KakapoError(f"the netlist holds no subcircuit {subcircuit}")
-    count = len(re.findall(rf"^{stem}_\d+\s", match[1], re.M))
+    suffix = r"(?:_\d+)?" if single else r"_\d+"
+    count = len(re.findall(rf"^{stem}{suffix}\s", match[1], re.M))
     if count == 0:
         raise KakapoError(f"the subcircuit {subcircuit} holds no {stem} units")
     return count
@@ -1201,13 +1202,8 @@ def size(kit, folder, render, bucket_units, lut, jobs=2, base=None, choices=CAND
 
 
 def count_fingers(text, subcircuit, stem):
-    match = re.search(rf"^\.subckt\s+{subcircuit}\b(.*?)^\.ends", text, re.M | re.S)
-    if not match:
-        raise KakapoError(f"the netlist holds no subcircuit {subcircuit}")
-    count = len(re.findall(rf"^{stem}(?:_\d+)?\s", match[1], re.M))
-    if count == 0:
-        raise KakapoError(f"the subcircuit {subcircuit} holds no {stem}")
-    return count
+    """Fingers of a device drawn as stem, or as stem_N where it has several."""
+    return count_units(text, subcircuit, stem, single=True)
 
 
 def checks(corner, figures, waves, found, reset, hand, tables, chosen, paths, kit, drain):
