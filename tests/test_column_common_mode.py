@@ -424,11 +424,14 @@ def test_a_named_sizing_leaves_the_comparator_alone(tmp_path, quick):
     assert "wrote " + str(tmp_path / "build" / "comparator_cm") in result.output
 
 
-def fake_corners(monkeypatch, decision):
-    def characterise(process, sizes, cload, sigma, lut, folder, corners=check.CORNERS):
+def fake_corners(monkeypatch, decision, given=None):
+    def characterise(process, sizes, cload, sigma, lut, folder, corners=check.CORNERS,
+                     conditions=check.Conditions()):
+        if given is not None:
+            given.append(conditions)
         found = [corner(name, thresholds=(0.2205, 0.2195, 0.2205), outp=decision, outn=decision)
                  for name, _, _ in corners]
-        return found, check.limits(found, sigma)
+        return found, check.limits(found, sigma, conditions)
     monkeypatch.setattr(check, "characterise", characterise)
 
 
@@ -452,3 +455,33 @@ def test_a_form_past_a_limit_shows_its_figures_and_writes_nothing(tmp_path, quic
     assert result.exit_code == 1
     assert "MISSED" in result.output and "misses decision time at 1 mV or more" in result.output
     assert files_in(tmp_path / "build") == []
+
+
+def test_the_check_takes_its_limits_from_the_options(tmp_path, quick, monkeypatch):
+    given = []
+    fake_corners(monkeypatch, 13e-9, given)
+    options = ("--sigma-os", "6m", "--t-decide", "14n", "--cload", "5f", "--overdrive", "2m", "--cm", "0.23")
+    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), "--name", "comparator_cm", "--common-mode",
+                 *options)
+    assert result.exit_code == 0, result.output
+    assert len(given) == 1
+    assert (given[0].vcm, given[0].overdrive, given[0].decision_limit) == pytest.approx((0.23, 2e-3, 14e-9))
+    record = json.loads((tmp_path / "build" / "comparator_cm" / "common_mode.json").read_text())
+    assert (record["vcm_v"], record["overdrive_mv"], record["decision_limit_ns"]) == (0.23, 2.0, 14.0)
+    assert record["limits"][0]["figure"] == "decision time at 2 mV or more, s"
+
+
+def test_a_decision_time_limit_passed_in_is_judged(tmp_path, quick, monkeypatch):
+    # 13 ns meets the 15 ns of the column but not the 12 ns given here
+    fake_corners(monkeypatch, 13e-9)
+    result = run("--out", str(tmp_path / "build"), "--lut", str(LUT), "--name", "comparator_cm", "--common-mode",
+                 "--sigma-os", "6m", "--t-decide", "12n", "--cload", "5f")
+    assert result.exit_code == 1
+    assert "misses decision time at 1 mV or more" in result.output
+    assert files_in(tmp_path / "build") == []
+
+
+def test_the_offset_is_taken_about_the_vcm_given():
+    found = check.Corner("tt", thresholds={0.0: 0.2505}, vcm=0.25)
+    assert found.offset == pytest.approx(0.5e-3, abs=1e-12)
+    assert check.schedule(vcm=0.25)[0].common == pytest.approx(0.25 - check.PRESET)

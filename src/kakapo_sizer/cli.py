@@ -134,9 +134,10 @@ def common_mode_check(process, result, scratch):
     import json
     from .column import common_mode as check
     spec = result.spec
+    conditions = check.Conditions(vcm=spec.cm, overdrive=spec.overdrive, decision_limit=spec.t_decide)
     corners, checks = check.characterise(process, result.sizes, spec.cload, result.sigma_os, spec.lut,
-                                         scratch / "runs")
-    found = check.record(corners, checks, result.sigma_os, spec.cload)
+                                         scratch / "runs", conditions=conditions)
+    found = check.record(corners, checks, result.sigma_os, spec.cload, conditions)
     text = "\nCommon-mode form in ngspice\n" + check.table(found)
     if not all(met for *_, met in checks):
         click.echo(text, nl=False)

@@ -55,6 +55,14 @@ HAND_AGREEMENT = 0.30               # the sizer's equations over ngspice, as its
 SETTLED        = 0.2                # of VDD, how near its rail an output must sit
 
 
+@dataclass(frozen=True)
+class Conditions:
+    """What the comparator command was given: input common mode, overdrive and decision time."""
+    vcm:            float = VCM
+    overdrive:      float = OVERDRIVE
+    decision_limit: float = DECISION_LIMIT
+
+
 # ---------------------------------------------------------------- schedule
 
 
@@ -66,15 +74,15 @@ class Cycle:
     common: float                   # V, mean of left and right
 
 
-def schedule(differences=DIFFERENCES, steps=STEPS):
+def schedule(differences=DIFFERENCES, steps=STEPS, vcm=VCM):
     """Every cycle of one corner's run in order."""
-    plan = [("settle", 0.0, VCM + side * PRESET) for side in SETTLE]
+    plan = [("settle", 0.0, vcm + side * PRESET) for side in SETTLE]
     for difference in differences:
         for step in range(-steps, steps + 1):
             # step 0 sits on VCM, so it takes the low preset like the steps above
-            plan.append(("preset", difference, VCM + (PRESET if step < 0 else -PRESET)))
-            plan.append(("step", difference, VCM + step * RESOLUTION))
-    plan += [("guard", 0.0, VCM + side * PRESET) for side in GUARD]
+            plan.append(("preset", difference, vcm + (PRESET if step < 0 else -PRESET)))
+            plan.append(("step", difference, vcm + step * RESOLUTION))
+    plan += [("guard", 0.0, vcm + side * PRESET) for side in GUARD]
     return [Cycle(index, kind, difference, common) for index, (kind, difference, common) in enumerate(plan)]
 
 
@@ -114,13 +122,13 @@ def half_crossing(cycle):
     return cycle.index * PERIOD + STROBE[0] + EDGE / 2
 
 
-def deck(kit, corner, temperature, cload, cycles=None):
+def deck(kit, corner, temperature, cload, cycles=None, vcm=VCM):
     """One corner's sweeps in one transient, so the models load once."""
-    cycles = schedule() if cycles is None else cycles
+    cycles = schedule(vcm=vcm) if cycles is None else cycles
     stop = len(cycles) * PERIOD
     lines = [f"* common-mode comparator at {corner}", f".lib {kit.models} {corner}", f".temp {temperature:g}",
              ".include common_mode_comparator.spice", "",
-             f"Vdd vdd 0 {VDD:g}", "Vss vss 0 0", f"Vvcm vcm 0 {VCM:g}",
+             f"Vdd vdd 0 {VDD:g}", "Vss vss 0 0", f"Vvcm vcm 0 {vcm:g}",
              strobe_source(cycles),
              input_source("Vleft", "left", cycles, 1), input_source("Vright", "right", cycles, -1),
              "xdut left right vcm clk outp outn vdd vss common_mode_comparator",
@@ -225,12 +233,12 @@ def decisions(log, cycles):
     return result
 
 
-def forced(found):
+def forced(found, vcm=VCM):
     """The settle, preset and guard cycles must decide as their far inputs force."""
     for decision in found:
         if decision.cycle.kind == "step":
             continue
-        expected = decision.cycle.common > VCM
+        expected = decision.cycle.common > vcm
         if decision.high != expected:
             raise KakapoError(f"cycle {decision.cycle.index} ({decision.cycle.kind}) at a common mode of "
                               f"{decision.cycle.common:.3f} V decided {decision.output} high, so the sense "
@@ -276,6 +284,7 @@ class Corner:
     held_charge: float = math.nan                        # C, mean of a cycle whose decision held
     hand_charge: float = math.nan                        # C, the sizer's equation for a changing decision
     hand_decision: float = math.nan                      # s, the sizer's equation at OVERDRIVE
+    vcm: float = VCM                                     # V, on the whole input
 
     @property
     def shift(self):
@@ -285,7 +294,7 @@ class Corner:
     @property
     def offset(self):
         """Farthest threshold from VCM."""
-        return max(abs(value - VCM) for value in self.thresholds.values())
+        return max(abs(value - self.vcm) for value in self.thresholds.values())
 
     @property
     def decision(self):
@@ -315,9 +324,9 @@ def slowest(times, what):
     return max(times)
 
 
-def corner_figures(name, found, differences=DIFFERENCES):
-    forced(found)
-    result = Corner(name)
+def corner_figures(name, found, differences=DIFFERENCES, conditions=Conditions()):
+    forced(found, conditions.vcm)
+    result = Corner(name, vcm=conditions.vcm)
     for difference in differences:
         result.thresholds[difference] = threshold(found, difference)
 
@@ -326,7 +335,7 @@ def corner_figures(name, found, differences=DIFFERENCES):
     far, near = [], []
     for decision in changed:
         overdrive = abs(decision.cycle.common - result.thresholds[decision.cycle.difference])
-        (far if overdrive >= OVERDRIVE - 1e-9 else near).append(decision)
+        (far if overdrive >= conditions.overdrive - 1e-9 else near).append(decision)
     result.decision_outp = slowest([each.time for each in far if each.high], "rise of outp at 1 mV or more")
     result.decision_outn = slowest([each.time for each in far if not each.high], "rise of outn at 1 mV or more")
     result.nearest = slowest([each.time for each in near], "change at the step next to the threshold")
@@ -357,13 +366,14 @@ def candidate(sizes):
     return found
 
 
-def hand(sizes, cload, lut, kit):
+def hand(sizes, cload, lut, kit, conditions=Conditions()):
     """{corner: prediction} of the sizer's equations with no wiring, as the bench's netlist has none.
 
     Its charge is that of a decision with one output rising, and its
-    decision time that at OVERDRIVE.
+    decision time that at the overdrive of the conditions.
     """
-    spec = sizer.ComparatorSpec(cload=cload, cm=VCM, overdrive=OVERDRIVE, lut=str(lut), pdk=kit.name).checked()
+    spec = sizer.ComparatorSpec(cload=cload, cm=conditions.vcm, overdrive=conditions.overdrive, lut=str(lut),
+                                pdk=kit.name).checked()
     tables = sizer.load_corners(spec, kit)
     chosen = candidate(sizes)
     return {name: sizer.predict(chosen, tables[name], spec) for name, _, _ in CORNERS}
@@ -384,11 +394,12 @@ def worst(corners, figure):
     return max(corners, key=figure)
 
 
-def limits(corners, sigma):
+def limits(corners, sigma, conditions=Conditions()):
     """(figure, worst corner, worst value, limit, met) for each limit, judged at its worst corner."""
     checks = []
+    at = f"{conditions.overdrive * 1e3:g} mV"
     for name, figure, limit in (
-            ("decision time at 1 mV or more, s", lambda corner: corner.decision, DECISION_LIMIT),
+            (f"decision time at {at} or more, s", lambda corner: corner.decision, conditions.decision_limit),
             ("threshold shift over the differences, V", lambda corner: corner.shift, SHIFT_LIMIT),
             ("threshold off VCM plus 3 sigma, V", lambda corner: corner.offset + 3 * sigma, OFFSET_LIMIT),
             ("charge, hand over ngspice less 1", lambda corner: abs(corner.charge_ratio - 1), HAND_AGREEMENT),
@@ -412,37 +423,39 @@ def refuse(checks):
 # ---------------------------------------------------------------- runs
 
 
-def measure(kit, corner, process, temperature, sizes, cload, folder):
+def measure(kit, corner, process, temperature, sizes, cload, folder, conditions=Conditions()):
     """Figures of one corner from one ngspice run."""
-    cycles = schedule()
-    log = spice.run(deck(kit, process, temperature, cload, cycles), folder, f"common_mode_{corner}",
+    cycles = schedule(vcm=conditions.vcm)
+    log = spice.run(deck(kit, process, temperature, cload, cycles, conditions.vcm), folder, f"common_mode_{corner}",
                     files={".spiceinit": SPICEINIT,
                            "common_mode_comparator.spice": comparator.netlist(sizes, common_mode=True)})
-    return corner_figures(corner, decisions(log, cycles))
+    return corner_figures(corner, decisions(log, cycles), conditions=conditions)
 
 
-def characterise(kit, sizes, cload, sigma, lut, folder, corners=CORNERS):
+def characterise(kit, sizes, cload, sigma, lut, folder, corners=CORNERS, conditions=Conditions()):
     """Every corner one run at a time, the hand estimate beside each; the figures and the limits."""
-    predictions = hand(sizes, cload, lut, kit)
+    predictions = hand(sizes, cload, lut, kit, conditions)
     found = []
     for corner, process, temperature in corners:
-        figures = measure(kit, corner, process, temperature, sizes, cload, Path(folder))
+        figures = measure(kit, corner, process, temperature, sizes, cload, Path(folder), conditions)
         figures.hand_charge = predictions[corner].charge
         figures.hand_decision = predictions[corner].t_decide
         found.append(figures)
-    return found, limits(found, sigma)
+    return found, limits(found, sigma, conditions)
 
 
 # ---------------------------------------------------------------- record
 
 
-def record(corners, checks, sigma, cload):
-    result = {"vcm_v": VCM, "cload_ff": round(cload * 1e15, 3), "sigma_os_mv": round(sigma * 1e3, 3),
+def record(corners, checks, sigma, cload, conditions=Conditions()):
+    result = {"vcm_v": conditions.vcm, "overdrive_mv": round(conditions.overdrive * 1e3, 4),
+              "decision_limit_ns": round(conditions.decision_limit * 1e9, 4),
+              "cload_ff": round(cload * 1e15, 3), "sigma_os_mv": round(sigma * 1e3, 3),
               "period_ns": round(PERIOD * 1e9, 3), "strobe_ns": [round(edge * 1e9, 3) for edge in STROBE],
               "corners": {}, "limits": []}
     for corner in corners:
         result["corners"][corner.corner] = {
-            "threshold_mv":         {f"{difference * 1e3:g}": round((value - VCM) * 1e3, 2)
+            "threshold_mv":         {f"{difference * 1e3:g}": round((value - corner.vcm) * 1e3, 2)
                                      for difference, value in corner.thresholds.items()},
             "shift_mv":             round(corner.shift * 1e3, 2),
             "decision_outp_ns":     round(corner.decision_outp * 1e9, 3),
