@@ -17,9 +17,10 @@ LUT_CORNERS := tt,ss,ff
 
 SIZES       := build/comparator/sizes.toml
 CM_SIZES    := build/comparator_cm/sizes.toml
+MAIN_SIZES  := build/comparator_main/sizes.toml
 COLUMN      := build/column/sizes.toml
 
-.PHONY: all signoff test lut comparator comparator_cm column column-search sinks logic predictions netlist layout drc lvs pex spec studies clean
+.PHONY: all signoff test lut comparator comparator_cm comparator_main column column-search sinks logic current predictions netlist layout drc lvs pex spec studies clean
 
 all: signoff
 
@@ -56,6 +57,15 @@ $(CM_SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard 
 	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 6m --t-decide 15n --cload 5f \
 	    --name comparator_cm --common-mode
 
+# the column's main comparator, sized for the loop: the offset row's 4 mV,
+# what the strobe leaves of PHI1 at ss_hot, and the local logic's raw input
+comparator_main: $(MAIN_SIZES)
+
+$(MAIN_SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard src/kakapo_sizer/layout/*.py) \
+               src/kakapo_sizer/templates/comparator.spice.j2
+	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 4m --t-decide 15n --cload 10f \
+	    --name comparator_main
+
 # the matched sinks of the column at three corners
 sinks: build/sinks/sinks.json
 
@@ -63,17 +73,12 @@ build/sinks/sinks.json: build/lut/lut.json src/kakapo_sizer/column/sinks.py src/
                         src/kakapo_sizer/templates/column_sinks.spice.j2
 	$(PYTHON) -m kakapo_sizer sinks
 
-# the column's local logic at three corners
-logic: build/logic/logic.json
-
-build/logic/logic.json: $(VENV)/installed src/kakapo_sizer/column/logic.py src/kakapo_sizer/templates/column_logic.spice.j2
-	$(PYTHON) -m kakapo_sizer logic
 
 # the packet tables decide the column's sizes, so the decks are inputs too;
 # the loop model takes both comparators and the sinks, and the whole netlist
 # holds every template
 COLUMN_SPEC   := --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
-COLUMN_INPUTS := build/lut/lut.json $(SIZES) $(CM_SIZES) build/sinks/sinks.json \
+COLUMN_INPUTS := build/lut/lut.json $(MAIN_SIZES) $(CM_SIZES) build/sinks/sinks.json \
                  $(wildcard src/kakapo_sizer/column/*.py) $(wildcard src/kakapo_sizer/templates/*.spice.j2)
 
 # the searches' picks, so that CI measures only the chosen design; column-search
@@ -88,6 +93,19 @@ $(COLUMN): $(COLUMN_INPUTS)
 
 column-search: $(COLUMN_INPUTS)
 	$(PYTHON) -m kakapo_sizer column $(COLUMN_SPEC)
+
+# the column's local logic at three corners, loaded by the gates that the
+# whole column netlist hangs on each of its outputs
+logic: build/logic/logic.json
+
+build/logic/logic.json: $(COLUMN) src/kakapo_sizer/column/logic.py src/kakapo_sizer/templates/column_logic.spice.j2
+	$(PYTHON) -m kakapo_sizer logic --column build/column/column.spice
+
+# the column's current part by part against its transients at three corners
+current: build/current/current.json
+
+build/current/current.json: build/logic/logic.json src/kakapo_sizer/column/current.py
+	$(PYTHON) -m kakapo_sizer current
 
 # ---------------------------------------------------------------- build
 

@@ -30,7 +30,7 @@ def test_the_column_subcircuit_has_its_ports_and_no_multiplier():
     assert " m=" not in text
     header = re.search(r"^\.subckt column (.*)$", text, re.M)[1].split()
     assert tuple(header) == cell.PORTS
-    for block in ("ladder", "signal_packet", "reference_packet", "buckets", "comparator", "common_mode_comparator",
+    for block in ("ladder", "signal_packet", "reference_packet", "buckets", "comparator_main", "common_mode_comparator",
                   "sinks", "column_logic"):
         assert re.search(rf"\s{block}$", text, re.M), block
     assert re.search(r"^Xcomparator\s+bucket_left\s+bucket_right\s+strobe\s+raw\s", text, re.M)
@@ -160,3 +160,22 @@ def test_the_supply_is_the_current_drawn_from_vdd(log, current):
 def test_a_missing_garbled_or_delivered_supply_is_refused(log):
     with pytest.raises(KakapoError, match="supply"):
         cell.supply(log)
+
+
+# ---------------------------------------------------------------- cpu of the transient
+
+
+def test_the_transient_analysis_time_is_read_once():
+    assert cell.analysis_time("x\nTransient analysis time = 97.25\nstep 0\n") == pytest.approx(97.25)
+
+
+@pytest.mark.parametrize("log", [
+    "no time here\n",
+    "Transient analysis time = 1.0\nTransient analysis time = 2.0\n",
+    "Transient analysis time = slow\n",
+    "Transient analysis time = 0\n",
+    "Transient analysis time = nan\n",
+])
+def test_a_missing_or_garbled_analysis_time_is_refused(log):
+    with pytest.raises(KakapoError, match="analysis time"):
+        cell.analysis_time(log)

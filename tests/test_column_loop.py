@@ -244,3 +244,24 @@ def test_a_gain_past_the_headroom_clips_the_top():
     paths = loop.ideal_paths(STEP * 1.08, SPEC.gain, SPEC.cycles, BUCKET)
     paths = loop.Paths(gates=paths.gates, charge=paths.charge, step=STEP, leak=0.0, bucket=BUCKET)
     assert loop.spare(paths, np.array([0.8]), conversion=loop.Conversion(pedestal=8))[0] == 0
+
+
+# ---------------------------------------------------------------- offset budget
+
+
+def test_the_comparator_part_of_the_offset_budget_by_hand():
+    # the comparator alone: each column moves by v_os C_BUCK / K counts, so
+    # the part's sigma is that of the drawn offsets times 22 pF / 90 fC
+    paths = loop.ideal_paths(STEP, SPEC.gain, SPEC.cycles, BUCKET)
+    sigmas = loop.Sigmas(input_offset=0.0, comparator_offset=4e-3, packet_ratio=0.0, step_ratio=0.0)
+    parts = loop.offset_parts(paths, SPEC, sigmas, loop.Conversion(pedestal=8), 12, 11)
+    drawn = np.array([draw.comparator_offset for draw in loop.draws(sigmas, 12, 11)])
+    hand = drawn * BUCKET / STEP
+    assert parts["comparator_offset"][1] == pytest.approx(np.std(hand), rel=0.15)
+    assert parts["comparator_offset"][0] == pytest.approx(np.mean(hand), abs=0.3)
+
+    # no other source was drawn, so every other part is the nominal column's
+    assert parts["none"] == pytest.approx((0.0, 0.0), abs=0.15)
+    for name in ("input_offset", "packet_ratio", "step_ratio", "sink_error", "common_offset"):
+        assert parts[name] == parts["none"]
+    assert parts["all"] == parts["comparator_offset"]

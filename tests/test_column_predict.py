@@ -90,3 +90,50 @@ def test_a_missing_or_garbled_common_mode_offset_is_refused(tmp_path, text, mess
         path.write_text(text)
     with pytest.raises(KakapoError, match=message):
         predict.common_offset(path)
+
+
+# ---------------------------------------------------------------- main comparator
+
+
+def main_record(sigma=4.0, time=15.0, times=(10.0, 13.0, 8.0), offset=3.1):
+    corners = {name: {"noise_uv": 120.0 + index, "t_decide_ns": value}
+               for index, (name, value) in enumerate(zip(CORNERS, times))}
+    return {"spec": {"sigma_os_mv": sigma, "t_decide_ns": time}, "offset_mv": offset, "corners": corners}
+
+
+def main_figures(tmp_path, record):
+    path = tmp_path / "predictions.json"
+    path.write_text(json.dumps(record))
+    return predict.comparator_figures(path, CORNERS)
+
+
+def test_the_main_comparator_at_the_column_limits_is_taken(tmp_path):
+    offset, noise = main_figures(tmp_path, main_record())
+    assert offset == pytest.approx(3.1e-3)
+    assert noise == pytest.approx({"tt": 120e-6, "ss_hot": 121e-6, "ff_cold": 122e-6})
+
+
+@pytest.mark.parametrize("record, message", [
+    (main_record(sigma=4.01), "sized for 4.01 mV and 15 ns, looser than the column's 4 mV and 15 ns"),
+    (main_record(time=15.01), "sized for 4 mV and 15.01 ns, looser"),
+    (main_record(times=(10.0, 15.01, 8.0)), "decides past the column's 15 ns at ss_hot 15.010 ns"),
+    (main_record(times=(15.01, 13.0, 8.0)), "decides past the column's 15 ns at tt 15.010 ns"),
+])
+def test_a_main_comparator_just_past_a_column_limit_is_refused(tmp_path, record, message):
+    with pytest.raises(KakapoError, match=message):
+        main_figures(tmp_path, record)
+
+
+def test_a_missing_or_garbled_main_comparator_is_refused(tmp_path):
+    with pytest.raises(KakapoError, match="size it first with kakapo-sizer comparator --name comparator_main"):
+        predict.comparator_figures(tmp_path / "absent.json", CORNERS)
+    record = main_record()
+    del record["spec"]
+    with pytest.raises(KakapoError, match="or no spec"):
+        main_figures(tmp_path, record)
+    record = main_record()
+    record["corners"]["ff_cold"]["t_decide_ns"] = "slow"
+    with pytest.raises(KakapoError, match="t_decide_ns of each corner"):
+        main_figures(tmp_path, record)
+    with pytest.raises(KakapoError, match="not positive"):
+        main_figures(tmp_path, main_record(offset=0.0))

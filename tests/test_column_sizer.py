@@ -19,7 +19,7 @@ from kakapo_sizer.errors import KakapoError
 
 ROOT = Path(__file__).resolve().parents[1]
 LUT = ROOT / "build" / "lut"
-COMPARATOR = ROOT / "tests" / "cases" / "comparator" / "predictions.json"
+COMPARATOR = ROOT / "tests" / "cases" / "comparator_main" / "predictions.json"
 COMMON     = ROOT / "tests" / "cases" / "comparator_cm" / "predictions.json"
 SINKS      = ROOT / "tests" / "cases" / "sinks" / "sinks.json"
 INPUTS     = ("--comparator", str(COMPARATOR), "--common-mode", str(COMMON), "--sinks", str(SINKS))
@@ -56,7 +56,9 @@ def run(*words):
     (("--pdk", "nokit"), "not a sky130 process kit"),
     (("--lut", "/nonexistent/lut"), "build them with kakapo-sizer lut"),
     (("--comparator", "/nonexistent/predictions.json"), "size it first with kakapo-sizer comparator"),
-    (("--comparator", str(ROOT / "tests" / "cases" / "comparator_predictions_short.json")), "noise_uv of each"),
+    (("--comparator", str(ROOT / "tests" / "cases" / "comparator_predictions_short.json")),
+     "noise_uv or t_decide_ns of each"),
+    (("--comparator", str(COMMON)), "looser than the column's 4 mV and 15 ns"),
     (("--comparator", str(ROOT / "pyproject.toml")), "give no offset_mv"),
     (("--common-mode", "/nonexistent/predictions.json"), "size it first with kakapo-sizer comparator --name"),
     (("--common-mode", str(ROOT / "pyproject.toml")), "give no offset_mv"),
@@ -316,12 +318,15 @@ def test_misses_list_a_prediction_just_past_each_limit():
     inside = {"gain_error_pct": 2.99, "bow_lsb": 1.99, "current_ua": 9.99, "leak_magnitude": 3.99e-4,
               "ladder_error_pct": -0.29}
     loop_inside = {"gain_error_pct": -2.99, "worst_inl_lsb": 1.99, "worst_dnl_lsb": -0.89, "worst_missing_codes": 0,
-                   "offset_3sigma_lsb": 3.99, "gain_spread_pct": 0.499, "spare_decisions": 1}
+                   "offset_3sigma_lsb": 2.99, "gain_spread_pct": 0.499, "spare_decisions": 1}
     loop_past = {"gain_error_pct": 3.01, "worst_inl_lsb": 2.01, "worst_dnl_lsb": -0.91, "worst_missing_codes": 1,
                  "offset_3sigma_lsb": 4.01, "gain_spread_pct": 0.501, "spare_decisions": 0}
     assert report.misses({"corners": {}, "loop": {"tt": loop_inside}}) == []
     found = report.misses({"corners": {}, "loop": {"tt": loop_inside, "ff_cold": loop_past}})
-    assert len(found) == len(loop_past) and {corner for _, corner, *_ in found} == {"ff_cold"}
+    # 4.01 LSB is past both the offset row and the loop's own 3 LSB
+    assert len(found) == len(loop_past) + 1 and {corner for _, corner, *_ in found} == {"ff_cold"}
+    found = report.misses({"corners": {}, "loop": {"tt": loop_inside | {"offset_3sigma_lsb": 3.01}}})
+    assert [row[0] for row in found] == ["budget:loop_offset"]
     past = {"gain_error_pct": -3.01, "bow_lsb": 2.01, "current_ua": 10.01, "leak_magnitude": 4.01e-4,
             "ladder_error_pct": 0.31}
     assert report.misses({"corners": {"tt": inside}}) == []
@@ -334,9 +339,12 @@ def test_misses_list_a_prediction_just_past_each_limit():
     assert report.misses({"corners": {}, "gain_sigma_pct": 0.499}) == []
     assert report.misses({"corners": {}, "gain_sigma_pct": 0.501})[0][0] == "column:spec:gain_spread"
 
-    # the whole column's supply at tt against the current row
-    assert report.misses({"corners": {}, "transient": {"supply_ua": 9.99}}) == []
-    assert report.misses({"corners": {}, "transient": {"supply_ua": 10.01}})[0][:2] == ("column:spec:current", "tt")
+    # the whole column's supply at each corner against the current row, in either order
+    assert report.misses({"corners": {}, "transient": {"tt": {"supply_ua": 9.99}}}) == []
+    for first, second in ((9.99, 10.01), (10.01, 9.99)):
+        found = report.misses({"corners": {}, "transient": {"tt": {"supply_ua": first},
+                                                            "ss_hot": {"supply_ua": second}}})
+        assert [row[:2] for row in found] == [("column:spec:current", "tt" if first > 10 else "ss_hot")]
 
 
 def test_misses_list_a_switch_past_its_settling_rule_but_not_the_narrowest():
@@ -507,7 +515,7 @@ def made_up_runs(monkeypatch):
     monkeypatch.setattr(cell, "transient", lambda *arguments, **keywords: {
         "decisions": [1, 0], "model_decisions": [1, 0], "firings": [1, 0], "model_firings": [1, 0],
         "states": [0.1, 0.2], "model_states": [0.1, 0.2], "count_difference": 0, "firing_difference": 0,
-        "state_difference": 0.0, "supply_ua": 9.0})
+        "state_difference": 0.0, "supply_ua": 9.0, "cpu_s": 12.0, "cpu_per_cycle_s": 0.86})
 
     # the provisional switches, with the narrowest exchange and reset
     def size(kit, folder, render, bucket_units, lut, jobs=2, base=None, choices=switches.CANDIDATES):
@@ -556,10 +564,12 @@ def test_the_cli_writes_its_files_on_made_up_tables(made_up_runs, tmp_path):
     assert result.exit_code == 0, result.output
     assert {"sizes.toml", "predictions.json", "tables.json", "sizing.txt", "column_paths.spice",
             "column.spice"} <= set(files_in(tmp_path / "build" / "column"))
-    assert "Whole column transient at tt" in (tmp_path / "build" / "column" / "sizing.txt").read_text()
+    written = (tmp_path / "build" / "column" / "sizing.txt").read_text()
+    assert all(f"Whole column transient at {name}" in written for name in ("tt", "ss_hot", "ff_cold"))
     text = (tmp_path / "build" / "column" / "column.spice").read_text()
     assert " m=" not in text
-    for block in ("column", "ladder", "signal_packet", "reference_packet", "buckets", "column_logic", "comparator",
+    assert re.search(r"^Xcomparator .* comparator_main$", text, re.M)
+    for block in ("column", "ladder", "signal_packet", "reference_packet", "buckets", "column_logic", "comparator_main",
                   "common_mode_comparator", "sinks"):
         assert re.search(rf"^\.subckt {block}\s", text, re.M), block
 

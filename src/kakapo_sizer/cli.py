@@ -149,7 +149,7 @@ def common_mode_check(process, result, scratch):
 
 
 # folders that other steps write under OUT
-TAKEN_NAMES = ("lut", "column", "sinks", "signoff", "ci", "studies")
+TAKEN_NAMES = ("lut", "column", "sinks", "logic", "current", "signoff", "ci", "studies")
 
 
 def checked_name(name):
@@ -166,7 +166,7 @@ def checked_name(name):
 
 def read_comparator_sizes(predictions_path, out):
     """The comparator's sizes.toml beside its predictions."""
-    folder = Path(predictions_path).parent if predictions_path else Path(out) / "comparator"
+    folder = Path(predictions_path).parent if predictions_path else Path(out) / comparator.MAIN_CELL
     return read_sizes(folder / "sizes.toml")
 
 
@@ -178,7 +178,7 @@ def read_comparator_sizes(predictions_path, out):
 @PDK
 @LUT
 @click.option("--comparator", "comparator_path", default=None,
-              help="the comparator sizer's predictions (default: OUT/comparator/predictions.json)")
+              help="the main comparator's predictions (default: OUT/comparator_main/predictions.json)")
 @click.option("--common-mode", "common_path", default=None,
               help="the common-mode comparator's predictions (default: OUT/comparator_cm/predictions.json)")
 @click.option("--sinks", "sinks_path", default=None,
@@ -210,7 +210,7 @@ def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, commo
             raise KakapoError(f"--jobs {jobs} is not a positive count")
         corners = [name for name, *_ in sizer.CORNERS]
         offset, noise = predict.comparator_figures(
-            comparator_path or Path(out) / "comparator" / "predictions.json", corners)
+            comparator_path or Path(out) / comparator.MAIN_CELL / "predictions.json", corners)
         comparator_sizes = read_comparator_sizes(comparator_path, out)
         common_path = common_path or Path(out) / "comparator_cm" / "predictions.json"
         common = predict.common_offset(common_path)
@@ -222,7 +222,8 @@ def column_command(bits, fs, fclk, mode, pdk, lut_folder, comparator_path, commo
                                                   design.mim_mismatch(process), result.units["packet"])
             result.loop = predict.predict(result, offset, noise, mim_sigma, sink_figures, common)
             text = cell.netlist(result, comparator_sizes, common_sizes)
-            result.transient = cell.transient(process, scratch / "runs" / "column", result, text, sink_figures)
+            result.transient = cell.transients(process, scratch / "runs" / "column", result, text, sink_figures,
+                                               sizer.CORNERS, jobs)
             found = report.record(result)
             (scratch / "column.spice").write_text(text)
             (scratch / "sizes.toml").write_text(report.sizes_toml(result))
@@ -271,6 +272,37 @@ def logic_command(pdk, out, choose):
     except KakapoError as error:
         fail(error)
     click.echo(f"wrote {Path(out) / 'logic'}")
+
+
+# ---------------------------------------------------------------- current
+
+
+@main.command("current")
+@click.option("--column", "column_path", default=None,
+              help="the column's predictions (default: OUT/column/predictions.json)")
+@click.option("--comparator", "main_path", default=None,
+              help="the main comparator's predictions (default: OUT/comparator_main/predictions.json)")
+@click.option("--common-mode", "common_path", default=None,
+              help="the common-mode comparator's check (default: OUT/comparator_cm/common_mode.json)")
+@click.option("--sinks", "sinks_path", default=None, help="the sinks' record (default: OUT/sinks/sinks.json)")
+@click.option("--logic", "logic_path", default=None, help="the logic's record (default: OUT/logic/logic.json)")
+@OUT
+def current_command(column_path, main_path, common_path, sinks_path, logic_path, out):
+    """Compare the column's current part by part with its transients into OUT/current."""
+    from .column import current
+    build = Path(out)
+    paths = {"column": column_path or build / "column" / "predictions.json",
+             "main": main_path or build / comparator.MAIN_CELL / "predictions.json",
+             "common": common_path or build / "comparator_cm" / "common_mode.json",
+             "sinks": sinks_path or build / "sinks" / "sinks.json",
+             "logic": logic_path or build / "logic" / "logic.json"}
+    try:
+        with staged(build / "current") as scratch:
+            text = current.main(paths, scratch)
+    except KakapoError as error:
+        fail(error)
+    click.echo(text, nl=False)
+    click.echo(f"wrote {build / 'current'}")
 
 
 # ---------------------------------------------------------------- predictions

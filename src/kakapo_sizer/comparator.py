@@ -30,6 +30,9 @@ STARTING_SIZES = {
 
 PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
 
+# the column's own comparator, sized for the loop
+MAIN_CELL = "comparator_main"
+
 # common-mode form, outp high with the mean of left and right above vcm
 COMMON_MODE_CELL  = "common_mode_comparator"
 COMMON_MODE_PORTS = ("left", "right", "vcm", "clk", "outp", "outn", "vdd", "vss")
@@ -86,8 +89,8 @@ def checked_sizes(sizes):
 # ---------------------------------------------------------------- netlist
 
 
-def netlist(sizes=None, template=None, common_mode=False):
-    """The comparator subcircuit as SPICE text, or its common-mode form with the inp side split in halves."""
+def netlist(sizes=None, template=None, common_mode=False, cell="comparator"):
+    """The comparator subcircuit named cell as SPICE text, or its common-mode form with the inp side split in halves."""
     sizes = checked_sizes(STARTING_SIZES if sizes is None else sizes)
     text = template if template is not None else \
         resources.files(__package__).joinpath("templates/comparator.spice.j2").read_text()
@@ -95,7 +98,7 @@ def netlist(sizes=None, template=None, common_mode=False):
         cell, title, ports = COMMON_MODE_CELL, "StrongARM common-mode comparator, inputs split", COMMON_MODE_PORTS
         halves = split(sizes["input"])
     else:
-        cell, title, ports = "comparator", "StrongARM latch with PMOS inputs and SR latch", PORTS
+        title, ports = "StrongARM latch with PMOS inputs and SR latch", PORTS
         halves = None
     try:
         template = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True).from_string(text)

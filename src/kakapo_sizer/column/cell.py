@@ -2,6 +2,9 @@
 # cell.py  whole column netlist and its transient against the loop
 # =============================================================================
 
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
 from importlib import resources
 
 import jinja2
@@ -50,7 +53,7 @@ def top(template=None):
 def netlist(result, comparator_sizes, common_sizes, sink_sizes=sinks.Sizes()):
     """The column and every subcircuit under it, as one SPICE file."""
     parts = [top(), result.paths, switches.buckets_netlist(result.units["bucket"], result.switches),
-             logic.netlist(), comparator.netlist(comparator_sizes),
+             logic.netlist(), comparator.netlist(comparator_sizes, cell=comparator.MAIN_CELL),
              comparator.netlist(common_sizes, common_mode=True), sinks.netlist(sink_sizes)]
     return "\n".join(parts)
 
@@ -86,7 +89,8 @@ def deck(kit, corner, temperature, preload, vin=INPUT, half=HALF, pedestal=PEDES
     lines += ["xcolumn " + " ".join(PORTS) + " column",
               f".ic v(xcolumn.xbuckets.plate_left)={design.VCM + preload:.6g} "
               f"v(xcolumn.xbuckets.plate_right)={design.VCM - preload:.6g}",
-              "", ".control", f"tran {STEP * 1e9:g}n {(begin + len(cycles) * period) * 1e9:g}n"]
+              "", ".control", f"tran {STEP * 1e9:g}n {(begin + len(cycles) * period) * 1e9:g}n",
+              "rusage trantime"]
     lines += [f"meas tran l_start find v(xcolumn.xbuckets.plate_left) at={(begin - 1e-9) * 1e9:g}n",
               f"meas tran r_start find v(xcolumn.xbuckets.plate_right) at={(begin - 1e-9) * 1e9:g}n",
               f"meas tran c_start find v(xcolumn.vcm) at={(begin - 1e-9) * 1e9:g}n",
@@ -135,6 +139,23 @@ def supply(log):
     return current
 
 
+TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$")
+
+
+def analysis_time(log):
+    """CPU seconds of the transient analysis, as ngspice's rusage prints it."""
+    found = [match[1] for match in map(TIME.match, log.splitlines()) if match]
+    try:
+        if len(found) != 1:
+            raise ValueError
+        seconds = float(found[0])
+    except ValueError:
+        raise KakapoError(f"the column transient printed no single transient analysis time: {found!r}") from None
+    if not math.isfinite(seconds) or seconds <= 0:
+        raise KakapoError(f"the column transient printed an analysis time of {found[0]!r} s")
+    return seconds
+
+
 def steps(log, count):
     """(decision, firing, left plate, right plate) of each cycle; a missing or garbled line is refused."""
     found = packets.indexed(log, "step", count, 4, "column transient")
@@ -179,7 +200,20 @@ def transient(kit, folder, result, text, sink_figures, corner="tt", process="tt"
     from .predict import paths_of
     paths = paths_of(result, corner, sink_figures)
     log = spice.run(deck(kit, process, temperature, result.preload, vin, master=result.spec.master), folder,
-                    "column", minutes=40, files={".spiceinit": packets.SPICEINIT, "column.spice": text})
+                    f"column_{corner}", minutes=40, files={".spiceinit": packets.SPICEINIT, "column.spice": text})
     found = compare(steps(log, 2 * HALF), paths, vin, start(log))
     found["supply_ua"] = round(supply(log) * 1e6, 4)
+
+    # reset cycles included, model loading not
+    seconds = analysis_time(log)
+    found["cpu_s"] = round(seconds, 2)
+    found["cpu_per_cycle_s"] = round(seconds / (RESET + 2 * HALF), 2)
     return found
+
+
+def transients(kit, folder, result, text, sink_figures, corners, jobs=1):
+    """{corner: transient} at each (name, process, temperature), up to jobs runs at once."""
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(corners)))) as pool:
+        runs = {name: pool.submit(transient, kit, folder, result, text, sink_figures, name, process, temperature)
+                for name, process, temperature in corners}
+        return {name: run.result() for name, run in runs.items()}

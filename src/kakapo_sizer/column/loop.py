@@ -3,7 +3,7 @@
 # =============================================================================
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -268,6 +268,38 @@ class CornerPrediction:
     worst_dnl:      float           # LSB, over the samples
     worst_missing:  int             # over the samples
     spare:          int             # decisions of 0 left in the fuller half at full scale, least over the samples
+    offset_parts:   dict = field(default_factory=dict)  # part: (mean, sigma) in LSB, offset_parts()
+
+
+# ---------------------------------------------------------------- offset budget
+
+# the start of the sweep, which holds the first transition of every sample
+OFFSET_SPAN = 0.025                 # V
+
+# each source of a column's offset, a field of Sigmas
+OFFSET_SOURCES = ("input_offset", "comparator_offset", "packet_ratio", "step_ratio", "sink_error", "common_offset")
+
+
+def offset_parts(paths, spec, sigmas, conversion, samples, seed):
+    """{part: (mean, sigma)} of the offset in LSB, each mismatch source drawn alone and all together.
+
+    The same seed draws the same columns as predict_corner over a shorter
+    sweep, whose comparator noise falls on other inputs, so "all" lies near
+    its offset_mean and offset_sigma.  "none" holds the nominal column's
+    offset with the comparator noise alone.
+    """
+    vin = sweep(spec.gain, OFFSET_SPAN)
+    ideal = linearity(vin, run(ideal_paths(paths.step, spec.gain, spec.cycles, paths.bucket), vin,
+                               conversion=replace(conversion, noise=0.0)))
+    nothing = Sigmas(**{name: 0.0 for name in OFFSET_SOURCES})
+    cases = [("none", nothing)] + [(name, replace(nothing, **{name: getattr(sigmas, name)}))
+                                   for name in OFFSET_SOURCES] + [("all", sigmas)]
+    found = {}
+    for name, chosen in cases:
+        offsets = np.array([offset(linearity(vin, run(paths, vin, draw, conversion)), ideal, spec.gain)
+                            for draw in draws(chosen, samples, seed)])
+        found[name] = (float(np.mean(offsets)), float(np.std(offsets)))
+    return found
 
 
 def ideal_paths(step, gain, cycles, bucket):

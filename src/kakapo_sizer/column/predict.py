@@ -17,6 +17,10 @@ from . import loop
 SAMPLES        = 30                 # mismatch columns a corner, as the rows
 SEED           = 11
 
+# the main comparator, architecture section 3.6 and the fourth review's U5
+COMPARATOR_OFFSET = 4e-3            # V, sigma it is sized for
+COMPARATOR_TIME   = 15e-9           # s, what the strobe leaves of PHI1 at ss_hot
+
 # the sinks' record names its corners by process
 SINK_CORNERS   = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}
 
@@ -25,20 +29,37 @@ SINK_CORNERS   = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}
 
 
 def comparator_figures(path, corners):
-    """Offset sigma and each corner's noise of the comparator sizer's predictions, in V."""
+    """Offset sigma and each corner's noise of the main comparator's predictions, in V.
+
+    The comparator must be sized for the loop: its sizing's offset and
+    decision time at most those of the column, and its predicted decision
+    time within that limit at every corner.
+    """
     try:
         found = json.loads(open(path).read())
         offset = float(found["offset_mv"]) * 1e-3
         noise = {name: float(found["corners"][name]["noise_uv"]) * 1e-6 for name in corners}
+        times = {name: float(found["corners"][name]["t_decide_ns"]) * 1e-9 for name in corners}
+        asked = (float(found["spec"]["sigma_os_mv"]) * 1e-3, float(found["spec"]["t_decide_ns"]) * 1e-9)
     except OSError as error:
-        raise KakapoError(f"cannot read the comparator's predictions {path}: {error.strerror}; "
-                          f"size it first with kakapo-sizer comparator") from None
+        raise KakapoError(f"cannot read the main comparator's predictions {path}: {error.strerror}; "
+                          f"size it first with kakapo-sizer comparator --name comparator_main") from None
     except (ValueError, KeyError, TypeError) as error:
-        raise KakapoError(f"the comparator's predictions {path} give no offset_mv or noise_uv of each corner "
-                          f"({error})") from None
-    values = [offset, *noise.values()]
+        raise KakapoError(f"the main comparator's predictions {path} give no offset_mv, or no noise_uv or "
+                          f"t_decide_ns of each corner, or no spec ({error})") from None
+    values = [offset, *noise.values(), *times.values(), *asked]
     if not all(math.isfinite(value) and value > 0 for value in values):
-        raise KakapoError(f"the comparator's predictions {path} hold an offset or noise that is not positive")
+        raise KakapoError(f"the main comparator's predictions {path} hold a figure that is not positive")
+
+    # sized for the loop, not looser
+    if asked[0] > COMPARATOR_OFFSET * (1 + 1e-9) or asked[1] > COMPARATOR_TIME * (1 + 1e-9):
+        raise KakapoError(f"the main comparator of {path} was sized for {asked[0] * 1e3:g} mV and "
+                          f"{asked[1] * 1e9:g} ns, looser than the column's {COMPARATOR_OFFSET * 1e3:g} mV and "
+                          f"{COMPARATOR_TIME * 1e9:g} ns")
+    slow = [f"{name} {value * 1e9:.3f} ns" for name, value in times.items() if value > COMPARATOR_TIME]
+    if slow:
+        raise KakapoError(f"the main comparator of {path} decides past the column's {COMPARATOR_TIME * 1e9:g} ns "
+                          f"at {', '.join(slow)}")
     return offset, noise
 
 
@@ -121,6 +142,7 @@ def predict(result, comparator_offset, noise, mim_sigma, sinks, common, samples=
         sigmas = sigmas_of(result, comparator_offset, mim_sigma, sinks[name][2], common)
         conversion = loop.Conversion(cycles=spec.cycles, mode=spec.mode, pedestal=result.pedestal,
                                      noise=noise[name], seed=seed)
-        found[name] = loop.predict_corner(name, paths_of(result, name, sinks), spec, sigmas, conversion, samples,
-                                          seed)
+        paths = paths_of(result, name, sinks)
+        found[name] = loop.predict_corner(name, paths, spec, sigmas, conversion, samples, seed)
+        found[name].offset_parts = loop.offset_parts(paths, spec, sigmas, conversion, samples, seed)
     return found

@@ -45,6 +45,7 @@ def corner_record(result):
 
 SPREAD_LIMIT  = 0.5                 # %, sigma of the gain spread row
 CURRENT_LIMIT = 10.0                # uA, the current row, the whole column
+OFFSET_BUDGET = 3.0                 # LSB, loop mean + 3 sigma, 1 LSB of the row kept for layout
 
 # the loop model's figures against the rows
 LOOP_ROWS = (
@@ -53,6 +54,7 @@ LOOP_ROWS = (
     ("worst_dnl_lsb",         "column:spec:dnl",           -0.9,  None),
     ("worst_missing_codes",   "column:spec:missing_codes", None,  0),
     ("offset_3sigma_lsb",     "column:spec:offset",        None,  4.0),
+    ("offset_3sigma_lsb",     "budget:loop_offset",        None,  OFFSET_BUDGET),
     ("gain_spread_pct",       "column:spec:gain_spread",   None,  SPREAD_LIMIT),
     ("spare_decisions",       "headroom:top_of_a_half",    1,     None),
 )
@@ -75,6 +77,9 @@ def loop_record(found):
         "worst_dnl_lsb":       round(found.worst_dnl, 3),
         "worst_missing_codes": found.worst_missing,
         "spare_decisions":     found.spare,
+        "offset_parts_lsb":    {part: {"mean": round(mean, 3), "sigma": round(sigma, 3),
+                                       "mean_3sigma": round(abs(mean) + 3 * sigma, 3)}
+                                for part, (mean, sigma) in found.offset_parts.items()},
     }
 
 
@@ -97,10 +102,11 @@ def misses(record):
             found.append(("budget:switch_settling", row["corner"], f"{row['switch']} {row['figure']}", row["value"],
                           (None, row["limit"])))
 
-    # the whole column's supply in its transient at tt
-    supply = record.get("transient", {}).get("supply_ua")
-    if supply is not None and supply > CURRENT_LIMIT:
-        found.append(("column:spec:current", "tt", "transient supply_ua", supply, (None, CURRENT_LIMIT)))
+    # the whole column's supply in its transient at each corner
+    for corner, transient in record.get("transient", {}).items():
+        supply = transient["supply_ua"]
+        if supply > CURRENT_LIMIT:
+            found.append(("column:spec:current", corner, "transient supply_ua", supply, (None, CURRENT_LIMIT)))
     return found
 
 
@@ -237,16 +243,17 @@ def report(result):
                          f"{found.offset:>+8.2f}{found.gain_spread:>9.3f}"
                          f"{abs(found.offset_mean) + 3 * found.offset_sigma:>8.2f}{found.worst_inl:>8.2f}"
                          f"{found.worst_dnl:>8.2f}{found.spare:>6d}")
-    if result.transient:
-        found = result.transient
-        lines += ["", f"Whole column transient at tt against the loop model, {len(found['decisions'])} cycles, "
-                      f"half switch after {len(found['decisions']) // 2}",
+    for name, found in result.transient.items():
+        lines += ["", f"Whole column transient at {name} against the loop model, {len(found['decisions'])} "
+                      f"cycles, half switch after {len(found['decisions']) // 2}",
                   "  decisions  " + " ".join(str(value) for value in found["decisions"]),
                   "  model      " + " ".join(str(value) for value in found["model_decisions"]),
                   "  firings    " + " ".join(str(value) for value in found["firings"]),
                   "  model      " + " ".join(str(value) for value in found["model_firings"]),
                   f"  count difference {found['count_difference']:+d}, firing difference "
-                  f"{found['firing_difference']:+d}, last state difference {found['state_difference']:+.3f} K"]
+                  f"{found['firing_difference']:+d}, last state difference {found['state_difference']:+.3f} K",
+                  f"  supply {found['supply_ua']:.3f} uA, transient analysis {found['cpu_s']:.1f} s CPU, "
+                  f"{found['cpu_per_cycle_s']:.2f} s a cycle"]
     if result.switch_record:
         lines += ["", "Switches, sized for settling at ss_hot"] + \
             [f"  {line}" for line in switches.table(result.switch_record).splitlines()]

@@ -256,7 +256,7 @@ class ColumnResult:
     margins: dict = field(default_factory=dict)   # headroom of each M5 candidate
     matched: list = field(default_factory=list)   # the candidates with headroom
     loop: dict = field(default_factory=dict)      # loop model's predictions of each corner
-    transient: dict = field(default_factory=dict) # the whole column transient against the loop model
+    transient: dict = field(default_factory=dict) # corner: the whole column transient against the loop model
     switches: dict = field(default_factory=dict)  # sized switches, design.switch_sizes keys, exchange, reset
     switch_record: dict = field(default_factory=dict)
 
