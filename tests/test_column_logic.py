@@ -317,6 +317,42 @@ def test_select_and_strobe_from_crossings():
     assert margins == {4: pytest.approx(0.0), 24: pytest.approx(3e-9)}
 
 
+@pytest.mark.xfail(strict=True, reason="lengths count from the first crossing of the turn-on")
+def test_a_glitch_just_after_turning_on_shortens_the_length():
+    values = logic.expected(logic.STIMULUS)
+    found = ideal()
+
+    # transfer crosses on at 2 ns, drops back and crosses on again at 8 ns
+    levels = len(logic.LEVELS)
+    found[("transfer", 10)] = (logic.start(10) + 2e-9,) * levels + (logic.start(10) + 8e-9,) * levels
+    lengths = dict((index, length) for length, index in logic.lengths(found, values, "transfer", 1))
+    assert lengths[10] == pytest.approx(50e-9 + 0.5e-9 - 8e-9)
+
+
+def reset_after_firing(cycles):
+    """Flat phases where reset forces select high while it was low after a firing."""
+    values = logic.expected(cycles)
+    return [4 * number for number, cycle in enumerate(cycles) if cycle.reset and number
+            and values["select"][4 * number - 1] == 0 and values["fire"][4 * number - 2] == 1]
+
+
+@pytest.mark.xfail(strict=True, reason="a select change forced by reset is measured but not judged")
+def test_a_select_change_forced_by_reset_is_judged():
+    forced = reset_after_firing(logic.STIMULUS)
+    assert forced
+    index = forced[0]
+
+    # fire falls as PHI4 starts; select moves 0.999 ns later, just past the limit
+    values = logic.expected(logic.STIMULUS)
+    found = ideal()
+    falls = found[("fire", index - 1)][1]
+    found[("select", index)] = (falls + 0.999e-9,) * len(found[("select", index)])
+    found[("select_b", index)] = (falls + 1.2e-9,) * len(found[("select_b", index)])
+    gaps = dict((where, gap) for gap, where in logic.select_gaps(found, values, 1))
+    assert gaps[index] == pytest.approx(0.999e-9)
+    assert logic.least(logic.select_gaps(found, values, 1)) == (pytest.approx(0.999e-9), index)
+
+
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_the_least_gap_is_picked_in_either_order(order):
     candidates = [(2e-9, 5), (1e-9, 9), (3e-9, 2)]
