@@ -7,21 +7,30 @@ from dataclasses import replace
 from pathlib import Path
 
 import pytest
+from click.testing import CliRunner
 
 from kakapo_sizer import kit as kits
 from kakapo_sizer import spice
+from kakapo_sizer.cli import main
 from kakapo_sizer.column import logic
-from kakapo_sizer.column.logic import Cycle
+from kakapo_sizer.column.logic import Cycle, Load
 from kakapo_sizer.column.packets import SPICEINIT
 from kakapo_sizer.errors import KakapoError
 
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES  = Path(__file__).resolve().parent / "cases"
+ROOT   = Path(__file__).resolve().parent.parent
+LUT    = ROOT / "build" / "lut"
+COLUMN = CASES / "logic_column.spice"
 
 
 @pytest.fixture(scope="module")
 def kit():
     return kits.resolve("sky130A")
+
+
+def column_loads():
+    return logic.read_loads(COLUMN)
 
 
 # ---------------------------------------------------------------- netlist
@@ -84,6 +93,121 @@ def test_a_broken_template_and_bad_sizes_are_refused():
         logic.netlist(replace(logic.Sizes(), strobe_stages=0))
     with pytest.raises(KakapoError, match="drawn from"):
         logic.netlist(replace(logic.Sizes(), delay_p=logic.Fet("pfet_01v8_lvt", 0.42, 2.0)))
+
+
+# ---------------------------------------------------------------- loads
+
+
+def test_the_loads_are_found_through_two_levels_of_subcircuits():
+    loads = column_loads()
+    assert set(loads) == set(logic.OUTPUTS)
+
+    # select reaches the steering cell of each sink, column to sinks to sink to steer
+    assert sorted(load.where for load in loads["select"]) == [
+        "Xsinks.Xa.Xsteer.XMDR", "Xsinks.Xa.Xsteer.XMSL", "Xsinks.Xb.Xsteer.XMDL", "Xsinks.Xb.Xsteer.XMSR"]
+    assert {(load.model, load.w, load.l) for load in loads["select"]} == {("nfet_01v8", 1.0, 0.15)}
+
+    # both paths share transfer; fire reaches the kick MiM plates
+    assert [(load.model, load.w, load.l) for load in loads["transfer"]] == [("nfet_01v8_lvt", 2.0, 0.15)] * 2
+    assert [load.model for load in loads["fire"]] == ["cap_mim_m3_1"] * 2 and all(load.mim for load in loads["fire"])
+    assert [load.pfet for load in loads["fire_b"]] == [True, False, True, False]
+
+    # the comparator's clock, and the counter's input outside the column
+    assert sorted(load.where for load in loads["strobe"]) == ["Xcomparator.XMCLKN", "Xcomparator.XMCLKP"]
+    assert [load.where for load in loads["decision"]] == ["outside decision"] * 2
+
+    # the logic's own devices are not loads
+    assert not any("Xlogic" in load.where for line in loads.values() for load in line)
+
+
+def test_an_output_without_a_load_is_refused():
+    text = COLUMN.read_text().replace("XMDUMP       drain      to_dump ", "XMDUMP       drain      vss     ")
+    with pytest.raises(KakapoError, match="no load found .* on the output to_dump of column_logic"):
+        logic.column_loads(text)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".ends sink\n", "", "opens .subckt steer inside sink"),
+    ("XMDL         left_gate  far        vss        vss      sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+     "XMDL         left_gate  far        vss        vss      sky130_fd_pr__nfet_01v8 l=0.15", "no w="),
+    ("XMSL         boost      near       left_gate  vss      sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+     "XMSL         boost      near       left_gate  vss      sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2", "multiplier"),
+    ("XMSR         boost      far        right_gate vss      sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+     "XMSR         boost      far        right_gate vss      sky130_fd_pr__nfet_01v8 w=one l=0.15", "not a number"),
+    ("Xsteer       boost      near       far        left_gate right_gate vss steer",
+     "Xsteer       boost      near       far        left_gate right_gate steer", "5 nets for the 6 ports"),
+    ("Xsteer       boost      near       far        left_gate right_gate vss steer",
+     "Xsteer       boost      near       far        left_gate right_gate vss nothing", "does not define"),
+    ("XMLEFT       drain      to_left    bucket_left vss", "XMLEFT       to_left    drain    bucket_left vss",
+     "drain, source or body"),
+    ("XCKICK       boost      fire       sky130_fd_pr__cap_mim_m3_1",
+     "XCKICK       boost      fire       sky130_fd_pr__res_xhigh_po", "neither a MOS gate nor a MiM plate"),
+    ("+ to_left to_right to_dump straight cross fire fire_b select select_b decision vdd vss column_logic",
+     "+ to_left to_right to_dump straight cross fire fire_b select select_b vdd vss column_logic", "33 nets"),
+    (".subckt column ", ".subckt columns ", "no subcircuit column"),
+    ("Xlogic ", "Xlogic2 phi1 phi2 column_logic\nXlogic ", "2 instances of column_logic"),
+])
+def test_a_garbled_column_netlist_is_refused(old, new, message):
+    text = COLUMN.read_text()
+    assert old in text
+    with pytest.raises(KakapoError, match=message):
+        logic.column_loads(text.replace(old, new, 1))
+
+
+def test_a_missing_or_unreadable_column_netlist_is_refused(tmp_path):
+    with pytest.raises(KakapoError, match="no column netlist"):
+        logic.read_loads(tmp_path / "column.spice")
+    (tmp_path / "binary.spice").write_bytes(b"\xff\xfe\x00garbage")
+    with pytest.raises(KakapoError, match="cannot read the column netlist"):
+        logic.read_loads(tmp_path / "binary.spice")
+    (tmp_path / "empty.spice").write_text("* nothing\n")
+    with pytest.raises(KakapoError, match="no subcircuit column"):
+        logic.read_loads(tmp_path / "empty.spice")
+
+
+@pytest.mark.parametrize("column", ["missing.spice", "garbled.spice"])
+def test_the_command_with_a_bad_column_ends_and_writes_nothing(tmp_path, column):
+    (tmp_path / "garbled.spice").write_text(".subckt column a b\nXlogic a b column_logic\n")
+    out = tmp_path / "build"
+    out.mkdir()
+    result = CliRunner().invoke(main, ["logic", "--out", str(out), "--column", str(tmp_path / column),
+                                       "--lut", str(LUT)])
+    assert result.exit_code == 1
+    assert "column netlist" in result.output or "never closes" in result.output
+    assert list(out.iterdir()) == []
+
+
+def test_the_bench_hangs_each_load_on_its_own_rails(kit):
+    loads = column_loads()
+    lines = logic.load_lines(loads)
+    number = logic.OUTPUTS.index("fire_b")
+    assert f"Vreturn_n{number} return_n{number} 0 0" in lines and f"Vreturn_p{number} return_p{number} 0 1.8" in lines
+    assert f"Xload{number}_1 return_p{number} fire_b return_p{number} return_p{number} " \
+           "sky130_fd_pr__pfet_01v8 w=1 l=0.15" in lines
+    number = logic.OUTPUTS.index("fire")
+    assert f"Xload{number}_1 fire return_n{number} sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75" in lines
+    text = logic.deck(kit, "tt", 27.0, loads)
+    assert "Cload" not in text and not re.search(r"^C", text, re.M)
+    with pytest.raises(KakapoError, match="no load for the output precharge_b"):
+        logic.load_lines(dict(loads, precharge_b=[]))
+
+
+def test_the_gate_charge_of_the_tables_by_hand(kit):
+    tables = logic.load_tables(LUT, kit, [Load("nfet_01v8", 1.0, 1.0, "x")])
+
+    # a MiM of 2 by 2 um at the kit's density and edge
+    density, edge = tables["mim"]
+    assert logic.gate_charge(tables, Load("cap_mim_m3_1", 2.0, 2.0, "x")) == pytest.approx(
+        density * (2.0 + edge) ** 2 * 1.8)
+
+    # an nfet of 1/1 um holds at most its strong-inversion cgg over the whole swing, and twice as wide twice as much
+    table = tables["nfet_01v8"]
+    most = float(table.look("cgg_w", 1.0, table.vds[0], 0.0, vgs=1.8)) * 1.8
+    one = logic.gate_charge(tables, Load("nfet_01v8", 1.0, 1.0, "x"))
+    assert 0.5 * most < one < most
+    assert logic.gate_charge(tables, Load("nfet_01v8", 2.0, 1.0, "x")) == pytest.approx(2 * one)
+    with pytest.raises(KakapoError, match="no table of pfet_01v8"):
+        logic.gate_charge(tables, Load("pfet_01v8", 1.0, 1.0, "x"))
 
 
 # ---------------------------------------------------------------- stimulus
@@ -168,7 +292,7 @@ def test_a_gap_that_hands_over_nothing_is_refused():
     bad = corner()
     bad.gaps["drain_reset/to_left"] = [(2e-9, 10)] * 3
     with pytest.raises(KakapoError, match="does not hand over"):
-        logic.agreement(bad)
+        logic.agreement(bad, HAND)
 
 
 def test_fire_and_select_by_hand():
@@ -213,10 +337,18 @@ def test_the_plan_measures_every_edge_and_keeps_the_windows_apart():
                 assert steady.end <= logic.start(edge.index) - logic.BEFORE + 1e-15 or \
                     steady.begin >= logic.start(edge.index) + logic.AFTER - 1e-15
 
-    # on turns on at the first crossing, off at the last
     turning = {edge.line: edge for edge in edges if edge.index == 10}
-    assert turning["transfer"].which == "1" and turning["transfer_b"].which == "1"
-    assert turning["precharge_b"].which == "last"
+    assert turning["transfer"].turns_on and turning["transfer_b"].turns_on
+    assert not turning["precharge_b"].turns_on
+
+
+def test_the_deck_measures_the_first_and_last_crossing_of_each_edge(kit):
+    text = logic.deck(kit, "tt", 27.0, column_loads())
+    edges, _ = logic.plan(logic.STIMULUS)
+    number = next(number for number, edge in enumerate(edges) if (edge.line, edge.index) == ("transfer", 10))
+    assert f"meas tran t{number}x1f when v(transfer)=0.9 rise=1 " in text
+    assert f"meas tran t{number}x1l when v(transfer)=0.9 rise=last " in text
+    assert re.search(rf"^echo edge {number}( \$&t{number}x[012][fl]){{6}}$", text, re.M)
 
 
 # ---------------------------------------------------------------- hand figures
@@ -246,10 +378,14 @@ def test_hand_gaps_and_lengths():
 def test_load_rises_by_hand():
     # one counted cycle with decision 1 and a firing: 22 outputs rise, listed in the module's order
     # precharge_b, transfer, transfer_b 3; reference pairs 8; taps 4; drain reset, strobe 2;
-    # to_left, to_right 2; fire, fire_b 2; select_b 1
+    # to_left, to_right 2; fire, fire_b 2; select 1, as the second firing sets it high again
     cycles = (Cycle(1, 0, 1, 1, reset=1), Cycle(1, 0, 1, 1), Cycle(1, 0, 1, 1), Cycle(1, 0, 1, 1))
     assert logic.load_rises(cycles, (2, 3)) == 22
-    assert logic.load_charge(cycles, (2, 3)) == pytest.approx(22 * 50e-15 * 1.8)
+    assert logic.rises(cycles, (2, 3))["select"] == 1 and logic.rises(cycles, (2, 3))["select_b"] == 0
+
+    # a MiM of 5 by 5 um at 2 fF/um2 on every output, no edge: 90 fC a rise
+    loads = {line: [Load("cap_mim_m3_1", 5.0, 5.0, "x")] for line in logic.OUTPUTS}
+    assert logic.hand_loads({"mim": (2e-15, 0.0)}, loads, cycles, (2, 3)) == pytest.approx(22 * 90e-15)
 
     # slt falls with raw held low: the phase outputs 17, to_right and to_left 2, cross 1,
     # and the decision once, when slt falls in PHI1
@@ -261,13 +397,18 @@ def test_load_rises_by_hand():
 
 
 def ideal(on_delay=2e-9, off_delay=0.5e-9, cycles=logic.STIMULUS):
-    """Crossings of every planned edge: on after on_delay, off after off_delay, the same at every level."""
+    """Crossings of every planned edge: on after on_delay, off after off_delay, first and last at every level."""
     edges, _ = logic.plan(cycles)
     found = {}
     for edge in edges:
         delay = on_delay if edge.turns_on or edge.line in logic.EVENTS else off_delay
-        found[(edge.line, edge.index)] = (logic.start(edge.index) + delay,) * len(logic.LEVELS)
+        found[(edge.line, edge.index)] = (logic.start(edge.index) + delay,) * (2 * len(logic.LEVELS))
     return found
+
+
+def at(index, delay):
+    """First and last crossing at every level, delay after the phase starts."""
+    return (logic.start(index) + delay,) * (2 * len(logic.LEVELS))
 
 
 def test_a_gap_is_the_make_less_the_break():
@@ -277,8 +418,8 @@ def test_a_gap_is_the_make_less_the_break():
     assert gaps and all(gap == pytest.approx(1.5e-9) for gap, _ in gaps)
 
     # the transfer pfet gate turning on late does not help; the pfet of precharge off late does hurt
-    found[("transfer_b", 10)] = (logic.start(10) + 3e-9,) * 3
-    found[("precharge_b", 30)] = (logic.start(30) + 1.2e-9,) * 3
+    found[("transfer_b", 10)] = at(10, 3e-9)
+    found[("precharge_b", 30)] = at(30, 1.2e-9)
     gaps = dict((index, gap) for gap, index in logic.pair_gaps(found, values, ("precharge", "transfer"), 1))
     assert gaps[10] == pytest.approx(1.5e-9)
     assert gaps[30] == pytest.approx(0.8e-9)
@@ -291,7 +432,7 @@ def test_a_gap_is_the_make_less_the_break():
 def test_an_overlap_is_a_negative_gap():
     values = logic.expected(logic.STIMULUS)
     found = ideal()
-    found[("drain_reset", 9)] = (logic.start(9) + 2.5e-9,) * 3
+    found[("drain_reset", 9)] = at(9, 2.5e-9)
     assert logic.least(logic.pair_gaps(found, values, ("drain_reset", "to_left"), 1)) == \
         (pytest.approx(-0.5e-9), 9)
 
@@ -299,7 +440,7 @@ def test_an_overlap_is_a_negative_gap():
 def test_a_length_is_while_every_line_is_on():
     values = logic.expected(logic.STIMULUS)
     found = ideal()
-    found[("transfer_b", 10)] = (logic.start(10) + 3e-9,) * 3
+    found[("transfer_b", 10)] = at(10, 3e-9)
     lengths = dict((index, length) for length, index in logic.lengths(found, values, "transfer", 1))
     assert lengths[10] == pytest.approx(50e-9 + 0.5e-9 - 3e-9)
     assert lengths[14] == pytest.approx(50e-9 + 0.5e-9 - 2e-9)
@@ -308,16 +449,19 @@ def test_a_length_is_while_every_line_is_on():
 def test_select_and_strobe_from_crossings():
     values = logic.expected(logic.STIMULUS)
     found = ideal(on_delay=2e-9, off_delay=0.5e-9)
-    assert all(gap == pytest.approx(1.5e-9) for gap, _ in logic.select_gaps(found, values, 1))
-    assert [index for _, index in logic.select_gaps(found, values, 1)] == [11, 15, 23, 31, 35]
+    gaps = logic.select_gaps(found, values, 1)
+    assert [index for _, index in gaps] == [11, 15, 23, 31, 39, 40]
+
+    # the toggles wait for fire to fall in PHI4; reset forces select as the next PHI1 starts
+    assert all(gap == pytest.approx(1.5e-9) for gap, _ in gaps[:-1])
+    assert gaps[-1][0] == pytest.approx(50e-9 + 1.5e-9)
 
     # the strobe waits for the exchange in the cycles where slt changes
-    found[("strobe", 24)] = (logic.start(24) + 5e-9,) * 3
+    found[("strobe", 24)] = at(24, 5e-9)
     margins = dict((index, margin) for margin, index in logic.strobe_margins(found, values, 1))
     assert margins == {4: pytest.approx(0.0), 24: pytest.approx(3e-9)}
 
 
-@pytest.mark.xfail(strict=True, reason="lengths count from the first crossing of the turn-on")
 def test_a_glitch_just_after_turning_on_shortens_the_length():
     values = logic.expected(logic.STIMULUS)
     found = ideal()
@@ -336,7 +480,6 @@ def reset_after_firing(cycles):
             and values["select"][4 * number - 1] == 0 and values["fire"][4 * number - 2] == 1]
 
 
-@pytest.mark.xfail(strict=True, reason="a select change forced by reset is measured but not judged")
 def test_a_select_change_forced_by_reset_is_judged():
     forced = reset_after_firing(logic.STIMULUS)
     assert forced
@@ -380,9 +523,12 @@ def test_the_printed_lines_of_a_tt_run_are_read():
     assert found.wrong == []
     assert all(row["wrong"] == [] for row in found.truth)
     assert [row["phi2"] for row in found.truth] == ["none", "to_left", "to_left", "to_dump", "to_right",
-                                                    "to_dump", "to_right", "to_left", "to_dump", "to_dump"]
+                                                    "to_dump", "to_right", "to_left", "to_dump", "to_dump",
+                                                    "to_right"]
     assert 0 < found.replica["phase"][0] < found.replica["phase"][1] < 5e-9
-    assert found.charge > found.loads > 0
+    assert found.charge > found.loads > 0 and found.raw > 0
+    assert set(found.outputs) == set(logic.OUTPUTS)
+    assert found.outputs["straight"] == 0 and found.outputs["cross"] > 0
 
 
 def test_a_missing_line_is_refused():
@@ -402,6 +548,11 @@ def test_a_garbled_number_is_refused():
     (r"^delay 0 ", "delay 0 -", "not inside one phase"),
     (r"^delay 2 ", "delay 3 ", "delays"),
     (r"^steady 5 .*\n", "", "printed steadys"),
+    (r"^raw_charge 0 ", "raw_charge 0 1e-15 ", "garbled"),
+    (r"^raw_charge 0 (\S+) (\S+)", r"raw_charge 0 \2 \1", "not a positive charge"),
+    (r"^load_charge 3 (\S+) (\S+)", r"load_charge 3 \2 \1", "not a positive charge"),
+    (r"^load_charge 22 .*\n", "", "printed load_charges"),
+    (r"^edge 4 (\S+) (\S+) (\S+) (\S+)", r"edge 4 \1 \2 \3 1e-9", "last crossing before the first"),
 ])
 def test_other_bad_lines_are_refused(old, new, message):
     text = case("logic_good.txt")
@@ -430,16 +581,20 @@ HANDOVER = {"precharge/transfer": 10, "reference_precharge/reference_transfer": 
             "drain_reset/to_left": 9, "drain_reset/to_right": 12, "drain_reset/to_dump": 13, "straight/cross": 4}
 
 
-def corner(name="tt", gap=2e-9, length=46e-9, select=2e-9, strobe=3e-9, wrong=(), charge=2.4e-12, loads=1.9e-12):
+def corner(name="tt", gap=2e-9, length=46e-9, select=2e-9, strobe=3e-9, wrong=(), charge=150e-15, loads=100e-15,
+           raw=6e-15):
     result = logic.Corner(name, 27.0)
     result.gaps = {logic.pair_name(pair): [(gap, HANDOVER[logic.pair_name(pair)])] * 3 for pair in logic.PAIRS}
     result.lengths = {switch: [(length, 10)] * 3 for switch in logic.LENGTHS}
     result.select = [(select, 11)] * 3
     result.strobe = [(strobe, 4)] * 3
     result.wrong = list(wrong)
-    result.charge, result.loads = charge, loads
+    result.charge, result.loads, result.raw = charge, loads, raw
     result.replica = dict(CHAIN)
     return result
+
+
+HAND = logic.Hand(loads=100e-15, raw=4e-15)
 
 
 def missed(corners):
@@ -452,6 +607,7 @@ def missed(corners):
     ("strobe", 1.001e-9, 0.999e-9, "strobe after straight or cross, s"),
     ("length", 45.001e-9, 44.999e-9, "length transfer, s"),
     ("wrong", (), [("to_left", 5, 5, 1, 1.2)], "steady windows off their value"),
+    ("charge", 0.8e-6 * 200e-9 * 0.999, 0.8e-6 * 200e-9 * 1.001, "current at 5 MHz, A"),
 ])
 def test_each_limit_is_met_just_inside_and_missed_just_past(change, inside, outside, figure):
     assert missed([corner("tt"), corner("ss_hot", **{change: inside})]) == []
@@ -467,21 +623,42 @@ def test_a_gap_just_past_misses_only_its_pair():
     assert missed([corner(), bad]) == ["gap first/second, s"]
 
 
-@pytest.mark.parametrize("charge, met", [(1.9e-12, True), (1.899e-12, False), (2.849e-12, True), (2.851e-12, False)])
-def test_the_supply_charge_against_the_loads_just_inside_and_past(charge, met):
-    rows = logic.agreement(corner(charge=charge))
-    assert rows[0][0].startswith("supply charge") and rows[0][3] is met
+def test_only_the_current_row_does_not_end_the_command():
+    thirsty = corner("ss_hot", charge=161e-15)
+    rows = logic.limits([corner(), thirsty])
+    assert [row[0] for row in rows if not row[3]] == ["current at 5 MHz, A"]
+    assert logic.binding(rows) == []
+    short = corner("ss_hot", charge=161e-15, length=44.999e-9)
+    assert [row[0] for row in logic.binding(logic.limits([corner(), short]))] == [
+        "length transfer, s", "length reference_transfer, s"]
+
+
+@pytest.mark.parametrize("loads, met", [(95.01e-15, True), (94.99e-15, False), (174.99e-15, True), (175.01e-15, False)])
+def test_the_load_charge_against_its_gate_charge_just_inside_and_past(loads, met):
+    rows = logic.agreement(corner(loads=loads, charge=300e-15), HAND)
+    assert rows[0][0].startswith("load charge") and rows[0][3] is met
+
+
+@pytest.mark.parametrize("raw, met", [(4.001e-15, True), (3.999e-15, False), (7.199e-15, True), (7.201e-15, False)])
+def test_the_raw_capacitance_against_its_gate_charge_just_inside_and_past(raw, met):
+    rows = logic.agreement(corner(raw=raw), HAND)
+    assert [row[3] for row in rows if row[0].startswith("raw input")] == [met]
+
+
+def test_a_supply_charge_below_the_loads_misses():
+    rows = logic.agreement(corner(charge=99.9e-15), HAND)
+    assert [row[3] for row in rows if row[0].startswith("supply charge")] == [False]
 
 
 @pytest.mark.parametrize("ratio, met", [(1.0, True), (1.49, True), (1.51, False), (0.76, True), (0.74, False)])
 def test_a_gap_against_the_chain_just_inside_and_past(ratio, met):
     # index 10 is the short PHI3 of cycle 2: the chain's 2.5 ns plus the 0.3 ns gap of the phases
-    rows = logic.agreement(corner(gap=2.8e-9 * ratio))
+    rows = logic.agreement(corner(gap=2.8e-9 * ratio), HAND)
     assert [row[3] for row in rows if row[0].startswith("gap precharge/transfer")] == [met]
 
 
 def test_a_sense_swapped_onto_the_shorter_edge_misses_the_chain():
-    rows = logic.agreement(corner(gap=1.5e-9 + 0.3e-9))
+    rows = logic.agreement(corner(gap=1.5e-9 + 0.3e-9), HAND)
     assert [row[3] for row in rows if row[0].startswith("gap precharge/transfer")] == [False]
 
 
@@ -494,9 +671,9 @@ def test_the_worst_corner_is_the_least_margin_in_either_order(order):
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_the_best_candidate_draws_least_in_either_order(order):
-    frugal = (logic.Sizes(), [corner("tt", charge=2.3e-12), corner("ss_hot", length=45.6e-9)])
-    thirsty = (replace(logic.Sizes(), phase_stages=4), [corner("tt", charge=2.5e-12), corner("ff_cold")])
-    tight = (replace(logic.Sizes(), exchange_stages=4), [corner("tt", charge=2.2e-12), corner("ff_cold", gap=1.4e-9)])
+    frugal = (logic.Sizes(), [corner("tt", charge=130e-15), corner("ss_hot", length=45.6e-9)])
+    thirsty = (replace(logic.Sizes(), phase_stages=4), [corner("tt", charge=150e-15), corner("ff_cold")])
+    tight = (replace(logic.Sizes(), exchange_stages=4), [corner("tt", charge=120e-15), corner("ff_cold", gap=1.4e-9)])
     candidates = [(frugal, thirsty, tight)[index] for index in order]
     assert logic.best(candidates) is frugal
 
@@ -519,9 +696,16 @@ def test_a_wrong_kit_is_refused(tmp_path):
 # ---------------------------------------------------------------- ngspice
 
 
-def test_one_cycle_at_tt_holds_its_values_and_hands_over_apart(kit, tmp_path):
-    cycles = (Cycle(1, 0, 1, 1, reset=1, running=False), Cycle(1, 0, 1, 1, skew="overlap", edge=0.5e-9))
-    log = spice.run(logic.deck(kit, "tt", 27.0, cycles=cycles, counted=(1, 2)), tmp_path, "logic_short",
+# three cycles that raise every output once: slt rises in reset, then decision 0 with a firing,
+# then slt falls with decision 1 and a firing
+SHORT = (Cycle(0, 0, 0, 0, reset=1, running=False), Cycle(1, 0, 1, 1, reset=1, skew="overlap", edge=0.5e-9),
+         Cycle(1, 0, 0, 1, skew="short3", edge=0.1e-9), Cycle(0, 0, 0, 1, skew="overlap", edge=0.5e-9))
+
+
+def test_three_cycles_at_tt_hold_their_values_and_hand_over_apart(kit, tmp_path):
+    cycles = SHORT
+    loads = column_loads()
+    log = spice.run(logic.deck(kit, "tt", 27.0, loads, cycles=cycles, counted=(1, 4)), tmp_path, "logic_short",
                     files={".spiceinit": SPICEINIT, "logic.spice": logic.netlist()})
     edges, steadies = logic.plan(cycles)
     found = logic.crossings(log, edges)
@@ -536,12 +720,24 @@ def test_one_cycle_at_tt_holds_its_values_and_hands_over_apart(kit, tmp_path):
 
     # hand: PHI3 waits for the chain after odd rises, less the 0.3 ns the phases overlap
     chains = logic.replicas(log)
-    gap, index = logic.least(logic.pair_gaps(found, values, ("precharge", "transfer"), logic.GAUGE))
-    assert index == 6
+    gaps = dict((index, gap) for gap, index in logic.pair_gaps(found, values, ("precharge", "transfer"), logic.GAUGE))
     low, high = logic.DELAY_AGREEMENT
-    assert low <= gap / (chains["phase"][1] - 0.3e-9) <= high
+    assert low <= gaps[6] / (chains["phase"][1] - 0.3e-9) <= high
 
-    # the 22 rises of a cycle less first and second_b, unknown before it, and
-    # reference_transfer_b, high through the held cycle; the cells add to their C V
-    assert logic.load_rises(cycles, (1, 2)) == 19
-    assert 1.0 < logic.supply(log) / (19 * 50e-15 * 1.8) < 1.5
+    # the loads of straight, two nfets of 2/0.15 um, against the gate charge of the tables
+    tables = logic.load_tables(LUT, kit, loads["straight"] + loads["fire"] + logic.input_gates())
+    charges = logic.load_charges(log)
+    hand = sum(logic.gate_charge(tables, load) for load in loads["straight"])
+    low, high = logic.LOAD_AGREEMENT
+    assert low <= charges["straight"] / hand <= high
+    assert 0.7 < charges["straight"] / hand < 2.0
+
+    # the two kick MiMs on fire agree exactly
+    assert charges["fire"] == pytest.approx(sum(logic.gate_charge(tables, load) for load in loads["fire"]), rel=0.01)
+
+    # raw rises 10 ns into PHI1 of the running cycle
+    low, high = logic.RAW_AGREEMENT
+    assert low <= logic.raw_capacitance(log) / logic.hand_raw(tables) <= high
+    assert 0.7 < logic.raw_capacitance(log) / logic.hand_raw(tables) < 2.0
+    assert all(logic.rises(cycles, (1, 4))[line] for line in logic.OUTPUTS if line != "straight")
+    assert logic.supply(log) > sum(charges[line] * count for line, count in logic.rises(cycles, (1, 4)).items())

@@ -4,16 +4,20 @@
 
 import json
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field, replace
 from importlib import resources
 from pathlib import Path
 
 import jinja2
+import numpy as np
 
 from .. import kit as kits
 from .. import spice
 from ..errors import KakapoError
+from ..lut.table import Table
+from . import design, packets
 from .packets import SPICEINIT, indexed
 from .sinks import Fet
 
@@ -25,7 +29,6 @@ PERIOD       = 4 * MASTER           # s, one cycle
 VDD          = 1.8                  # V
 SKEW         = 0.3e-9               # s, between the coinciding edges of two phases
 DECIDED      = 10e-9                # s, raw and cm_raw change after phi1 rises
-LOAD         = 50e-15               # F, bench capacitor on every output
 STEP         = 0.5e-9               # s, largest time step
 TRTOL        = 1                    # of the time step control, 7 by default
 TAIL         = 25e-9                # s, run into PHI1 after the last cycle
@@ -42,14 +45,21 @@ BEFORE       = 2e-9                 # s, steady until
 AFTER        = 20e-9                # s, steady again from
 SETTLE       = {"decision": 1e-9}   # s, after PHI1, where the counter does not look
 
-# limits of the brief and architecture section 3.2
+# limits of the brief and architecture sections 3.2 and 4.4
 GAP_LIMIT    = 1e-9                 # s, between switches that must not meet
 LENGTH_LIMIT = 45e-9                # s, of every transfer phase
+BUDGET       = 0.8e-6               # A at 5 MHz, the logic and the charge of its loads
 
 # agreement of the run with its hand figures, at tt
 # A make passes up to four gates more than its break, about 0.5 ns at tt,
 # which the chain alone leaves out, so a gap may exceed it by half.
-CHARGE_AGREEMENT = (1.0, 1.5)       # measured supply charge over the loads' C V
+# The tables' cgg leaves out the overlap of gate on source and drain, which
+# at L 0.15 adds about two thirds to an nfet's table figure and a sixth to a
+# pfet's in the run of tests/cases/logic_column.spice at tt, so the run lies
+# above the tables. A MiM load agrees exactly. The drains of raw's gates swing
+# against it, which adds their overlap once more.
+LOAD_AGREEMENT   = (0.95, 1.75)     # measured load charge over the gate charge of the device list
+RAW_AGREEMENT    = (1.0, 1.8)       # measured raw capacitance over the gate charge of its devices, over VDD
 DELAY_AGREEMENT  = (0.75, 1.5)      # each gap over the replica chain's delay
 LENGTH_AGREEMENT = 1e-9             # s, each length against the phase less that delay
 
@@ -150,6 +160,211 @@ def netlist(sizes=Sizes(), template=None):
         raise KakapoError(f"the logic template failed: {error}") from None
 
 
+# ---------------------------------------------------------------- loads
+# the switch gates that each output drives in the column netlist
+
+COLUMN   = "build/column/column.spice"
+KIT      = "sky130_fd_pr__"
+MOS      = re.compile(r"^(?:special_)?[np]fet_\w+$")
+MIM      = re.compile(r"^cap_mim_m\d_\d$")
+
+# the decision leaves the column for the counter, whose input is not drawn
+# Take it as one inverter of the logic's own devices.
+OUTSIDE  = {"decision": (("nfet_01v8", 0.42, 0.15), ("pfet_01v8", 0.42, 0.15))}
+
+
+@dataclass(frozen=True)
+class Load:
+    model: str                      # kit device without its prefix
+    w: float                        # um
+    l: float                        # um
+    where: str                      # instance path in the netlist
+
+    @property
+    def pfet(self):
+        return "pfet" in self.model
+
+    @property
+    def mim(self):
+        return bool(MIM.match(self.model))
+
+
+def cells(text, source):
+    """{name: (ports, [(instance, nets, model, parameters)])} of every subcircuit in a SPICE text."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise KakapoError(f"{source} opens with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise KakapoError(f"{source} opens .subckt {words[1] if len(words) > 1 else ''} inside {current}")
+            if len(words) < 2 or words[1] in found:
+                raise KakapoError(f"{source} holds a .subckt without a name or twice: {line.strip()!r}")
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise KakapoError(f"{source} closes a subcircuit it never opened")
+            current = None
+        elif keyword[0] == "x" and current is not None:
+            plain = [word for word in words[1:] if "=" not in word]
+            parameters = {}
+            for word in words[1:]:
+                if "=" in word:
+                    name, _, value = word.partition("=")
+                    parameters[name.lower()] = value
+            if len(plain) < 2 or "=" in "".join(plain[:-1]) or words.index(plain[-1]) != len(plain):
+                raise KakapoError(f"{source} holds a garbled instance: {line.strip()!r}")
+            found[current][1].append((words[0], plain[:-1], plain[-1], parameters))
+    if current is not None:
+        raise KakapoError(f"{source} never closes .subckt {current}")
+    return found
+
+
+def size(parameters, word, line, source):
+    try:
+        value = float(parameters[word])
+    except KeyError:
+        raise KakapoError(f"{source} gives no {word}= to {line}") from None
+    except ValueError:
+        raise KakapoError(f"{source} gives {word}={parameters[word]} to {line}, not a number in um") from None
+    if not (math.isfinite(value) and value > 0):
+        raise KakapoError(f"{source} gives {word}={parameters[word]} to {line}, not a size")
+    return value
+
+
+def gates(found, top, nets, source, skip=()):
+    """{net: [Load]} of every kit MOS gate and MiM plate on each net of top, through its subcircuits."""
+    result = {net: [] for net in nets}
+
+    def walk(cell, wires, path, depth):
+        if depth > 20:
+            raise KakapoError(f"{source} nests its subcircuits more than 20 deep under {top}")
+        for instance, connected, model, parameters in found[cell][1]:
+            where = f"{path}.{instance}" if path else instance
+            if model in skip or not set(connected) & set(wires):
+                continue
+            if model.startswith(KIT):
+                kind = model[len(KIT):]
+                if "m" in parameters or "mult" in parameters:
+                    raise KakapoError(f"{source} gives a multiplier to {where}; every finger is its own instance")
+                if MOS.match(kind):
+                    if len(connected) != 4:
+                        raise KakapoError(f"{source} gives {where} {len(connected)} nets, not drain, gate, source, body")
+                    for position, net in enumerate(connected):
+                        if net in wires and position != 1:
+                            raise KakapoError(f"the output {wires[net]} reaches the drain, source or body of "
+                                              f"{where} in {source}; the bench loads gates only")
+                    if connected[1] in wires:
+                        result[wires[connected[1]]].append(
+                            Load(kind, size(parameters, "w", where, source), size(parameters, "l", where, source), where))
+                elif MIM.match(kind):
+                    for net in connected[:2]:
+                        if net in wires:
+                            result[wires[net]].append(Load(kind, size(parameters, "w", where, source),
+                                                           size(parameters, "l", where, source), where))
+                else:
+                    names = sorted({wires[net] for net in connected if net in wires})
+                    raise KakapoError(f"the output {', '.join(names)} reaches {model} at {where} in {source}, "
+                                      f"which is neither a MOS gate nor a MiM plate")
+                continue
+            if model not in found:
+                raise KakapoError(f"{source} uses the subcircuit {model!r} at {where} and does not define it")
+            ports = found[model][0]
+            if len(ports) != len(connected):
+                raise KakapoError(f"{source} gives {where} {len(connected)} nets for the {len(ports)} ports of {model}")
+            inner = {port: wires[net] for port, net in zip(ports, connected) if net in wires}
+            walk(model, inner, where, depth + 1)
+
+    if top not in found:
+        raise KakapoError(f"{source} holds no subcircuit {top}")
+    walk(top, {net: net for net in nets}, "", 0)
+    return result
+
+
+def column_loads(text, source="the column netlist"):
+    """{output: [Load]} on each output of column_logic in the whole column netlist."""
+    found = cells(text, source)
+    if "column" not in found:
+        raise KakapoError(f"{source} holds no subcircuit column")
+    logic_instances = [row for row in found["column"][1] if row[2] == "column_logic"]
+    if len(logic_instances) != 1:
+        raise KakapoError(f"{source} holds {len(logic_instances)} instances of column_logic in column, not one")
+    instance, connected, _, _ = logic_instances[0]
+    if len(connected) != len(PORTS):
+        raise KakapoError(f"{source} gives {instance} {len(connected)} nets for the {len(PORTS)} ports of column_logic")
+    wires = dict(zip(PORTS, connected))
+    nets = {wires[line]: line for line in OUTPUTS}
+    if len(nets) != len(OUTPUTS):
+        raise KakapoError(f"{source} joins two outputs of column_logic on one net")
+    on_nets = gates(found, "column", list(nets), source, skip=("column_logic",))
+    loads = {nets[net]: found_loads for net, found_loads in on_nets.items()}
+
+    # the decision leaves the column
+    ports = found["column"][0]
+    for line, devices in OUTSIDE.items():
+        if wires[line] in ports:
+            loads[line] += [Load(model, w, l, f"outside {wires[line]}") for model, w, l in devices]
+    empty = [line for line in OUTPUTS if not loads[line]]
+    if empty:
+        raise KakapoError(f"no load found in {source} on the output {', '.join(empty)} of column_logic")
+    return loads
+
+
+def read_loads(path=COLUMN):
+    """The loads of every output from a column netlist file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise KakapoError(f"no column netlist {path}: build it with kakapo-sizer column") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise KakapoError(f"cannot read the column netlist {path}: {error}") from None
+    return column_loads(text, str(path))
+
+
+def input_gates(sizes=Sizes(), line="raw"):
+    """[Load] on one input of column_logic, through its cells."""
+    text = netlist(sizes)
+    return gates(cells(text, "the logic netlist"), "column_logic", [line], "the logic netlist")[line]
+
+
+# ---------------------------------------------------------------- gate charge
+# hand figures from the lut's tables
+
+def gate_charge(tables, load):
+    """C from vss to VDD on the gate of one load, its channel and body on the rail it turns off to."""
+    if load.mim:
+        density, edge = tables["mim"]
+        return density * (load.w + edge) * (load.l + edge) * VDD
+    if load.model not in tables:
+        raise KakapoError(f"no table of {load.model} for the gate charge of {load.where}")
+    table = tables[load.model]
+    curve = table.curve("cgg_w", load.l, table.vds[0], 0.0)
+    inside = table.vgs <= VDD + 1e-9
+    return float(np.trapezoid(curve[inside], table.vgs[inside])) * load.w
+
+
+def load_tables(lut, kit, loads, process="tt", temperature=27.0):
+    """Tables of every MOS kind in loads, and the MiM density and edge."""
+    tables = {"mim": design.mim_parameters(kit)}
+    for kind in sorted({load.model for load in loads if not load.mim}):
+        tables[kind] = Table.load(Path(lut) / f"{kind}_{process}.npz", kit.name, kind, process, temperature)
+    return tables
+
+
 # ---------------------------------------------------------------- stimulus
 
 
@@ -165,7 +380,8 @@ class Cycle:
     edge: float = 0.5e-9            # s, of every input edge in the cycle
 
 
-# each slt, decision and pedestal once after the reset, five firings
+# each slt, decision and pedestal once after the reset, five firings, and a
+# reset that forces select high right after the firing that set it low
 STIMULUS = (
     Cycle(0, 0, 0, 1, reset=1, running=False),                      # end of a conversion, phases low
     Cycle(1, 0, 1, 1, reset=1, skew="overlap", edge=0.5e-9),        # slt rises, no firing in reset
@@ -175,8 +391,9 @@ STIMULUS = (
     Cycle(1, 1, 1, 1, skew="short4", edge=0.5e-9),                  # pedestal with 1
     Cycle(0, 0, 0, 0, skew="overlap", edge=0.5e-9),                 # half switch, decision 1
     Cycle(0, 1, 1, 1, skew="short3", edge=0.1e-9),                  # pedestal with 0
-    Cycle(0, 0, 1, 1, skew="overlap", edge=0.1e-9),                 # decision 0
-    Cycle(0, 1, 0, 0, skew="short2", edge=0.5e-9),                  # pedestal with 1
+    Cycle(0, 0, 1, 0, skew="overlap", edge=0.1e-9),                 # decision 0
+    Cycle(0, 1, 0, 1, skew="short2", edge=0.5e-9),                  # pedestal with 1, select falls
+    Cycle(0, 0, 0, 1, reset=1, skew="overlap", edge=0.5e-9),        # reset forces select high
 )
 
 # cycles of the supply figure, after the reset
@@ -341,11 +558,6 @@ class Edge:
     def turns_on(self):
         return self.rising != (self.line in PFET_GATES)
 
-    @property
-    def which(self):
-        """The first crossing where a line turns on or changes, the last where it turns off."""
-        return "1" if self.line in EVENTS or self.turns_on else "last"
-
 
 @dataclass(frozen=True)
 class Steady:
@@ -388,6 +600,7 @@ def plan(cycles):
 # ---------------------------------------------------------------- replica chains
 # the chains again, alone and stepped, for the hand figures
 
+RAW_WINDOW   = (1e-9, 8e-9)         # s, before and after the raw edge of the input charge
 REPLICA_STEP = (20e-9, 70e-9)       # s, rise and fall of the replica input
 REPLICAS = ("phase", "exchange", "strobe")
 
@@ -410,31 +623,82 @@ def replica_lines(sizes):
 # ---------------------------------------------------------------- deck
 
 
-def deck(kit, corner, temperature, sizes=Sizes(), cycles=STIMULUS, counted=COUNTED):
+def load_lines(loads):
+    """The kit devices of each output's loads, on their own return rails."""
+    lines = []
+    for number, line in enumerate(OUTPUTS):
+        if not loads.get(line):
+            raise KakapoError(f"the bench has no load for the output {line}")
+
+        # Hold the channel of an nfet load at vss and of a pfet load at vdd,
+        # where each gate swings the most. Each output returns through its own
+        # rails, so the bench counts the charge of its rising gates alone.
+        rails = {"n": f"return_n{number}", "p": f"return_p{number}"}
+        used = sorted({"p" if load.pfet else "n" for load in loads[line]})
+        lines += [f"Vreturn_n{number} {rails['n']} 0 0" if rail == "n" else f"Vreturn_p{number} {rails['p']} 0 {VDD:g}"
+                  for rail in used]
+        for index, load in enumerate(loads[line]):
+            rail = rails["p" if load.pfet else "n"]
+            nets = f"{line} {rail}" if load.mim else f"{rail} {line} {rail} {rail}"
+            lines.append(f"Xload{number}_{index + 1} {nets} {KIT}{load.model} w={load.w:g} l={load.l:g}")
+    return lines
+
+
+def load_window(cycles, line):
+    """(begin, end) around the first rise of an output, steady low before and steady high after, s.
+
+    The decision is not judged in PHI1, so its window spans the whole PHI1
+    of its first rise from PHI4 to PHI2.
+    """
+    track = expected(cycles)[line]
+    stop = stop_time(cycles)
+    for index in range(1, len(track)):
+        if start(index) + AFTER > stop:
+            break
+        if line in SETTLE and index % 4 == 0 and index + 1 < len(track):
+            if track[index - 1] == 0 and track[index + 1] == 1:
+                return start(index) - BEFORE, start(index + 1)
+        elif track[index - 1] == 0 and track[index] == 1:
+            return start(index) - BEFORE, start(index) + AFTER
+    raise KakapoError(f"the stimulus never raises {line}, so the charge of its loads cannot be measured")
+
+
+def raw_rise(cycles, counted=COUNTED):
+    """Time of the first rise of raw inside the counted cycles, s."""
+    for when, value, edge in changes(cycles, "raw"):
+        if value and counted[0] * PERIOD <= when < counted[1] * PERIOD:
+            return when, edge
+    raise KakapoError("raw never rises inside the counted cycles, so its input capacitance cannot be measured")
+
+
+def deck(kit, corner, temperature, loads, sizes=Sizes(), cycles=STIMULUS, counted=COUNTED):
     edges, steadies = plan(cycles)
     stop = stop_time(cycles)
-    lines = [f"* column logic check at {corner}", f".lib {kit.models} {corner}", f".temp {temperature:g}",
+    lines = [f"* column logic check at {corner}", *packets.models(kit, corner, temperature),
              ".include logic.spice", "",
              f"Vdd vdd 0 {VDD:g}", "Vss vss 0 0"]
     lines += [phase_source(cycles, phase) for phase in (1, 2, 3, 4)]
     lines += [level_source(cycles, name) for name in ("slt", "reset", "pedestal", "raw", "cm_raw")]
     lines += ["Xlogic " + " ".join(PORTS) + " column_logic"]
-    lines += [f"Cload_{line} {line} 0 {LOAD * 1e15:g}f" for line in OUTPUTS]
+    lines += load_lines(loads)
     lines += replica_lines(sizes)
 
     # Hold trtol at 1, since the default step control moved output edges by up
     # to 0.5 ns against a run of 0.05 ns steps. At 1 they stay within 0.07 ns.
     lines += ["", f".options trtol={TRTOL:g}", ".control", f"tran {STEP * 1e9:g}n {stop * 1e9:.3f}n 0 {STEP * 1e9:g}n"]
 
-    # crossings at each level, in the window of each edge
+    # first and last crossing at each level, in the window of each edge
     for number, edge in enumerate(edges):
         begin, end = start(edge.index) - BEFORE, start(edge.index) + AFTER
         direction = "rise" if edge.rising else "fall"
-        for level_index, level in enumerate(LEVELS):
-            lines.append(f"meas tran t{number}x{level_index} when v({edge.line})={level:g} {direction}={edge.which} "
-                         f"from={begin * 1e9:.3f}n to={end * 1e9:.3f}n")
-        lines.append(f"echo edge {number} " + " ".join(f"$&t{number}x{level_index}"
-                                                    for level_index in range(len(LEVELS))))
+        names = []
+        for which in ("1", "last"):
+            for level_index, level in enumerate(LEVELS):
+                name = f"t{number}x{level_index}{'f' if which == '1' else 'l'}"
+                lines.append(f"meas tran {name} when v({edge.line})={level:g} {direction}={which} "
+                             f"from={begin * 1e9:.3f}n to={end * 1e9:.3f}n")
+                names.append(name)
+        lines.append(f"echo edge {number} " + " ".join(f"$&{name}" for name in names))
 
     # extremes of each steady window
     for number, steady in enumerate(steadies):
@@ -447,6 +711,26 @@ def deck(kit, corner, temperature, sizes=Sizes(), cycles=STIMULUS, counted=COUNT
               f"meas tran drawn0 find drawn at={counted[0] * PERIOD * 1e9:.3f}n",
               f"meas tran drawn1 find drawn at={counted[1] * PERIOD * 1e9:.3f}n",
               "echo supply 0 $&drawn0 $&drawn1"]
+
+    # charge into each output's loads over its first rise, steady to steady
+    # A rising gate pushes charge out of the load into its rail, and so
+    # through the rail's source from its plus node. Take the net charge of
+    # a whole edge, since the current alone rings with the trapezoidal steps.
+    for number, line in enumerate(OUTPUTS):
+        used = sorted({"p" if load.pfet else "n" for load in loads[line]})
+        current = " + ".join(f"i(vreturn_{rail}{number})" for rail in used)
+        begin, end = load_window(cycles, line)
+        lines += [f"let returned{number} = integ({current})",
+                  f"meas tran returned{number}a find returned{number} at={begin * 1e9:.3f}n",
+                  f"meas tran returned{number}b find returned{number} at={end * 1e9:.3f}n",
+                  f"echo load_charge {number} $&returned{number}a $&returned{number}b"]
+
+    # charge from the raw source over one of its rising edges
+    when, edge = raw_rise(cycles, counted)
+    lines += ["let taken = -integ(i(vraw))",
+              f"meas tran taken0 find taken at={(when - edge / 2 - RAW_WINDOW[0]) * 1e9:.3f}n",
+              f"meas tran taken1 find taken at={(when + edge / 2 + RAW_WINDOW[1]) * 1e9:.3f}n",
+              "echo raw_charge 0 $&taken0 $&taken1"]
 
     # replica delays, 50 % to 50 %
     # Each replica ends in one inverter, so it falls after its step rises.
@@ -464,9 +748,18 @@ def deck(kit, corner, temperature, sizes=Sizes(), cycles=STIMULUS, counted=COUNT
 
 
 def crossings(log, edges):
-    """{(line, index): (time at each level)} of every edge."""
-    rows = indexed(log, "edge", len(edges), len(LEVELS), "logic check")
-    return {(edge.line, edge.index): tuple(row[1:]) for edge, row in zip(edges, rows)}
+    """{(line, index): (first crossing at each level, then last crossing at each level)} of every edge."""
+    rows = indexed(log, "edge", len(edges), 2 * len(LEVELS), "logic check")
+    found = {(edge.line, edge.index): tuple(row[1:]) for edge, row in zip(edges, rows)}
+    for (line, index), times in found.items():
+        if any(last < first for first, last in zip(times[:len(LEVELS)], times[len(LEVELS):])):
+            raise KakapoError(f"the logic check printed a last crossing before the first on {line} at phase {index}")
+    return found
+
+
+def crossing(found, line, index, level, last=False):
+    """First or last crossing of one edge at one level, s."""
+    return found[(line, index)][level + (len(LEVELS) if last else 0)]
 
 
 def extremes(log, steadies):
@@ -477,6 +770,25 @@ def supply(log):
     """Supply charge of the counted cycles, C."""
     row = indexed(log, "supply", 1, 2, "logic check")[0]
     return row[2] - row[1]
+
+
+def load_charges(log):
+    """{output: charge into its loads over one rise}, C."""
+    rows = indexed(log, "load_charge", len(OUTPUTS), 2, "logic check")
+    found = {line: row[2] - row[1] for line, row in zip(OUTPUTS, rows)}
+    for line, charge in found.items():
+        if not charge > 0:
+            raise KakapoError(f"the logic check printed a load charge of {charge:.4g} C on {line}, not a positive charge")
+    return found
+
+
+def raw_capacitance(log):
+    """Charge from the raw source over its rising edge, over VDD, F."""
+    row = indexed(log, "raw_charge", 1, 2, "logic check")[0]
+    value = (row[2] - row[1]) / VDD
+    if not value > 0:
+        raise KakapoError(f"the logic check printed a raw input charge of {row[2] - row[1]:.4g} C, not a positive charge")
+    return value
 
 
 def replicas(log):
@@ -505,11 +817,13 @@ def switch_edges(values, switch, found):
 
 
 def moment(found, switch, index, level, on, every=False):
-    """When the switch turns on (its first line) or off (its last line) at the edge, s.
+    """When the switch turns on (its first line, first crossing) or off (its last line, last crossing), s.
 
-    With every, when all its lines are on, or the first of them is off.
+    With every, when all its lines are on for good (last crossing), or the
+    first of them starts to turn off (first crossing).
     """
-    times = [found[(line, index)][level] for line in SWITCHES[switch]]
+    last = on == every
+    times = [crossing(found, line, index, level, last) for line in SWITCHES[switch]]
     return max(times) if on == every else min(times)
 
 
@@ -532,15 +846,22 @@ def pair_gaps(found, values, pair, level):
 
 
 def select_gaps(found, values, level):
-    """[(gap, index)] from fire off to the first select line moving, and from the last to fire on."""
+    """[(gap, index)] from fire off to the first select line moving, and from the last to fire on.
+
+    A select change without a fire edge at its phase, as reset forces it,
+    counts from the fire edge before it and to the one after.
+    """
     fire = switch_edges(values, "fire", found)
     gaps = []
     for index in sorted(index for line, index in found if line == "select"):
-        times = [found[(line, index)][level] for line in ("select", "select_b")]
-        if fire.get(index) is False:
-            gaps.append((min(times) - moment(found, "fire", index, level, False), index))
-        elif fire.get(index) is True:
-            gaps.append((moment(found, "fire", index, level, True) - max(times), index))
+        first = min(crossing(found, line, index, level) for line in ("select", "select_b"))
+        last = max(crossing(found, line, index, level, last=True) for line in ("select", "select_b"))
+        before = [edge for edge, on in fire.items() if not on and edge <= index]
+        after = [edge for edge, on in fire.items() if on and edge >= index]
+        if before and (fire.get(index) is False or index not in fire):
+            gaps.append((first - moment(found, "fire", max(before), level, False), index))
+        if after and (fire.get(index) is True or index not in fire):
+            gaps.append((moment(found, "fire", min(after), level, True) - last, index))
     return gaps
 
 
@@ -552,8 +873,8 @@ def strobe_margins(found, values, level):
         made = switch_edges(values, make, found)
         for index in sorted(set(strobe) & set(made)):
             if strobe[index] and made[index]:
-                margins.append((moment(found, "strobe", index, level, True) - moment(found, make, index, level, True),
-                                index))
+                margins.append((moment(found, "strobe", index, level, True) -
+                                moment(found, make, index, level, True, every=True), index))
     return margins
 
 
@@ -594,33 +915,43 @@ def truth(cycles, steadies, found_extremes):
     return rows
 
 
-def load_rises(cycles, counted=COUNTED):
-    """Rising edges of the outputs in the counted cycles, the decision's PHI1 steps included."""
+def rises(cycles, counted=COUNTED):
+    """{output: rising edges in the counted cycles}, the decision's PHI1 steps included."""
     values = expected(cycles)
     first, last = 4 * counted[0], 4 * counted[1]
-    rises = 0
+    found = {}
     for line in OUTPUTS:
-        if line == "decision":
-            continue
         track = values[line]
-        rises += sum(1 for index in range(max(first, 1), last)
-                     if track[index - 1] == 0 and track[index] == 1)
+        found[line] = sum(1 for index in range(max(first, 1), last)
+                          if track[index - 1] == 0 and track[index] == 1)
 
     # slt changes first in PHI1, then raw
     previous = cycles[counted[0] - 1]
     level = previous.raw if previous.slt else 1 - previous.raw
+    found["decision"] = 0
     for cycle in cycles[counted[0]:counted[1]]:
         for raw in (previous.raw, cycle.raw):
             new = raw if cycle.slt else 1 - raw
-            rises += int(new > level)
+            found["decision"] += int(new > level)
             level = new
         previous = cycle
-    return rises
+    return found
 
 
-def load_charge(cycles, counted=COUNTED):
-    """C V of the bench loads a cycle, C."""
-    return load_rises(cycles, counted) * LOAD * VDD / (counted[1] - counted[0])
+def load_rises(cycles, counted=COUNTED):
+    """Rising edges of all outputs in the counted cycles."""
+    return sum(rises(cycles, counted).values())
+
+
+def hand_loads(tables, loads, cycles=STIMULUS, counted=COUNTED):
+    """Gate charge of each output's loads at each of its rises, a cycle, C."""
+    charges = {line: sum(gate_charge(tables, load) for load in loads[line]) for line in OUTPUTS}
+    return sum(count * charges[line] for line, count in rises(cycles, counted).items()) / (counted[1] - counted[0])
+
+
+def hand_raw(tables, sizes=Sizes()):
+    """Gate charge of the devices on raw over VDD, F."""
+    return sum(gate_charge(tables, load) for load in input_gates(sizes)) / VDD
 
 
 # ---------------------------------------------------------------- hand figures
@@ -673,12 +1004,24 @@ class Corner:
     wrong: list = field(default_factory=list)       # steady windows that did not hold
     truth: list = field(default_factory=list)
     charge: float = math.nan                        # C a cycle from the supply
-    loads: float = math.nan                         # C a cycle, C V of the bench loads
+    loads: float = math.nan                         # C a cycle, one rise of each load at each of its rises
+    outputs: dict = field(default_factory=dict)     # by output, C a cycle into its loads
+    raw: float = math.nan                           # F, input capacitance of raw
     replica: dict = field(default_factory=dict)     # by chain, delays after its input rises and falls, s
 
     @property
     def current(self):
         return self.charge / PERIOD
+
+    @property
+    def own(self):
+        return self.charge - self.loads
+
+
+@dataclass(frozen=True)
+class Hand:
+    loads: float                    # C a cycle, gate charge of the device lists at each rise
+    raw: float                      # F, gate charge of raw's devices over VDD
 
 
 def pair_name(pair):
@@ -701,8 +1044,12 @@ def corner_figures(name, temperature, cycles, log):
     result.wrong = [(steady.line, steady.first, steady.last, steady.value, extreme)
                     for steady, extreme in zip(steadies, found_extremes) if not held(steady, extreme)]
     result.truth = truth(cycles, steadies, found_extremes)
-    result.charge = supply(log) / (COUNTED[1] - COUNTED[0])
-    result.loads = load_charge(cycles)
+    count = COUNTED[1] - COUNTED[0]
+    result.charge = supply(log) / count
+    counts = rises(cycles)
+    result.outputs = {line: charge * counts[line] / count for line, charge in load_charges(log).items()}
+    result.loads = sum(result.outputs.values())
+    result.raw = raw_capacitance(log)
     result.replica = replicas(log)
     return result
 
@@ -711,6 +1058,9 @@ def corner_figures(name, temperature, cycles, log):
 
 
 GAUGE = LEVELS.index(GATE)
+
+# the current row is shown and recorded, and the column's current step reads it
+CURRENT = "current at 5 MHz, A"
 
 
 def limits(corners):
@@ -731,15 +1081,21 @@ def limits(corners):
     for switch in LENGTHS:
         judge(f"length {switch}, s", lambda corner: corner.lengths[switch][GAUGE][0], LENGTH_LIMIT)
     judge("steady windows off their value", lambda corner: len(corner.wrong), 0, "<=")
+    judge(CURRENT, lambda corner: corner.current, BUDGET, "<=")
     return checks
 
 
-def agreement(corner, cycles=STIMULUS):
+def agreement(corner, hand, cycles=STIMULUS):
     """(figure, measured, hand, met) of the run against its hand figures."""
     rows = []
-    low, high = CHARGE_AGREEMENT
-    rows.append(("supply charge a cycle against the loads' C V, C", corner.charge, corner.loads,
-                 low <= corner.charge / corner.loads <= high))
+    low, high = LOAD_AGREEMENT
+    rows.append(("load charge a cycle against the gate charge of the device lists, C", corner.loads, hand.loads,
+                 low <= corner.loads / hand.loads <= high))
+    rows.append(("supply charge a cycle above the load charge, C", corner.charge, corner.loads,
+                 corner.charge > corner.loads))
+    low, high = RAW_AGREEMENT
+    rows.append(("raw input capacitance against the gate charge of its devices, F", corner.raw, hand.raw,
+                 low <= corner.raw / hand.raw <= high))
     low, high = DELAY_AGREEMENT
     values = expected(cycles)
     for pair in PAIRS:
@@ -766,28 +1122,33 @@ def agreement(corner, cycles=STIMULUS):
 # ---------------------------------------------------------------- runs
 
 
-def measure(kit, name, corner, temperature, folder, sizes=Sizes(), cycles=STIMULUS):
+def measure(kit, name, corner, temperature, folder, loads, sizes=Sizes(), cycles=STIMULUS):
     """Figures of one corner from one ngspice run."""
-    log = spice.run(deck(kit, corner, temperature, sizes, cycles), folder, f"logic_{name}",
+    log = spice.run(deck(kit, corner, temperature, loads, sizes, cycles), folder, f"logic_{name}",
                     files={".spiceinit": SPICEINIT, "logic.spice": netlist(sizes)})
     return corner_figures(name, temperature, cycles, log)
 
 
-def characterise(kit, folder, sizes=Sizes(), corners=CORNERS, workers=2):
+def characterise(kit, folder, loads, sizes=Sizes(), corners=CORNERS, workers=3):
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(measure, kit, name, corner, temperature, Path(folder), sizes)
+        jobs = [pool.submit(measure, kit, name, corner, temperature, Path(folder), loads, sizes)
                 for name, corner, temperature in corners]
         return [job.result() for job in jobs]
 
 
-def check(kit, folder, corners=CORNERS, sizes=Sizes(), workers=2):
-    """Figures of every corner; a limit missed at any corner, or a hand figure missed at tt, raises."""
-    found = characterise(kit, folder, sizes, corners, workers)
-    missed = [f"{name} {value:.4g} against {limit:g}" for name, value, limit, met in limits(found) if not met]
+def binding(rows):
+    """The missed rows that end the command: every limit but the current."""
+    return [row for row in rows if not row[-1] and row[0] != CURRENT]
+
+
+def check(kit, folder, loads, hand, corners=CORNERS, sizes=Sizes(), workers=3):
+    """Figures of every corner; a gap, length or window missed at any corner, or a hand figure missed at tt, raises."""
+    found = characterise(kit, folder, loads, sizes, corners, workers)
+    missed = [f"{name} {value:.4g} against {limit:g}" for name, value, limit, met in binding(limits(found))]
     for corner in found:
         if corner.corner == "tt":
-            missed += [f"{name} {value:.4g} against hand {hand:.4g}"
-                       for name, value, hand, met in agreement(corner) if not met]
+            missed += [f"{name} {value:.4g} against hand {figure:.4g}"
+                       for name, value, figure, met in agreement(corner, hand) if not met]
     if missed:
         raise KakapoError("the column logic missed: " + "; ".join(missed))
     return found
@@ -823,12 +1184,12 @@ def best(candidates):
     return min(held, key=lambda candidate: typical(candidate[1]))
 
 
-def search(kit, folder, widths=DELAY_WIDTHS, corners=CORNERS, workers=2):
+def search(kit, folder, loads, widths=DELAY_WIDTHS, corners=CORNERS, workers=3):
     """Each pfet width of the slow stages at every corner; the best and every candidate."""
     candidates = [replace(Sizes(), delay_p=replace(Sizes().delay_p, w=width)) for width in widths]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [[pool.submit(measure, kit, name, corner, temperature,
-                             Path(folder) / f"delay_{sizes.delay_p.w:g}", sizes)
+                             Path(folder) / f"delay_{sizes.delay_p.w:g}", loads, sizes)
                  for name, corner, temperature in corners] for sizes in candidates]
         found = [(sizes, [job.result() for job in row]) for sizes, row in zip(candidates, jobs)]
     return best(found), found
@@ -841,8 +1202,9 @@ def nanoseconds(pairs):
     return [[round(value * 1e9, 3), index] for value, index in pairs]
 
 
-def record(sizes, corners, cycles=STIMULUS):
-    result = {"sizes": asdict(sizes), "devices": devices(netlist(sizes)), "load_ff": LOAD * 1e15,
+def record(sizes, corners, loads, hand, column=COLUMN, cycles=STIMULUS):
+    result = {"sizes": asdict(sizes), "devices": devices(netlist(sizes)), "column": str(column),
+              "loads": {line: [[load.model, load.w, load.l, load.where] for load in loads[line]] for line in OUTPUTS},
               "levels_v": list(LEVELS), "corners": {}, "limits": [], "agreement": []}
     for corner in corners:
         result["corners"][corner.corner] = {
@@ -855,18 +1217,24 @@ def record(sizes, corners, cycles=STIMULUS):
             "wrong":             [list(row) for row in corner.wrong],
             "charge_pc":         round(corner.charge * 1e12, 4),
             "load_charge_pc":    round(corner.loads * 1e12, 4),
-            "internal_pc":       round((corner.charge - corner.loads) * 1e12, 4),
+            "internal_pc":       round(corner.own * 1e12, 4),
             "current_ua":        round(corner.current * 1e6, 3),
+            "raw_ff":            round(corner.raw * 1e15, 3),
+            "output_charge_fc":  {line: round(charge * 1e15, 3) for line, charge in corner.outputs.items()},
             "chains_ns":         {name: [round(delay * 1e9, 3) for delay in delays]
                                   for name, delays in corner.replica.items()},
             "truth":             corner.truth}
     for name, value, limit, met in limits(corners):
-        result["limits"].append({"figure": name, "worst": float(f"{value:.4g}"), "limit": limit, "met": met})
+        row = {"figure": name, "worst": float(f"{value:.4g}"), "limit": limit, "met": met}
+        if name == CURRENT:
+            row["corners"] = {corner.corner: float(f"{corner.current:.4g}") for corner in corners}
+            row["binding"] = False
+        result["limits"].append(row)
     for corner in corners:
         if corner.corner == "tt":
-            for name, value, hand, met in agreement(corner, cycles):
+            for name, value, figure, met in agreement(corner, hand, cycles):
                 result["agreement"].append({"figure": name, "measured": float(f"{value:.4g}"),
-                                            "hand": float(f"{hand:.4g}"), "met": met})
+                                            "hand": float(f"{figure:.4g}"), "met": met})
     return result
 
 
@@ -910,7 +1278,7 @@ def table(result):
     for label, pick in rows:
         cells = ["/".join(f"{value:.2f}" for value, _ in pick(result["corners"][name])) for name in names]
         lines.append(f"{label:44s}" + "".join(f"{cell:>22s}" for cell in cells))
-    for key in ("margin_ns", "charge_pc", "load_charge_pc", "internal_pc", "current_ua"):
+    for key in ("margin_ns", "charge_pc", "load_charge_pc", "internal_pc", "current_ua", "raw_ff"):
         lines.append(f"{key:44s}" + "".join(f"{result['corners'][name][key]:>22g}" for name in names))
     lines.append(f"{'devices':44s}{result['devices']:>22d}")
 
@@ -929,24 +1297,29 @@ def table(result):
     return "\n".join(lines)
 
 
-def main(out="build/logic", kit_name="sky130A", choose=False):
+def main(out="build/logic", kit_name="sky130A", choose=False, column=COLUMN, lut="build/lut"):
     kit = kits.resolve(kit_name)
-    out = Path(out)
+    loads = read_loads(column)
     sizes = Sizes()
+    tables = load_tables(lut, kit, [load for line in OUTPUTS for load in loads[line]] + input_gates(sizes))
+    hand = Hand(hand_loads(tables, loads), hand_raw(tables, sizes))
+    out = Path(out)
     if choose:
-        (sizes, _), found = search(kit, out / "search")
+        (sizes, _), found = search(kit, out / "search", loads)
         for candidate, corners in found:
             print(f"delay pfet {candidate.delay_p.w:g} um: " + "  ".join(
                 f"{corner.corner} margin {margin(corner) * 1e9:5.2f} ns charge {corner.charge * 1e12:6.3f} pC"
                 for corner in corners))
         print(f"chosen delay pfet {sizes.delay_p.w:g} um")
-    corners = characterise(kit, out, sizes)
-    result = record(sizes, corners)
+        hand = Hand(hand.loads, hand_raw(tables, sizes))
+    corners = characterise(kit, out, loads, sizes)
+    result = record(sizes, corners, loads, hand, column)
     out.mkdir(parents=True, exist_ok=True)
     (out / "logic.spice").write_text(netlist(sizes))
     (out / "logic.json").write_text(json.dumps(result, indent=1) + "\n")
     print(table(result))
-    missed = [row["figure"] for row in result["limits"] + result["agreement"] if not row["met"]]
+    missed = [row["figure"] for row in result["limits"] if not row["met"] and row.get("binding", True)]
+    missed += [row["figure"] for row in result["agreement"] if not row["met"]]
     if missed:
         raise KakapoError("the column logic missed: " + "; ".join(missed))
     return result
