@@ -52,7 +52,7 @@ def test_the_ports_are_in_the_order_of_the_brief():
     assert list(logic.PORTS) == ports(logic.netlist())
 
 
-def test_the_netlist_holds_kit_fets_and_its_own_cells_only():
+def test_the_netlist_holds_kit_devices_and_its_own_cells_only():
     text = logic.netlist()
     assert " m=" not in text and " mult=" not in text
     assert set(re.findall(r"sky130_fd_pr__(\w+)", text)) == {"nfet_01v8", "pfet_01v8"}
@@ -65,21 +65,28 @@ def test_the_netlist_holds_kit_fets_and_its_own_cells_only():
 
 
 def test_the_device_count_is_the_hand_count():
-    # cells: inverter, driver, slow 2; nand2, nor2 4; nand3 6; aoi22 8; xor2, xnor2 12;
-    # steer 10; latch 8; latch with set 10
-    # phases 12 + 24, packet drivers 8, reference 24, gate of M14 48,
-    # exchange 34, strobe 18, decision and steering 66, sinks 14 + 24
-    assert logic.devices(logic.netlist()) == 272
+    # cells: inverter, driver, delay 2; nand2, nor2 4; nand3 6; aoi22 8; steer 10; latch 8;
+    # latch with set 10
+    # phases 4 + 4 + 4 + 16 + 8, reference 16, gate of M14 32, exchange 30 with 12 in its chains,
+    # strobe 12, decision and steering 54, sinks 10 + 20, so 105 nfets and 105 pfets
+    assert logic.devices(logic.netlist()) == 210
 
-    # a second pfet finger in each of the 23 drivers is a second instance
+    # a second finger of every driver pfet is a second instance: the inverters of PHI1, PHI3
+    # and the taps' complements 4, the nand2 of PHI2, PHI3 and the references 8, the nor2 of
+    # the references, taps, exchange, strobe and dump 16, the steering 10, the slave's nor2
+    # and inverter 3
     sizes = replace(logic.Sizes(), driver_p=logic.Fet("pfet_01v8", 0.42, 0.15, 2))
     text = logic.netlist(sizes)
-    assert logic.devices(text) == 272 + 23
+    assert logic.devices(text) == 210 + 41
     assert re.search(r"^XMP_2 +y +a +vdd +vdd +sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ", text, re.M)
+
+    # and of the fire pfets, the inverter and the nand3
+    sizes = replace(logic.Sizes(), fire_p=logic.Fet("pfet_01v8", 0.84, 0.15, 2))
+    assert logic.devices(logic.netlist(sizes)) == 210 + 4
 
 
 def test_a_cell_that_is_not_defined_is_refused():
-    text = logic.netlist().replace("vdd vss logic_steer\n", "vdd vss logic_nothing\n", 1)
+    text = logic.netlist().replace("vdd vss drive_steer\n", "vdd vss logic_nothing\n", 1)
     with pytest.raises(KakapoError, match="does not define"):
         logic.devices(text)
 
@@ -118,6 +125,23 @@ def test_the_loads_are_found_through_two_levels_of_subcircuits():
 
     # the logic's own devices are not loads
     assert not any("Xlogic" in load.where for line in loads.values() for load in line)
+
+
+def test_the_loads_of_the_built_column():
+    # the build/column/column.spice of the main worktree written at 12:46 on 2026-12-23, copied whole
+    loads = logic.read_loads(CASES / "logic_column_main.spice")
+    sizes = lambda line: sorted((load.model, load.w, load.l) for load in loads[line])
+    assert sizes("transfer") == [("nfet_01v8_lvt", 3.0, 0.15)] * 2
+    assert sizes("reference_precharge") == [("nfet_01v8", 4.0, 0.15)] * 2
+    assert sizes("strobe") == [("nfet_01v8", 1.0, 0.15)] * 2 + [("pfet_01v8", 1.0, 0.15)] * 2
+    assert sizes("fire") == [("cap_mim_m3_1", 1.75, 1.75)] * 2 + [("cap_mim_m3_1", 2.0, 2.0)] * 2
+    assert sorted(load.where for load in loads["strobe"])[0] == "Xcommon.XMCLKN"
+
+    # 2 on each path line, reference_precharge and each reference transfer line, 1 on
+    # reference_precharge_b, each tap line, drain_reset and each steering line, 4 on strobe,
+    # fire, select and select_b, 5 on fire_b, 2 on straight, cross and the decision:
+    # 12 + 9 + 4 * 4 + 5 + 6
+    assert sum(len(found) for found in loads.values()) == 48
 
 
 def test_an_output_without_a_load_is_refused():

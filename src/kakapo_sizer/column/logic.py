@@ -116,19 +116,21 @@ class Sizes:
     logic_n:         Fet = Fet("nfet_01v8", 0.42, 0.15)
     logic_p:         Fet = Fet("pfet_01v8", 0.42, 0.15)
     driver_n:        Fet = Fet("nfet_01v8", 0.42, 0.15)
-    driver_p:        Fet = Fet("pfet_01v8", 0.84, 0.15)
+    driver_p:        Fet = Fet("pfet_01v8", 0.42, 0.15)
+    fire_n:          Fet = Fet("nfet_01v8", 0.84, 0.15)
+    fire_p:          Fet = Fet("pfet_01v8", 0.84, 0.15)
     delay_n:         Fet = Fet("nfet_01v8", 0.42, 2.0)
-    delay_p:         Fet = Fet("pfet_01v8", 0.64, 2.0)
-    phase_stages:    int = 2        # slow stages of the phase chain
-    exchange_stages: int = 2        # before straight and cross make
-    strobe_stages:   int = 4        # further, before the strobe
+    delay_p:         Fet = Fet("pfet_01v8", 0.84, 2.0)
+    phase_stages:    int = 2        # delay stages of the phase chain
+    exchange_stages: int = 4        # before straight and cross make
+    strobe_stages:   int = 2        # further, before the strobe
 
 
-# pfet widths of the slow stages for the search, um
+# pfet widths of the delay stages for the search, um
 # A wider pfet shortens the delay after odd rises, which PHI1 and PHI3 wait
 # for and which also loses the 0.3 ns of input skew. It lengthens the delay
 # after odd falls a little, through the larger gate.
-DELAY_WIDTHS = (0.42, 0.55, 0.64, 0.84)
+DELAY_WIDTHS = (0.64, 0.84, 1.0)
 
 # least distance of a candidate's gaps and lengths from their limits
 # Keep it beyond the edge error of the step control, because the wiring
@@ -148,7 +150,8 @@ def netlist(sizes=Sizes(), template=None):
         count = getattr(sizes, name)
         if count < 2 or count % 2:
             raise KakapoError(f"{name} is {count}; a chain needs an even count of 2 or more to keep its sense")
-    kinds = {getattr(sizes, name).kind for name in ("logic_n", "logic_p", "driver_n", "driver_p", "delay_n", "delay_p")}
+    kinds = {getattr(sizes, name).kind for name in ("logic_n", "logic_p", "driver_n", "driver_p", "fire_n", "fire_p",
+                                                     "delay_n", "delay_p")}
     if not kinds <= DEVICES:
         raise KakapoError(f"the local logic is drawn from {sorted(DEVICES)} only, not {sorted(kinds - DEVICES)}")
     text = template if template is not None else \
@@ -612,7 +615,7 @@ def replica_lines(sizes):
         stages = getattr(sizes, f"{name}_stages")
         node = "step"
         for stage in range(stages):
-            lines.append(f"Xcopy_{name}_{stage + 1} {node} copy_{name}_{stage + 1} vdd vss logic_slow")
+            lines.append(f"Xcopy_{name}_{stage + 1} {node} copy_{name}_{stage + 1} vdd vss logic_delay")
             node = f"copy_{name}_{stage + 1}"
         lines += [f"Xcopy_{name}_late {node} copy_{name} vdd vss logic_inverter",
                   f"Xcopy_{name}_load1 copy_{name} vdd copy_{name}_n1 vdd vss logic_nand2",
@@ -1185,7 +1188,7 @@ def best(candidates):
 
 
 def search(kit, folder, loads, widths=DELAY_WIDTHS, corners=CORNERS, workers=3):
-    """Each pfet width of the slow stages at every corner; the best and every candidate."""
+    """Each pfet width of the delay stages at every corner; the best and every candidate."""
     candidates = [replace(Sizes(), delay_p=replace(Sizes().delay_p, w=width)) for width in widths]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [[pool.submit(measure, kit, name, corner, temperature,
@@ -1240,27 +1243,14 @@ def record(sizes, corners, loads, hand, column=COLUMN, cycles=STIMULUS):
 
 def devices(text):
     """Kit devices of one column_logic, counted through its cells."""
-    cells, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            current = words[1]
-            cells[current] = []
-        elif words[0] == ".ends":
-            current = None
-        elif current and words[0][0] in "Xx":
-            model = next(word for word in words[1:] if "=" not in word and word.startswith(("sky130_", "logic_"))) \
-                if any(word.startswith(("sky130_", "logic_")) for word in words[1:]) else None
-            if model is None:
-                raise KakapoError(f"the logic netlist holds an instance of no known cell: {line.strip()!r}")
-            cells[current].append(model)
+    found = cells(text, "the logic netlist")
 
-    def count(cell):
-        if cell not in cells:
+    def count(cell, depth=0):
+        if cell not in found:
             raise KakapoError(f"the logic netlist uses the cell {cell!r}, which it does not define")
-        return sum(1 if model.startswith("sky130_") else count(model) for model in cells[cell])
+        if depth > 20:
+            raise KakapoError("the logic netlist nests its cells more than 20 deep")
+        return sum(1 if model.startswith(KIT) else count(model, depth + 1) for _, _, model, _ in found[cell][1])
 
     return count("column_logic")
 
@@ -1308,7 +1298,7 @@ def main(out="build/logic", kit_name="sky130A", choose=False, column=COLUMN, lut
         (sizes, _), found = search(kit, out / "search", loads)
         for candidate, corners in found:
             print(f"delay pfet {candidate.delay_p.w:g} um: " + "  ".join(
-                f"{corner.corner} margin {margin(corner) * 1e9:5.2f} ns charge {corner.charge * 1e12:6.3f} pC"
+                f"{corner.corner} margin {margin(corner) * 1e9:5.2f} ns charge {corner.charge * 1e15:6.1f} fC"
                 for corner in corners))
         print(f"chosen delay pfet {sizes.delay_p.w:g} um")
         hand = Hand(hand.loads, hand_raw(tables, sizes))
