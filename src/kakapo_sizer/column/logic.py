@@ -228,7 +228,7 @@ def cells(text, source):
                 if "=" in word:
                     name, _, value = word.partition("=")
                     parameters[name.lower()] = value
-            if len(plain) < 2 or "=" in "".join(plain[:-1]) or words.index(plain[-1]) != len(plain):
+            if len(plain) < 2 or words.index(plain[-1]) != len(plain):
                 raise KakapoError(f"{source} holds a garbled instance: {line.strip()!r}")
             found[current][1].append((words[0], plain[:-1], plain[-1], parameters))
     if current is not None:
@@ -249,7 +249,11 @@ def size(parameters, word, line, source):
 
 
 def gates(found, top, nets, source, skip=()):
-    """{net: [Load]} of every kit MOS gate and MiM plate on each net of top, through its subcircuits."""
+    """{net: [Load]} of every kit MOS gate and MiM plate on each net of top, through its subcircuits.
+
+    MiM plates count as loads too, since the kicks of the sinks hang on
+    fire and fire_b and draw more than any switch gate.
+    """
     result = {net: [] for net in nets}
 
     def walk(cell, wires, path, depth):
@@ -348,7 +352,7 @@ def input_gates(sizes=Sizes(), line="raw"):
 # hand figures from the lut's tables
 
 def gate_charge(tables, load):
-    """C from vss to VDD on the gate of one load, its channel and body on the rail it turns off to."""
+    """C into the gate of one load over a whole swing, its channel and body held on a rail, C."""
     if load.mim:
         density, edge = tables["mim"]
         return density * (load.w + edge) * (load.l + edge) * VDD
