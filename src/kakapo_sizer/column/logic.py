@@ -352,7 +352,7 @@ def input_gates(sizes=Sizes(), line="raw"):
 # hand figures from the lut's tables
 
 def gate_charge(tables, load):
-    """C into the gate of one load over a whole swing, its channel and body held on a rail, C."""
+    """Charge into the gate of one load over a whole swing, its channel and body held on a rail, C."""
     if load.mim:
         density, edge = tables["mim"]
         return density * (load.w + edge) * (load.l + edge) * VDD
