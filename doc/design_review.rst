@@ -10,8 +10,8 @@ kakapo-sizer design review
 ========
 
 This document carries the findings R1 to R10 of the design review of the
-column plan, the cases S1 to S4 of the second review and the findings T1 to
-T5 of the third. Each row gives the failing case, its severity, the fix in
+column plan, the cases S1 to S4 of the second review, the findings T1 to
+T5 of the third and the findings U2 and U5 of the fourth. Each row gives the failing case, its severity, the fix in
 the plan and the test or run that covers it. This release builds the
 comparator and sizes the column's transfer paths, capacitors and ladder
 (doc/column.rst). A finding whose part is not built yet names its planned
@@ -320,3 +320,55 @@ section 6.
        bow of 1.50 to 2.24 LSB over 0.2 to 1.05 V, past the INL row at
        ff_cold (kakapo:miss:column_inl_prediction). The crossing is not run
        (kakapo:study:crossings).
+
+6. Findings of the fourth review
+================================
+
+The fourth review read the plan after it was revised from the sized
+column's figures, with the column's datasheet beside it. This release
+carries U2 and U5, in the following table. U1 and U4, the current budget
+and the shared reference cell, come with the reference cell. The review
+graded none of its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - U2
+     - A loop comparator under the old name is replaced by the signed-off
+       3 mV cell in every column bench. Under a new name the linearity
+       bench still takes its offset and noise from the 3 mV cell's benches.
+     - not graded
+     - The column's comparator has its own name, comparator_main, its own
+       sign-off subcell and benches, and the loop model takes its figures
+       from them.
+     - In part. ``make comparator_main`` sizes it with the comparator
+       command under its own name (doc/column.rst section 15.1). The column
+       netlist instantiates comparator_main, and the column command takes
+       its offset and its noise at each corner from
+       build/comparator_main. Tests in tests/test_column_sizer.py and
+       tests/test_column_cell.py find the cell in the netlist, and tests in
+       tests/test_column_predict.py refuse a comparator sized looser than
+       the column's 4 mV and 15 ns. Its layout, sign-off subcell and
+       benches are not built yet, since the column is not drawn.
+   * - U5
+     - In a cycle where slt changes the strobe rises up to 12.6 ns after
+       PHI1, and the decision must be latched by about 28 ns into it, so
+       about 15 ns remain, not 28.
+     - not graded
+     - The loop comparator is sized for 15 ns at ss_hot with the logic's
+       real input load.
+     - The comparator command sizes it for 15 ns at its slowest corner
+       with a 10 fF load. The column command refuses a comparator whose
+       predicted decision time passes 15 ns at any corner, and the current
+       step refuses one sized for less than the raw input capacitance that
+       the logic check measures (tests in tests/test_column_predict.py and
+       tests/test_column_current.py). The whole column transients at the
+       three corners cross the half switch, and every decision there agrees
+       with the loop model (doc/column.rst section 9).
+

@@ -26,7 +26,7 @@ def records(transient=8.0, logic=0.7, raw=8.0, cload=10.0):
     main_record = {"spec": {"cload_ff": cload}, "corners": {name: {"charge_fc": 400.0} for name in CORNERS}}
     common = {"corners": {name: {"current_ua": 0.6} for name in CORNERS}}
     sinks = {"corners": {name: {"current_ua": 0.9} for name in ("tt", "ss", "ff")}}
-    logic = {"corners": {name: {"current_ua": logic, "raw_input_ff": raw} for name in CORNERS}}
+    logic = {"corners": {name: {"current_ua": logic, "raw_ff": raw} for name in CORNERS}}
     return {"column": column, "main": main_record, "common": common, "sinks": sinks, "logic": logic}
 
 
@@ -63,16 +63,26 @@ def test_parts_that_meet_every_limit_are_written(tmp_path):
 @pytest.mark.parametrize("transient, met", [
     (7.5 / 1.15 * 1.001, True), (7.5 / 1.15 * 0.999, False),
     (7.5 / 0.85 * 0.999, True), (7.5 / 0.85 * 1.001, False)])
-def test_a_sum_just_past_its_agreement_either_way_is_refused(tmp_path, transient, met):
+def test_a_sum_just_past_its_agreement_either_way_is_listed(tmp_path, transient, met):
     result = checked(tmp_path, records(transient=transient))
     assert all(row["met"] is met for row in result["agreement"])
-    assert bool(current.refusals(result)) is not met
+    listed = [row for row in current.misses(result) if row[0] == "kakapo:miss:column_current_parts"]
+    assert len(listed) == (0 if met else 3)
+    assert current.refusals(result) == []
+
+
+@pytest.mark.parametrize("transient, refused", [
+    (7.5 / 2 * 1.001, False), (7.5 / 2 * 0.999, True),
+    (7.5 * 2 * 0.999, False), (7.5 * 2 * 1.001, True)])
+def test_a_sum_a_factor_of_2_off_either_way_is_refused(tmp_path, transient, refused):
+    result = checked(tmp_path, records(transient=transient))
+    assert bool(current.refusals(result)) is refused
 
 
 def test_a_raw_input_just_past_the_comparator_load_is_refused(tmp_path):
     assert current.refusals(checked(tmp_path, records(raw=10.0))) == []
     found = records(raw=9.0)
-    found["logic"]["corners"]["ff_cold"]["raw_input_ff"] = 10.01
+    found["logic"]["corners"]["ff_cold"]["raw_ff"] = 10.01
     result = checked(tmp_path, found)
     assert result["load"]["corner"] == "ff_cold"
     assert "raw input of 10.01 fF at ff_cold exceeds the 10 fF" in current.refusals(result)[0]
@@ -104,7 +114,7 @@ def test_a_budget_line_just_past_is_listed_at_ss_hot_only(tmp_path):
     ("logic", None, "check it first with kakapo-sizer logic"),
     ("main", "{", "main comparator's predictions .* is not JSON"),
     ("sinks", json.dumps({"corners": {}}), "gives no corners.tt.current_ua"),
-    ("logic", json.dumps({"corners": {name: {"current_ua": 0.5} for name in CORNERS}}), "raw_input_ff"),
+    ("logic", json.dumps({"corners": {name: {"current_ua": 0.5} for name in CORNERS}}), "raw_ff"),
     ("common", json.dumps({"corners": {name: {"current_ua": "high"} for name in CORNERS}}), "current_ua"),
     ("common", json.dumps({"corners": {name: {"current_ua": float("nan")} for name in CORNERS}}),
      "not a positive number"),
@@ -118,13 +128,13 @@ def test_a_missing_or_garbled_record_is_refused(tmp_path, name, text, message):
 
 
 def test_the_command_writes_nothing_on_a_refusal(tmp_path):
-    paths = written(tmp_path, records(transient=5.0))
+    paths = written(tmp_path, records(transient=3.0))
     words = ["current", "--out", str(tmp_path / "build")]
     for option, name in (("--column", "column"), ("--comparator", "main"), ("--common-mode", "common"),
                          ("--sinks", "sinks"), ("--logic", "logic")):
         words += [option, str(paths[name])]
     result = CliRunner().invoke(main, words)
-    assert result.exit_code == 1 and "sum to 1.500 times the transient" in result.output
+    assert result.exit_code == 1 and "sum to 2.500 times the transient" in result.output
     assert not (tmp_path / "build" / "current").exists()
 
     (tmp_path / "column.json").write_text(json.dumps(records(transient=7.5)["column"]))

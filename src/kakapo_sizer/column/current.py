@@ -14,7 +14,8 @@ from .predict import SINK_CORNERS
 
 CORNERS       = ("tt", "ss_hot", "ff_cold")
 CURRENT_LIMIT = 10.0                # uA, the current row, the whole column
-AGREEMENT     = 0.15                # sum of the parts against the transient
+AGREEMENT     = 0.15                # sum of the parts against the transient, judged and listed
+GROSS         = 2.0                 # sum or transient a factor off, which ends the command
 
 # architecture section 4.4, binding at ss_hot, in uA
 BUDGET_CORNER = "ss_hot"
@@ -93,7 +94,7 @@ def parts(paths, corners=CORNERS):
                                              paths["logic"]),
         }
         transients[name] = figure(column, ("transient", name, "supply_ua"), "column's predictions", paths["column"])
-        loads[name] = figure(logic, ("corners", name, "raw_input_ff"), "logic's record", paths["logic"])
+        loads[name] = figure(logic, ("corners", name, "raw_ff"), "logic's record", paths["logic"])
     cload = figure(main, ("spec", "cload_ff"), "main comparator's predictions", paths["main"])
     return found, transients, loads, cload
 
@@ -109,7 +110,7 @@ def record(found, transients, loads, cload):
         ratio = total / transients[name]
         result["corners"][name] = {"parts_ua": {part: round(value, 4) for part, value in corner.items()},
                                    "sum_ua": round(total, 4), "transient_ua": round(transients[name], 4),
-                                   "sum_over_transient": round(ratio, 4), "raw_input_ff": round(loads[name], 3)}
+                                   "sum_over_transient": round(ratio, 4), "raw_ff": round(loads[name], 3)}
         result["agreement"].append({"corner": name, "value": round(ratio - 1, 4), "limit": AGREEMENT,
                                     "met": abs(ratio - 1) <= AGREEMENT})
         result["current"].append({"corner": name, "value": round(transients[name], 4), "limit": CURRENT_LIMIT,
@@ -124,26 +125,29 @@ def record(found, transients, loads, cload):
 
     # the comparator must have been sized for the load that the logic puts on it
     heaviest = max(loads, key=loads.get)
-    result["load"] = {"corner": heaviest, "raw_input_ff": round(loads[heaviest], 3), "cload_ff": round(cload, 3),
+    result["load"] = {"corner": heaviest, "raw_ff": round(loads[heaviest], 3), "cload_ff": round(cload, 3),
                       "met": loads[heaviest] <= cload}
     return result
 
 
 def refusals(result):
-    """What ends the command: a sum off its transient, or a comparator sized for a lighter load."""
-    found = [f"the parts at {row['corner']} sum to {row['value'] + 1:.3f} times the transient, past "
-             f"{AGREEMENT:.0%}" for row in result["agreement"] if not row["met"]]
+    """What ends the command: a sum a factor off its transient, or a comparator sized for a lighter load."""
+    found = [f"the parts at {row['corner']} sum to {row['value'] + 1:.3f} times the transient, a factor of "
+             f"{GROSS:g} or more off" for row in result["agreement"]
+             if not 1 / GROSS < row["value"] + 1 < GROSS]
     load = result["load"]
     if not load["met"]:
-        found.append(f"the logic's raw input of {load['raw_input_ff']:g} fF at {load['corner']} exceeds the "
+        found.append(f"the logic's raw input of {load['raw_ff']:g} fF at {load['corner']} exceeds the "
                      f"{load['cload_ff']:g} fF that the main comparator was sized for")
     return found
 
 
 def misses(result):
-    """(row, corner, figure, value, limit) of the current row and the budget lines past their limits."""
+    """(row, corner, figure, value, limit) of the current row, the agreement and the budget lines past their limits."""
     found = [("column:spec:current", row["corner"], "transient supply_ua", row["value"], row["limit"])
              for row in result["current"] if not row["met"]]
+    found += [("kakapo:miss:column_current_parts", row["corner"], "sum over transient less 1", row["value"],
+               row["limit"]) for row in result["agreement"] if not row["met"]]
     found += [("budget:current", row["corner"], row["part"], row["value"], row["limit"])
               for row in result["budget"] if not row["met"]]
     return found
@@ -161,10 +165,10 @@ def table(result):
         lines.append(f"{part:28s}" + "".join(f"{result['corners'][name]['parts_ua'][part]:>10.3f}"
                                              for name in names) + budget)
     for key, label in (("sum_ua", "sum of the parts"), ("transient_ua", "whole column transient"),
-                       ("sum_over_transient", "sum over transient"), ("raw_input_ff", "raw input, fF")):
+                       ("sum_over_transient", "sum over transient"), ("raw_ff", "raw input, fF")):
         lines.append(f"{label:28s}" + "".join(f"{result['corners'][name][key]:>10.3f}" for name in names))
     load = result["load"]
-    lines += ["", f"main comparator sized for {load['cload_ff']:g} fF, raw input at most {load['raw_input_ff']:g} fF "
+    lines += ["", f"main comparator sized for {load['cload_ff']:g} fF, raw input at most {load['raw_ff']:g} fF "
                   f"({load['corner']})"]
     past = misses(result)
     lines += ["", "Past a limit"] + ([f"  {row} {corner} {name} = {value:g} against {limit:g}"

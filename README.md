@@ -30,11 +30,11 @@ figures through `kakapo-sizer predictions`:
 
     make comparator
 
-Size the column's common-mode comparator, characterise its matched sinks
-and check its local logic at tt, ss_hot and ff_cold, into
-build/comparator_cm, build/sinks and build/logic:
+Size the column's main comparator for the loop and its common-mode
+comparator, and characterise its matched sinks at tt, ss_hot and ff_cold,
+into build/comparator_main, build/comparator_cm and build/sinks:
 
-    make comparator_cm sinks logic
+    make comparator_main comparator_cm sinks
 
 Size the column from packet tables that ngspice measures at tt, ss_hot and
 ff_cold, write its whole netlist and run it against the loop model, into
@@ -44,6 +44,13 @@ chosen design. `make column-search` runs every candidate of the search:
 
     make column
     make column-search
+
+Check the column's local logic at the three corners, loaded by the switch
+gates of the whole column netlist, into build/logic. Then compare the
+column's current part by part with its whole-column transients, into
+build/current. Both need `make column`:
+
+    make logic current
 
 Run the tests:
 
