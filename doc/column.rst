@@ -65,7 +65,7 @@ signal_packet            column_paths.spice.j2     C_LEFT or C_RIGHT, precharge,
 reference_packet         column_paths.spice.j2     C_REF, precharge, transfer gate, M14, source tie,
                                                    M15, M16, drain steering and drain reset
 buckets                  column_buckets.spice.j2   C_BUCKL, C_BUCKR, exchange crossbar, reset
-comparator               comparator.spice.j2       the signed-off StrongARM and SR latch
+comparator_main          comparator.spice.j2       StrongARM and SR latch sized for the loop
 common_mode_comparator   comparator.spice.j2       the same with its input pair split
 sinks                    column_sinks.spice.j2     two gain-boosted sinks and their replica
 column_logic             column_logic.spice.j2     non-overlap, complements, steering, toggle
@@ -208,9 +208,11 @@ named in section 6, against 7.6 for the picks in the CI run that
 doc/ci_budget.rst names. CI gives the picks to
 keep a margin in its 60-minute bound (doc/ci_budget.rst).
 
-It reads the comparator's and the common-mode comparator's predictions and
-the sinks' record, from build/comparator, build/comparator_cm and
+It reads the main comparator's and the common-mode comparator's predictions
+and the sinks' record, from build/comparator_main, build/comparator_cm and
 build/sinks unless --comparator, --common-mode or --sinks names others. The
+main comparator must be sized for at most 4 mV and 15 ns and predict at
+most 15 ns at every corner (section 15.1). The
 common-mode comparator's check of section 15, common_mode.json beside its
 predictions, must stand with every limit met. The
 command writes sizes.toml, predictions.json, sizing.txt (the equations
@@ -257,8 +259,8 @@ The sizer works in the following steps.
 7. Reset. The reset of the chosen switch runs on the final buckets and the
    drawn ladder at each corner for its length.
 8. Loop and netlist. The loop model predicts the rows at each corner with
-   mismatch draws (section 8). The whole netlist is written and run at tt
-   against the loop model (section 9).
+   mismatch draws (section 8). The whole netlist is written and run at
+   tt, ss_hot and ff_cold against the loop model of each (section 9).
 
 Every ngspice run of the column loads the specification's corners from the
 kit's continuous models: tt with nominal passives, ss at 85 C with high
@@ -374,7 +376,11 @@ run of the command of section 4.1 on this machine on 2026-12-23 at commit
 f28dd90, with 6 ngspice runs at once. ``make column-search`` at commit
 1b08c7d on 2026-12-23, with 6 ngspice runs at once, gave the same figures
 in the tables of sections 6, 8, 9, 11 and 12. The reset rows of section 11
-come from a later run, named there. The predictions of the tables
+come from a later run, named there. Sections 8, 9, 13, 15.1 and 16 come
+from the runs of ``make column``, ``make logic`` and ``kakapo-sizer
+current`` on this machine on 2026-12-23 at commit da49f22, with the main
+comparator of section 15.1 and up to 8 ngspice runs at once. The corner
+table of that run equals the one below, figure for figure. The predictions of the tables
 at each corner are in the following table.
 
 =====================  ==========  ==========  ==========  ===================
@@ -560,8 +566,8 @@ The draws, from seed 11, are in the following table.
 mismatch                 sigma                   source
 =======================  ======================  ================================================
 M5 against M6            4.33 mV                 the lut's A_VT over 12 um2
-comparator offset        2.30 mV                 the comparator sizer's prediction
-comparator noise         105, 122 and 85 uV      the same, each decision, tt, ss_hot, ff_cold
+comparator offset        3.03 mV                 the main comparator's prediction
+comparator noise         143, 166 and 116 uV     the same, each decision, tt, ss_hot, ff_cold
 C_LEFT against C_RIGHT   0.091 %                 the kit's MiM coefficient
 K                        0.200 %                 C_REF and the ladder, section 6
 sinks, a firing          6.0, 5.5 and 7.5 fC     the sinks' record, tt, ss_hot, ff_cold
@@ -578,18 +584,50 @@ left in the fuller half at 0.8 V in the worst sample.
 figure                  tt          ss_hot      ff_cold     limit
 ======================  ==========  ==========  ==========  ===================
 gain error, nominal     -0.14 %     +0.01 %     -0.16 %     +/-3 %
-INL, nominal            1.85 LSB    1.12 LSB    2.39 LSB
-INL, worst sample       2.14 LSB    1.80 LSB    2.76 LSB    2 LSB
+INL, nominal            1.86 LSB    1.12 LSB    2.39 LSB
+INL, worst sample       2.03 LSB    1.90 LSB    2.78 LSB    2 LSB
 DNL, worst sample       -0.50 LSB   -0.38 LSB   -0.63 LSB   -0.9 LSB
 missing codes           0           0           0           0
 offset, nominal         +0.25 LSB   +0.25 LSB   +0.25 LSB
-offset, mean + 3 sigma  1.62 LSB    1.51 LSB    1.92 LSB    4 LSB
-gain spread, sigma      0.195 %     0.194 %     0.195 %     0.5 %
-spare decisions         18          17          18          at least 1
+offset, mean + 3 sigma  2.09 LSB    1.86 LSB    2.43 LSB    4 LSB, 3 LSB budget
+gain spread, sigma      0.194 %     0.195 %     0.195 %     0.5 %
+spare decisions         17          17          17          at least 1
 ======================  ==========  ==========  ==========  ===================
 
 The INL row is predicted to miss at tt and ff_cold, through the bow of
-section 7.1, and stands as kakapo:miss:column_inl_prediction. With the
+section 7.1, and stands as kakapo:miss:column_inl_prediction. The offset
+stays within the 3 LSB that the loop may take of the 4 LSB row, which
+leaves 1 LSB for layout. The column command lists a corner past 3 LSB as
+budget:loop_offset.
+
+The offset budget of the column part by part is in the following table.
+The loop model draws the same 30 columns from the same seed with one
+mismatch source at a time, over the first 25 mV of the sweep, and gives
+the mean plus three sigma of the offset in LSB. The row "none" holds the
+nominal column with the comparator noise alone, and "all" draws every
+source together. Over the shorter sweep the noise falls on other inputs,
+so "all" lies within 0.04 LSB of the table above.
+
+=======================  ==========  ==========  ==========
+source                   tt          ss_hot      ff_cold
+=======================  ==========  ==========  ==========
+none                     0.25        0.25        0.25
+M5 against M6            0.71        0.70        0.70
+comparator offset        2.02        1.78        2.24
+C_LEFT against C_RIGHT   0.32        0.32        0.32
+K                        0.25        0.25        0.25
+sinks                    0.39        0.41        0.83
+common-mode offset       0.25        0.25        0.25
+all                      2.09        1.82        2.39
+=======================  ==========  ==========  ==========
+
+The comparator offset is the only large part. It moves the code by
+v_os C_BUCK / K, 0.20 LSB a mV here, and the path switching does not
+cancel it. The M5 and M6 threshold and the capacitor ratio cancel across
+the half switch to a few tenths of an LSB. K moves the gain, not the
+offset. The sinks' part is largest at ff_cold, where the pair sigma of a
+firing is largest. A unit test compares the comparator's part with the
+drawn offsets times C_BUCK / K by hand. With the
 state carried across the half switch, the comparator offset does not
 cancel. The second half ends at the mirrored threshold, so the code moves
 by the offset times C_BUCK / K. A unit test checks this against a hand
@@ -603,33 +641,62 @@ slope as a leak.
 9. Whole column transient
 =========================
 
-The column command runs the whole netlist at tt with Verilog-like phases
-as PWL sources, coinciding edges, V_RESET = 1.0 V and an input of 0.5 V.
-The phases are held for 2 cycles of reset with the plates started near
-their preloads, then 6 cycles run in the first half, slt falls at PHI1
-and 6 cycles run in the second half. The pedestal input carries 2 steps in
-each half on the schedule of section 14. After each cycle the run reads
-the decision, the firing of the sinks and both plates. The loop model of
-tt runs the same 12 cycles from the plates and the common mode measured at
-the end of the reset. The check fails if the count of decisions of 1 or
-of firings differs by more than one, or the last state by more than
-0.3 K. Unit tests show that a feedback of swapped sense, a K twice as
-large and plates whose state changes sign at the half switch each fail it.
+The column command runs the whole netlist at tt, ss_hot and ff_cold with
+Verilog-like phases as PWL sources, coinciding edges, V_RESET = 1.0 V and
+an input of 0.5 V. The three corners run side by side, one ngspice run
+each. The phases are held for 2 cycles of reset with the plates started
+near their preloads, then 6 cycles run in the first half, slt falls at
+PHI1 and 6 cycles run in the second half. The pedestal input carries 2
+steps in each half on the schedule of section 14. After each cycle the run
+reads the decision, the firing of the sinks and both plates. The loop
+model of the same corner runs the same 12 cycles from the plates and the
+common mode measured at the end of the reset. The check fails if the count
+of decisions of 1 or of firings differs by more than one, or the last
+state by more than 0.3 K. Unit tests show that a feedback of swapped
+sense, a K twice as large and plates whose state changes sign at the half
+switch each fail it.
 
-The results of the run of section 6 are in the following table.
+The results of the run named in section 6 are in the following table.
 
-=========  =================================
-decisions  1 0 1 1 1 1 1 1 0 1 1 1
-model      1 0 1 1 1 1 1 1 0 1 1 1
-firings    1 0 0 1 0 1 0 1 1 1 0 1
-model      1 0 0 1 0 1 0 1 1 1 0 1
-=========  =================================
+=======  =========  =========================  ==========  ===========
+corner   line       cycles 1 to 12             last state  supply
+=======  =========  =========================  ==========  ===========
+tt       decisions  1 0 1 1 1 1 1 1 0 1 1 1    -0.027 K    11.09 uA
+         model      1 0 1 1 1 1 1 1 0 1 1 1
+         firings    1 0 0 0 1 1 0 1 0 1 1 0
+         model      1 0 0 1 0 1 0 1 1 1 0 1
+ss_hot   decisions  1 0 1 1 1 1 1 1 0 1 1 1    -0.234 K    11.53 uA
+         model      1 0 1 1 1 1 1 1 0 1 1 1
+         firings    0 1 1 0 1 1 0 1 1 1 1 1
+         model      1 0 1 0 1 1 0 1 1 1 1 1
+ff_cold  decisions  1 1 0 1 1 1 1 1 1 1 1 0    +0.212 K    11.08 uA
+         model      1 0 1 1 1 1 1 1 0 1 1 1
+         firings    0 1 0 1 0 1 0 0 1 0 0 1
+         model      1 0 0 0 1 0 1 0 0 1 0 1
+=======  =========  =========================  ==========  ===========
 
-Every decision and every firing agrees, and the last states differ by
-0.070 K. The first cycle after the reset lands 0.13 K above the
-model, because the reference path starts from the nodes that the held
-phases left. The run drew 12.26 uA from vdd over the 12 cycles
-(section 16).
+The counts of decisions agree at every corner, and the counts of firings
+agree at ss_hot and ff_cold and differ by one at tt. The last state is the
+difference of the plates less the model's, in K. At tt and ss_hot every
+decision agrees, including the cycles on either side of the half switch.
+At ff_cold the second and third decisions and the ninth and twelfth trade
+places with the model's, and the firings follow a different order from
+the first cycle. The common mode sits within a few mV of VCM, where the
+common-mode comparator's decision is marginal, so a small difference moves
+a firing by a cycle while the count holds. The supply
+is the mean current from vdd over the 12 cycles (section 16).
+
+The CPU of the transient analysis, as ngspice's rusage prints it, is in
+the following table. It excludes the loading of the models and covers the
+2 reset cycles and the 12 conversion cycles at a 0.2 ns largest step.
+
+=======  ===========  ============
+corner   transient    a cycle
+=======  ===========  ============
+tt       105.5 s      7.54 s
+ss_hot   95.3 s       6.81 s
+ff_cold  109.8 s      7.85 s
+=======  ===========  ============
 
 10. Matched sinks
 =================
@@ -798,22 +865,26 @@ resistance.
 ===============
 
 The template src/kakapo_sizer/templates/column_logic.spice.j2 holds the
-subcircuit column_logic and its cells, static CMOS of 136 nfet_01v8 and 136
+subcircuit column_logic and its cells, static CMOS of 105 nfet_01v8 and 105
 pfet_01v8 with every finger its own instance. It turns the four Verilog
 phases, whose edges coincide, into the column's switch controls with their
 non-overlap, and holds the complements, the decision gating, the pedestal
 steering, the XOR for the half and the sinks' toggle.
 
-One delay chain of two slow stages (nfet 0.42/2 um, pfet 0.64/2 um) delays
+One delay chain of two slow stages (nfet 0.42/2 um, pfet 0.84/2 um) delays
 the OR of PHI1 and PHI3, so PHI1 and PHI3 start after its rise and PHI2 and
-PHI4 after its fall, while every phase ends at once. VREF1 and VREF2 each
-have a latch, and each gates the other, so M15 and M16 are never on
-together, even at power-up. The exchange breaks on slt and makes after a
-second chain. The strobe of both comparators waits for slt through a third
-chain, so no comparator decides on a node that is being exchanged. The XOR
-of decision and pedestal is latched in PHI1 for the steering of PHI2 and
-PHI4. The sinks' select is a toggle of two latches whose slave copies in
-PHI4, after fire has fallen, and reset forces it high.
+PHI4 after its fall, while every phase ends at once. The gates that make
+each phase drive their switches themselves. One latch holds the tap of the
+gate of M14, set in PHI1 and cleared in PHI3, and each tap turns on only
+from that latch, so M15 and M16 are never on together, even at power-up.
+The exchange breaks on slt and makes after a chain of four stages. The
+strobe of both comparators waits for slt through two further stages, so no
+comparator decides on a node that is being exchanged. The XOR of decision
+and pedestal is latched in PHI1 for the steering of PHI2 and PHI4, and one
+complex gate steers each drain switch. The sinks' select is a toggle of two
+latches whose slave copies in PHI4, after fire has fallen, and reset forces
+it high. Every gate is of minimum size but the inverter and NAND of fire,
+0.84 um wide, whose MiM kick capacitors in the sinks are the heaviest load.
 
 The controls that the logic drives are in the following table.
 
@@ -836,42 +907,79 @@ decision                 the decision in the frame of the bucket capacitors
 =======================  =========================================================
 
 ``kakapo-sizer logic`` checks the logic by ngspice at the three corners
-into build/logic, with 50 fF on every output and Verilog-like phases over
-10 cycles. The stimulus covers a reset with the phases held and running,
-both halves, every combination of slt, decision and pedestal, five firings
-and one held off by reset, phase edges of 0.1 and 0.5 ns, phases that
+into build/logic, with Verilog-like phases over 11 cycles. Each output
+carries the loads that the whole column netlist hangs on it.
+``--column`` names that netlist, build/column/column.spice by default,
+and the command follows each output of column_logic down through the
+subcircuits to every MOS gate and MiM plate on it, and hangs the same kit
+devices on the output in the bench. Their sources and drains sit at the
+rail that gives the largest gate swing, so the load charge is an upper
+bound. The decision output leaves the column for the counter, which is
+taken as one minimum inverter. The stimulus covers a reset with the phases
+held and running, both halves, every combination of slt, decision and
+pedestal, five firings, one held off by reset and a select change forced
+by reset right after a firing, phase edges of 0.1 and 0.5 ns, phases that
 overlap by 0.3 ns, and slt and pedestal 0.3 ns off their edge. The check
 compares every cycle's steering, decision, fire and select with values
-computed in Python from the same stimulus, and fails past a limit. The
-figures of its run on this machine on 2026-12-23, with the logic of commit
-a5a1c0e, are in the following table. A gate is on above 0.9 V for an nfet
-and below it for a pfet.
+computed in Python from the same stimulus, and fails past a limit. It
+measures the length of a line from the last crossing of its turn-on, so a
+glitch just after the turn-on shortens it, and judges the select change
+that reset forces against fire with the gap limit. Unit tests hold a
+crafted case of each.
+
+The figures of the run named in section 6 are in the following table. A
+gate is on above 0.9 V for an nfet and below it for a pfet. The current
+is the supply charge a cycle at 5 MHz, averaged over the stimulus's 8
+counted cycles, which hold one half switch and five firings.
 
 ===================================  ==========  ==========  ==========  ==========
 figure at 0.9 V                      tt          ss_hot      ff_cold     limit
 ===================================  ==========  ==========  ==========  ==========
-gap precharge/transfer               2.73 ns     3.24 ns     2.20 ns     1 ns
-gap reference precharge/transfer     2.23 ns     2.95 ns     1.70 ns     1 ns
-gap first/second                     2.83 ns     3.37 ns     2.23 ns     1 ns
-gap drain_reset/to_dump, least       2.54 ns     3.18 ns     1.98 ns     1 ns
-gap straight/cross                   2.09 ns     2.65 ns     1.63 ns     1 ns
-gap fire/select change               2.37 ns     3.10 ns     1.71 ns     1 ns
-strobe after the exchange makes      6.01 ns     7.54 ns     4.78 ns     1 ns
-transfer length                      46.18 ns    45.63 ns    46.71 ns    45 ns
-reference transfer length            47.18 ns    46.40 ns    47.78 ns    45 ns
-supply charge a cycle                2.389 pC    2.403 pC    2.372 pC
-of it, the logic itself              0.466 pC    0.479 pC    0.448 pC
+gap precharge/transfer               2.64 ns     3.18 ns     2.14 ns     1 ns
+gap reference precharge/transfer     2.33 ns     2.96 ns     1.76 ns     1 ns
+gap first/second                     2.72 ns     3.23 ns     2.25 ns     1 ns
+gap drain_reset/drain switch, least 2.58 ns     2.97 ns     2.04 ns     1 ns
+gap straight/cross                   6.01 ns     7.49 ns     4.74 ns     1 ns
+gap fire/select change               2.13 ns     2.77 ns     1.60 ns     1 ns
+strobe after the exchange makes      2.26 ns     3.05 ns     1.70 ns     1 ns
+transfer length                      46.19 ns    45.65 ns    46.71 ns    45 ns
+reference transfer length            47.08 ns    46.30 ns    47.73 ns    45 ns
+supply charge a cycle                580.2 fC    600.4 fC    556.1 fC
+of it, into the loads                213.8 fC    224.9 fC    204.1 fC
+of it, the logic itself              366.5 fC    375.6 fC    351.9 fC
+current at 5 MHz                     2.90 uA     3.00 uA     2.78 uA     0.8 uA
+raw input capacitance                3.21 fF     3.06 fF     3.27 fF
 ===================================  ==========  ==========  ==========  ==========
 
 Every cycle matched its expected steering, decision, fire and select at
-every corner. The supply charge at tt is 1.24 times the C V of the 50 fF
-loads, and each gap lies within 0.75 to 1.5 times the delay of a separate
-copy of its chain in the same deck. The logic's own charge is 2.3 uA at
-5 MHz, against the 1 uA that architecture section 4.4 allots to the logic
-and the switch drive together. In the cycles where slt changes, the strobe
-rises 8.6 to 12.6 ns after PHI1, so the comparator must decide by about
-28 ns into PHI1 at ss_hot. The decision output glitches inside PHI1 in
-those cycles, so the counter samples it in PHI2 to PHI4.
+every corner, and every gap and length holds. The least gap to drain_reset
+is that to to_left at ff_cold. The current misses the 0.8 uA of
+architecture section 4.4 at every corner and stands as
+kakapo:miss:logic_current_budget. The switch gates alone take 225 fC a
+cycle at ss_hot, more than the 160 fC that 0.8 uA allows. The heaviest are
+the sinks' MiM kick capacitors on fire and fire_b, 58 fC a cycle at tt,
+the source tie of M14, 37 fC, and the transfer gates of M14, 51 fC. Of the
+logic's own charge, 162 fC at tt goes into the phase chain, whose two
+long-channel stages switch at every phase edge.
+
+Four forms of the logic were run at tt with the same real loads. They
+are in the following table.
+
+=========================================  ===============  ==========================
+form                                       own charge, tt   result
+=========================================  ===============  ==========================
+logic of the earlier release               462 fC           676 fC a cycle in all
+chain of 12 short stages of 0.42/0.5 um    403 fC           strobe 0.89 ns at ff_cold,
+                                                            past its 1 ns
+stages falling through res_xhigh_po        282 fC           dropped, see below
+this logic                                 367 fC           every limit met
+=========================================  ===============  ==========================
+
+Short stages cost more charge than the two long-channel ones, because each
+stage adds its own gate and junction charge at every edge. The resistor
+stages drew least, but the kit's resistor model settled one stage at a
+false operating point of several hundred volts below ground, at tt without
+a solver option and at ff_cold even with one, so they are not used.
 
 14. Pedestal and modes
 ======================
@@ -908,10 +1016,58 @@ whole conversion. The netlist is the same for both modes. The mode is an
 input of the column control, which drives slt and the pedestal, and the
 column command's --mode sets the pedestal and the loop predictions.
 
-15. Common-mode comparator
-==========================
+15. Comparators
+===============
 
-The second comparator is the StrongARM of the main comparator rendered
+15.1 Main comparator
+--------------------
+
+The main comparator decides the bucket difference in PHI1. It is the
+StrongARM with a PMOS input pair and an SR latch of the comparator
+command, sized for the loop and rendered under its own name,
+comparator_main, so that the column's netlist and loop model name it and
+not the signed-off comparator of doc/comparator.rst (fourth review, U2).
+``make comparator_main`` sizes it with the following command.
+
+::
+
+    kakapo-sizer comparator --topology strongarm --sigma-os 4m --t-decide 15n --cload 10f \
+        --name comparator_main
+
+The offset of 4 mV is the offset row's share (architecture section 3.6).
+The decision time of 15 ns is what the strobe leaves of PHI1 at ss_hot in
+a cycle where slt changes (fourth review, U5), and the sizer judges it at
+its slowest corner. The load of 10 fF stands above the raw input of the
+local logic, which the logic check measures at 3.06 to 3.27 fF (section
+13). The current step refuses a comparator sized for less than that
+input. The column command refuses one sized for more than 4 mV or 15 ns,
+or whose predicted decision time passes 15 ns at any corner.
+
+The sizer's figures of the run of 2026-12-23, from the command above, are
+in the following table. The sizer predicts the offset at tt only.
+
+==========================  ==========  ==========  ==========  ==========
+figure                      tt          ss_hot      ff_cold     limit
+==========================  ==========  ==========  ==========  ==========
+offset sigma                3.03 mV                             4 mV
+decision time               5.01 ns     5.45 ns     4.71 ns     15 ns
+input noise, a decision     142.9 uV    165.6 uV    115.8 uV
+charge a decision           435.6 fC    452.5 fC    414.2 fC
+current at 5 MHz            2.18 uA     2.26 uA     2.07 uA     2.2 uA
+==========================  ==========  ==========  ==========  ==========
+
+It took 10 input fingers of 1/1 um a side, a tail of 1/0.25 um, two cross
+fingers and one latch finger of 1/0.25 um, and is drawn 13.64 um wide and
+88.57 um high for its wiring, against 3.26 uA for the 3 mV cell. The
+offset sets its size and its charge, since the decision time lies far
+under 15 ns. Its current at ss_hot passes the 2.2 uA budget line by
+0.06 uA. The cell is not laid out in the column and has no sign-off
+subcell or benches yet.
+
+15.2 Common-mode comparator
+---------------------------
+
+The second comparator is the StrongARM of the signed-off comparator rendered
 from the same template with its input pair split. On one side two halves
 take bucket_left and bucket_right, and on the other the whole device takes
 vcm, so it compares the mean of the buckets with VCM. Its sizes come from
@@ -939,6 +1095,10 @@ decision time, 1 mV or more             3.76 ns     4.20 ns     3.31 ns     15 n
 current at 5 MHz, decision changing     0.610 uA    0.652 uA    0.557 uA
 ======================================  ==========  ==========  ==========  ==========
 
+The check takes its decision-time limit, overdrive and VCM from the
+command's --t-decide, --overdrive and --cm, which are 15 ns, 1 mV and
+0.22 V here. A test passes other values through.
+
 The threshold is read in 1 mV steps, so the shift is one step. The
 systematic threshold of 0.5 mV and three sigma of 4.53 mV add to 14.1 mV
 against 15 mV. The threshold is the midpoint between the steps on either
@@ -952,32 +1112,47 @@ Carlo result.
 ===========
 
 The current row holds the whole column averaged over a conversion at VDD.
-The whole column transient of section 9 drew 12.26 uA at tt, 2.26 uA past
-the 10 uA row, and the miss stands as kakapo:miss:column_current_prediction.
-The parts from their own runs are in the following table, as a hand check
-of that figure.
+``kakapo-sizer current`` reads every part's record and the whole column
+transients of section 9 into build/current, and compares the sum of the
+parts with the transient at each corner. The parts and the transients of
+the runs named in section 6 are in the following table, with the budget
+of architecture section 4.4 at ss_hot.
 
-==================================  ==========  ===============================================
-consumer                            tt          source
-==================================  ==========  ===============================================
-packets                             2.72 uA     the packet tables, section 6
-ladder                              4.00 uA     the drawn ladder, section 5
-main comparator                     3.26 uA     the comparator sizer's prediction at 5 MHz
-common-mode comparator              0.61 uA     its check, section 15
-sinks                               0.88 uA     the sinks' record, section 10
-local logic, its own charge         2.33 uA     the logic check, section 13
-sum                                 13.80 uA
-whole column transient              12.26 uA    section 9
-==================================  ==========  ===============================================
+==================================  ==========  ==========  ==========  ==========
+consumer                            tt          ss_hot      ff_cold     budget
+==================================  ==========  ==========  ==========  ==========
+packets                             2.72 uA     3.18 uA     2.23 uA     3.2 uA
+ladder                              4.00 uA     4.00 uA     4.00 uA     0.8 uA
+main comparator                     2.18 uA     2.26 uA     2.07 uA     2.2 uA
+common-mode comparator              0.61 uA     0.65 uA     0.56 uA     0.65 uA
+sinks                               0.88 uA     0.95 uA     0.79 uA     0.95 uA
+logic and switch drive              2.90 uA     3.00 uA     2.78 uA     0.8 uA
+sum of the parts                    13.29 uA    14.05 uA    12.43 uA
+whole column transient              11.09 uA    11.53 uA    11.08 uA    10 uA
+sum over transient                  1.198       1.218       1.121       0.85 to 1.15
+==================================  ==========  ==========  ==========  ==========
 
-The transient lies 11 % below the sum of the parts. The parts count the
-logic's charge into its own 50 fF bench loads apart and leave out the
-switch gates, while the comparator's prediction counts a decision that
-changes every cycle. The ladder at 4 uA, the main comparator and the
-logic are the largest shares. Reaching 10 uA needs the tile's buffered
-VREF lines in place of the per-column ladder, a main comparator sized for
-the loop rather than for 3 mV of offset (architecture section 3.6), and
-less charge in the logic.
+The packets come from the packet tables (section 6), the ladder from its
+drawn current (section 5), the main comparator from its predicted charge a
+decision at 5 MHz (section 15.1), the common-mode comparator from its
+check with the decision changing every cycle (section 15.2), the sinks
+from their record at the loop's firing rate (section 10), and the logic
+from its check with the real loads (section 13). A unit test compares the
+main comparator's part with its charge times the cycle rate by hand.
+
+The whole column draws 11.1 to 11.5 uA, past the 10 uA row at every
+corner, and the miss stands as kakapo:miss:column_current_prediction. The
+ladder and the logic carry most of it. The ladder gives way to the shared
+reference cell of architecture section 3.7, whose share is budgeted at
+0.8 uA. The sum of the parts lies 20 % and 22 % above the transient at tt
+and ss_hot, past the 15 % of the comparison, and stands as
+kakapo:miss:column_current_parts. Each part errs high. The logic bench
+fires the sinks in 5 of its 8 counted cycles with its loads at their
+largest gate swing, and both comparators are counted with a decision that
+changes every cycle, where the transient's main comparator decides 1 in
+10 of 12 cycles. The current step ends with a message only where the sum
+and the transient lie a factor of 2 apart, or where the main comparator
+was sized for less load than the logic's raw input.
 
 17. Open points
 ===============
@@ -987,18 +1162,21 @@ The following points are not sized or not checked.
 - The column is not drawn. The wiring on the nodes of M14 is the fixed
   3.5 fF and 1 fF of section 4.1, not an extraction. Each bucket of
   21.27 pF is about 10 600 um2 of MiM, which sets the height of the column.
-- Three predictions miss their limits and stand as kakapo:miss rows: the
-  INL row at tt and ff_cold (section 8), the dVREF of the drawn ladder
-  (section 7.4) and the current row (section 16).
+- Five figures miss their limits and stand as kakapo:miss rows. They are
+  the INL row at tt and ff_cold (section 8), the dVREF of the drawn ladder
+  (section 7.4), the current row (section 16), the sum of the current's
+  parts against the transient (section 16) and the logic's 0.8 uA
+  (section 13).
 - No mismatch is drawn in the packet tables. The gain sigma of section 6
   is a hand figure from the kit's mismatch coefficients. The sinks' pair
-  sigma and the common-mode comparator's offset are predictions, not
-  Monte Carlo results.
-- The common-mode comparator and the local logic have no layout. The
-  logic's bench loads are 50 fF, not the switch gates.
+  sigma and the offsets of both comparators are predictions, not Monte
+  Carlo results.
+- Neither comparator of the column nor the local logic has a layout in
+  the column. The logic's bench loads are the switch gates of the
+  schematic, without wiring.
 - The Verilog of the column control, which drives slt, reset and the
   pedestal on the schedules of sections 12 and 14, is not written.
-- The whole column transient runs at tt only, over 12 cycles. The corner
-  crossings and the ss -40 C bow of T5 are not run.
+- The whole column transients run over 12 cycles at the three corners.
+  The corner crossings and the ss -40 C bow of T5 are not run.
 - Every column:spec row stays on signoff/pending until the column is
   measured after extraction.
