@@ -377,9 +377,10 @@ f28dd90, with 6 ngspice runs at once. ``make column-search`` at commit
 1b08c7d on 2026-12-23, with 6 ngspice runs at once, gave the same figures
 in the tables of sections 6, 8, 9, 11 and 12. The reset rows of section 11
 come from a later run, named there. Sections 8, 9, 13, 15.1 and 16 come
-from the runs of ``make column``, ``make logic`` and ``kakapo-sizer
-current`` on this machine on 2026-12-23 at commit da49f22, with the main
-comparator of section 15.1 and up to 8 ngspice runs at once. The corner
+from the runs of ``make column`` and ``make logic`` on this machine on
+2026-12-23 at commit da49f22, with the main comparator of section 15.1 and
+up to 8 ngspice runs at once, and from ``kakapo-sizer current`` at commit
+e4d5752 on their records. The corner
 table of that run equals the one below, figure for figure. The predictions of the tables
 at each corner are in the following table.
 
