@@ -201,6 +201,14 @@ def test_the_command_with_a_bad_column_ends_and_writes_nothing(tmp_path, column)
     assert list(out.iterdir()) == []
 
 
+def test_the_column_netlist_is_looked_for_under_out(tmp_path):
+    out = tmp_path / "build"
+    result = CliRunner().invoke(main, ["logic", "--out", str(out), "--lut", str(LUT)])
+    assert result.exit_code == 1
+    assert str(out / "column" / "column.spice") in result.output
+    assert not (out / "logic").exists()
+
+
 def test_the_bench_hangs_each_load_on_its_own_rails(kit):
     loads = column_loads()
     lines = logic.load_lines(loads)

@@ -263,15 +263,16 @@ def sinks_command(pdk, lut_folder, out, choose):
 @PDK
 @click.option("--out", default="build", show_default=True, type=click.Path(file_okay=False), help="build folder")
 @click.option("--search", "choose", is_flag=True, help="choose the delay stages before the corners")
-@click.option("--column", default="build/column/column.spice", show_default=True, type=click.Path(dir_okay=False),
-              help="whole column netlist whose switch gates load the logic's outputs")
+@click.option("--column", default=None, type=click.Path(dir_okay=False),
+              help="whole column netlist whose switch gates load the logic's outputs (default: OUT/column/column.spice)")
 @LUT
 def logic_command(pdk, out, choose, column, lut_folder):
     """Check the column's local logic at three corners into OUT/logic."""
     from .column import logic
     try:
         with staged(Path(out) / "logic") as scratch:
-            logic.main(scratch, pdk, choose, column, lut_folder or str(Path(out) / "lut"))
+            logic.main(scratch, pdk, choose, column or Path(out) / "column" / "column.spice",
+                       lut_folder or str(Path(out) / "lut"))
     except KakapoError as error:
         fail(error)
     click.echo(f"wrote {Path(out) / 'logic'}")

@@ -8,12 +8,12 @@ from pathlib import Path
 
 from ..errors import KakapoError
 from .predict import SINK_CORNERS
+from .report import CURRENT_LIMIT
 
 
 # ---------------------------------------------------------------- conditions
 
 CORNERS       = ("tt", "ss_hot", "ff_cold")
-CURRENT_LIMIT = 10.0                # uA, the current row, the whole column
 AGREEMENT     = 0.15                # sum of the parts against the transient, judged and listed
 GROSS         = 2.0                 # sum or transient a factor off, which ends the command
 
