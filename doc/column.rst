@@ -963,8 +963,11 @@ the source tie of M14, 37 fC, and the transfer gates of M14, 51 fC. Of the
 logic's own charge, 162 fC at tt goes into the phase chain, whose two
 long-channel stages switch at every phase edge.
 
-Four forms of the logic were run at tt with the same real loads. They
-are in the following table.
+Four forms of the logic were run at tt with the same real loads, in
+trial runs of ``kakapo-sizer logic`` on this machine on 2026-12-23 while
+the logic of commit 4d31896 was drawn. The earlier logic is that of commit
+e2cfe6a, and the two trial forms between them are not committed. They are
+in the following table.
 
 =========================================  ===============  ==========================
 form                                       own charge, tt   result
@@ -1044,8 +1047,10 @@ local logic, which the logic check measures at 3.06 to 3.27 fF (section
 input. The column command refuses one sized for more than 4 mV or 15 ns,
 or whose predicted decision time passes 15 ns at any corner.
 
-The sizer's figures of the run of 2026-12-23, from the command above, are
-in the following table. The sizer predicts the offset at tt only.
+The sizer's figures from the command above, in the CI run at commit
+e4d5752 that doc/ci_budget.rst names, are in the following table. The
+run of the same command that the column runs of section 6 took gave the
+same sizes and figures. The sizer predicts the offset at tt only.
 
 ==========================  ==========  ==========  ==========  ==========
 figure                      tt          ss_hot      ff_cold     limit
