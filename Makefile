@@ -15,6 +15,33 @@ SIGNOFF     := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 LUT_DEVICES := nfet_01v8,pfet_01v8,nfet_01v8_lvt,pfet_01v8_lvt
 LUT_CORNERS := tt,ss,ff
 
+# ---------------------------------------------------------------- sources
+# Each step depends on the modules that it imports and the templates that it
+# renders. cli.py only dispatches, so it is left out of every step.
+
+PACKAGE     := src/kakapo_sizer
+TEMPLATES   := $(PACKAGE)/templates
+RUNNER      := $(addprefix $(PACKAGE)/,errors.py files.py kit.py spice.py units.py)
+
+LUT_SOURCES        := $(RUNNER) $(wildcard $(PACKAGE)/lut/*.py)
+COMPARATOR_SOURCES := $(LUT_SOURCES) $(addprefix $(PACKAGE)/,comparator.py comparator_sizer.py) \
+                      $(wildcard $(PACKAGE)/layout/*.py) $(TEMPLATES)/comparator.spice.j2
+COMMON_SOURCES     := $(COMPARATOR_SOURCES) $(addprefix $(PACKAGE)/column/,common_mode.py packets.py)
+SINK_SOURCES       := $(LUT_SOURCES) $(addprefix $(PACKAGE)/column/,sinks.py packets.py) \
+                      $(TEMPLATES)/column_sinks.spice.j2
+
+# the column step holds every part of the column but the common-mode check
+# and the current step, and renders every template
+COLUMN_SOURCES     := $(LUT_SOURCES) $(PACKAGE)/comparator.py \
+                      $(filter-out $(addprefix $(PACKAGE)/column/,common_mode.py current.py), \
+                                   $(wildcard $(PACKAGE)/column/*.py)) \
+                      $(wildcard $(TEMPLATES)/*.spice.j2)
+LOGIC_SOURCES      := $(LUT_SOURCES) $(addprefix $(PACKAGE)/column/,logic.py design.py packets.py sinks.py) \
+                      $(TEMPLATES)/column_logic.spice.j2
+CURRENT_SOURCES    := $(addprefix $(PACKAGE)/column/,current.py predict.py report.py)
+
+# ---------------------------------------------------------------- records
+
 SIZES       := build/comparator/sizes.toml
 CM_SIZES    := build/comparator_cm/sizes.toml
 MAIN_SIZES  := build/comparator_main/sizes.toml
@@ -36,7 +63,8 @@ $(VENV)/installed: pyproject.toml
 
 lut: build/lut/lut.json
 
-build/lut/lut.json: $(VENV)/installed $(wildcard src/kakapo_sizer/lut/*.py)
+# the venv is order-only, so that reinstalling it keeps the tables
+build/lut/lut.json: $(LUT_SOURCES) | $(VENV)/installed
 	$(PYTHON) -m kakapo_sizer lut --pdk sky130A --devices $(LUT_DEVICES) --corners $(LUT_CORNERS)
 
 # ---------------------------------------------------------------- sizing
@@ -44,16 +72,14 @@ build/lut/lut.json: $(VENV)/installed $(wildcard src/kakapo_sizer/lut/*.py)
 comparator: $(SIZES)
 
 # the sizer draws and extracts the cell, so the layout code is an input too
-$(SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard src/kakapo_sizer/layout/*.py) \
-          src/kakapo_sizer/templates/comparator.spice.j2
+$(SIZES): build/lut/lut.json $(COMPARATOR_SOURCES)
 	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 3m --t-decide 10n --cload 15f
 
 # the column's common-mode comparator, sized with a looser offset and time for
 # the local logic's load, then checked with split inputs at three corners
 comparator_cm: $(CM_SIZES)
 
-$(CM_SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard src/kakapo_sizer/layout/*.py) \
-             src/kakapo_sizer/templates/comparator.spice.j2 src/kakapo_sizer/column/common_mode.py
+$(CM_SIZES): build/lut/lut.json $(COMMON_SOURCES)
 	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 6m --t-decide 15n --cload 5f \
 	    --name comparator_cm --common-mode
 
@@ -61,16 +87,14 @@ $(CM_SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard 
 # what the strobe leaves of PHI1 at ss_hot, and the local logic's raw input
 comparator_main: $(MAIN_SIZES)
 
-$(MAIN_SIZES): build/lut/lut.json src/kakapo_sizer/comparator_sizer.py $(wildcard src/kakapo_sizer/layout/*.py) \
-               src/kakapo_sizer/templates/comparator.spice.j2
+$(MAIN_SIZES): build/lut/lut.json $(COMPARATOR_SOURCES)
 	$(PYTHON) -m kakapo_sizer comparator --topology strongarm --sigma-os 4m --t-decide 15n --cload 10f \
 	    --name comparator_main
 
 # the matched sinks of the column at three corners
 sinks: build/sinks/sinks.json
 
-build/sinks/sinks.json: build/lut/lut.json src/kakapo_sizer/column/sinks.py src/kakapo_sizer/column/packets.py \
-                        src/kakapo_sizer/templates/column_sinks.spice.j2
+build/sinks/sinks.json: build/lut/lut.json $(SINK_SOURCES)
 	$(PYTHON) -m kakapo_sizer sinks
 
 
@@ -78,8 +102,7 @@ build/sinks/sinks.json: build/lut/lut.json src/kakapo_sizer/column/sinks.py src/
 # the loop model takes both comparators and the sinks, and the whole netlist
 # holds every template
 COLUMN_SPEC   := --bits 10 --fs 0.8 --fclk 20e6 --mode gain-offset
-COLUMN_INPUTS := build/lut/lut.json $(MAIN_SIZES) $(CM_SIZES) build/sinks/sinks.json \
-                 $(wildcard src/kakapo_sizer/column/*.py) $(wildcard src/kakapo_sizer/templates/*.spice.j2)
+COLUMN_INPUTS := build/lut/lut.json $(MAIN_SIZES) $(CM_SIZES) build/sinks/sinks.json $(COLUMN_SOURCES)
 
 # the searches' picks, so that CI measures only the chosen design; column-search
 # runs every candidate, and doc/ci_budget.rst names its run
@@ -98,13 +121,14 @@ column-search: $(COLUMN_INPUTS)
 # whole column netlist hangs on each of its outputs
 logic: build/logic/logic.json
 
-build/logic/logic.json: $(COLUMN) src/kakapo_sizer/column/logic.py src/kakapo_sizer/templates/column_logic.spice.j2
+build/logic/logic.json: $(COLUMN) $(LOGIC_SOURCES)
 	$(PYTHON) -m kakapo_sizer logic --column build/column/column.spice
 
 # the column's current part by part against its transients at three corners
 current: build/current/current.json
 
-build/current/current.json: build/logic/logic.json src/kakapo_sizer/column/current.py
+build/current/current.json: $(COLUMN) $(MAIN_SIZES) $(CM_SIZES) build/sinks/sinks.json build/logic/logic.json \
+                            $(CURRENT_SOURCES)
 	$(PYTHON) -m kakapo_sizer current
 
 # ---------------------------------------------------------------- build

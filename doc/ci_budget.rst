@@ -152,3 +152,64 @@ the transients at ss_hot and ff_cold. The column's linearity, conversion,
 mismatch, papercheck and fault runs are not built yet, and their share of
 the 60 minutes is not measured. The run above leaves 31 minutes of the
 bound.
+
+5. Column sign-off benches
+==========================
+
+The column's sign-off benches are not built. Their counts follow from the
+locked rows of signoff/column.limits.toml, as architecture section 9
+counts them, so that the speed study of the Verilog control measures
+against fixed counts. The gain_spread and offset rows take 30 samples at
+each of tt, ss_hot and ff_cold. A fault simulates its row alone, so the
+static path-switching fault re-runs the offset row. The current row reads
+five input levels, and model_agreement names no corner, so the conversion
+bench runs at every corner. The counts of the benches as first planned,
+each on the whole column, are in the following table.
+
+==========================  ======================  =====  ======  ==============
+bench                       form                    runs   cycles  whole column
+                                                                   cycles
+==========================  ======================  =====  ======  ==============
+conversion                  5 levels, N = 64        3      64      960
+mismatch                    2 levels, N = 16        90     32      2880
+fault static_path_switching the offset row alone    90     32      2880
+papercheck                  3 levels, N = 16        12     48      576
+fault half_cref             the gain row alone,     none   none    none
+                            the linearity bench's
+                            packet tables
+==========================  ======================  =====  ======  ==============
+
+The whole column transient of section 2 ran at 7.45 to 8.83 s of CPU a
+cycle on the schematic, 8.2 s in the mean. At that speed the 960 cycles
+of the conversion bench alone take 131 CPU-minutes, and the four benches
+of the table 997 CPU-minutes.
+
+The share of CI that the column has is in the following table. CI holds
+120 minutes on 2 cores, and a machine half as fast must still end inside
+that limit, so the whole run stays under about 100 CPU-minutes here
+(architecture section 9). The run of section 1 took 50.9 CPU-minutes
+without any of the column's sign-off. The lines of the column's DRC, LVS,
+extraction, linearity bench, its two comparators' benches and the LVS and
+DRC faults are the plan's, not measured, since none of them is built.
+
+==========================================  ==============
+part                                        CPU-minutes
+==========================================  ==============
+the whole run, at most                      100
+the run of section 1, measured              50.9
+the column's DRC, LVS, extraction,          about 24
+linearity bench, comparator benches and
+layout faults, planned
+whole column cycles                         about 25
+==========================================  ==============
+
+About 25 CPU-minutes cannot hold the forms of the first table at 8.2 s a
+cycle. The plan therefore changes the forms and keeps the rows, samples
+and corners. The conversion bench alone runs the whole extracted column,
+its 960 cycles at about 1.5 s a cycle, which is 24 CPU-minutes. The
+mismatch bench and the static path-switching fault run each of their 90
+samples on the extracted subcells that mismatch moves, a few cycles of a
+few dozen devices each, with SLT and SLB from path_switch.v in d_cosim.
+The papercheck bench runs in the same subcell form. The speed study of
+the Verilog control measures each of these forms on the schematic and
+writes its runs, cycles and CPU here before the benches are built.

@@ -651,11 +651,26 @@ PHI1 and 6 cycles run in the second half. The pedestal input carries 2
 steps in each half on the schedule of section 14. After each cycle the run
 reads the decision, the firing of the sinks and both plates. The loop
 model of the same corner runs the same 12 cycles from the plates and the
-common mode measured at the end of the reset. The check fails if the count
-of decisions of 1 or of firings differs by more than one, or the last
-state by more than 0.3 K. Unit tests show that a feedback of swapped
-sense, a K twice as large and plates whose state changes sign at the half
-switch each fail it.
+common mode measured at the end of the reset. The rule of the comparison
+is in the following table. A decision that differs from the model's in
+its own cycle is out of order. Each is counted and printed with its cycle
+and is not judged, because a common mode within a few mV of VCM moves a
+firing, and with it a decision, by a cycle while the counts hold.
+
+==========================================  ==============================
+figure, transient less model                limit
+==========================================  ==============================
+decisions of 1 in each half                 one
+decisions of 1 over the conversion          one
+firings of the sinks over the conversion    one
+bucket difference after the last cycle      0.3 K
+decisions out of order                      counted and printed
+==========================================  ==============================
+
+Unit tests show that a feedback of swapped sense, a K twice as large and
+plates whose state changes sign at the half switch each fail it. They
+also hold a half one decision off, which passes, and two decisions off,
+which fails, while the count of the whole conversion agrees.
 
 The results of the run named in section 6 are in the following table.
 
@@ -676,13 +691,14 @@ ff_cold  decisions  1 1 0 1 1 1 1 1 1 1 1 0    +0.212 K    11.08 uA
          model      1 0 0 0 1 0 1 0 0 1 0 1
 =======  =========  =========================  ==========  ===========
 
-The counts of decisions agree at every corner, and the counts of firings
-agree at ss_hot and ff_cold and differ by one at tt. The last state is the
-difference of the plates less the model's, in K. At tt and ss_hot every
-decision agrees, including the cycles on either side of the half switch.
-At ff_cold the second and third decisions and the ninth and twelfth trade
-places with the model's, and the firings follow a different order from
-the first cycle. The common mode sits within a few mV of VCM, where the
+The counts of decisions agree in each half at every corner, and the
+counts of firings agree at ss_hot and ff_cold and differ by one at tt.
+The last state is the difference of the plates less the model's, in K.
+At tt and ss_hot no decision is out of order, including the cycles on
+either side of the half switch. At ff_cold four decisions are out of
+order, in cycles 2, 3, 9 and 12, where the second and third and the ninth
+and twelfth trade places with the model's, and the firings follow a
+different order from the first cycle. The common mode sits within a few mV of VCM, where the
 common-mode comparator's decision is marginal, so a small difference moves
 a firing by a cycle while the count holds. The supply
 is the mean current from vdd over the 12 cycles (section 16).
@@ -948,16 +964,18 @@ reference transfer length            47.08 ns    46.30 ns    47.73 ns    45 ns
 supply charge a cycle                580.2 fC    600.4 fC    556.1 fC
 of it, into the loads                213.8 fC    224.9 fC    204.1 fC
 of it, the logic itself              366.5 fC    375.6 fC    351.9 fC
-current at 5 MHz                     2.90 uA     3.00 uA     2.78 uA     0.8 uA
+current at 5 MHz                     2.90 uA     3.00 uA     2.78 uA     2.5 uA
 raw input capacitance                3.21 fF     3.06 fF     3.27 fF
 ===================================  ==========  ==========  ==========  ==========
 
 Every cycle matched its expected steering, decision, fire and select at
 every corner, and every gap and length holds. The least gap to drain_reset
-is that to to_left at ff_cold. The current misses the 0.8 uA of
-architecture section 4.4 at every corner and stands as
-kakapo:miss:logic_current_budget. The switch gates alone take 225 fC a
-cycle at ss_hot, more than the 160 fC that 0.8 uA allows. The heaviest are
+is that to to_left at ff_cold. The current misses the 2.5 uA line of
+architecture section 4.4 at ss_hot, where the budget binds, and stands as
+kakapo:miss:logic_current_budget. The switch gates and the sinks' kick
+capacitors alone take 225 fC a cycle at ss_hot, 1.1 uA at 5 MHz, so the
+fourth review's line of 0.8 uA could not be met by any logic. The
+architecture sets the line at 2.5 uA from that floor. The heaviest are
 the sinks' MiM kick capacitors on fire and fire_b, 58 fC a cycle at tt,
 the source tie of M14, 37 fC, and the transfer gates of M14, 51 fC. Of the
 logic's own charge, 162 fC at tt goes into the phase chain, whose two
@@ -1132,7 +1150,7 @@ ladder                              4.00 uA     4.00 uA     4.00 uA     0.8 uA
 main comparator                     2.18 uA     2.26 uA     2.07 uA     2.2 uA
 common-mode comparator              0.61 uA     0.65 uA     0.56 uA     0.65 uA
 sinks                               0.88 uA     0.95 uA     0.79 uA     0.95 uA
-logic and switch drive              2.90 uA     3.00 uA     2.78 uA     0.8 uA
+logic and switch drive              2.90 uA     3.00 uA     2.78 uA     2.5 uA
 sum of the parts                    13.29 uA    14.05 uA    12.43 uA
 whole column transient              11.09 uA    11.53 uA    11.08 uA    10 uA
 sum over transient                  1.198       1.218       1.121       0.85 to 1.15
@@ -1171,7 +1189,7 @@ The following points are not sized or not checked.
 - Five figures miss their limits and stand as kakapo:miss rows. They are
   the INL row at tt and ff_cold (section 8), the dVREF of the drawn ladder
   (section 7.4), the current row (section 16), the sum of the current's
-  parts against the transient (section 16) and the logic's 0.8 uA
+  parts against the transient (section 16) and the logic's 2.5 uA line
   (section 13).
 - No mismatch is drawn in the packet tables. The gain sigma of section 6
   is a hand figure from the kit's mismatch coefficients. The sinks' pair

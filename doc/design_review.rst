@@ -11,8 +11,9 @@ kakapo-sizer design review
 
 This document carries the findings R1 to R10 of the design review of the
 column plan, the cases S1 to S4 of the second review, the findings T1 to
-T5 of the third and the findings U2 and U5 of the fourth. Each row gives the failing case, its severity, the fix in
-the plan and the test or run that covers it. This release builds the
+T5 of the third, the findings U2 and U5 of the fourth and the findings V1
+to V5 of the fifth. Each row gives the failing case, its severity, the fix
+in the plan and the test or run that covers it. This release builds the
 comparator and sizes the column's transfer paths, capacitors and ladder
 (doc/column.rst). A finding whose part is not built yet names its planned
 test and says "not built yet". The project keeps such parts on
@@ -369,6 +370,99 @@ graded none of its findings.
        step refuses one sized for less than the raw input capacitance that
        the logic check measures (tests in tests/test_column_predict.py and
        tests/test_column_current.py). The whole column transients at the
-       three corners cross the half switch, and every decision there agrees
-       with the loop model (doc/column.rst section 9).
+       three corners cross the half switch. Their count of decisions of 1
+       in each half equals the loop model's at every corner. At tt and
+       ss_hot every decision falls in the model's cycle. At ff_cold four
+       decisions come out of order, in cycles 2, 3, 9 and 12
+       (doc/column.rst section 9). The comparison holds the count of each
+       half and of the whole conversion within one decision, and counts
+       and prints each decision out of order without judging it. Unit
+       tests in tests/test_column_cell.py hold a half one decision off and
+       two decisions off while the whole count agrees, and a case of four
+       decisions out of order that passes.
 
+
+7. Findings of the fifth review
+===============================
+
+The fifth review read the plan after its current budget was revised from
+the measured logic and its sign-off benches from the measured speed of the
+whole column transient, with the locked limits beside it. It ran no
+simulation. None of its findings is built yet, because each concerns a
+sign-off bench or the floorplan. The following table names the issue and
+the run or test that will carry each. The review graded none of its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - V1
+     - The locked gain_spread and offset rows take 30 samples at three
+       corners, and a fault simulates its row alone, so sign-off makes 90
+       mismatch runs and the static path-switching fault 90 more. On the
+       whole column at 2 levels and N = 16 the two come to 5760 cycles,
+       not 960.
+     - not graded
+     - Each sample runs on the extracted subcells that mismatch moves,
+       with SLT and SLB from path_switch.v in d_cosim across both halves,
+       and the loop model turns each half's measured packets into gain and
+       offset. The static fault still reaches the offset row through
+       path_switch.v.
+     - Not built yet. The speed study of the Verilog control (issue 16)
+       measures this form against the counts of doc/ci_budget.rst section
+       5. The mismatch bench and the static_path_switching fault need
+       signoff/column.toml and the extracted subcells, which no open issue
+       builds yet.
+   * - V2
+     - 49.5 CPU-minutes measured plus 60 for the column is 63 minutes on
+       2 cores, with no margin for a slower machine, and the speed of a
+       cycle was taken before extraction.
+     - not graded
+     - The whole run stays under about 100 CPU-minutes. The column's DRC,
+       LVS, extraction, linearity and subcell benches come out of it
+       first, which leaves about 25 CPU-minutes of whole column cycles at
+       a speed measured on the extracted netlist.
+     - In part. doc/ci_budget.rst section 5 counts the sign-off benches
+       from the locked rows beside this share. Each CI run records its
+       CPU there. The speed on the extracted netlist waits for the layout
+       of issue 18.
+   * - V3
+     - A residue-corrected code multiplies an error of the plates by
+       1024 / N, so the 0.15 mV of gear or a 2 ns step is 2.1 LSB at
+       N = 16.
+     - not graded
+     - A figure read from the plates needs about 7 uV at N = 16 and 28 uV
+       at N = 64 for 0.1 LSB against a 0.1 ns reference run, and a solver
+       setting that misses it is not used for that bench.
+     - Not built yet. The d_cosim deck of issue 16 compares its
+       residue-corrected code with the loop model within 0.5 LSB of
+       N = 16, and its speed study judges each solver setting against a
+       0.1 ns reference.
+   * - V4
+     - With five conversion levels at tt only, ss_hot and ff_cold have no
+       model_error_lsb, while the locked current row names five levels.
+     - not graded
+     - The conversion bench runs five levels at N = 64 at every corner,
+       960 cycles, and the extracted column must reach about 1.5 s a
+       cycle.
+     - Not built yet. The speed study of issue 16 measures a cycle on the
+       schematic, the reference cell of issue 14 replaces the ladder, and
+       the layout of issue 18 merges fingers and draws large bucket units.
+       The conversion bench needs signoff/column.toml.
+   * - V5
+     - A once-a-cycle strobe or decision line across 1.4 mm of buckets is
+       about 120 fF, 1.1 uA at 5 MHz, and loads a main comparator sized
+       for 10 fF.
+     - not graded
+     - The logic, the switches, the ratio array and both comparators sit
+       in one active end, the buckets in the passive end, and the
+       extracted once-a-cycle wiring stays near 110 fF.
+     - Not built yet. The floorplan of issues 17 and 18, and the
+       comparison of the extracted wiring with the sizer's loads that
+       issue 18 makes.

@@ -96,7 +96,50 @@ def begin(start=0.25):
 def test_a_transient_equal_to_the_loop_passes():
     found = cell.compare(model(0.3), paths(), 0.3, begin(), half=4, pedestal=1)
     assert found["count_difference"] == 0 and found["firing_difference"] == 0
+    assert found["half_differences"] == [0, 0] and found["out_of_order"] == 0
     assert found["state_difference"] == pytest.approx(0, abs=1e-6)
+
+
+def moved(measured, ones, zeros):
+    """The transient with the decisions of the given cycles set to 1 and to 0."""
+    measured = list(measured)
+    decisions = measured[0].copy()
+    decisions[list(ones)] = True
+    decisions[list(zeros)] = False
+    measured[0] = decisions
+    return measured
+
+
+def test_decisions_out_of_order_within_each_half_pass_and_are_counted():
+    # 0.5 K a cycle: the model decides 1 0 1 0 | 1 0 1 0 or near it, so a
+    # one and a zero traded inside each half keep every count
+    measured = model(0.5)
+    ones = [index for index in range(8) if measured[0][index]]
+    zeros = [index for index in range(8) if not measured[0][index]]
+    first = (min(index for index in zeros if index < 4), min(index for index in ones if index < 4))
+    second = (min(index for index in zeros if index >= 4), min(index for index in ones if index >= 4))
+    found = cell.compare(moved(measured, (first[0], second[0]), (first[1], second[1])), paths(), 0.5, begin(),
+                         half=4, pedestal=1)
+    assert found["half_differences"] == [0, 0] and found["count_difference"] == 0
+    assert found["out_of_order"] == 4
+    assert found["out_of_order_cycles"] == sorted(index + 1 for index in first + second)
+
+
+@pytest.mark.parametrize("extra, passes", [(1, True), (2, False)])
+def test_a_half_just_inside_and_past_its_count_while_the_whole_agrees(extra, passes):
+    # ones moved from the second half into the first keep the whole count
+    measured = model(0.5)
+    zeros = [index for index in range(4) if not measured[0][index]][:extra]
+    ones = [index for index in range(4, 8) if measured[0][index]][:extra]
+    assert len(zeros) == len(ones) == extra
+    changed = moved(measured, zeros, ones)
+    assert int(np.sum(changed[0])) == int(np.sum(measured[0]))
+    if passes:
+        found = cell.compare(changed, paths(), 0.5, begin(), half=4, pedestal=1)
+        assert found["half_differences"] == [extra, -extra] and found["out_of_order"] == 2 * extra
+    else:
+        with pytest.raises(KakapoError, match=rf"\+{extra} and -{extra} in its halves"):
+            cell.compare(changed, paths(), 0.5, begin(), half=4, pedestal=1)
 
 
 @pytest.mark.parametrize("shift, passes", [(0.29, True), (0.31, False), (-0.29, True), (-0.31, False)])

@@ -92,18 +92,20 @@ def test_a_raw_input_just_past_the_comparator_load_is_refused(tmp_path):
 def test_the_current_row_is_listed_at_the_corner_past_it(tmp_path, order):
     found = records(transient=8.0)
     found["column"]["transient"]["tt"]["supply_ua"], found["column"]["transient"]["ss_hot"]["supply_ua"] = order
-    found["logic"]["corners"]["tt"]["current_ua"] = found["logic"]["corners"]["ss_hot"]["current_ua"] = 2.5
+    found["logic"]["corners"]["tt"]["current_ua"] = found["logic"]["corners"]["ss_hot"]["current_ua"] = 2.6
     listed = current.misses(checked(tmp_path, found))
     assert [row[:2] for row in listed] == [("column:spec:current", "tt" if order[0] > 10 else "ss_hot"),
                                            ("budget:current", "ss_hot")]
 
 
-def test_a_budget_line_just_past_is_listed_at_ss_hot_only(tmp_path):
-    found = records()
-    found["logic"]["corners"]["ss_hot"]["current_ua"] = 0.81
-    found["logic"]["corners"]["tt"]["current_ua"] = 0.9
-    listed = current.misses(checked(tmp_path, found))
-    assert listed == [("budget:current", "ss_hot", "logic and switch drive", 0.81, 0.8)]
+@pytest.mark.parametrize("logic, listed", [(2.51, True), (2.49, False)])
+def test_the_logic_line_of_2_5_ua_just_past_is_listed_at_ss_hot_only(tmp_path, logic, listed):
+    # the other corners past the line, and the sums within 15 % of 9 uA
+    found = records(transient=9.0)
+    for name, value in (("tt", 2.6), ("ss_hot", logic), ("ff_cold", 2.6)):
+        found["logic"]["corners"][name]["current_ua"] = value
+    expected = [("budget:current", "ss_hot", "logic and switch drive", logic, 2.5)] if listed else []
+    assert current.misses(checked(tmp_path, found)) == expected
 
 
 # ---------------------------------------------------------------- bad records

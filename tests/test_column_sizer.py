@@ -514,8 +514,8 @@ def made_up_runs(monkeypatch):
     monkeypatch.setattr(packets, "ladder_step", ladder_step)
     monkeypatch.setattr(cell, "transient", lambda *arguments, **keywords: {
         "decisions": [1, 0], "model_decisions": [1, 0], "firings": [1, 0], "model_firings": [1, 0],
-        "states": [0.1, 0.2], "model_states": [0.1, 0.2], "count_difference": 0, "firing_difference": 0,
-        "state_difference": 0.0, "supply_ua": 9.0, "cpu_s": 12.0, "cpu_per_cycle_s": 0.86})
+        "states": [0.1, 0.2], "model_states": [0.1, 0.2], "count_difference": 0, "half_differences": [0, 0],
+        "out_of_order": 0, "out_of_order_cycles": [], "firing_difference": 0, "state_difference": 0.0, "supply_ua": 9.0, "cpu_s": 12.0, "cpu_per_cycle_s": 0.86})
 
     # the provisional switches, with the narrowest exchange and reset
     def size(kit, folder, render, bucket_units, lut, jobs=2, base=None, choices=switches.CANDIDATES):

@@ -26,8 +26,9 @@ INPUT       = 0.5                   # V, differential input of the transient
 HIGH        = 0.9                   # V, a logic 1
 STEP        = 0.2e-9                # s, largest time step
 
-# the transient against the loop, each a count
-COUNT_LIMIT  = 1                    # decisions of 1 over the conversion
+# the transient against the loop, each a count; a decision that differs
+# from the model's in its cycle is counted and printed, not judged
+COUNT_LIMIT  = 1                    # decisions of 1 in each half and over the conversion
 FIRING_LIMIT = 1                    # firings of the sinks
 STATE_LIMIT  = 0.3                  # K, bucket difference after the last cycle
 
@@ -182,17 +183,23 @@ def compare(measured, paths, vin, begin, half=HALF, pedestal=PEDESTAL):
     # the plates keep their capacitors, so the frame is the first half's
     state = (left - right) * paths.bucket / paths.step
     count = int(np.sum(decisions)) - int(np.sum(modelled))
+    halves = [int(np.sum(decisions[part])) - int(np.sum(modelled[part])) for part in (slice(0, half),
+                                                                                      slice(half, None))]
+    disorder = np.flatnonzero(decisions != modelled)
     firing = int(np.sum(fires)) - int(np.sum(model_fires))
     last = float(state[-1] - states[-1])
-    if abs(count) > COUNT_LIMIT or abs(firing) > FIRING_LIMIT or abs(last) > STATE_LIMIT:
+    if abs(count) > COUNT_LIMIT or max(abs(value) for value in halves) > COUNT_LIMIT or \
+            abs(firing) > FIRING_LIMIT or abs(last) > STATE_LIMIT:
         raise KakapoError(f"the column transient gave {int(np.sum(decisions))} decisions of 1, "
-                          f"{int(np.sum(fires))} firings and a last state of {state[-1]:+.3f} K, against "
-                          f"{int(np.sum(modelled))}, {int(np.sum(model_fires))} and {states[-1]:+.3f} K of the "
-                          f"loop model")
+                          f"{halves[0]:+d} and {halves[1]:+d} in its halves, {int(np.sum(fires))} firings and "
+                          f"a last state of {state[-1]:+.3f} K, against {int(np.sum(modelled))}, "
+                          f"{int(np.sum(model_fires))} and {states[-1]:+.3f} K of the loop model")
     return {"decisions": decisions.astype(int).tolist(), "model_decisions": modelled.astype(int).tolist(),
             "firings": fires.astype(int).tolist(), "model_firings": model_fires.astype(int).tolist(),
             "states": np.round(state, 4).tolist(), "model_states": np.round(states, 4).tolist(),
-            "count_difference": count, "firing_difference": firing, "state_difference": round(last, 4)}
+            "count_difference": count, "half_differences": halves, "out_of_order": len(disorder),
+            "out_of_order_cycles": [int(index) + 1 for index in disorder],
+            "firing_difference": firing, "state_difference": round(last, 4)}
 
 
 def transient(kit, folder, result, text, sink_figures, corner="tt", process="tt", temperature=27.0, vin=INPUT):

@@ -17,7 +17,8 @@ CORNERS       = ("tt", "ss_hot", "ff_cold")
 AGREEMENT     = 0.15                # sum of the parts against the transient, judged and listed
 GROSS         = 2.0                 # sum or transient a factor off, which ends the command
 
-# architecture section 4.4, binding at ss_hot, in uA
+# architecture section 4.4, binding at ss_hot, in uA; the logic's line is
+# set from the 225 fC a cycle that the switch gates and kick capacitors take
 BUDGET_CORNER = "ss_hot"
 BUDGET = {
     "packets":                3.2,
@@ -25,7 +26,7 @@ BUDGET = {
     "main comparator":        2.2,
     "common-mode comparator": 0.65,
     "sinks":                  0.95,
-    "logic and switch drive": 0.8,
+    "logic and switch drive": 2.5,
 }
 LAYOUT = 1.0                        # uA, kept for the wiring that layout adds
 

@@ -250,8 +250,12 @@ def report(result):
                   "  model      " + " ".join(str(value) for value in found["model_decisions"]),
                   "  firings    " + " ".join(str(value) for value in found["firings"]),
                   "  model      " + " ".join(str(value) for value in found["model_firings"]),
-                  f"  count difference {found['count_difference']:+d}, firing difference "
+                  f"  count difference {found['count_difference']:+d}, in the halves "
+                  f"{found['half_differences'][0]:+d} and {found['half_differences'][1]:+d}, firing difference "
                   f"{found['firing_difference']:+d}, last state difference {found['state_difference']:+.3f} K",
+                  f"  decisions out of order {found['out_of_order']}"
+                  + (f", cycles {' '.join(str(cycle) for cycle in found['out_of_order_cycles'])}"
+                     if found["out_of_order"] else ""),
                   f"  supply {found['supply_ua']:.3f} uA, transient analysis {found['cpu_s']:.1f} s CPU, "
                   f"{found['cpu_per_cycle_s']:.2f} s a cycle"]
     if result.switch_record:
