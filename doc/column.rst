@@ -691,7 +691,11 @@ ff_cold  decisions  1 1 0 1 1 1 1 1 1 1 1 0    +0.212 K    11.08 uA
          model      1 0 0 0 1 0 1 0 0 1 0 1
 =======  =========  =========================  ==========  ===========
 
-The counts of decisions agree in each half at every corner, and the
+The counts of each half and the decisions out of order come from a run of
+``make column``, ``make logic`` and ``make current`` on this machine on
+2026-12-23 at commit 966ba4b, whose sizing.txt and current.txt equal those
+of the runs named in section 6 in every other figure but the CPU. The
+counts of decisions agree in each half at every corner, and the
 counts of firings agree at ss_hot and ff_cold and differ by one at tt.
 The last state is the difference of the plates less the model's, in K.
 At tt and ss_hot no decision is out of order, including the cycles on
