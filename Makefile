@@ -30,14 +30,16 @@ COMMON_SOURCES     := $(COMPARATOR_SOURCES) $(addprefix $(PACKAGE)/column/,commo
 SINK_SOURCES       := $(LUT_SOURCES) $(addprefix $(PACKAGE)/column/,sinks.py packets.py) \
                       $(TEMPLATES)/column_sinks.spice.j2
 
-# the column step holds every part of the column but the common-mode check
-# and the current step, and renders every template
+# the column step holds every part of the column but the common-mode check,
+# the reference cell and the current step, and renders every other template
 COLUMN_SOURCES     := $(LUT_SOURCES) $(PACKAGE)/comparator.py \
-                      $(filter-out $(addprefix $(PACKAGE)/column/,common_mode.py current.py), \
+                      $(filter-out $(addprefix $(PACKAGE)/column/,common_mode.py reference.py current.py), \
                                    $(wildcard $(PACKAGE)/column/*.py)) \
-                      $(wildcard $(TEMPLATES)/*.spice.j2)
+                      $(filter-out $(TEMPLATES)/reference_cell.spice.j2, $(wildcard $(TEMPLATES)/*.spice.j2))
 LOGIC_SOURCES      := $(LUT_SOURCES) $(addprefix $(PACKAGE)/column/,logic.py design.py packets.py sinks.py) \
                       $(TEMPLATES)/column_logic.spice.j2
+REFERENCE_SOURCES  := $(LUT_SOURCES) $(addprefix $(PACKAGE)/column/,reference.py design.py packets.py switches.py spec.py) \
+                      $(TEMPLATES)/reference_cell.spice.j2 $(TEMPLATES)/column_paths.spice.j2
 CURRENT_SOURCES    := $(addprefix $(PACKAGE)/column/,current.py predict.py report.py)
 
 # ---------------------------------------------------------------- records
@@ -47,7 +49,7 @@ CM_SIZES    := build/comparator_cm/sizes.toml
 MAIN_SIZES  := build/comparator_main/sizes.toml
 COLUMN      := build/column/sizes.toml
 
-.PHONY: all signoff test lut comparator comparator_cm comparator_main column column-search sinks logic current predictions netlist layout drc lvs pex spec studies clean
+.PHONY: all signoff test lut comparator comparator_cm comparator_main column column-search sinks logic reference current predictions netlist layout drc lvs pex spec studies clean
 
 all: signoff
 
@@ -124,11 +126,19 @@ logic: build/logic/logic.json
 build/logic/logic.json: $(COLUMN) $(LOGIC_SOURCES)
 	$(PYTHON) -m kakapo_sizer logic --column build/column/column.spice
 
-# the column's current part by part against its transients at three corners
+# the reference cell of a 16-column tile, sized for the column's K at tt and
+# loaded by 16 of its reference paths at three corners
+reference: build/reference/reference.json
+
+build/reference/reference.json: $(COLUMN) $(REFERENCE_SOURCES)
+	$(PYTHON) -m kakapo_sizer reference --jobs 3
+
+# the column's current part by part against its transients at three corners,
+# with the reference cell's share in place of the column's own ladder
 current: build/current/current.json
 
 build/current/current.json: $(COLUMN) $(MAIN_SIZES) $(CM_SIZES) build/sinks/sinks.json build/logic/logic.json \
-                            $(CURRENT_SOURCES)
+                            build/reference/reference.json $(CURRENT_SOURCES)
 	$(PYTHON) -m kakapo_sizer current
 
 # ---------------------------------------------------------------- build

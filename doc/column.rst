@@ -63,7 +63,8 @@ column                   column.spice.j2           input select, the blocks belo
 ladder                   column_paths.spice.j2     res_xhigh_po string and tap decoupling
 signal_packet            column_paths.spice.j2     C_LEFT or C_RIGHT, precharge, transfer gate, M5
 reference_packet         column_paths.spice.j2     C_REF, precharge, transfer gate, M14, source tie,
-                                                   M15, M16, drain steering and drain reset
+                                                   M15C, M15, M16C, M16, drain steering and drain
+                                                   reset
 buckets                  column_buckets.spice.j2   C_BUCKL, C_BUCKR, exchange crossbar, reset
 comparator_main          comparator.spice.j2       StrongARM and SR latch sized for the loop
 common_mode_comparator   comparator.spice.j2       the same with its input pair split
@@ -89,18 +90,25 @@ table.
 =======  ============================================  ==========================================
 phase    reference path and buckets                    signal paths and comparators
 =======  ============================================  ==========================================
-PHI1     C_REF precharges, VREF1 on the gate of M14,   hold; both comparators decide
-         source of M14 to its gate, drain to VCM
+PHI1     C_REF precharges, the coarse line of VREF1    hold; both comparators decide
+         on the gate of M14, source of M14 to its
+         gate, drain to VCM
 PHI2     first packet through M14 to a bucket node     C_LEFT and C_RIGHT precharge
-         or to vss
-PHI3     C_REF precharges, VREF2 on the gate of M14,   transfer through M5 and M6; the sinks
-         source of M14 to its gate                     fire after a common-mode decision of 1
+         or to vss, VREF1 on the gate
+PHI3     C_REF precharges, the coarse line of VREF2    transfer through M5 and M6; the sinks
+         on the gate of M14, source of M14 to its      fire after a common-mode decision of 1
+         gate
 PHI4     second packet through M14 to a bucket node    hold
-         or to vss
+         or to vss, VREF2 on the gate
 =======  ============================================  ==========================================
 
-The gate of M14 is driven through M15 for the whole of PHI1 and PHI2 and
-through M16 for PHI3 and PHI4. The buckets are exchanged at the start of
+The gate of M14 charges from a coarse line through M15C in PHI1 and M16C
+in PHI3, and holds its fine tap through M15 in PHI2 and M16 in PHI4, so
+that a fine tap supplies only the coarse line's residue and the kick of the
+transfer (section 17). Each switch is on in its own phase window, so the
+gate floats for the non-overlap between them. In the column of this release
+the coarse lines are the taps of the column's own ladder, and the shared
+reference cell of section 17 is characterised beside it. The buckets are exchanged at the start of
 PHI1 of the first cycle of the second half, while no packet moves, and the
 comparators strobe only after the exchange has made.
 
@@ -153,13 +161,17 @@ port                           direction  function
 precharge, precharge_b         input      high precharges C_REF and ties the source
                                           of M14 to its gate
 transfer, transfer_b           input      high closes the transfer gate
+first_coarse, first_coarse_b   input      high puts coarse1 on the gate of M14 (M15C)
 first, first_b                 input      high puts VREF1 on the gate of M14 (M15)
+second_coarse,                 input      high puts coarse2 on the gate of M14 (M16C)
+second_coarse_b
 second, second_b               input      high puts VREF2 on the gate of M14 (M16)
 to_left                        input      high steers the drain to bucket_left
 to_right                       input      high steers the drain to bucket_right
 to_dump                        input      high steers the drain to vss
 drain_reset                    input      high returns the drain to vcm
-vref1, vref2, vcm              input      ladder taps
+coarse1, coarse2               input      coarse lines of VREF1 and VREF2
+vref1, vref2, vcm              input      fine taps
 bucket_left, bucket_right      inout      the two bucket nodes
 vdd, vss                       supply     1.8 V and ground
 =============================  =========  ===========================================
@@ -897,7 +909,10 @@ the OR of PHI1 and PHI3, so PHI1 and PHI3 start after its rise and PHI2 and
 PHI4 after its fall, while every phase ends at once. The gates that make
 each phase drive their switches themselves. One latch holds the tap of the
 gate of M14, set in PHI1 and cleared in PHI3, and each tap turns on only
-from that latch, so M15 and M16 are never on together, even at power-up.
+from that latch, so no switch of VREF1 is ever on with one of VREF2, even
+at power-up. Each of the four switches of the gate is on in its own phase
+window, the coarse switch in the load phase and the fine switch in the
+transfer after it.
 The exchange breaks on slt and makes after a chain of four stages. The
 strobe of both comparators waits for slt through two further stages, so no
 comparator decides on a node that is being exchanged. The XOR of decision
@@ -916,7 +931,10 @@ precharge_b              PHI2, low, precharge of C_LEFT and C_RIGHT
 transfer, transfer_b     PHI3, the transfer gates of M5 and M6
 reference_precharge      PHI1 and PHI3, precharge of C_REF and the source tie
 reference_transfer       PHI2 and PHI4, the transfer gate of M14
-first, second            PHI1 to PHI2 (M15), PHI3 to PHI4 (M16)
+first_coarse             PHI1, coarse1 on the gate of M14 (M15C)
+first                    PHI2, VREF1 on the gate of M14 (M15)
+second_coarse            PHI3, coarse2 on the gate of M14 (M16C)
+second                   PHI4, VREF2 on the gate of M14 (M16)
 drain_reset              PHI1, the drain of M14 to VCM
 strobe                   PHI1, both comparators, after the exchange has made
 to_left, to_right,       PHI2 and PHI4, the drain of M14 to a bucket node or
@@ -956,20 +974,25 @@ counted cycles, which hold one half switch and five firings.
 ===================================  ==========  ==========  ==========  ==========
 figure at 0.9 V                      tt          ss_hot      ff_cold     limit
 ===================================  ==========  ==========  ==========  ==========
-gap precharge/transfer               2.64 ns     3.18 ns     2.14 ns     1 ns
-gap reference precharge/transfer     2.33 ns     2.96 ns     1.76 ns     1 ns
-gap first/second                     2.72 ns     3.23 ns     2.25 ns     1 ns
-gap drain_reset/drain switch, least 2.58 ns     2.97 ns     2.04 ns     1 ns
-gap straight/cross                   6.01 ns     7.49 ns     4.74 ns     1 ns
-gap fire/select change               2.13 ns     2.77 ns     1.60 ns     1 ns
-strobe after the exchange makes      2.26 ns     3.05 ns     1.70 ns     1 ns
-transfer length                      46.19 ns    45.65 ns    46.71 ns    45 ns
-reference transfer length            47.08 ns    46.30 ns    47.73 ns    45 ns
-supply charge a cycle                580.2 fC    600.4 fC    556.1 fC
-of it, into the loads                213.8 fC    224.9 fC    204.1 fC
-of it, the logic itself              366.5 fC    375.6 fC    351.9 fC
-current at 5 MHz                     2.90 uA     3.00 uA     2.78 uA     2.5 uA
-raw input capacitance                3.21 fF     3.06 fF     3.27 fF
+gap precharge/transfer               2.68 ns     3.16 ns     2.15 ns     1 ns
+gap reference precharge/transfer     2.35 ns     2.98 ns     1.70 ns     1 ns
+gap first_coarse/first               2.64 ns     3.47 ns     1.98 ns     1 ns
+gap second_coarse/second             2.51 ns     3.25 ns     1.84 ns     1 ns
+gap first/second_coarse              3.00 ns     3.55 ns     2.42 ns     1 ns
+gap first_coarse/second              2.85 ns     3.41 ns     2.32 ns     1 ns
+gap drain_reset/drain switch, least 2.59 ns     3.03 ns     2.04 ns     1 ns
+gap straight/cross                   6.02 ns     7.49 ns     4.75 ns     1 ns
+gap fire/select change               2.16 ns     2.79 ns     1.58 ns     1 ns
+strobe after the exchange makes      2.29 ns     3.05 ns     1.70 ns     1 ns
+transfer length                      46.16 ns    45.62 ns    46.72 ns    45 ns
+reference transfer length            47.11 ns    46.34 ns    47.75 ns    45 ns
+first length                         47.02 ns    46.19 ns    47.69 ns    45 ns
+second length                        47.02 ns    46.22 ns    47.69 ns    45 ns
+supply charge a cycle                589.7 fC    611.4 fC    565.9 fC
+of it, into the loads                222.3 fC    233.4 fC    212.3 fC
+of it, the logic itself              367.4 fC    378.0 fC    353.6 fC
+current at 5 MHz                     2.95 uA     3.06 uA     2.83 uA     2.5 uA
+raw input capacitance                3.21 fF     3.15 fF     3.27 fF
 ===================================  ==========  ==========  ==========  ==========
 
 Every cycle matched its expected steering, decision, fire and select at
@@ -977,9 +1000,13 @@ every corner, and every gap and length holds. The least gap to drain_reset
 is that to to_left at ff_cold. The current misses the 2.5 uA line of
 architecture section 4.4 at ss_hot, where the budget binds, and stands as
 kakapo:miss:logic_current_budget. The switch gates and the sinks' kick
-capacitors alone take 225 fC a cycle at ss_hot, 1.1 uA at 5 MHz, so the
+capacitors alone take 233 fC a cycle at ss_hot, 1.2 uA at 5 MHz, so the
 fourth review's line of 0.8 uA could not be met by any logic. The
-architecture sets the line at 2.5 uA from that floor. The heaviest are
+architecture sets the line at 2.5 uA from a floor of 225 fC, measured
+before the coarse switches of M14 added theirs. The logic runs at a
+largest step of 0.2 ns. At 0.5 ns an edge of the replica chain moved by up
+to 0.07 ns, and the gap of drain_reset to to_left came to 1.53 times its
+hand figure from the chain at tt, past the check's 1.5. The heaviest are
 the sinks' MiM kick capacitors on fire and fire_b, 58 fC a cycle at tt,
 the source tie of M14, 37 fC, and the transfer gates of M14, 51 fC. Of the
 logic's own charge, 162 fC at tt goes into the phase chain, whose two

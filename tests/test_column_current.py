@@ -27,7 +27,9 @@ def records(transient=8.0, logic=0.7, raw=8.0, cload=10.0):
     common = {"corners": {name: {"current_ua": 0.6} for name in CORNERS}}
     sinks = {"corners": {name: {"current_ua": 0.9} for name in ("tt", "ss", "ff")}}
     logic = {"corners": {name: {"current_ua": logic, "raw_ff": raw} for name in CORNERS}}
-    return {"column": column, "main": main_record, "common": common, "sinks": sinks, "logic": logic}
+    cell = {"corners": {name: {"share_ua": 0.8} for name in CORNERS}}
+    return {"column": column, "main": main_record, "common": common, "sinks": sinks, "logic": logic,
+            "reference": cell}
 
 
 def written(tmp_path, found):
@@ -48,7 +50,7 @@ def checked(tmp_path, found):
 
 def test_the_main_comparator_draws_its_charge_at_the_cycle_rate_by_hand(tmp_path):
     # 400 fC a decision at 20 MHz / 4 is 2.0 uA
-    found, transients, loads, cload = current.parts(written(tmp_path, records()))
+    found, transients, loads, cload, measured = current.parts(written(tmp_path, records()))
     assert found["ss_hot"]["main comparator"] == pytest.approx(2.0, rel=1e-9)
     assert sum(found["tt"].values()) == pytest.approx(2.5 + 0.8 + 2.0 + 0.6 + 0.9 + 0.7)
     assert transients["ff_cold"] == 8.0 and loads["tt"] == 8.0 and cload == 10.0
@@ -133,7 +135,7 @@ def test_the_command_writes_nothing_on_a_refusal(tmp_path):
     paths = written(tmp_path, records(transient=3.0))
     words = ["current", "--out", str(tmp_path / "build")]
     for option, name in (("--column", "column"), ("--comparator", "main"), ("--common-mode", "common"),
-                         ("--sinks", "sinks"), ("--logic", "logic")):
+                         ("--sinks", "sinks"), ("--logic", "logic"), ("--reference", "reference")):
         words += [option, str(paths[name])]
     result = CliRunner().invoke(main, words)
     assert result.exit_code == 1 and "sum to 2.500 times the transient" in result.output
@@ -144,3 +146,21 @@ def test_the_command_writes_nothing_on_a_refusal(tmp_path):
     assert result.exit_code == 0, result.output
     assert sorted(path.name for path in (tmp_path / "build" / "current").iterdir()) == ["current.json",
                                                                                        "current.txt"]
+
+
+def test_the_transient_swaps_the_ladder_for_the_cells_share_by_hand(tmp_path):
+    # 9 uA measured with a 0.8 uA ladder, and a share of 0.3 uA: 8.5 uA
+    found = records(transient=9.0)
+    for name in CORNERS:
+        found["reference"]["corners"][name]["share_ua"] = 0.3
+    result = checked(tmp_path, found)
+    assert result["corners"]["tt"]["transient_ua"] == pytest.approx(8.5)
+    assert result["corners"]["tt"]["measured_ua"] == pytest.approx(9.0)
+    assert result["corners"]["tt"]["parts_ua"]["references"] == pytest.approx(0.3)
+
+
+def test_a_missing_reference_record_is_refused(tmp_path):
+    found = records()
+    found["reference"] = None
+    with pytest.raises(KakapoError, match="size it first with kakapo-sizer reference"):
+        current.parts(written(tmp_path, found))

@@ -47,7 +47,8 @@ def test_the_ports_are_in_the_order_of_the_brief():
     assert ports(logic.netlist()) == (
         "phi1 phi2 phi3 phi4 slt reset pedestal raw cm_raw "
         "precharge_b transfer transfer_b reference_precharge reference_precharge_b "
-        "reference_transfer reference_transfer_b first first_b second second_b drain_reset strobe "
+        "reference_transfer reference_transfer_b first_coarse first_coarse_b first first_b "
+        "second_coarse second_coarse_b second second_b drain_reset strobe "
         "to_left to_right to_dump straight cross fire fire_b select select_b decision vdd vss").split()
     assert list(logic.PORTS) == ports(logic.netlist())
 
@@ -67,17 +68,18 @@ def test_the_netlist_holds_kit_devices_and_its_own_cells_only():
 def test_the_device_count_is_the_hand_count():
     # cells: inverter, driver, delay 2; nand2, nor2 4; nand3 6; aoi22 8; steer 10; latch 8;
     # latch with set 10
-    # phases 4 + 4 + 4 + 16 + 8, reference 16, gate of M14 32, exchange 30 with 12 in its chains,
+    # phases 4 + 4 + 4 + 16 + 8, reference 16, gate of M14 32 (latch 8, four nor2 16, four
+    # complements 8), exchange 30 with 12 in its chains,
     # strobe 12, decision and steering 54, sinks 10 + 20, so 105 nfets and 105 pfets
     assert logic.devices(logic.netlist()) == 210
 
     # a second finger of every driver pfet is a second instance: the inverters of PHI1, PHI3
-    # and the taps' complements 4, the nand2 of PHI2, PHI3 and the references 8, the nor2 of
-    # the references, taps, exchange, strobe and dump 16, the steering 10, the slave's nor2
-    # and inverter 3
+    # and the four complements of the gate of M14 6, the nand2 of PHI2, PHI3 and the
+    # references 8, the nor2 of the references, the four switches of the gate of M14,
+    # exchange, strobe and dump 20, the steering 10, the slave's nor2 and inverter 3
     sizes = replace(logic.Sizes(), driver_p=logic.Fet("pfet_01v8", 0.42, 0.15, 2))
     text = logic.netlist(sizes)
-    assert logic.devices(text) == 210 + 41
+    assert logic.devices(text) == 210 + 47
     assert re.search(r"^XMP_2 +y +a +vdd +vdd +sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ", text, re.M)
 
     # and of the fire pfets, the inverter and the nand3
@@ -129,6 +131,8 @@ def test_the_loads_are_found_through_two_levels_of_subcircuits():
 
 def test_the_loads_of_the_built_column():
     # the build/column/column.spice of the main worktree written at 12:46 on 2026-12-23, copied whole
+    # Its reference packet, the two instances and the ports of column_logic were then edited
+    # by hand to the coarse and fine switches of the gate of M14, as the column templates write them.
     loads = logic.read_loads(CASES / "logic_column_main.spice")
     sizes = lambda line: sorted((load.model, load.w, load.l) for load in loads[line])
     assert sizes("transfer") == [("nfet_01v8_lvt", 3.0, 0.15)] * 2
@@ -138,10 +142,16 @@ def test_the_loads_of_the_built_column():
     assert sorted(load.where for load in loads["strobe"])[0] == "Xcommon.XMCLKN"
 
     # 2 on each path line, reference_precharge and each reference transfer line, 1 on
-    # reference_precharge_b, each tap line, drain_reset and each steering line, 4 on strobe,
-    # fire, select and select_b, 5 on fire_b, 2 on straight, cross and the decision:
-    # 12 + 9 + 4 * 4 + 5 + 6
-    assert sum(len(found) for found in loads.values()) == 48
+    # reference_precharge_b, each line of the gate of M14, drain_reset and each steering
+    # line, 4 on strobe, fire, select and select_b, 5 on fire_b, 2 on straight, cross and
+    # the decision: 12 + 13 + 4 * 4 + 5 + 6
+    assert sum(len(found) for found in loads.values()) == 52
+
+    # the coarse switches of the gate of M14, as the fine ones
+    assert sizes("first_coarse") == sizes("first") == [("nfet_01v8", 1.0, 0.15)]
+    assert sizes("second_coarse_b") == sizes("second_b") == [("pfet_01v8", 1.0, 0.15)]
+    assert [load.where for load in loads["first_coarse_b"]] == ["Xreference.XM15CP"]
+    assert [load.where for load in loads["second_coarse"]] == ["Xreference.XM16CN"]
 
 
 def test_an_output_without_a_load_is_refused():
@@ -167,7 +177,7 @@ def test_an_output_without_a_load_is_refused():
     ("XCKICK       boost      fire       sky130_fd_pr__cap_mim_m3_1",
      "XCKICK       boost      fire       sky130_fd_pr__res_xhigh_po", "neither a MOS gate nor a MiM plate"),
     ("+ to_left to_right to_dump straight cross fire fire_b select select_b decision vdd vss column_logic",
-     "+ to_left to_right to_dump straight cross fire fire_b select select_b vdd vss column_logic", "33 nets"),
+     "+ to_left to_right to_dump straight cross fire fire_b select select_b vdd vss column_logic", "37 nets"),
     (".subckt column ", ".subckt columns ", "no subcircuit column"),
     ("Xlogic ", "Xlogic2 phi1 phi2 column_logic\nXlogic ", "2 instances of column_logic"),
 ])
@@ -338,14 +348,23 @@ def test_fire_and_select_by_hand():
     assert values["select_b"][7] == 1 and values["fire_b"][6] == 0
 
 
-def test_the_taps_are_unknown_until_the_phases_run_and_never_meet():
+def test_the_gate_of_m14_is_off_while_the_phases_are_held_and_its_switches_never_meet():
+    # each switch needs its own phase as well as the latch, so power-up leaves all four off
     values = logic.expected(logic.STIMULUS)
-    assert values["first"][:4] == [None] * 4 and values["second_b"][:4] == [None] * 4
-    assert values["first"][4:12] == [1, 1, 0, 0, 1, 1, 0, 0]
-    assert values["second"][4:12] == [0, 0, 1, 1, 0, 0, 1, 1]
+    taps = ("first_coarse", "first", "second_coarse", "second")
+    for line in taps:
+        assert values[line][:4] == [0] * 4 and values[line + "_b"][:4] == [1] * 4
+    assert values["first_coarse"][4:12] == [1, 0, 0, 0, 1, 0, 0, 0]
+    assert values["first"][4:12] == [0, 1, 0, 0, 0, 1, 0, 0]
+    assert values["second_coarse"][4:12] == [0, 0, 1, 0, 0, 0, 1, 0]
+    assert values["second"][4:12] == [0, 0, 0, 1, 0, 0, 0, 1]
     for index in range(len(values["first"])):
-        assert not (values["first"][index] and values["second"][index])
+        assert sum(values[line][index] for line in taps) <= 1
         assert not (values["straight"][index] and values["cross"][index])
+
+    # every two of the four are judged as a pair
+    judged = {frozenset(pair) for pair in logic.PAIRS}
+    assert all(frozenset((one, other)) in judged for one in taps for other in taps if one != other)
 
 
 def test_every_line_of_a_switch_is_on_together():
@@ -408,21 +427,21 @@ def test_hand_gaps_and_lengths():
 
 
 def test_load_rises_by_hand():
-    # one counted cycle with decision 1 and a firing: 22 outputs rise, listed in the module's order
-    # precharge_b, transfer, transfer_b 3; reference pairs 8; taps 4; drain reset, strobe 2;
+    # one counted cycle with decision 1 and a firing: 26 outputs rise, listed in the module's order
+    # precharge_b, transfer, transfer_b 3; reference pairs 8; gate of M14 8; drain reset, strobe 2;
     # to_left, to_right 2; fire, fire_b 2; select 1, as the second firing sets it high again
     cycles = (Cycle(1, 0, 1, 1, reset=1), Cycle(1, 0, 1, 1), Cycle(1, 0, 1, 1), Cycle(1, 0, 1, 1))
-    assert logic.load_rises(cycles, (2, 3)) == 22
+    assert logic.load_rises(cycles, (2, 3)) == 26
     assert logic.rises(cycles, (2, 3))["select"] == 1 and logic.rises(cycles, (2, 3))["select_b"] == 0
 
     # a MiM of 5 by 5 um at 2 fF/um2 on every output, no edge: 90 fC a rise
     loads = {line: [Load("cap_mim_m3_1", 5.0, 5.0, "x")] for line in logic.OUTPUTS}
-    assert logic.hand_loads({"mim": (2e-15, 0.0)}, loads, cycles, (2, 3)) == pytest.approx(22 * 90e-15)
+    assert logic.hand_loads({"mim": (2e-15, 0.0)}, loads, cycles, (2, 3)) == pytest.approx(26 * 90e-15)
 
-    # slt falls with raw held low: the phase outputs 17, to_right and to_left 2, cross 1,
+    # slt falls with raw held low: the phase outputs 21, to_right and to_left 2, cross 1,
     # and the decision once, when slt falls in PHI1
     cycles = (Cycle(1, 0, 1, 0), Cycle(1, 0, 1, 0), Cycle(1, 0, 0, 0), Cycle(0, 0, 0, 0))
-    assert logic.load_rises(cycles, (3, 4)) == 17 + 2 + 1 + 1
+    assert logic.load_rises(cycles, (3, 4)) == 21 + 2 + 1 + 1
 
 
 # ---------------------------------------------------------------- gaps from crossings
@@ -467,6 +486,26 @@ def test_an_overlap_is_a_negative_gap():
     found[("drain_reset", 9)] = at(9, 2.5e-9)
     assert logic.least(logic.pair_gaps(found, values, ("drain_reset", "to_left"), 1)) == \
         (pytest.approx(-0.5e-9), 9)
+
+
+def test_a_pair_apart_is_judged_across_the_phase_between():
+    values = logic.expected(logic.STIMULUS)
+    found = ideal()
+
+    # first lets go as PHI3 starts, second makes as PHI4 starts
+    gaps = dict((index, gap) for gap, index in logic.pair_gaps(found, values, ("first", "second"), 1))
+    assert gaps[11] == pytest.approx(50e-9 + 1.5e-9) and gaps[13] == pytest.approx(50e-9 + 1.5e-9)
+    assert all(index % 2 for index in gaps)
+
+    # the pfet of first letting go 3 ns late shortens the gap by 2.5 ns
+    found[("first_b", 10)] = at(10, 3e-9)
+    gaps = dict((index, gap) for gap, index in logic.pair_gaps(found, values, ("second", "first"), 1))
+    assert gaps[11] == pytest.approx(50e-9 - 1e-9)
+
+    # cycle 2 has a short PHI3, so the hand gap holds 49.7 ns and the 1.5 ns of the chain
+    assert logic.hand_gap(logic.STIMULUS, CHAIN, ("first", "second"), "second", 11) == pytest.approx(49.7e-9 + 1.5e-9)
+    assert logic.hand_gap(logic.STIMULUS, CHAIN, ("first_coarse", "first"), "first", 9) == \
+        logic.hand_delay(logic.STIMULUS, CHAIN, "first", 9)
 
 
 def test_a_length_is_while_every_line_is_on():
@@ -609,7 +648,9 @@ def test_a_steady_window_off_its_value_is_counted():
 
 
 # an edge of STIMULUS where each pair hands over
-HANDOVER = {"precharge/transfer": 10, "reference_precharge/reference_transfer": 10, "first/second": 10,
+HANDOVER = {"precharge/transfer": 10, "reference_precharge/reference_transfer": 10,
+            "first_coarse/first": 9, "second_coarse/second": 11, "first/second_coarse": 10,
+            "first_coarse/second": 12, "first_coarse/second_coarse": 10, "first/second": 11,
             "drain_reset/to_left": 9, "drain_reset/to_right": 12, "drain_reset/to_dump": 13, "straight/cross": 4}
 
 
@@ -639,7 +680,7 @@ def missed(corners):
     ("strobe", 1.001e-9, 0.999e-9, "strobe after straight or cross, s"),
     ("length", 45.001e-9, 44.999e-9, "length transfer, s"),
     ("wrong", (), [("to_left", 5, 5, 1, 1.2)], "steady windows off their value"),
-    ("charge", 0.8e-6 * 200e-9 * 0.999, 0.8e-6 * 200e-9 * 1.001, "current at 5 MHz, A"),
+    ("charge", 2.5e-6 * 200e-9 * 0.999, 2.5e-6 * 200e-9 * 1.001, "current at 5 MHz, A"),
 ])
 def test_each_limit_is_met_just_inside_and_missed_just_past(change, inside, outside, figure):
     assert missed([corner("tt"), corner("ss_hot", **{change: inside})]) == []
@@ -655,14 +696,44 @@ def test_a_gap_just_past_misses_only_its_pair():
     assert missed([corner(), bad]) == ["gap first/second, s"]
 
 
+@pytest.mark.parametrize("pair, line, delay", [
+    (("first_coarse", "first"), "first", 0.5e-9 + 0.999e-9),
+    (("second_coarse", "second"), "second_coarse_b", 2e-9 - 0.999e-9),
+])
+def test_a_coarse_and_its_fine_just_past_the_gap_limit_miss(pair, line, delay):
+    # the fine tap makes early, or the pfet of the coarse line lets go late, at the start of cycle 2's PHI2 or PHI4
+    values = logic.expected(logic.STIMULUS)
+    found = ideal()
+    index = 9 if pair[0] == "first_coarse" else 11
+    found[(line, index)] = at(index, delay)
+    gap = logic.least(logic.pair_gaps(found, values, pair, logic.GAUGE))
+    assert gap == (pytest.approx(0.999e-9), index)
+    bad = corner("ss_hot")
+    bad.gaps[logic.pair_name(pair)] = [gap] * 3
+    assert missed([corner(), bad]) == [f"gap {logic.pair_name(pair)}, s"]
+
+
+def test_first_coarse_over_second_misses():
+    # the pfet of second lets go 0.4 ns after first_coarse makes, as cycle 3's PHI1 starts
+    values = logic.expected(logic.STIMULUS)
+    found = ideal()
+    found[("second_b", 12)] = at(12, 2.4e-9)
+    gap = logic.least(logic.pair_gaps(found, values, ("first_coarse", "second"), logic.GAUGE))
+    assert gap == (pytest.approx(-0.4e-9), 12)
+    bad = corner("ff_cold")
+    bad.gaps["first_coarse/second"] = [gap] * 3
+    assert missed([bad, corner()]) == ["gap first_coarse/second, s"]
+
+
 def test_only_the_current_row_does_not_end_the_command():
-    thirsty = corner("ss_hot", charge=161e-15)
+    # 2.5 uA at 5 MHz is 500 fC a cycle
+    thirsty = corner("ss_hot", charge=501e-15)
     rows = logic.limits([corner(), thirsty])
     assert [row[0] for row in rows if not row[3]] == ["current at 5 MHz, A"]
     assert logic.binding(rows) == []
-    short = corner("ss_hot", charge=161e-15, length=44.999e-9)
+    short = corner("ss_hot", charge=501e-15, length=44.999e-9)
     assert [row[0] for row in logic.binding(logic.limits([corner(), short]))] == [
-        "length transfer, s", "length reference_transfer, s"]
+        "length transfer, s", "length reference_transfer, s", "length first, s", "length second, s"]
 
 
 @pytest.mark.parametrize("loads, met", [(95.01e-15, True), (94.99e-15, False), (174.99e-15, True), (175.01e-15, False)])
@@ -745,10 +816,10 @@ def test_three_cycles_at_tt_hold_their_values_and_hand_over_apart(kit, tmp_path)
             if not logic.held(steady, extreme)] == []
 
     values = logic.expected(cycles)
-    for pair in (("precharge", "transfer"), ("reference_precharge", "reference_transfer"), ("first", "second"),
-                 ("drain_reset", "to_left"), ("drain_reset", "to_right")):
+    for pair in logic.PAIRS:
         assert logic.least(logic.pair_gaps(found, values, pair, logic.GAUGE))[0] > logic.GAP_LIMIT, pair
-    assert logic.least(logic.lengths(found, values, "transfer", logic.GAUGE))[0] > logic.LENGTH_LIMIT
+    for switch in logic.LENGTHS:
+        assert logic.least(logic.lengths(found, values, switch, logic.GAUGE))[0] > logic.LENGTH_LIMIT, switch
 
     # hand: PHI3 waits for the chain after odd rises, less the 0.3 ns the phases overlap
     chains = logic.replicas(log)

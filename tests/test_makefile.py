@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # every record of the chain, in the order that the steps write them
 RECORDS = ("build/lut/lut.json", "build/comparator/sizes.toml", "build/comparator_cm/sizes.toml",
            "build/comparator_main/sizes.toml", "build/sinks/sinks.json", "build/column/sizes.toml",
-           "build/logic/logic.json", "build/current/current.json")
+           "build/logic/logic.json", "build/reference/reference.json", "build/current/current.json")
 
-COMMANDS = ("lut", "comparator", "sinks", "column", "logic", "current")
+COMMANDS = ("lut", "comparator", "sinks", "column", "logic", "reference", "current")
 
 # ---------------------------------------------------------------- tree
 
@@ -72,7 +72,7 @@ def steps(text):
 
 
 def test_an_untouched_tree_rebuilds_nothing(tree):
-    assert steps(planned(tree, "lut", "column", "logic", "current")) == set()
+    assert steps(planned(tree, "lut", "column", "logic", "reference", "current")) == set()
 
 
 def test_the_current_step_alone_follows_its_own_source(tree):
@@ -88,21 +88,27 @@ def test_a_reinstalled_venv_keeps_the_tables_and_the_column(tree):
 
 def test_a_template_that_the_column_renders_rebuilds_the_column_and_after(tree):
     touch(tree, "src/kakapo_sizer/templates/column_paths.spice.j2")
-    assert steps(planned(tree, "lut", "column", "logic", "current")) == {"column", "logic", "current"}
+    assert steps(planned(tree, "lut", "column", "logic", "reference", "current")) == \
+        {"column", "logic", "reference", "current"}
+
+
+def test_the_reference_cell_follows_its_template_and_the_current_after_it(tree):
+    touch(tree, "src/kakapo_sizer/templates/reference_cell.spice.j2")
+    assert steps(planned(tree, "column", "logic", "reference", "current")) == {"reference", "current"}
 
 
 def test_a_lut_source_rebuilds_the_whole_chain(tree):
     touch(tree, "src/kakapo_sizer/lut/sweep.py")
-    assert {"lut", "comparator", "sinks", "column", "logic", "current"} <= \
+    assert {"lut", "comparator", "sinks", "column", "logic", "reference", "current"} <= \
         steps(planned(tree, "lut", "comparator", "comparator_main", "sinks", "column", "logic", "current"))
 
 
 def test_the_logic_rebuilds_the_column_whose_netlist_holds_it(tree):
     touch(tree, "src/kakapo_sizer/column/logic.py")
-    assert steps(planned(tree, "lut", "column", "logic", "current")) == {"column", "logic", "current"}
+    assert steps(planned(tree, "lut", "column", "logic", "current")) == {"column", "logic", "reference", "current"}
 
 
 def test_the_common_mode_check_rebuilds_its_comparator_and_what_reads_it(tree):
     touch(tree, "src/kakapo_sizer/column/common_mode.py")
     assert steps(planned(tree, "comparator_main", "sinks")) == set()
-    assert steps(planned(tree, "comparator_cm", "column", "current")) == {"comparator", "column", "logic", "current"}
+    assert steps(planned(tree, "comparator_cm", "column", "current")) == {"comparator", "column", "logic", "reference", "current"}

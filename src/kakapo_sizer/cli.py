@@ -149,7 +149,7 @@ def common_mode_check(process, result, scratch):
 
 
 # folders that other steps write under OUT
-TAKEN_NAMES = ("lut", "column", "sinks", "logic", "current", "signoff", "ci", "studies")
+TAKEN_NAMES = ("lut", "column", "sinks", "logic", "current", "reference", "signoff", "ci", "studies")
 
 
 def checked_name(name):
@@ -278,6 +278,31 @@ def logic_command(pdk, out, choose, column, lut_folder):
     click.echo(f"wrote {Path(out) / 'logic'}")
 
 
+# ---------------------------------------------------------------- reference cell
+
+
+@main.command("reference")
+@PDK
+@click.option("--column", "column_path", default=None,
+              help="the column's predictions (default: OUT/column/predictions.json)")
+@click.option("--sizes", "sizes_path", default=None, help="the column's sizes (default: OUT/column/sizes.toml)")
+@click.option("--jobs", default=3, show_default=True, type=click.IntRange(1, 8), help="ngspice runs at once")
+@OUT
+def reference_command(pdk, column_path, sizes_path, jobs, out):
+    """Size the shared reference cell for 16 columns and characterise it into OUT/reference."""
+    from .column import reference
+    build = Path(out)
+    try:
+        kit_found = kit.resolve(pdk)
+        with staged(build / "reference") as scratch:
+            text = reference.main(kit_found, scratch, column_path or build / "column" / "predictions.json",
+                                  sizes_path or build / "column" / "sizes.toml", jobs)
+    except KakapoError as error:
+        fail(error)
+    click.echo(text, nl=False)
+    click.echo(f"wrote {build / 'reference'}")
+
+
 # ---------------------------------------------------------------- current
 
 
@@ -290,8 +315,10 @@ def logic_command(pdk, out, choose, column, lut_folder):
               help="the common-mode comparator's check (default: OUT/comparator_cm/common_mode.json)")
 @click.option("--sinks", "sinks_path", default=None, help="the sinks' record (default: OUT/sinks/sinks.json)")
 @click.option("--logic", "logic_path", default=None, help="the logic's record (default: OUT/logic/logic.json)")
+@click.option("--reference", "reference_path", default=None,
+              help="the reference cell's record (default: OUT/reference/reference.json)")
 @OUT
-def current_command(column_path, main_path, common_path, sinks_path, logic_path, out):
+def current_command(column_path, main_path, common_path, sinks_path, logic_path, reference_path, out):
     """Compare the column's current part by part with its transients into OUT/current."""
     from .column import current
     build = Path(out)
@@ -299,7 +326,8 @@ def current_command(column_path, main_path, common_path, sinks_path, logic_path,
              "main": main_path or build / comparator.MAIN_CELL / "predictions.json",
              "common": common_path or build / "comparator_cm" / "common_mode.json",
              "sinks": sinks_path or build / "sinks" / "sinks.json",
-             "logic": logic_path or build / "logic" / "logic.json"}
+             "logic": logic_path or build / "logic" / "logic.json",
+             "reference": reference_path or build / "reference" / "reference.json"}
     try:
         with staged(build / "current") as scratch:
             text = current.main(paths, scratch)

@@ -9,14 +9,16 @@
 Xleft        precharge_b  transfer     transfer_b   image_in     bucket_left  vdd vss signal_packet
 Xright       precharge_b  transfer     transfer_b   reset_in     bucket_right vdd vss signal_packet
 Xreference   reference_precharge reference_precharge_b reference_transfer reference_transfer_b
-+ first first_b second second_b to_left to_right to_dump drain_reset
++ first_coarse first_coarse_b first first_b second_coarse second_coarse_b second second_b
++ to_left to_right to_dump drain_reset coarse1 coarse2 vref1 vref2 vcm
 + bucket_left bucket_right vdd vss reference_packet
 Xbuckets     bucket_left  bucket_right straight     cross        reset        vss buckets
 Xcomparator  bucket_left  bucket_right strobe       raw          raw_b        vdd vss comparator_main
 Xsinks       fire         fire_b       select       select_b     bucket_left  bucket_right vdd vss sinks
 Xlogic       phi1 phi2 phi3 phi4 slt reset pedestal raw common_raw
 + precharge_b transfer transfer_b reference_precharge reference_precharge_b
-+ reference_transfer reference_transfer_b first first_b second second_b drain_reset strobe
++ reference_transfer reference_transfer_b first_coarse first_coarse_b first first_b
++ second_coarse second_coarse_b second second_b drain_reset strobe
 + to_left to_right to_dump straight cross fire fire_b select select_b decision vdd vss column_logic
 .ends column
 
@@ -31,14 +33,19 @@ XM5_2        bucket     input      source     source   sky130_fd_pr__pfet_01v8 w
 XCPACKET_1   store      vss        sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends signal_packet
 
-.subckt reference_packet precharge precharge_b transfer transfer_b first first_b second second_b
-+ to_left to_right to_dump drain_reset bucket_left bucket_right vdd vss
+.subckt reference_packet precharge precharge_b transfer transfer_b first_coarse first_coarse_b first first_b
++ second_coarse second_coarse_b second second_b to_left to_right to_dump drain_reset coarse1 coarse2 vref1 vref2 vcm
++ bucket_left bucket_right vdd vss
 XMPRE        store      precharge_b vdd       vdd      sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMTRN        store      transfer   source     vss      sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XMTRP        store      transfer_b source     vdd      sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMSOURCE     source     precharge  gate       vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XM15CN       coarse1    first_coarse gate     vss      sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XM15CP       coarse1    first_coarse_b gate   vdd      sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XM15N        vref1      first      gate       vss      sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XM15P        vref1      first_b    gate       vdd      sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+XM16CN       coarse2    second_coarse gate    vss      sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XM16CP       coarse2    second_coarse_b gate  vdd      sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XM16N        vref2      second     gate       vss      sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XM16P        vref2      second_b   gate       vdd      sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XMLEFT       drain      to_left    bucket_left vss     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -93,7 +100,8 @@ XMDR         right_gate near       vss        vss      sky130_fd_pr__nfet_01v8 w
 
 .subckt column_logic phi1 phi2 phi3 phi4 slt reset pedestal raw cm_raw
 + precharge_b transfer transfer_b reference_precharge reference_precharge_b
-+ reference_transfer reference_transfer_b first first_b second second_b drain_reset strobe
++ reference_transfer reference_transfer_b first_coarse first_coarse_b first first_b
++ second_coarse second_coarse_b second second_b drain_reset strobe
 + to_left to_right to_dump straight cross fire fire_b select select_b decision vdd vss
 XMN          strobe     phi1       vss        vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends column_logic

@@ -66,7 +66,9 @@ def figure(record, keys, what, path):
 def parts(paths, corners=CORNERS):
     """{corner: {part: uA}} of every consumer from its own record, the transient and the loads.
 
-    paths maps column, main, common, sinks and logic to their records.
+    paths maps column, main, common, sinks, logic and reference to their records.
+    The transient ran with the column's own ladder, so each corner's figure
+    takes the ladder out and the reference cell's share a column in.
     """
     column = read(paths["column"], "column's predictions", "run kakapo-sizer column first")
     main = read(paths["main"], "main comparator's predictions",
@@ -75,16 +77,18 @@ def parts(paths, corners=CORNERS):
                   "run kakapo-sizer comparator --name comparator_cm --common-mode")
     sinks = read(paths["sinks"], "sinks' record", "characterise them first with kakapo-sizer sinks")
     logic = read(paths["logic"], "logic's record", "check it first with kakapo-sizer logic")
+    cell = read(paths["reference"], "reference cell's record", "size it first with kakapo-sizer reference")
 
     # one decision a cycle of four master periods
     rate = figure(column, ("spec", "fclk"), "column's predictions", paths["column"]) / 4
     ladder = figure(column, ("sizes", "ladder", "current_ua"), "column's predictions", paths["column"])
-    found, transients, loads = {}, {}, {}
+    found, transients, loads, measured = {}, {}, {}, {}
     for name in corners:
+        share = figure(cell, ("corners", name, "share_ua"), "reference cell's record", paths["reference"])
         found[name] = {
             "packets":                figure(column, ("corners", name, "packet_current_ua"),
                                              "column's predictions", paths["column"]),
-            "references":             ladder,
+            "references":             share,
             "main comparator":        figure(main, ("corners", name, "charge_fc"), "main comparator's predictions",
                                              paths["main"]) * 1e-15 * rate * 1e6,
             "common-mode comparator": figure(common, ("corners", name, "current_ua"),
@@ -94,23 +98,29 @@ def parts(paths, corners=CORNERS):
             "logic and switch drive": figure(logic, ("corners", name, "current_ua"), "logic's record",
                                              paths["logic"]),
         }
-        transients[name] = figure(column, ("transient", name, "supply_ua"), "column's predictions", paths["column"])
+        measured[name] = figure(column, ("transient", name, "supply_ua"), "column's predictions", paths["column"])
+        if ladder >= measured[name]:
+            raise KakapoError(f"the column's transient at {name} draws {measured[name]:g} uA, no more than its "
+                              f"{ladder:g} uA ladder")
+        transients[name] = measured[name] - ladder + share
         loads[name] = figure(logic, ("corners", name, "raw_ff"), "logic's record", paths["logic"])
     cload = figure(main, ("spec", "cload_ff"), "main comparator's predictions", paths["main"])
-    return found, transients, loads, cload
+    return found, transients, loads, cload, measured
 
 
 # ---------------------------------------------------------------- checks
 
 
-def record(found, transients, loads, cload):
+def record(found, transients, loads, cload, measured=None):
     """Parts, sums and their agreement with the transient, the budget and the current row."""
+    measured = measured or transients
     result = {"corners": {}, "agreement": [], "budget": [], "current": []}
     for name, corner in found.items():
         total = sum(corner.values())
         ratio = total / transients[name]
         result["corners"][name] = {"parts_ua": {part: round(value, 4) for part, value in corner.items()},
                                    "sum_ua": round(total, 4), "transient_ua": round(transients[name], 4),
+                                   "measured_ua": round(measured[name], 4),
                                    "sum_over_transient": round(ratio, 4), "raw_ff": round(loads[name], 3)}
         result["agreement"].append({"corner": name, "value": round(ratio - 1, 4), "limit": AGREEMENT,
                                     "met": abs(ratio - 1) <= AGREEMENT})
@@ -165,7 +175,8 @@ def table(result):
         budget = f"{BUDGET[part]:>10g}" if part in BUDGET else ""
         lines.append(f"{part:28s}" + "".join(f"{result['corners'][name]['parts_ua'][part]:>10.3f}"
                                              for name in names) + budget)
-    for key, label in (("sum_ua", "sum of the parts"), ("transient_ua", "whole column transient"),
+    for key, label in (("sum_ua", "sum of the parts"), ("measured_ua", "transient, own ladder"),
+                       ("transient_ua", "transient, cell's share"),
                        ("sum_over_transient", "sum over transient"), ("raw_ff", "raw input, fF")):
         lines.append(f"{label:28s}" + "".join(f"{result['corners'][name][key]:>10.3f}" for name in names))
     load = result["load"]

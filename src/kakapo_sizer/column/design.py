@@ -158,10 +158,10 @@ def body_length(resistance, rs, width=RESISTOR_W):
     return (resistance - 2 * head) * effective_width / rs + 0.0592
 
 
-def drawn(name, resistance, rs):
+def drawn(name, resistance, rs, widths=RESISTOR_WIDTHS):
     """Width, parallel bodies, pieces and piece length of a segment: one body where it draws, the narrowest."""
     for parallel in PARALLEL_BODIES:
-        for width in RESISTOR_WIDTHS:
+        for width in widths:
             whole = body_length(resistance * parallel, rs, width)
             if whole < SHORTEST_BODY:
                 continue

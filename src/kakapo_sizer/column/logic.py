@@ -29,7 +29,7 @@ PERIOD       = 4 * MASTER           # s, one cycle
 VDD          = 1.8                  # V
 SKEW         = 0.3e-9               # s, between the coinciding edges of two phases
 DECIDED      = 10e-9                # s, raw and cm_raw change after phi1 rises
-STEP         = 0.5e-9               # s, largest time step
+STEP         = 0.2e-9               # s, largest time step, fine enough for the chains
 TRTOL        = 1                    # of the time step control, 7 by default
 TAIL         = 25e-9                # s, run into PHI1 after the last cycle
 
@@ -48,7 +48,7 @@ SETTLE       = {"decision": 1e-9}   # s, after PHI1, where the counter does not 
 # limits of the brief and architecture sections 3.2 and 4.4
 GAP_LIMIT    = 1e-9                 # s, between switches that must not meet
 LENGTH_LIMIT = 45e-9                # s, of every transfer phase
-BUDGET       = 0.8e-6               # A at 5 MHz, the logic and the charge of its loads
+BUDGET       = 2.5e-6               # A at 5 MHz, the logic and the charge of its loads, section 4.4
 
 # agreement of the run with its hand figures, at tt
 # A make passes up to four gates more than its break, about 0.5 ns at tt,
@@ -70,7 +70,8 @@ CORNERS = (("tt", "tt", 27.0), ("ss_hot", "ss", 85.0), ("ff_cold", "ff", -40.0))
 
 INPUTS  = ("phi1", "phi2", "phi3", "phi4", "slt", "reset", "pedestal", "raw", "cm_raw")
 OUTPUTS = ("precharge_b", "transfer", "transfer_b", "reference_precharge", "reference_precharge_b",
-           "reference_transfer", "reference_transfer_b", "first", "first_b", "second", "second_b",
+           "reference_transfer", "reference_transfer_b", "first_coarse", "first_coarse_b", "first", "first_b",
+           "second_coarse", "second_coarse_b", "second", "second_b",
            "drain_reset", "strobe", "to_left", "to_right", "to_dump", "straight", "cross",
            "fire", "fire_b", "select", "select_b", "decision")
 PORTS   = INPUTS + OUTPUTS + ("vdd", "vss")
@@ -78,7 +79,7 @@ PORTS   = INPUTS + OUTPUTS + ("vdd", "vss")
 # outputs on pfet gates
 # select_b drives nfets of the sinks, as select does.
 PFET_GATES = {"precharge_b", "transfer_b", "reference_precharge_b", "reference_transfer_b",
-              "first_b", "second_b", "fire_b"}
+              "first_coarse_b", "first_b", "second_coarse_b", "second_b", "fire_b"}
 
 # lines whose every crossing counts as a change, not as on or off
 EVENTS = {"select", "select_b", "decision"}
@@ -88,7 +89,9 @@ SWITCHES = {
     "transfer":            ("transfer", "transfer_b"),
     "reference_precharge": ("reference_precharge", "reference_precharge_b"),
     "reference_transfer":  ("reference_transfer", "reference_transfer_b"),
+    "first_coarse":        ("first_coarse", "first_coarse_b"),
     "first":               ("first", "first_b"),
+    "second_coarse":       ("second_coarse", "second_coarse_b"),
     "second":              ("second", "second_b"),
     "drain_reset":         ("drain_reset",),
     "strobe":              ("strobe",),
@@ -101,11 +104,24 @@ SWITCHES = {
 }
 
 # pairs that must never be on together
-PAIRS = (("precharge", "transfer"), ("reference_precharge", "reference_transfer"), ("first", "second"),
+PAIRS = (("precharge", "transfer"), ("reference_precharge", "reference_transfer"),
+         ("first_coarse", "first"), ("second_coarse", "second"),
+         ("first", "second_coarse"), ("first_coarse", "second"),
+         ("first_coarse", "second_coarse"), ("first", "second"),
          ("drain_reset", "to_left"), ("drain_reset", "to_right"), ("drain_reset", "to_dump"),
          ("straight", "cross"))
 
-LENGTHS = ("transfer", "reference_transfer")
+# pairs whose switches never hand over directly
+# Judge them from the turn-off of one to the turn-on of the other a phase
+# later, since a gap needs both edges and these have a whole phase between.
+APART = {("first_coarse", "second_coarse"), ("first", "second")}
+
+
+def apart(pair):
+    return tuple(pair) in APART or tuple(pair[::-1]) in APART
+
+# each transfer, and the fine tap that the gate of M14 holds through it
+LENGTHS = ("transfer", "reference_transfer", "first", "second")
 
 
 # ---------------------------------------------------------------- sizes
@@ -496,15 +512,13 @@ def expected(cycles):
     entries than there are phases in the cycles.
     """
     values = {line: [] for line in OUTPUTS}
-    select, first, second = None, None, None
+    select = None
     for cycle in extended(cycles):
         decision = cycle.raw if cycle.slt else 1 - cycle.raw
         excess = decision ^ cycle.pedestal
         for phase in (1, 2, 3, 4):
             run = cycle.running
             on = lambda *phases: int(run and phase in phases)
-            if run:
-                first, second = on(1, 2), on(3, 4)
             left = right = dump = 0
             if on(2, 4):
                 if not excess:
@@ -525,10 +539,14 @@ def expected(cycles):
                    "reference_precharge_b": 1 - on(1, 3),
                    "reference_transfer":   on(2, 4),
                    "reference_transfer_b": 1 - on(2, 4),
-                   "first":                first,
-                   "first_b":              None if first is None else 1 - first,
-                   "second":               second,
-                   "second_b":             None if second is None else 1 - second,
+                   "first_coarse":         on(1),
+                   "first_coarse_b":       1 - on(1),
+                   "first":                on(2),
+                   "first_b":              1 - on(2),
+                   "second_coarse":        on(3),
+                   "second_coarse_b":      1 - on(3),
+                   "second":               on(4),
+                   "second_b":             1 - on(4),
                    "drain_reset":          on(1),
                    "strobe":               on(1),
                    "to_left":              left,
@@ -842,13 +860,19 @@ def least(candidates, what="gap"):
 
 
 def pair_gaps(found, values, pair, level):
-    """[(gap, index)] at every edge where one of the pair turns off and the other on."""
+    """[(gap, index)] at every edge where one of the pair turns on after the other turned off.
+
+    The other turns off at the same edge, or for a pair of APART at the
+    edge a phase before. The index is that of the turn-on.
+    """
+    later = 1 if apart(pair) else 0
     gaps = []
     for off, on in (pair, pair[::-1]):
         going, coming = switch_edges(values, off, found), switch_edges(values, on, found)
-        for index in sorted(set(going) & set(coming)):
-            if not going[index] and coming[index]:
-                gaps.append((moment(found, on, index, level, True) - moment(found, off, index, level, False), index))
+        for index in sorted(set(going) & {edge - later for edge in coming}):
+            if not going[index] and coming[index + later]:
+                gaps.append((moment(found, on, index + later, level, True) - moment(found, off, index, level, False),
+                             index + later))
     return gaps
 
 
@@ -985,6 +1009,25 @@ def hand_delay(cycles, replica, switch, index):
     return max(replica["phase"][0], rise - before[1] if before else 0.0)
 
 
+def hand_gap(cycles, replica, pair, switch, index):
+    """Gap of a pair at the edge where switch turns on, from the replica chains and the stimulus, s.
+
+    The other of a pair of APART turned off as the phase before the last
+    one ended, so its gap holds that whole phase as well.
+    """
+    gap = hand_delay(cycles, replica, switch, index)
+    if apart(pair):
+        phases = spans(cycles)
+
+        # fall of the phase that ends where an edge starts the next
+        def end(edge):
+            number, phase = divmod(edge - 1, 4)
+            return phases[(number, phase + 1)][1]
+
+        gap += end(index) - end(index - 1)
+    return gap
+
+
 def hand_length(cycles, replica, index):
     """Length of the phase starting at index, less the chain delay, s."""
     phases = spans(cycles)
@@ -1110,7 +1153,7 @@ def agreement(corner, hand, cycles=STIMULUS):
         on = [switch for switch in pair if switch_state(values, switch)[index]]
         if len(on) != 1:
             raise KakapoError(f"the least gap of {pair_name(pair)} sits at phase {index}, where the pair does not hand over")
-        hand = hand_delay(cycles, corner.replica, on[0], index)
+        hand = hand_gap(cycles, corner.replica, pair, on[0], index)
         rows.append((f"gap {pair_name(pair)} against the chain, s", gap, hand, low <= gap / hand <= high))
     gap, index = corner.select[GAUGE]
     hand = hand_delay(cycles, corner.replica, "select", index)

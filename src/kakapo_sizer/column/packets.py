@@ -93,6 +93,21 @@ def complement(name, node, spans, cycles, **keywords):
     return pulse(name, node, spans, cycles, high=0.0, low=1.8, **keywords)
 
 
+# the gate of M14 on its coarse line in each load phase, on its fine tap in
+# the transfer after it
+GATE_DRIVE = (("first_coarse", 1), ("first", 2), ("second_coarse", 3), ("second", 4))
+
+
+def gate_drive(phi, cycles, period, drive=GATE_DRIVE):
+    """PWL sources of the four gate switches of M14 and their complements."""
+    lines = []
+    for node, phase in drive:
+        label = node.replace("_", "").capitalize()
+        lines += [pulse(f"V{label}", node, [phi[phase]], cycles, period=period),
+                  complement(f"V{label}b", f"{node}_b", [phi[phase]], cycles, period=period)]
+    return lines
+
+
 # ---------------------------------------------------------------- signal table
 
 
@@ -203,10 +218,7 @@ def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, p
              pulse("Vtransfer", "transfer", [phi[2], phi[4]], cycles, period=period),
              complement("Vtransferb", "transfer_b", [phi[2], phi[4]], cycles, period=period),
              # the gate is driven for the load phase and the transfer after it
-             pulse("Vfirst", "first", [(phi[1][0], phi[2][1])], cycles, period=period),
-             complement("Vfirstb", "first_b", [(phi[1][0], phi[2][1])], cycles, period=period),
-             pulse("Vsecond", "second", [(phi[3][0], phi[4][1])], cycles, period=period),
-             complement("Vsecondb", "second_b", [(phi[3][0], phi[4][1])], cycles, period=period),
+             *gate_drive(phi, cycles, period),
              steered("Vimage", "to_image", [2], ones), steered("Vreset", "to_reset", [4], ones),
              # after a 0 both packets go to vss
              steered("Vdump", "to_dump", [2, 4], zeros),
@@ -218,8 +230,10 @@ def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, p
              "Sreset reset reset_level bench_reset 0 bench_switch",
              ".model bench_switch sw vt=0.5 vh=0 ron=10 roff=1e15",
              f"Csource xdut.source 0 {source_wiring:g}", f"Cdrain xdut.drain 0 {drain_wiring:g}",
-             "xdut precharge precharge_b transfer transfer_b first first_b second second_b to_image to_reset "
-             "to_dump drain_reset vref1 vref2 vcm image reset vdd vss reference_packet", "",
+             # the coarse lines on the fine taps, as the column's own ladder gives them
+             "xdut precharge precharge_b transfer transfer_b first_coarse first_coarse_b first first_b "
+             "second_coarse second_coarse_b second second_b to_image to_reset to_dump drain_reset vref1 vref2 "
+             "vref1 vref2 vcm image reset vdd vss reference_packet", "",
              ".control", f"tran 0.2n {cycles * period * 1e9:g}n",
              # meas integ over a window is unreliable here, so integrate once and difference
              "let drawn = -integ(i(Vdd))"]

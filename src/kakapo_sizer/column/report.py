@@ -29,6 +29,8 @@ def corner_record(result):
         "window_top_v":     result.top,
         "tail_lsb":         round(result.tail, 3),
         "step_fc":          round(result.step * 1e15, 3),
+        "drawn_step_fc":    round(result.drawn_step * 1e15, 4),
+        "slope_ff":         round(result.slope * 1e15, 4),
         "step_spread_pct":  round(result.step_spread / result.step * 100, 4),
         "leak":             float(f"{result.leak:.4g}"),
         "leak_magnitude":   float(f"{abs(result.leak):.4g}"),

@@ -464,12 +464,14 @@ def events(decisions=DECISIONS, measured=MEASURED, swap=SWAP_CYCLE):
             Event("source_reset", f"M14 source to VREF2 in PHI3 of cycle {cycle}",
                   (("xreference.xmsource", "source_reset"),), -1, "xreference.gate", "xreference.source", p3,
                   load="xreference.source", floating="xreference.source"),
-            Event("gate", f"M15 through PHI1 and PHI2 of cycle {cycle}",
+            # the fine tap holds the gate through the transfer, after the
+            # coarse switch of the same size has charged it in the load phase
+            Event("gate", f"M15 through PHI2 of cycle {cycle}",
                   (("xreference.xm15n", "gate_n"), ("xreference.xm15p", "gate_p")), 1, "vref1", "xreference.gate",
-                  (p1[0], p2[1]), settle=p1, load="xreference.gate", floating="xreference.gate"),
-            Event("gate", f"M16 through PHI3 and PHI4 of cycle {cycle}",
+                  p2, settle=p2, load="xreference.gate", floating="xreference.gate"),
+            Event("gate", f"M16 through PHI4 of cycle {cycle}",
                   (("xreference.xm16n", "gate_n"), ("xreference.xm16p", "gate_p")), 1, "vref2", "xreference.gate",
-                  (p3[0], p4[1]), settle=p3, floating="xreference.gate"),
+                  p4, settle=p4, floating="xreference.gate"),
             Event("steer_n", f"drain to VCM in PHI1 of cycle {cycle}", (("xreference.xmdrain", "steer_n"),), -1,
                   "vcm", "xreference.drain", p1, load="xreference.drain", floating="xreference.drain"),
         ]
@@ -581,11 +583,14 @@ def worst(values, key=lambda value: value):
 
 # controls of the held copy, as in PHI1 with the drain reset open
 HELD = {"reference_precharge": 1, "reference_precharge_b": 0, "reference_transfer": 0, "reference_transfer_b": 1,
-        "first": 1, "first_b": 0, "second": 0, "second_b": 1, "to_image": 0, "to_reset": 0, "to_dump": 0,
+        "first_coarse": 1, "first_coarse_b": 0, "first": 0, "first_b": 1, "second_coarse": 0,
+        "second_coarse_b": 1, "second": 0, "second_b": 1, "to_image": 0, "to_reset": 0, "to_dump": 0,
         "drain_reset": 0}
 
-REFERENCE_PORTS = ("reference_precharge reference_precharge_b reference_transfer reference_transfer_b first first_b "
-                   "second second_b to_image to_reset to_dump drain_reset {vref1} {vref2} {vcm} {image} {reset} vdd vss")
+# the coarse lines on the fine taps, as the column's own ladder gives them
+REFERENCE_PORTS = ("reference_precharge reference_precharge_b reference_transfer reference_transfer_b first_coarse "
+                   "first_coarse_b first first_b second_coarse second_coarse_b second second_b to_image to_reset "
+                   "to_dump drain_reset {vref1} {vref2} {vref1} {vref2} {vcm} {image} {reset} vdd vss")
 
 
 def steered(name, node, indexes, chosen):
@@ -612,10 +617,7 @@ def controls(cycles, decisions, swap=SWAP_CYCLE):
              complement("Vrefpreb", "reference_precharge_b", [phi[1], phi[3]], cycles, period=PERIOD),
              pulse("Vreftr", "reference_transfer", [phi[2], phi[4]], cycles, period=PERIOD),
              complement("Vreftrb", "reference_transfer_b", [phi[2], phi[4]], cycles, period=PERIOD),
-             pulse("Vfirst", "first", [(phi[1][0], phi[2][1])], cycles, period=PERIOD),
-             complement("Vfirstb", "first_b", [(phi[1][0], phi[2][1])], cycles, period=PERIOD),
-             pulse("Vsecond", "second", [(phi[3][0], phi[4][1])], cycles, period=PERIOD),
-             complement("Vsecondb", "second_b", [(phi[3][0], phi[4][1])], cycles, period=PERIOD),
+             *packets.gate_drive(phi, cycles, PERIOD),
              steered("Vtoimage", "to_image", [2], ones), steered("Vtoreset", "to_reset", [4], ones),
              steered("Vtodump", "to_dump", [2, 4], zeros),
              pulse("Vdrain", "drain_reset", [phi[1]], cycles, period=PERIOD)]

@@ -46,11 +46,15 @@ chosen design. `make column-search` runs every candidate of the search:
     make column-search
 
 Check the column's local logic at the three corners, loaded by the switch
-gates of the whole column netlist, into build/logic. Then compare the
-column's current part by part with its whole-column transients, into
-build/current. Both need `make column`:
+gates of the whole column netlist, into build/logic. Size the reference
+cell that a 16-column tile shares for the column's K at tt, and run it
+loaded by 16 of the column's reference paths at three corners, with its
+Monte Carlo and the reset of 16 columns' buckets, into build/reference
+(doc/column.rst section 17). Then compare the column's current part by part
+with its whole-column transients, the column's own ladder replaced by the
+cell's share, into build/current. All three need `make column`:
 
-    make logic current
+    make logic reference current
 
 Run the tests:
 
