@@ -130,7 +130,7 @@ slt          input      high in the first half, low in the second; changes only
                         at the rising edge of phi1; high for all N cycles in
                         gain-only mode
 reset        input      high while the buckets take their preload, at the start
-                        of a conversion, with the phases held low; at least 347
+                        of a conversion, with the phases held low; at least 301
                         master periods (section 12)
 pedestal     input      high for the whole of a cycle that carries a pedestal
                         step; changes at the rising edge of phi1 (section 14)
@@ -337,7 +337,7 @@ transfer gate, signal   nfet_01v8_lvt 3/0.15 and pfet_01v8 3/0.15
 transfer gate, ref.     two fingers of each of the above
 C_LEFT, C_RIGHT         2 cap_mim_m3_1 units of 5 x 5 um           106.09 fF each
 C_REF                   4 units                                    212.18 fF
-C_BUCKL, C_BUCKR        401 units each                             21.271 pF each
+C_BUCKL, C_BUCKR        345 units each                             18.301 pF each
 tap decoupling          19 units on each of the five taps          1.008 pF each
 input select            nfet_01v8 and pfet_01v8 1/0.15 each
 ======================  =========================================  ===============
@@ -383,38 +383,40 @@ transfer 0.3 % of dVREF off its tap (section 11).
 6. Predicted figures
 ====================
 
-The figures of this section and of sections 8, 9, 11 and 12 come from one
-run of the command of section 4.1 on this machine on 2026-12-23 at commit
-f28dd90, with 6 ngspice runs at once. ``make column-search`` at commit
-1b08c7d on 2026-12-23, with 6 ngspice runs at once, gave the same figures
-in the tables of sections 6, 8, 9, 11 and 12. The reset rows of section 11
-come from a later run, named there. Sections 8, 9, 13, 15.1 and 16 come
-from the runs of ``make column`` and ``make logic`` on this machine on
-2026-12-23 at commit da49f22, with the main comparator of section 15.1 and
-up to 8 ngspice runs at once, and from ``kakapo-sizer current`` at commit
-e4d5752 on their records. The corner
-table of that run equals the one below, figure for figure. The predictions of the tables
-at each corner are in the following table.
+The figures of sections 5, 6, 8, 9, 11, 12, 13, 16 and 17 come from the
+runs of ``make column``, ``make logic``, ``make reference`` and ``make
+current`` on this machine on 2026-12-23 at commit 848de9c, with up to 6
+ngspice runs at once, after the gate of M14 took its drive in two steps
+(section 2). Section 15.1 comes from the run at commit da49f22, and the
+screen of candidates from ``make column-search`` at commit 1b08c7d. Before
+the two-step drive the gate was held on its tap through the load phase and
+the transfer. Its fine switch now closes with the transfer, which moved K
+of the ideal-tap runs by +0.30 % at tt and +0.85 % at ff_cold and cut the
+reference path's dK/dv from 10.81 to 6.66 fF at tt. The bucket came down
+from 401 to 345 units, and the corner spread of the gain grew from -0.06
+to +0.08 % to -0.50 to +0.60 %. A fine switch that closes before the
+transfer would restore the earlier K, and is left to the linearity work.
+The predictions of the tables at each corner are in the following table.
 
 =====================  ==========  ==========  ==========  ===================
 figure                 tt          ss_hot      ff_cold     limit
 =====================  ==========  ==========  ==========  ===================
-gain error             -0.04 %     +0.08 %     -0.06 %     +/-3 % (gain row)
+gain error             +0.06 %     +0.60 %     -0.50 %     +/-3 % (gain row)
 bow                    1.59 LSB    1.50 LSB    2.24 LSB    2 LSB (INL row)
 window top             1.05 V      1.05 V      0.20 V      1.05 V
-dQ/dV_b, signal        2.38 fF     2.56 fF     2.13 fF
-dK/dv, reference       10.81 fF    11.90 fF    9.82 fF
-leak a                 3.66e-4     4.00e-4     3.31e-4     4e-4 (pfet share)
-bucket span            0.208 to    0.206 to    0.210 to
-                       0.232 V     0.234 V     0.230 V
-K, drawn ladder        95.27 fC    109.27 fC   82.26 fC
-dVREF, drawn ladder    448.7 mV    446.8 mV    450.5 mV
-dVREF error            0           -0.420 %    +0.403 %    0.3 %
-VREF1, VCM             0.968,      0.969,      0.968,
-                       0.228 V     0.229 V     0.227 V
+dQ/dV_b, signal        2.38 fF     2.56 fF     2.12 fF
+dK/dv, reference       6.66 fF     9.49 fF     5.25 fF
+leak a                 3.12e-4     3.99e-4     2.60e-4     4e-4 (pfet share)
+bucket span            0.206 to    0.203 to    0.208 to
+                       0.234 V     0.237 V     0.232 V
+K, drawn ladder        95.18 fC    108.69 fC   82.63 fC
+dVREF, drawn ladder    445.6 mV    443.7 mV    447.4 mV
+dVREF error            0           -0.432 %    +0.402 %    0.3 %
+VREF1, VCM             0.967,      0.968,      0.967,
+                       0.228 V     0.230 V     0.227 V
 packet current         2.72 uA     3.18 uA     2.23 uA
 packets and ladder     6.72 uA     7.18 uA     6.23 uA     10 uA (whole column)
-tail, last 5 ns        9.2 LSB     10.3 LSB    8.0 LSB
+tail, last 5 ns        9.2 LSB     10.2 LSB    8.0 LSB
 =====================  ==========  ==========  ==========  ===================
 
 K and the slopes move with the MiM corner, since both scale with the unit,
@@ -582,7 +584,7 @@ M5 against M6            4.33 mV                 the lut's A_VT over 12 um2
 comparator offset        3.03 mV                 the main comparator's prediction
 comparator noise         143, 166 and 116 uV     the same, each decision, tt, ss_hot, ff_cold
 C_LEFT against C_RIGHT   0.091 %                 the kit's MiM coefficient
-K                        0.200 %                 C_REF and the ladder, section 6
+K                        0.201 %                 C_REF and the ladder, section 6
 sinks, a firing          6.0, 5.5 and 7.5 fC     the sinks' record, tt, ss_hot, ff_cold
 common-mode offset       4.53 mV                 the common-mode comparator's prediction
 =======================  ======================  ================================================
@@ -596,15 +598,15 @@ left in the fuller half at 0.8 V in the worst sample.
 ======================  ==========  ==========  ==========  ===================
 figure                  tt          ss_hot      ff_cold     limit
 ======================  ==========  ==========  ==========  ===================
-gain error, nominal     -0.14 %     +0.01 %     -0.16 %     +/-3 %
-INL, nominal            1.86 LSB    1.12 LSB    2.39 LSB
-INL, worst sample       2.03 LSB    1.90 LSB    2.78 LSB    2 LSB
-DNL, worst sample       -0.50 LSB   -0.38 LSB   -0.63 LSB   -0.9 LSB
+gain error, nominal     -0.03 %     +0.53 %     -0.60 %     +/-3 %
+INL, nominal            1.78 LSB    1.17 LSB    2.42 LSB
+INL, worst sample       2.08 LSB    1.86 LSB    2.78 LSB    2 LSB
+DNL, worst sample       -0.50 LSB   -0.50 LSB   -0.63 LSB   -0.9 LSB
 missing codes           0           0           0           0
 offset, nominal         +0.25 LSB   +0.25 LSB   +0.25 LSB
-offset, mean + 3 sigma  2.09 LSB    1.86 LSB    2.43 LSB    4 LSB, 3 LSB budget
-gain spread, sigma      0.194 %     0.195 %     0.195 %     0.5 %
-spare decisions         17          17          17          at least 1
+offset, mean + 3 sigma  1.84 LSB    1.68 LSB    2.10 LSB    4 LSB, 3 LSB budget
+gain spread, sigma      0.200 %     0.197 %     0.199 %     0.5 %
+spare decisions         17          14          20          at least 1
 ======================  ==========  ==========  ==========  ===================
 
 The INL row is predicted to miss at tt and ff_cold, through the bow of
@@ -625,17 +627,17 @@ so "all" lies within 0.04 LSB of the table above.
 source                   tt          ss_hot      ff_cold
 =======================  ==========  ==========  ==========
 none                     0.25        0.25        0.25
-M5 against M6            0.71        0.70        0.70
-comparator offset        2.02        1.78        2.24
-C_LEFT against C_RIGHT   0.32        0.32        0.32
+M5 against M6            0.69        0.70        0.69
+comparator offset        1.71        1.56        1.92
+C_LEFT against C_RIGHT   0.32        0.32        0.36
 K                        0.25        0.25        0.25
-sinks                    0.39        0.41        0.83
+sinks                    0.37        0.39        0.80
 common-mode offset       0.25        0.25        0.25
-all                      2.09        1.82        2.39
+all                      1.83        1.68        2.09
 =======================  ==========  ==========  ==========
 
 The comparator offset is the only large part. It moves the code by
-v_os C_BUCK / K, 0.20 LSB a mV here, and the path switching does not
+v_os C_BUCK / K, 0.19 LSB a mV here, and the path switching does not
 cancel it. The M5 and M6 threshold and the capacitor ratio cancel across
 the half switch to a few tenths of an LSB. K moves the gain, not the
 offset. The sinks' part is largest at ff_cold, where the pair sigma of a
@@ -689,46 +691,43 @@ The results of the run named in section 6 are in the following table.
 =======  =========  =========================  ==========  ===========
 corner   line       cycles 1 to 12             last state  supply
 =======  =========  =========================  ==========  ===========
-tt       decisions  1 0 1 1 1 1 1 1 0 1 1 1    -0.027 K    11.09 uA
+tt       decisions  1 0 1 1 1 1 1 1 0 1 1 1    -0.053 K    11.24 uA
          model      1 0 1 1 1 1 1 1 0 1 1 1
-         firings    1 0 0 0 1 1 0 1 0 1 1 0
+         firings    1 0 0 0 1 1 0 1 0 1 1 1
          model      1 0 0 1 0 1 0 1 1 1 0 1
-ss_hot   decisions  1 0 1 1 1 1 1 1 0 1 1 1    -0.234 K    11.53 uA
+ss_hot   decisions  1 0 1 1 1 1 1 1 0 1 1 1    -0.202 K    11.56 uA
          model      1 0 1 1 1 1 1 1 0 1 1 1
          firings    0 1 1 0 1 1 0 1 1 1 1 1
          model      1 0 1 0 1 1 0 1 1 1 1 1
-ff_cold  decisions  1 1 0 1 1 1 1 1 1 1 1 0    +0.212 K    11.08 uA
+ff_cold  decisions  1 1 0 1 1 1 1 1 0 1 1 1    +0.142 K    11.14 uA
          model      1 0 1 1 1 1 1 1 0 1 1 1
-         firings    0 1 0 1 0 1 0 0 1 0 0 1
+         firings    0 1 0 1 0 1 0 0 1 0 1 0
          model      1 0 0 0 1 0 1 0 0 1 0 1
 =======  =========  =========================  ==========  ===========
 
-The counts of each half and the decisions out of order come from a run of
-``make column``, ``make logic`` and ``make current`` on this machine on
-2026-12-23 at commit 966ba4b, whose sizing.txt and current.txt equal those
-of the runs named in section 6 in every other figure but the CPU. The
-counts of decisions agree in each half at every corner, and the
-counts of firings agree at ss_hot and ff_cold and differ by one at tt.
-The last state is the difference of the plates less the model's, in K.
-At tt and ss_hot no decision is out of order, including the cycles on
-either side of the half switch. At ff_cold four decisions are out of
-order, in cycles 2, 3, 9 and 12, where the second and third and the ninth
-and twelfth trade places with the model's, and the firings follow a
-different order from the first cycle. The common mode sits within a few mV of VCM, where the
+The counts of decisions agree in each half at every corner, and so do the
+counts of firings. The last state is the difference of the plates less
+the model's, in K. At tt and ss_hot no decision is out of order, including
+the cycles on either side of the half switch. At ff_cold two decisions are
+out of order, in cycles 2 and 3, which trade places with the model's, and
+the firings follow a different order from the first cycle. The run at
+commit 966ba4b, before the two-step drive of the gate of M14, had four
+out of order at ff_cold, in cycles 2, 3, 9 and 12. The common mode sits within a few mV of VCM, where the
 common-mode comparator's decision is marginal, so a small difference moves
 a firing by a cycle while the count holds. The supply
 is the mean current from vdd over the 12 cycles (section 16).
 
 The CPU of the transient analysis, as ngspice's rusage prints it, is in
 the following table. It excludes the loading of the models and covers the
-2 reset cycles and the 12 conversion cycles at a 0.2 ns largest step.
+2 reset cycles and the 12 conversion cycles at a 0.2 ns largest step, in
+the run at commit 848de9c, with up to 6 ngspice runs at once.
 
 =======  ===========  ============
 corner   transient    a cycle
 =======  ===========  ============
-tt       105.5 s      7.54 s
-ss_hot   95.3 s       6.81 s
-ff_cold  109.8 s      7.85 s
+tt       85.4 s       6.10 s
+ss_hot   89.3 s       6.38 s
+ff_cold  88.5 s       6.32 s
 =======  ===========  ============
 
 10. Matched sinks
@@ -774,8 +773,8 @@ The charge follows the replica's resistor, which the passive corners move
 by about 12 % either way. The 40 nS of the plan is missed at ss_hot and
 ff_cold, by the turn-on transient before the booster takes hold. The plan
 set that figure for 6 pF buckets. At the firing rate of the loop model, at
-most one a cycle, the worst dQ/dV_b of 4.33 fF on 21.27 pF is a leak of at
-most 2.0e-4 a cycle, within the sinks' share of 6e-4. The loop model takes
+most one a cycle, the worst dQ/dV_b of 4.33 fF on 18.30 pF is a leak of at
+most 2.4e-4 a cycle, within the sinks' share of 6e-4. The loop model takes
 the charge, the slope and the pair sigma of each corner from this record.
 The sigma of the pair difference comes from the lut's Pelgrom
 coefficients, not from a Monte Carlo.
@@ -820,20 +819,17 @@ the following table. The residue is the voltage left across the switch at
 the end of its phase, the peak the largest during it, and the injection
 the charge that turning off puts on the node. The reset's residue is the
 0.1 mV to which its length is set (section 12), not a measurement. Its row
-and its rule come from the runs on the final buckets and the drawn ladder
-in a run of ``make column`` at commit f0ff5ed on 2026-12-23. Before that
-commit the record kept R_on and its share from the sizing runs, on the
-first buckets and ladder, and gave 3.0 % at ss_hot.
+and its rule come from the runs on the final buckets and the drawn ladder.
 
 ==============  ==========  ==========  ==========  ==========  ==========  ==========
 switch          R_on        load        residue     peak        injection   junction
 ==============  ==========  ==========  ==========  ==========  ==========  ==========
-precharge       1.95 kOhm   252.9 fF    2.2 uV      1321 mV     1.59 fC     1.30 fF
-source tie      3.26 kOhm   58.5 fF     5.5 uV      315 mV      -5.10 fC    4.33 fF
-M15, M16        16.5 kOhm   112.5 fF    1340 uV     707 mV      -12.2 fC    2.03 fF
-drain steering  4.48 kOhm   14.7 fF     2559 uV     514 mV      -0.81 fC    1.42 fF
-exchange        0.82 kOhm   bucket      497 uV      94 mV       0.83 fC     2.85 fF
-reset           3.38 kOhm   bucket      0.1 mV      160 mV      -0.44 fC    0.36 fF
+precharge       1.94 kOhm   252.9 fF    2.2 uV      1321 mV     1.59 fC     1.30 fF
+source tie      2.81 kOhm   57.3 fF     5.9 uV      313 mV      -19.5 fC    4.33 fF
+M15, M16        16.7 kOhm   155.5 fF    1338 uV     577 mV      -15.2 fC    2.03 fF
+drain steering  4.48 kOhm   14.7 fF     2556 uV     649 mV      -3.13 fC    1.42 fF
+exchange        0.82 kOhm   bucket      496 uV      94 mV       0.83 fC     2.85 fF
+reset           3.37 kOhm   bucket      0.1 mV      160 mV      -0.44 fC    0.36 fF
 ==============  ==========  ==========  ==========  ==========  ==========  ==========
 
 Each rule's figure at ss_hot is in the following table, against its limit.
@@ -842,19 +838,21 @@ Each rule's figure at ss_hot is in the following table, against its limit.
 switch          figure                                value       limit       judged
 ==============  ====================================  ==========  ==========  ==========
 precharge       residue charge                        0.0064 LSB  0.01 LSB    met
-source tie      residue charge                        0.0038 LSB  0.01 LSB    met
+source tie      residue charge                        0.0040 LSB  0.01 LSB    met
 M15, M16        gate against its tap                  0.32 %      0.01 %      missed
 drain steering  K against twice the width             0.036 LSB   0.01 LSB    missed
-exchange        K or packet against twice the width   0.0064 LSB  0.01 LSB    met
+exchange        K or packet against twice the width   0.0063 LSB  0.01 LSB    met
 reset           R_on against the tap's resistance     6.1 %       10 %        met
 ==============  ====================================  ==========  ==========  ==========
 
-The two misses are those of the narrowest rule above. The gate lies 0.29
-to 0.32 % of dVREF off its tap at the three corners, and the drain
+The two misses are those of the narrowest rule above. M15 and M16 are now
+judged over their own transfer phase, since M15C and M16C of the same
+size charge the gate in the load phase. The gate lies 0.29 to 0.32 % of
+dVREF off its tap at the three corners, and the drain
 steering moves K by 0.036 LSB of a signal packet, 3 aC of the 109 fC of K. The exchange puts
 0.83 and 0.71 fC on the two plates at the half switch at ss_hot, 1.2e-3 K
 between them, in the sizing runs on the first buckets of about 6 pF,
-before the leak set them to 401 units. The module compares R_on with the lut's table and each time
+before the leak set them to 345 units. The module compares R_on with the lut's table and each time
 constant, peak, residue and injection with a hand figure in unit tests.
 The input select takes single 1/0.15 um transmission gates, since the
 gates of M5 and M6 change only at the half switch, two phases before the
@@ -885,14 +883,15 @@ following table with the hand figure of R_th (2 C_BUCK + 3 C_tap) ln(30 mV
 figure                          tt          ss_hot      ff_cold
 ==============================  ==========  ==========  ==========
 tap Thevenin resistance         48.3 kOhm   55.5 kOhm   41.1 kOhm
-reset in the run                12.97 us    17.31 us    9.42 us
-hand figure                     12.61 us    16.77 us    9.19 us
-master periods                  260         347         189
+reset in the run                11.28 us    15.05 us    8.19 us
+hand figure                     10.96 us    14.57 us    7.99 us
+master periods                  226         301         164
 ==============================  ==========  ==========  ==========
 
-The column control holds reset for at least 347 master periods, 8.5 % of a
-conversion of 204.8 us. The reset switches add 4 to 6 % to the tap
-resistance.
+With the column's own ladder the column control holds reset for at least
+301 master periods, 7.4 % of a conversion of 204.8 us. The reset switches
+add 4 to 6 % to the tap resistance. On the shared reference cell the reset
+of 16 columns' plates takes the lengths of section 17.
 
 13. Local logic
 ===============
@@ -1216,7 +1215,7 @@ The following points are not sized or not checked.
 
 - The column is not drawn. The wiring on the nodes of M14 is the fixed
   3.5 fF and 1 fF of section 4.1, not an extraction. Each bucket of
-  21.27 pF is about 10 600 um2 of MiM, which sets the height of the column.
+  18.30 pF is about 9 100 um2 of MiM, which sets the height of the column.
 - Five figures miss their limits and stand as kakapo:miss rows. They are
   the INL row at tt and ff_cold (section 8), the dVREF of the drawn ladder
   (section 7.4), the current row (section 16), the sum of the current's

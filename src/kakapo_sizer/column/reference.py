@@ -150,7 +150,7 @@ def netlist(found, template=None):
 
 
 def bench_deck(kit, corner, temperature, pattern=PATTERN, settle=SETTLE, master=packets.MASTER,
-               columns=COLUMNS, drive=packets.GATE_DRIVE, options=OPTIONS, start=None):
+               columns=COLUMNS, drive=packets.GATE_DRIVE, options=OPTIONS, start=None, models=None):
     """Whole cycles of the cell and the paths: dVREF at each transfer end, K, the cell's current."""
     phi, period = packets.phases(master), 4 * master
     decisions = (1,) * settle + tuple(pattern)
@@ -168,7 +168,8 @@ def bench_deck(kit, corner, temperature, pattern=PATTERN, settle=SETTLE, master=
 
     pulse, complement = packets.pulse, packets.complement
     lines = [f"* reference cell with {columns} reference paths at {corner}",
-             *packets.models(kit, corner, temperature), ".include paths.spice", ".include reference.spice",
+             *(models or packets.models(kit, corner, temperature)), ".include paths.spice",
+             ".include reference.spice",
              *([f".options {options}"] if options else []), "",
              f"Vdd vdd 0 {VDD:g}", "Vss vss 0 0", "Vcell vdd_cell vdd 0",
 
