@@ -499,8 +499,8 @@ them (section 5), and the ladder solve includes it.
 
 The loop state is the difference of the two buckets, so the leak is what a
 cycle takes off that difference. A signal packet loses 2.1 to 2.6 fF of
-charge per volt of its own bucket, through the drain of M5. K grows by 9.8
-to 11.9 fF per volt of the state after a decision of 1. Most of that is the
+charge per volt of its own bucket, through the drain of M5. K grows by 5.3
+to 9.5 fF per volt of the state after a decision of 1. Most of that is the
 drain node of M14, which carries its charge from the image bucket into the
 reset bucket each cycle and is reset to VCM before the image bucket takes
 it again. The node holds the drains of 24 fingers, four switches and 1 fF
@@ -511,8 +511,8 @@ passes nothing below 0.4 V and every um there is leak.
 On the 6 pF of the plan the worst corner would leak 1.4e-3, more than three
 times the pfet share of 4e-4. A pfet cascode between M5 and the bucket
 would need its gate below VSS, because M5 ends near 0.6 V of source at the
-lowest gate of 0.2 V. The sizer therefore takes the larger bucket, 401
-units of 53 fF on each side, about 10 600 um2 of MiM each against the
+lowest gate of 0.2 V. The sizer therefore takes the larger bucket, 345
+units of 53 fF on each side, about 9 100 um2 of MiM each against the
 3000 um2 of the plan. Resetting the drain of M14 to VCM in PHI3 as well and
 shared drain diffusions in M14 would each cut it.
 
@@ -521,13 +521,15 @@ shared drain diffusions in M14 would each cut it.
 
 With the passive corners of the specification the drawn ladder misses its
 0.3 % at every current that the sizer tries. At 4 uA dVREF at the transfer
-ends moves -0.420 % at ss_hot and +0.403 % at ff_cold against tt. The
+ends moves -0.432 % at ss_hot and +0.402 % at ff_cold against tt. The
 switched gate and source of M14 load the middle segment, and their share
 moves with the resistor and capacitor corners, which now move together
 against the transistors. Part 1 of the sizer, run without the passive
-corners, held 0.231 % at 3 uA. The tile's buffered VREF lines of
-architecture section 3.7 are the planned remedy. They are not designed,
-and the miss stands as kakapo:miss:column_ladder_prediction.
+corners, held 0.231 % at 3 uA. The shared reference cell of section 17,
+with buffered coarse lines, holds the line within 0.03 % at every corner
+in its bench. The column netlist does not take its references from the
+cell yet, so the miss of its own ladder stands as
+kakapo:miss:column_ladder_prediction.
 
 7.5 Headroom
 ------------
@@ -1166,49 +1168,236 @@ Carlo result.
 ===========
 
 The current row holds the whole column averaged over a conversion at VDD.
-``kakapo-sizer current`` reads every part's record and the whole column
-transients of section 9 into build/current, and compares the sum of the
-parts with the transient at each corner. The parts and the transients of
-the runs named in section 6 are in the following table, with the budget
-of architecture section 4.4 at ss_hot.
+``kakapo-sizer current`` reads every part's record, the whole column
+transients of section 9 and the reference cell's record of section 17 into
+build/current, and compares the sum of the parts with the transient at
+each corner. The transients ran with the column's own 4 uA ladder, so the
+step takes the ladder out of each and puts the cell's share a column in,
+as the fourth review's U4 and architecture section 3.7 count it. The parts
+and the transients of the runs named in section 6 are in the following
+table, with the budget of architecture section 4.4 at ss_hot.
 
 ==================================  ==========  ==========  ==========  ==========
 consumer                            tt          ss_hot      ff_cold     budget
 ==================================  ==========  ==========  ==========  ==========
 packets                             2.72 uA     3.18 uA     2.23 uA     3.2 uA
-ladder                              4.00 uA     4.00 uA     4.00 uA     0.8 uA
+reference cell, a column's share    0.96 uA     0.88 uA     1.06 uA     0.8 uA
 main comparator                     2.18 uA     2.26 uA     2.07 uA     2.2 uA
 common-mode comparator              0.61 uA     0.65 uA     0.56 uA     0.65 uA
 sinks                               0.88 uA     0.95 uA     0.79 uA     0.95 uA
-logic and switch drive              2.90 uA     3.00 uA     2.78 uA     2.5 uA
-sum of the parts                    13.29 uA    14.05 uA    12.43 uA
-whole column transient              11.09 uA    11.53 uA    11.08 uA    10 uA
-sum over transient                  1.198       1.218       1.121       0.85 to 1.15
+logic and switch drive              2.95 uA     3.06 uA     2.83 uA     2.5 uA
+sum of the parts                    10.29 uA    10.98 uA    9.54 uA
+transient, the column's own ladder  11.24 uA    11.56 uA    11.14 uA
+transient, the cell's share         8.20 uA     8.44 uA     8.20 uA     10 uA
+sum over transient                  1.256       1.302       1.163       0.85 to 1.15
 ==================================  ==========  ==========  ==========  ==========
 
-The packets come from the packet tables (section 6), the ladder from its
-drawn current (section 5), the main comparator from its predicted charge a
-decision at 5 MHz (section 15.1), the common-mode comparator from its
-check with the decision changing every cycle (section 15.2), the sinks
-from their record at the loop's firing rate (section 10), and the logic
-from its check with the real loads (section 13). A unit test compares the
-main comparator's part with its charge times the cycle rate by hand.
+The packets come from the packet tables (section 6), the reference cell
+from its bench with its reset boost counted over a conversion (section
+17), the main comparator from its predicted charge a decision at 5 MHz
+(section 15.1), the common-mode comparator from its check with the
+decision changing every cycle (section 15.2), the sinks from their record
+at the loop's firing rate (section 10), and the logic from its check with
+the real loads (section 13). Unit tests compare the main comparator's part
+with its charge times the cycle rate by hand, and the transient with the
+ladder swapped for the cell's share by hand.
 
-The whole column draws 11.1 to 11.5 uA, past the 10 uA row at every
-corner, and the miss stands as kakapo:miss:column_current_prediction. The
-ladder and the logic carry most of it. The ladder gives way to the shared
-reference cell of architecture section 3.7, whose share is budgeted at
-0.8 uA. The sum of the parts lies 20 % and 22 % above the transient at tt
-and ss_hot, past the 15 % of the comparison, and stands as
-kakapo:miss:column_current_parts. Each part errs high. The logic bench
-fires the sinks in 5 of its 8 counted cycles with its loads at their
-largest gate swing, and both comparators are counted with a decision that
-changes every cycle, where the transient's main comparator decides 1 in
-10 of 12 cycles. The current step ends with a message only where the sum
-and the transient lie a factor of 2 apart, or where the main comparator
-was sized for less load than the logic's raw input.
+With the cell's share the column draws 8.20, 8.44 and 8.20 uA, within the
+10 uA row at every corner, so kakapo:miss:column_current_prediction is
+dropped. The figure is a forecast. The column netlist still holds its own
+ladder, and its whole transient has not run on the cell. At ss_hot four
+lines pass their budget: the cell's share by 0.08 uA, the main comparator
+by 0.06 uA, the common-mode comparator by 0.002 uA and the logic by
+0.56 uA. The cell's and the logic's stand as
+kakapo:miss:reference_current_budget and kakapo:miss:logic_current_budget.
+The sum of the parts lies 26 %, 30 % and 16 % above the transient, past
+the 15 % of the comparison, and stands as kakapo:miss:column_current_parts.
+Each part errs high. The logic bench fires the sinks in 5 of its 8 counted
+cycles with its loads at their largest gate swing, and both comparators
+are counted with a decision that changes every cycle, where the
+transient's main comparator decides 1 in 10 of 12 cycles. The current
+step ends with a message only where the sum and the transient lie a
+factor of 2 apart, or where the main comparator was sized for less load
+than the logic's raw input.
 
-17. Open points
+17. Reference cell
+==================
+
+17.1 Design
+-----------
+
+A 16-column tile shares one reference cell (architecture section 3.7).
+The template src/kakapo_sizer/templates/reference_cell.spice.j2 holds it,
+and ``kakapo-sizer reference`` (``make reference``) sizes it for the
+column's K at tt, runs it at the three corners loaded by 16 of the
+column's reference paths, and writes build/reference. Its blocks are in
+the following table.
+
+=======================  ======================================================
+block                    contents
+=======================  ======================================================
+precision string         res_xhigh_po from vdd through the fine taps vref1 and
+                         vref2 to a tap vcm_ref and vss, 8 uA, bodies 5.73 um
+                         wide
+fine tap decoupling      8 MiM units of 20 x 20 um on each fine tap, 6.5 pF
+coarse1                  five-transistor OTA of nfet_01v8 in unity gain, its
+                         output the line, 2 uA tail, 9.7 pF of MiM
+coarse2                  the same with an lvt nfet pair, 1 uA tail, and a
+                         res_xhigh_po of 0.65 MOhm to vss that takes the charge
+                         that the sources of M14 bring to the line
+preload string           a pfet-input OTA drives vcm_high, senses vcm and holds
+                         it on vcm_ref, and a string of 0.5 uA gives
+                         vcm_low, so the preload is a resistor ratio
+reset boost              32 uA more tail in the preload buffer while reset is
+                         high, 4.9 pF of MiM on each preload tap
+bias                     one res_xhigh_po of 2.4 MOhm into an nfet diode, 0.5 uA,
+                         mirrored to every tail
+=======================  ======================================================
+
+The gate of M14 charges from coarse1 or coarse2 in the load phase, with
+its source tied to it, and holds vref1 or vref2 through the transfer
+(section 2). A fine tap therefore supplies only the residue of its coarse
+line and the kick of the transfer. The coarse lines do not need precision.
+An offset of 5 mV on them moved K by 0.01 % in a trial run of one
+reference path on ideal taps. VCM and the preload taps are buffered
+because the plates of 16 columns, 32 times 18.3 pF, must settle to 0.1 mV
+within 512 master periods, which a string tap of about 24 kOhm cannot do
+at this current. Only the difference of the preload taps is precise, and
+it is the ratio of the preload string. The cell's ports are vref1, vref2,
+coarse1, coarse2, vcm_high, vcm, vcm_low, reset, vdd and vss.
+
+17.2 Bench and figures
+----------------------
+
+The bench loads the cell with 16 reference paths of the column netlist,
+each with the wiring of section 4.1 on the source and drain of M14 and
+bench buckets of 6 pF at VCM + 30 mV, every column steered by the decision
+pattern of section 4.1. PWL phases drive the four gate switches in their
+windows. Each run holds 12 settling cycles from the operating point, or 4
+from the lines of an earlier run, then the 12 cycles of the pattern.
+dVREF is VREF1 as the first transfer ends less VREF2 as the second ends,
+and K comes from column 0. The solve scales the middle segment until K at
+tt is the K of the column's own ladder at tt, 95.18 fC, within 0.03 %. It
+took two passes, 98.63 and 95.19 fC. The reset run puts 16 columns'
+plates at 0.38 and 0.12 V and closes the column's reset switches onto the
+preload taps. The reset length is the time from which each plate stays
+within 0.1 mV of its tap as the run leaves it. The mismatch run draws the
+cell alone at its operating point 30 times at tt from seed 11.
+
+The figures of the run named in section 6 are in the following table.
+
+==================================  ==========  ==========  ==========  ============
+figure                              tt          ss_hot      ff_cold     limit
+==================================  ==========  ==========  ==========  ============
+dVREF at the transfer ends          440.27 mV   440.24 mV   440.39 mV
+dVREF against tt                    0           -0.007 %    +0.029 %    0.3 %
+K of column 0                       95.19 fC    109.92 fC   81.33 fC
+K with the column's own ladder      95.18 fC    108.69 fC   82.63 fC
+gain with the cell                  1203.7      1197.0      1216.2      1203.2
+gain error                          +0.04 %     -0.52 %     +1.08 %     +/-3 %
+fine charge a cycle into VREF1      218 fC      211 fC      246 fC
+fine charge a cycle into VREF2      239 fC      237 fC      265 fC
+mean VREF1, coarse1                 1.038,      1.048,      1.033,
+                                    1.004 V     0.992 V     1.011 V
+mean VREF2, coarse2                 0.598,      0.608,      0.593,
+                                    0.606 V     0.627 V     0.590 V
+mean VCM                            0.248 V     0.265 V     0.243 V
+standing current                    13.36 uA    11.82 uA    15.46 uA
+reset boost                         26.9 uA     24.0 uA     30.5 uA
+boost over a conversion             1.92 uA     2.27 uA     1.49 uA
+a column's share                    0.955 uA    0.881 uA    1.059 uA    0.8 uA
+reset to 0.1 mV                     15.75 us    21.38 us    10.50 us
+reset in master periods             315         428         210         512
+==================================  ==========  ==========  ==========  ============
+
+The line holds at every corner, 0.03 % at most against 0.3 %. The gain
+with the cell is N slope / K with the slope of the column's tables and K
+of column 0, and lies within 1.1 % of equation 12. The columns push about
+14 fC a cycle into each fine tap, which lifts both taps by about 90 mV
+above the unloaded string. The lift moves the two taps together, and the
+solve takes it in at tt. The share of a column passes the 0.8 uA line of
+architecture section 4.4 by 0.08 uA at ss_hot and stands as
+kakapo:miss:reference_current_budget. The reset boost, counted over a
+conversion of 204.8 us and its reset, is 0.14 uA of it. The reset holds
+the 512 master periods at every corner.
+
+The mismatch of the cell at tt is in the following table.
+
+==================================  ==========  ==========  ==========
+figure, 30 samples                  mean        sigma       limit
+==================================  ==========  ==========  ==========
+dVREF, unloaded                                 0.157 %     0.25 %
+coarse1 against vref1               -1.76 mV    2.11 mV
+coarse2 against vref2, unloaded     -110.4 mV   9.08 mV
+VCM against vcm_ref                 -22.8 mV    3.10 mV
+==================================  ==========  ==========  ==========
+
+The sigma of dVREF, 0.157 %, with the capacitors' 0.065 % gives a gain
+sigma of 0.170 %, against the 0.5 % of the gain spread row. The run
+draws the cell without its load, so coarse2 sits far below vref2 there,
+its resistor taking no columns' charge. The offsets of the coarse lines
+reach dVREF only through the residue that the fine taps supply, about
+50 fF times the offset a column, which the mismatch run does not
+simulate. A hand bound is 16 columns x 50 fF x 3 x 2.11 mV x 5 MHz = 25 nA
+into a tap of about 60 kOhm, 1.5 mV of lift, which the two taps share.
+
+17.3 Attempts and findings
+--------------------------
+
+The transfer kicks the gate of M14. With the source tied to the gate in
+the load phase, the source and the well rise by about 0.4 V during the
+transfer while the gate holds its tap, and the gate takes 10 to 13 fC a
+cycle from each fine tap (trial runs of one reference path on ideal taps
+at the three corners). Sixteen columns bring about 1 uA into each fine
+tap. A source tied to a level 0.3 V above the gate cut that to within
+2 fC at every corner in the same trial runs, but M14 then conducts into
+the drain reset for the whole load phase and needs two more buffered
+lines, so the cell keeps the source tied to the gate and holds the lift
+with the string's current and the coarse lines' accuracy.
+
+The line was tried in the following forms, in trial runs of the bench on
+this machine on 2026-12-23 before commit 848de9c, with the string solved
+by hand rather than by the solve. They are in the following table.
+
+==============================================  ==========  ==========
+form                                            ss_hot      ff_cold
+==============================================  ==========  ==========
+6 uA string, coarse2 resistor of 2 uA           +0.12 %     -0.36 %
+6 uA string, coarse2 resistor of 0.8 uA         +0.04 %     -0.34 %
+9 uA string, coarse2 resistor of 0.8 uA         +0.05 %     +0.05 %
+8 uA string, wide bodies, solved (above)        -0.007 %    +0.029 %
+==============================================  ==========  ==========
+
+With a resistor of 2 uA coarse2 sat 120 to 140 mV below vref2, and the
+fine taps took a residue that moved with the corner. At 6 uA the lift of
+the fine taps is largest at ff_cold, where the kick is largest, and the
+line missed there.
+
+17.4 Tests
+----------
+
+Unit tests in tests/test_column_reference.py hold each limit just inside
+and just past, the line in either order of ss_hot and ff_cold, a missing
+or garbled bench, reset, mismatch or column record, and the solve with a
+stand-in bench. They compare the cell's standing current at its operating
+point with the string, the bias and the tails by hand within 0.75 to 1.35
+times, and the
+offset sigma of coarse1 over 30 samples with the lut's A_VT of its pair
+and mirror by hand within a factor of 1.6. The planted fault
+tests/faults/coarse_not_stepped.patch drives the gate from its fine tap
+through the load phase and the transfer, and leaves the coarse switches
+open. The test applies it to a copy of the package and runs the bench at
+tt and ff_cold, where the line must pass 0.3 %. A trial run of the whole
+bench at three corners with the patch moved it by -1.78 % at ss_hot and
++1.78 % at ff_cold.
+
+signoff/reference.toml holds the cell's own rows, the line, the spread
+over 30 samples and the share, with the bench command
+benches/reference_cell.py. ``signoff validate`` reads it. It has not run,
+since the cell has no layout and each of its 30 samples is a 16-column
+transient. CI does not run it.
+
+18. Open points
 ===============
 
 The following points are not sized or not checked.
@@ -1217,10 +1406,18 @@ The following points are not sized or not checked.
   3.5 fF and 1 fF of section 4.1, not an extraction. Each bucket of
   18.30 pF is about 9 100 um2 of MiM, which sets the height of the column.
 - Five figures miss their limits and stand as kakapo:miss rows. They are
-  the INL row at tt and ff_cold (section 8), the dVREF of the drawn ladder
-  (section 7.4), the current row (section 16), the sum of the current's
-  parts against the transient (section 16) and the logic's 2.5 uA line
-  (section 13).
+  the INL row at tt and ff_cold (section 8), the dVREF of the column's own
+  ladder (section 7.4), the sum of the current's parts against the
+  transient (section 16), the logic's 2.5 uA line (section 13) and the
+  reference cell's 0.8 uA line (section 17).
+- The column netlist still holds its own ladder, and its coarse lines are
+  that ladder's taps. The reference cell is sized and run beside it with
+  16 of the column's reference paths, and the current row is a forecast
+  from the transients with the ladder swapped for the cell's share. The
+  column's ports do not yet take the cell's fine taps, coarse lines and
+  preload taps, and no whole column transient runs on the cell.
+- The fine switch of M14's gate closes with the transfer (section 6). The
+  reference cell is not drawn, and signoff/reference.toml has not run.
 - No mismatch is drawn in the packet tables. The gain sigma of section 6
   is a hand figure from the kit's mismatch coefficients. The sinks' pair
   sigma and the offsets of both comparators are predictions, not Monte

@@ -11,8 +11,8 @@ kakapo-sizer design review
 
 This document carries the findings R1 to R10 of the design review of the
 column plan, the cases S1 to S4 of the second review, the findings T1 to
-T5 of the third, the findings U2 and U5 of the fourth and the findings V1
-to V5 of the fifth. Each row gives the failing case, its severity, the fix
+T5 of the third, the findings U1, U2, U4 and U5 of the fourth and the
+findings V1 to V5 of the fifth. Each row gives the failing case, its severity, the fix
 in the plan and the test or run that covers it. This release builds the
 comparator and sizes the column's transfer paths, capacitors and ladder
 (doc/column.rst). A finding whose part is not built yet names its planned
@@ -60,9 +60,10 @@ The findings and their state in this release are in the following table.
        decision.
      - In part. The column sizer solves the ladder with a ngspice run of the
        drawn ladder and the switched gate of M14. With the specification's
-       passive corners dVREF moves by up to 0.420 % between the three
+       passive corners dVREF moves by up to 0.432 % between the three
        corners even at 4 uA, past 0.3 % (doc/column.rst section 7.4,
-       kakapo:miss:column_ladder_prediction).
+       kakapo:miss:column_ladder_prediction). The shared reference cell
+       holds it within 0.03 % in its bench (doc/column.rst section 17).
        M14 is drawn like M5 (third review). The gain and INL rows are not
        built yet.
    * - R4
@@ -100,8 +101,8 @@ The findings and their state in this release are in the following table.
      - In part. The column sizer predicts the pfet leak of the bucket
        difference from its tables, and compares the signal part with a
        separate sweep of 11 bucket voltages. It sizes each bucket at
-       21.3 pF to hold 4e-4 (doc/column.rst). The gain-boosted sinks leak at
-       most 2.0e-4 against their 6e-4 while missing the 40 nS of the plan
+       18.3 pF to hold 4e-4 (doc/column.rst). The gain-boosted sinks leak at
+       most 2.4e-4 against their 6e-4 while missing the 40 nS of the plan
        at ss_hot and ff_cold (doc/column.rst section 10). The linearity
        bench and the DNL, missing-code and offset rows are not built yet.
    * - R8
@@ -195,8 +196,8 @@ stays open on signoff/pending until the column shows it.
      - Netlist: XMTRN and XMTRP of signal_packet and reference_packet
        (column_paths.spice.j2) sit between the packet capacitor and the
        source of M5, M6 and M14, and each transfer pfet's body is its
-       source. The tables give a gain within 0.08 % of equation 12 at three
-       corners after the ladder solve (doc/column.rst). Pending row
+       source. The tables give a gain within 0.60 % of equation 12 at three
+       corners after the ladder solve (doc/column.rst section 6). Pending row
        column:spec:gain/channel_charge.
    * - S4
      - The one-sided feedback cannot count below zero, so at zero input a
@@ -268,7 +269,7 @@ section 6.
        floating it made K after a 0 1.9 % smaller than in a run of ones.
      - In part. The column sizer's whole-cycle reference runs at three
        corners, with 3.5 fF of wiring on the source, give K within 0.04 %
-       over the pattern and a gain within 0.08 % of equation 12 after the
+       over the pattern and a gain within 0.60 % of equation 12 after the
        ladder solve (doc/column.rst section 6). studies/column_paths.py shows the memory with the
        source floating. The gain row is not built yet.
    * - T2
@@ -326,10 +327,8 @@ section 6.
 ================================
 
 The fourth review read the plan after it was revised from the sized
-column's figures, with the column's datasheet beside it. This release
-carries U2 and U5, in the following table. U1 and U4, the current budget
-and the shared reference cell, come with the reference cell. The review
-graded none of its findings.
+column's figures, with the column's datasheet beside it. Its findings are
+in the following table. The review graded none of them.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +339,24 @@ graded none of its findings.
      - severity
      - fix
      - covering test or run
+   * - U1
+     - The 1.6 uA comparator line fits only a 5 mV comparator, whose 3-sigma
+       alone takes 3.3 LSB of the 4 LSB offset row, and the table was set
+       at tt while ss_hot draws more.
+     - not graded
+     - Architecture section 4.4 gives tt and ss_hot and binds at ss_hot, the
+       main comparator is priced at 4 mV and 15 ns, and the logic and the
+       references carry the cut.
+     - In part. ``kakapo-sizer current`` reads every part at the three
+       corners and lists each budget line past its limit at ss_hot as
+       budget:current, with tests in tests/test_column_current.py just
+       inside and just past the logic's 2.5 uA line. With the reference
+       cell's share in place of the column's ladder the column is forecast
+       at 8.20, 8.44 and 8.20 uA (doc/column.rst section 16). At ss_hot the
+       cell's share, 0.88 uA, the main comparator, 2.26 uA, the
+       common-mode comparator, 0.652 uA, and the logic, 3.06 uA, pass their
+       lines. The cell's and the logic's stand as kakapo:miss rows. The
+       whole column has not run on the cell.
    * - U2
      - A loop comparator under the old name is replaced by the signed-off
        3 mV cell in every column bench. Under a new name the linearity
@@ -357,6 +374,29 @@ graded none of its findings.
        tests/test_column_predict.py refuse a comparator sized looser than
        the column's 4 mV and 15 ns. Its layout, sign-off subcell and
        benches are not built yet, since the column is not drawn.
+   * - U4
+     - A 1 uA per-column string has four times the resistance, moves dVREF
+       about four times as far and stretches the reset from 347 to about
+       1400 master periods at ss_hot, while the tile's buffered lines were
+       deferred to the next release.
+     - not graded
+     - A shared reference cell of this release with fine taps and buffered
+       coarse lines, coarse-then-fine charging of M14's gate node and the
+       bucket plates, its current divided by 16 counted a column, and the
+       reset held to at most 512 master periods.
+     - In part. ``kakapo-sizer reference`` sizes the cell and runs it
+       loaded by 16 of the column's reference paths at three corners
+       (doc/column.rst section 17). dVREF at the transfer ends moves
+       -0.007 % and +0.029 % against tt, the reset of 16 columns' plates
+       takes 315, 428 and 210 master periods, dVREF has a sigma of 0.157 %
+       over 30 samples at tt, and the share a column is 0.955, 0.881 and
+       1.059 uA. The gate of M14 takes its coarse line and then its fine
+       tap. The preload taps are buffered, since a string tap could not
+       settle 16 columns' plates in 512 periods, so the plates reset in
+       one step. Tests in tests/test_column_reference.py hold each limit
+       just inside and past, and the planted fault
+       tests/faults/coarse_not_stepped.patch moves the line past 0.3 %.
+       The column netlist does not take its references from the cell yet.
    * - U5
      - In a cycle where slt changes the strobe rises up to 12.6 ns after
        PHI1, and the decision must be latched by about 28 ns into it, so
