@@ -352,3 +352,17 @@ def test_a_coarse_line_not_stepped_moves_the_line_past_its_limit(tmp_path):
     assert done.returncode == 0, done.stderr[-2000:]
     errors = json.loads(done.stdout.strip().splitlines()[-1])
     assert max(abs(value) for value in errors.values()) > reference.LINE_LIMIT, errors
+
+
+# ---------------------------------------------------------------- command
+
+
+def test_the_command_writes_nothing_on_a_garbled_record(tmp_path):
+    from click.testing import CliRunner
+    from kakapo_sizer.cli import main
+    (tmp_path / "predictions.json").write_text("{")
+    result = CliRunner().invoke(main, ["reference", "--out", str(tmp_path / "build"), "--column",
+                                       str(tmp_path / "predictions.json"), "--sizes",
+                                       str(ROOT / "tests" / "cases" / "reference_sizes.toml")])
+    assert result.exit_code == 1 and "give no drawn_step_fc" in result.output
+    assert not (tmp_path / "build" / "reference").exists()

@@ -184,6 +184,39 @@ def signal_table(kit, corner, temperature, paths, folder, gates=GATES, buckets=B
 # ---------------------------------------------------------------- reference cycles
 
 
+def steered(name, node, phi, period, phases, chosen):
+    """High in the given phases of the chosen cycles only."""
+    low, high = 0.0, 1.8
+    points = [(0.0, low)]
+    for cycle in chosen:
+        for phase in phases:
+            start, end = cycle * period + phi[phase][0], cycle * period + phi[phase][1]
+            points += [(start, low), (start + 0.1e-9, high), (end, high), (end + 0.1e-9, low)]
+    text = " ".join(f"{time * 1e9:.3f}n {value:g}" for time, value in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def reference_drive(phi, period, decisions, drive=GATE_DRIVE):
+    """PWL sources of a reference path over the cycles of the decisions, as the local logic drives it."""
+    cycles = len(decisions)
+    ones = [index for index, value in enumerate(decisions) if value]
+    zeros = [index for index, value in enumerate(decisions) if not value]
+    return [pulse("Vprecharge", "precharge", [phi[1], phi[3]], cycles, period=period),
+            complement("Vprechargeb", "precharge_b", [phi[1], phi[3]], cycles, period=period),
+            pulse("Vtransfer", "transfer", [phi[2], phi[4]], cycles, period=period),
+            complement("Vtransferb", "transfer_b", [phi[2], phi[4]], cycles, period=period),
+
+            # the gate is driven for the load phase and the transfer after it
+            *gate_drive(phi, cycles, period, drive),
+            steered("Vimage", "to_image", phi, period, [2], ones),
+            steered("Vreset", "to_reset", phi, period, [4], ones),
+
+            # after a 0 both packets go to vss
+            steered("Vdump", "to_dump", phi, period, [2, 4], zeros),
+            pulse("Vdrain", "drain_reset", [phi[1]], cycles, period=period),
+            pulse("Vbench", "bench_reset", [phi[1]], cycles, high=1.0, period=period)]
+
+
 def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, pattern=PATTERN,
                    source_wiring=SOURCE_WIRING, drain_wiring=DRAIN_WIRING, ladder=False, master=MASTER):
     """Whole cycles with the gate of M14 switching as in operation, packets steered by the pattern.
@@ -194,36 +227,12 @@ def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, p
     levels = tuple(bucket) if isinstance(bucket, (tuple, list)) else (bucket, bucket)
     decisions = (1,) * SETTLE + tuple(pattern)
     cycles = len(decisions)
-    ones = [index for index, value in enumerate(decisions) if value]
-    zeros = [index for index, value in enumerate(decisions) if not value]
-
-    def steered(name, node, phases, chosen):
-        """High in the given phases of the chosen cycles only."""
-        low, high = 0.0, 1.8
-        points = [(0.0, low)]
-        for cycle in chosen:
-            for phase in phases:
-                start, end = cycle * period + phi[phase][0], cycle * period + phi[phase][1]
-                points += [(start, low), (start + 0.1e-9, high), (end, high), (end + 0.1e-9, low)]
-        text = " ".join(f"{time * 1e9:.3f}n {value:g}" for time, value in points)
-        return f"{name} {node} 0 pwl({text})"
-
     lines = [f"* reference packet cycles at {corner}",
              *models(kit, corner, temperature), ".include paths.spice", "",
              "Vdd vdd 0 1.8", "Vss vss 0 0",
              *(["xladder vref1 vref2 vcm_high vcm vcm_low vdd vss ladder"] if ladder else
                [f"Vvref1 vref1 0 {vref1:.6g}", f"Vvref2 vref2 0 {vref2:.6g}", f"Vvcm vcm 0 {vcm:g}"]),
-             pulse("Vprecharge", "precharge", [phi[1], phi[3]], cycles, period=period),
-             complement("Vprechargeb", "precharge_b", [phi[1], phi[3]], cycles, period=period),
-             pulse("Vtransfer", "transfer", [phi[2], phi[4]], cycles, period=period),
-             complement("Vtransferb", "transfer_b", [phi[2], phi[4]], cycles, period=period),
-             # the gate is driven for the load phase and the transfer after it
-             *gate_drive(phi, cycles, period),
-             steered("Vimage", "to_image", [2], ones), steered("Vreset", "to_reset", [4], ones),
-             # after a 0 both packets go to vss
-             steered("Vdump", "to_dump", [2, 4], zeros),
-             pulse("Vdrain", "drain_reset", [phi[1]], cycles, period=period),
-             pulse("Vbench", "bench_reset", [phi[1]], cycles, high=1.0, period=period),
+             *reference_drive(phi, period, decisions),
              f"Vimagelevel image_level 0 {levels[0]:g}", f"Vresetlevel reset_level 0 {levels[1]:g}",
              f"Cimage image 0 {BENCH_BUCKET:g}", f"Creset reset 0 {BENCH_BUCKET:g}",
              "Simage image image_level bench_reset 0 bench_switch",

@@ -155,18 +155,6 @@ def bench_deck(kit, corner, temperature, pattern=PATTERN, settle=SETTLE, master=
     phi, period = packets.phases(master), 4 * master
     decisions = (1,) * settle + tuple(pattern)
     cycles = len(decisions)
-    ones = [index for index, value in enumerate(decisions) if value]
-    zeros = [index for index, value in enumerate(decisions) if not value]
-
-    def steered(name, node, phases, chosen):
-        points = [(0.0, 0.0)]
-        for cycle in chosen:
-            for phase in phases:
-                start, end = cycle * period + phi[phase][0], cycle * period + phi[phase][1]
-                points += [(start, 0.0), (start + 0.1e-9, VDD), (end, VDD), (end + 0.1e-9, 0.0)]
-        return f"{name} {node} 0 pwl(" + " ".join(f"{time * 1e9:.3f}n {value:g}" for time, value in points) + ")"
-
-    pulse, complement = packets.pulse, packets.complement
     lines = [f"* reference cell with {columns} reference paths at {corner}",
              *(models or packets.models(kit, corner, temperature)), ".include paths.spice",
              ".include reference.spice",
@@ -176,15 +164,7 @@ def bench_deck(kit, corner, temperature, pattern=PATTERN, settle=SETTLE, master=
              # the fine taps through meters, so their charge a cycle is read
              "xcell tap1 tap2 coarse1 coarse2 vcm_high vcm vcm_low vss vdd_cell vss reference_cell",
              "Vfine1 tap1 vref1 0", "Vfine2 tap2 vref2 0",
-             pulse("Vprecharge", "precharge", [phi[1], phi[3]], cycles, period=period),
-             complement("Vprechargeb", "precharge_b", [phi[1], phi[3]], cycles, period=period),
-             pulse("Vtransfer", "transfer", [phi[2], phi[4]], cycles, period=period),
-             complement("Vtransferb", "transfer_b", [phi[2], phi[4]], cycles, period=period),
-             *packets.gate_drive(phi, cycles, period, drive),
-             steered("Vimage", "to_image", [2], ones), steered("Vreset", "to_reset", [4], ones),
-             steered("Vdump", "to_dump", [2, 4], zeros),
-             pulse("Vdrain", "drain_reset", [phi[1]], cycles, period=period),
-             pulse("Vbench", "bench_reset", [phi[1]], cycles, high=1.0, period=period),
+             *packets.reference_drive(phi, period, decisions, drive),
              f"Vlevel level 0 {design.VCM + 0.03:g}",
              ".model bench_switch sw vt=0.5 vh=0 ron=10 roff=1e15"]
     for column in range(columns):
