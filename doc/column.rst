@@ -1326,20 +1326,25 @@ The mismatch of the cell at tt is in the following table.
 ==================================  ==========  ==========  ==========
 figure, 30 samples                  mean        sigma       limit
 ==================================  ==========  ==========  ==========
-dVREF, unloaded                                 0.157 %     0.25 %
-coarse1 against vref1               -1.76 mV    2.11 mV
-coarse2 against vref2, unloaded     -110.4 mV   9.08 mV
-VCM against vcm_ref                 -22.8 mV    3.10 mV
+dVREF, unloaded                                 0.116 %     0.25 %
+coarse1 against vref1               -1.89 mV    2.66 mV
+coarse2 against vref2, unloaded     -116.0 mV   9.20 mV
+VCM against vcm_ref                 -23.4 mV    2.40 mV
 ==================================  ==========  ==========  ==========
 
-The sigma of dVREF, 0.157 %, with the capacitors' 0.065 % gives a gain
-sigma of 0.170 %, against the 0.5 % of the gain spread row. The run
+The sigma of dVREF, 0.116 %, with the capacitors' 0.065 % gives a gain
+sigma of 0.133 %, against the 0.5 % of the gain spread row. The mismatch
+figures come from the run of the mismatch deck, seeded with setseed, on
+the cell of the run named in section 6, at the final commit of this
+release. The run at commit 848de9c seeded ngspice through rndseed, which
+did not repeat its draws, and gave 0.157 % there and 0.136 % in a CI run
+of the same code. The run
 draws the cell without its load, so coarse2 sits far below vref2 there,
 its resistor taking no columns' charge. The offsets of the coarse lines
 reach dVREF only through the residue that the fine taps supply, about
 50 fF times the offset a column, which the mismatch run does not
-simulate. A hand bound is 16 columns x 50 fF x 3 x 2.11 mV x 5 MHz = 25 nA
-into a tap of about 60 kOhm, 1.5 mV of lift, which the two taps share.
+simulate. A hand bound is 16 columns x 50 fF x 3 x 2.66 mV x 5 MHz = 32 nA
+into a tap of about 60 kOhm, 1.9 mV of lift, which the two taps share.
 
 17.3 Attempts and findings
 --------------------------

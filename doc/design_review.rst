@@ -388,7 +388,7 @@ in the following table. The review graded none of them.
        loaded by 16 of the column's reference paths at three corners
        (doc/column.rst section 17). dVREF at the transfer ends moves
        -0.007 % and +0.029 % against tt, the reset of 16 columns' plates
-       takes 315, 428 and 210 master periods, dVREF has a sigma of 0.157 %
+       takes 315, 428 and 210 master periods, dVREF has a sigma of 0.116 %
        over 30 samples at tt, and the share a column is 0.955, 0.881 and
        1.059 uA. The gate of M14 takes its coarse line and then its fine
        tap. The preload taps are buffered, since a string tap could not

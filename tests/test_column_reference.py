@@ -366,3 +366,9 @@ def test_the_command_writes_nothing_on_a_garbled_record(tmp_path):
                                        str(ROOT / "tests" / "cases" / "reference_sizes.toml")])
     assert result.exit_code == 1 and "give no drawn_step_fc" in result.output
     assert not (tmp_path / "build" / "reference").exists()
+
+
+def test_the_mismatch_deck_seeds_its_draws_before_the_first():
+    # rndseed in .spiceinit did not repeat the draws of two runs; setseed does
+    deck = reference.mismatch_deck(KIT, seed=7)
+    assert deck.index("setseed 7") < deck.index("repeat")

@@ -319,12 +319,12 @@ def line_errors(runs):
 # fine step of the string and the offset of each buffer
 
 
-def mismatch_deck(kit, samples=SAMPLES):
+def mismatch_deck(kit, samples=SAMPLES, seed=SEED):
     lines = ["* reference cell mismatch at tt",
              *[line.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1") for line in packets.models(kit, "tt", 27.0)],
              ".include reference.spice", "", f"Vdd vdd 0 {VDD:g}", "Vss vss 0 0",
              "xcell vref1 vref2 coarse1 coarse2 vcm_high vcm vcm_low vss vdd vss reference_cell",
-             "", ".control", "let sample = 0", f"repeat {samples}", "reset", "op",
+             "", ".control", f"setseed {seed}", "let sample = 0", f"repeat {samples}", "reset", "op",
              "let step = v(vref1) - v(vref2)", "let first = v(coarse1) - v(vref1)",
              "let second = v(coarse2) - v(vref2)", "let common = v(vcm) - v(xcell.vcm_ref)",
              "echo sample $&sample $&step $&first $&second $&common", "let sample = sample + 1", "end",
@@ -353,8 +353,8 @@ def mismatch_figures(log, samples=SAMPLES):
 
 
 def mismatch(kit, found, folder, samples=SAMPLES, seed=SEED):
-    log = spice.run(mismatch_deck(kit, samples), folder, "mismatch",
-                    files={".spiceinit": packets.SPICEINIT + f"set rndseed={seed}\n", "reference.spice": netlist(found)})
+    log = spice.run(mismatch_deck(kit, samples, seed), folder, "mismatch",
+                    files={".spiceinit": packets.SPICEINIT, "reference.spice": netlist(found)})
     return mismatch_figures(log, samples)
 
 
