@@ -447,15 +447,16 @@ The separate leak run gave 2.419 fF of abs(dQ/dV_b) at a gate of 0.6 V, against
 2.419 fF from the tables. The threshold sigma of M5 against M6 is
 A_VT / sqrt(W L) = 14.99 mV um / sqrt(12 um2) = 4.33 mV, or 2.60 counts of
 a half. The sigma of the gain from the capacitors and the ladder is
-0.200 %, of which 0.065 % is the MiM ratio and 0.189 % the ladder ratio,
+0.201 %, of which 0.065 % is the MiM ratio and 0.190 % the ladder ratio,
 against the 0.5 % of the gain spread row.
 
-Three predictions lie past a limit, and each stands on signoff/pending as
+Two predictions lie past a limit, and each stands on signoff/pending as
 a kakapo:miss row. The bow at ff_cold is 2.24 LSB against the 2 LSB of the
 INL row, and no screened candidate stays under 2 LSB at every corner. The
 drawn ladder misses its 0.3 % at 4 uA, the largest current the sizer
-tries (section 7.4). The whole column draws more than the current row
-(section 16).
+tries (section 7.4). The whole column with its own ladder draws more than
+the current row, and with the reference cell's share in its place it is
+forecast within it (section 16).
 
 7. Findings of the sizing
 =========================
