@@ -1334,7 +1334,7 @@ VCM against vcm_ref                 -23.4 mV    2.40 mV
 ==================================  ==========  ==========  ==========
 
 The sigma of dVREF, 0.116 %, with the capacitors' 0.065 % gives a gain
-sigma of 0.133 %, against the 0.5 % of the gain spread row. The mismatch
+sigma of 0.132 %, against the 0.5 % of the gain spread row. The mismatch
 figures come from a run of the mismatch deck, seeded with setseed, at
 commit d4cd18d on the cell of the run named in section 6. The run at commit 848de9c seeded ngspice through rndseed, which
 did not repeat its draws, and gave 0.157 % there and 0.136 % in a CI run
