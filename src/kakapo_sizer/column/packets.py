@@ -217,6 +217,17 @@ def reference_drive(phi, period, decisions, drive=GATE_DRIVE):
             pulse("Vbench", "bench_reset", [phi[1]], cycles, high=1.0, period=period)]
 
 
+def packet_measures(phi, cycle, base, image, reset):
+    """Deck lines of the charge that a cycle's two reference packets bring each bench bucket."""
+    lines = []
+    for label, node, phase in (("first", image, 2), ("second", reset, 4)):
+        start, end = base + phi[phase][0] - 1e-9, base + phi[phase][1] + 1e-9
+        lines += [f"meas tran b{cycle}{label} find v({node}) at={start * 1e9:g}n",
+                  f"meas tran a{cycle}{label} find v({node}) at={end * 1e9:g}n",
+                  f"let q{cycle}{label} = {BENCH_BUCKET:g} * (a{cycle}{label} - b{cycle}{label})"]
+    return lines
+
+
 def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, pattern=PATTERN,
                    source_wiring=SOURCE_WIRING, drain_wiring=DRAIN_WIRING, ladder=False, master=MASTER):
     """Whole cycles with the gate of M14 switching as in operation, packets steered by the pattern.
@@ -248,11 +259,7 @@ def reference_deck(kit, corner, temperature, paths, vref1, vref2, vcm, bucket, p
              "let drawn = -integ(i(Vdd))"]
     for cycle in range(cycles):
         base = cycle * period
-        for label, node, phase in (("first", "image", 2), ("second", "reset", 4)):
-            start, end = base + phi[phase][0] - 1e-9, base + phi[phase][1] + 1e-9
-            lines += [f"meas tran b{cycle}{label} find v({node}) at={start * 1e9:g}n",
-                      f"meas tran a{cycle}{label} find v({node}) at={end * 1e9:g}n",
-                      f"let q{cycle}{label} = {BENCH_BUCKET:g} * (a{cycle}{label} - b{cycle}{label})"]
+        lines += packet_measures(phi, cycle, base, "image", "reset")
         lines += [f"meas tran s{cycle} find drawn at={base * 1e9:g}n",
                   f"meas tran e{cycle} find drawn at={(base + period) * 1e9:g}n",
                   f"let d{cycle} = e{cycle} - s{cycle}",

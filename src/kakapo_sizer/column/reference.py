@@ -185,11 +185,7 @@ def bench_deck(kit, corner, temperature, pattern=PATTERN, settle=SETTLE, master=
               "let drawn = -integ(i(Vcell))", "let fine1 = integ(i(Vfine1))", "let fine2 = integ(i(Vfine2))"]
     for cycle in range(cycles):
         base = cycle * period
-        for label, node, phase in (("first", "image0", 2), ("second", "reset0", 4)):
-            start, end = base + phi[phase][0] - 1e-9, base + phi[phase][1] + 1e-9
-            lines += [f"meas tran b{cycle}{label} find v({node}) at={start * 1e9:g}n",
-                      f"meas tran a{cycle}{label} find v({node}) at={end * 1e9:g}n",
-                      f"let q{cycle}{label} = {BENCH_BUCKET:g} * (a{cycle}{label} - b{cycle}{label})"]
+        lines += packets.packet_measures(phi, cycle, base, "image0", "reset0")
         lines += [f"meas tran upper{cycle} find v(vref1) at={(base + phi[2][1]) * 1e9:g}n",
                   f"meas tran lower{cycle} find v(vref2) at={(base + phi[4][1]) * 1e9:g}n"]
         for name in ("drawn", "fine1", "fine2"):
