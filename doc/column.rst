@@ -123,8 +123,8 @@ following table.
 ===========  =========  ==========================================================
 port         direction  function
 ===========  =========  ==========================================================
-image_in     input      V_IMAGE of the pixel
-reset_in     input      V_RESET of the pixel
+image_in     input      V_IMAGE of the pixel, 0.2 to 1.05 V
+reset_in     input      V_RESET of the pixel, 1.0 to 1.05 V
 phi1..phi4   input      the four phases, one master period each, edges coinciding
 slt          input      high in the first half, low in the second; changes only
                         at the rising edge of phi1; high for all N cycles in
@@ -138,6 +138,11 @@ decision     output     the decision in the frame of the bucket capacitors, to
                         be counted in PHI2 to PHI4
 vdd, vss     supply     1.8 V and ground
 ===========  =========  ==========================================================
+
+The figures of this datasheet hold only within the input ranges of the
+table, the operating point of architecture section 2 and design review R6.
+With V_RESET at 1.2 V the gates leave the window of 1.05 V that the packet
+tables cover, and the column fails the INL row.
 
 The ports of the signal path are in the following table.
 
@@ -287,20 +292,27 @@ with them.
 
 Equation 12 of Yap and Baker, as section 3.3 of the architecture reads it,
 gives the gain G = N (C_LEFT + C_RIGHT) / (2 C_REF dVREF) counts/V. The
-specification places full scale at 0.94 N, so G = 0.94 x 1024 / 0.8 V =
-1203.2 counts/V and dVREF = 425.53 mV for the unit counts of section 5. A
-unit test reproduces 1203.2 counts/V within 0.2 % from the unit counts and
-the resistances of the drawn ladder by hand. A second test compares the
-step of a ngspice run of the drawn ladder with its resistor ratio by hand.
-From the tables the sizer
-predicts at each corner the figures in the following table.
+specification places full scale at 0.94 N, which gives the design value
+G = 0.94 x 1024 / 0.8 V = 1203.2 counts/V, or dVREF = 425.53 mV for the
+unit counts of section 5. The gain row judges the measured gain against
+equation 12 of the drawn unit counts and ladder ratio, not against the
+design value. The sizer solves the ladder so that the gains of the three
+corners centre on 1203.2 counts/V, which puts dVREF above 425.53 mV
+(section 7.1). A unit test reproduces 1203.2 counts/V within 0.2 % from
+the unit counts and the resistances of a ladder drawn for 425.53 mV by
+hand. A second test compares the step of a ngspice run of the drawn ladder
+with its resistor ratio by hand. From the tables the sizer predicts at
+each corner the figures in the following table.
 
 ===============  =====================================================================
 figure           equation
 ===============  =====================================================================
 slope            chord of the signal packet Q(V_gate) from 0.2 to 1.05 V at 0.25 V
 K                mean of Q(VREF2) - Q(VREF1) over the decisions of 1 after settling
-gain             G = N slope / K, K from the run of the drawn ladder
+gain             G = N slope / K, K from the run of the drawn ladder, against
+                 the design value of 1203.2 counts/V
+gain, eq. 12     the same G against N (C_LEFT + C_RIGHT) / (2 C_REF dVREF),
+                 dVREF the drawn ladder's unloaded ratio of VDD
 dVREF error      VREF1 as the first transfer ends less VREF2 as the second
                  ends, of the drawn ladder, against its value at tt
 headroom         N/2 - (0.94 N/2 x 1.03 + 3 sigma G/2 + pedestal) counts, per half
@@ -365,20 +377,23 @@ segment is its unloaded share of VDD.
 ===============  =========  =========  ======  ============  ========
 segment          voltage    width um   pieces  length um     bodies
 ===============  =========  =========  ======  ============  ========
-vdd_vref1        847.0 mV   2.85       6       49.410        1
-vref1_vref2      451.9 mV   2.85       4       39.525        1
-vref2_vcm_high   281.3 mV   2.85       2       49.230        1
-vcm_high_vcm     0.529 mV   5.73       1       1.415         4
-vcm_vcm_low      0.529 mV   5.73       1       1.415         4
-vcm_low_vss      218.7 mV   2.85       2       38.260        1
+vdd_vref1        847.5 mV   2.85       6       49.410        1
+vref1_vref2      449.2 mV   2.85       4       39.270        1
+vref2_vcm_high   283.2 mV   2.85       2       49.535        1
+vcm_high_vcm     0.616 mV   5.73       1       1.660         4
+vcm_vcm_low      0.616 mV   5.73       1       1.660         4
+vcm_low_vss      218.8 mV   2.85       2       38.245        1
 ===============  =========  =========  ======  ============  ========
 
 With M14 switching, the source of M14 gives charge to the taps every cycle
-and lifts them. The mean of VREF1 is then 0.968 V and of VCM 0.228 V at tt,
-and dVREF at the transfer ends is 448.7 mV, 5.4 % above the 425.5 mV of
-equation 12. The slope of a signal packet carries the channel charge of its
-transfer gate while K does not (section 7.1), and the gate of M14 ends each
-transfer 0.3 % of dVREF off its tap (section 11).
+and lifts them. The mean of VREF1 is then 0.967 V and of VCM 0.228 V at tt,
+and dVREF at the transfer ends is 445.6 mV, 4.7 % above the 425.53 mV of
+the design value. The slope of a signal packet carries the channel charge
+of its transfer gate while K does not (section 7.1), and the gate of M14
+ends each transfer 0.3 % of dVREF off its tap (section 11). Equation 12
+with the unit counts and the drawn ratio of 449.2 mV gives 1139.7
+counts/V, the same at every corner, since a passive corner moves every
+body of the string together and every MiM unit together.
 
 6. Predicted figures
 ====================
@@ -396,12 +411,17 @@ reference path's dK/dv from 10.81 to 6.66 fF at tt. The bucket came down
 from 401 to 345 units, and the corner spread of the gain grew from -0.06
 to +0.08 % to -0.50 to +0.60 %. A fine switch that closes before the
 transfer would restore the earlier K, and is left to the linearity work.
-The predictions of the tables at each corner are in the following table.
+A run of ``make column`` at commit f2dca64 on 2026-12-24 gave the same
+figures of sections 5, 6 and 8 to the printed digit. The segment table of
+section 5 comes from it, and the gains against equation 12 of sections 6
+and 8 are computed by hand from its figures. The predictions of the tables
+at each corner are in the following table.
 
 =====================  ==========  ==========  ==========  ===================
 figure                 tt          ss_hot      ff_cold     limit
 =====================  ==========  ==========  ==========  ===================
-gain error             +0.06 %     +0.60 %     -0.50 %     +/-3 % (gain row)
+gain against 1203.2    +0.06 %     +0.60 %     -0.50 %
+gain against eq. 12    +5.63 %     +6.21 %     +5.04 %     +/-3 % (gain row)
 bow                    1.59 LSB    1.50 LSB    2.24 LSB    2 LSB (INL row)
 window top             1.05 V      1.05 V      0.20 V      1.05 V
 dQ/dV_b, signal        2.38 fF     2.56 fF     2.12 fF
@@ -450,13 +470,24 @@ a half. The sigma of the gain from the capacitors and the ladder is
 0.201 %, of which 0.065 % is the MiM ratio and 0.190 % the ladder ratio,
 against the 0.5 % of the gain spread row.
 
-Two predictions lie past a limit, and each stands on signoff/pending as
-a kakapo:miss row. The bow at ff_cold is 2.24 LSB against the 2 LSB of the
-INL row, and no screened candidate stays under 2 LSB at every corner. The
-drawn ladder misses its 0.3 % at 4 uA, the largest current the sizer
-tries (section 7.4). The whole column with its own ladder draws more than
-the current row, and with the reference cell's share in its place it is
-forecast within it (section 16).
+The gain against 1203.2 counts/V is G = N slope / K against the design
+value. The gain against equation 12 is the same G against the 1139.7
+counts/V of the unit counts and the drawn ladder ratio (section 5), the
+value that the gain row judges. The column command judges its gain
+prediction against 1203.2 counts/V, so its list of predictions past a
+limit leaves the gain out.
+
+Three predictions lie past a limit, and each stands on signoff/pending as a
+kakapo:miss row. The gain lies 5.0 to 6.2 % above equation 12 of the drawn
+ladder, past the 3 % of the gain row at every corner, because the ladder
+was solved for the design value with the channel charge of the transfer
+gate in the signal slope (section 7.1, kakapo:miss:column_gain_prediction).
+The bow at ff_cold is 2.24 LSB against the 2 LSB of the INL row, and no
+screened candidate stays under 2 LSB at every corner. The drawn ladder
+misses its 0.3 % at 4 uA, the largest current the sizer tries (section
+7.4). The whole column with its own ladder draws more than the current row,
+and with the reference cell's share in its place it is forecast within it
+(section 16).
 
 7. Findings of the sizing
 =========================
@@ -476,8 +507,10 @@ cancels most of it over the window at tt and ss_hot. At ff_cold with low
 capacitors the same gate bows 2.24 LSB, and the slope of the first 50 mV
 step lies more than 1 % off the chord, so the window top of that corner
 reads 0.20 V. The same charge raises the slope of a signal packet to
-111.9 fF on a 106.1 fF capacitor at tt, which is why dVREF is solved above
-equation 12.
+111.9 fF on a 106.1 fF capacitor at tt, 5.5 % above C_LEFT, while K carries
+no such share. The ladder is solved for the design value of 1203.2
+counts/V, so dVREF lies above 425.53 mV, and the gain lies 5.6 % above
+equation 12 of the drawn ladder at tt (section 6).
 
 7.2 Source of M14
 -----------------
@@ -541,12 +574,12 @@ specification's gain of 1203.2 counts/V, and a faster path switch would
 cost an exchange and its charge injection at every swap. With the lut's
 A_VT of 14.99 mV um only M5 and M6 of 12 um2 or more keep headroom at the
 top of a half, and 12 fingers leave 0.47 counts at the top of the gain row
-by the budget of section 4.2. The predicted gain errors lie within 0.16 %
-of equation 12, not 3 %, so the margin at the predicted gain is about 14
-counts. The loop model of section 8 leaves 17 to 18 decisions of 0 in the
-fuller half at 0.8 V in the worst of its 30 samples at every corner. The
-larger M5 costs only area and the channel charge of its gate, which the
-tables include.
+by the budget of section 4.2. The predicted gain lies within 0.60 % of
+the design value of 1203.2 counts/V at every corner (section 6), so the
+margin at the predicted gain is about 12 counts. The loop model of section
+8 leaves 14 to 20 decisions of 0 in the fuller half at 0.8 V in the worst
+of its 30 samples. The larger M5 costs only area and the channel charge of
+its gate, which the tables include.
 
 7.6 Gate window and tail
 ------------------------
@@ -601,7 +634,8 @@ left in the fuller half at 0.8 V in the worst sample.
 ======================  ==========  ==========  ==========  ===================
 figure                  tt          ss_hot      ff_cold     limit
 ======================  ==========  ==========  ==========  ===================
-gain error, nominal     -0.03 %     +0.53 %     -0.60 %     +/-3 %
+gain against 1203.2     -0.03 %     +0.53 %     -0.60 %
+gain against eq. 12     +5.53 %     +6.13 %     +4.93 %     +/-3 % (gain row)
 INL, nominal            1.78 LSB    1.17 LSB    2.42 LSB
 INL, worst sample       2.08 LSB    1.86 LSB    2.78 LSB    2 LSB
 DNL, worst sample       -0.50 LSB   -0.50 LSB   -0.63 LSB   -0.9 LSB
@@ -612,11 +646,21 @@ gain spread, sigma      0.200 %     0.197 %     0.199 %     0.5 %
 spare decisions         17          14          20          at least 1
 ======================  ==========  ==========  ==========  ===================
 
+The gain against 1203.2 counts/V is the nominal column's gain against the
+design value. The gain against equation 12 takes the drawn ladder's ratio
+as section 6 does, and misses the gain row at every corner.
+
 The INL row is predicted to miss at tt and ff_cold, through the bow of
-section 7.1, and stands as kakapo:miss:column_inl_prediction. The offset
-stays within the 3 LSB that the loop may take of the 4 LSB row, which
-leaves 1 LSB for layout. The column command lists a corner past 3 LSB as
-budget:loop_offset.
+section 7.1, and stands as kakapo:miss:column_inl_prediction.
+Transistor-level conversions of the whole column give a lower gain and a
+larger bow at mid-scale than this loop model, past the 2 LSB of the model
+agreement row, so the loop's INL is not a bound for the column. The whole
+column transient of section 9 compares decisions over 12 cycles at one
+input level, and cannot show a gain or a bow.
+
+The offset stays within the 3 LSB that the loop may take of the 4 LSB
+row, which leaves 1 LSB for layout. The column command lists a corner past
+3 LSB as budget:loop_offset.
 
 The offset budget of the column part by part is in the following table.
 The loop model draws the same 30 columns from the same seed with one
@@ -1294,8 +1338,9 @@ dVREF at the transfer ends          440.27 mV   440.24 mV   440.39 mV
 dVREF against tt                    0           -0.007 %    +0.029 %    0.3 %
 K of column 0                       95.19 fC    109.92 fC   81.33 fC
 K with the column's own ladder      95.18 fC    108.69 fC   82.63 fC
-gain with the cell                  1203.7      1197.0      1216.2      1203.2
-gain error                          +0.04 %     -0.52 %     +1.08 %     +/-3 %
+gain with the cell, counts/V        1203.7      1197.0      1216.2
+gain against 1203.2                 +0.04 %     -0.52 %     +1.08 %
+gain against eq. 12 of the cell     +1.07 %     +0.51 %     +2.12 %     +/-3 %
 fine charge a cycle into VREF1      218 fC      211 fC      246 fC
 fine charge a cycle into VREF2      239 fC      237 fC      265 fC
 mean VREF1, coarse1                 1.038,      1.048,      1.033,
@@ -1311,16 +1356,25 @@ reset to 0.1 mV                     15.75 us    21.38 us    10.50 us
 reset in master periods             315         428         210         512
 ==================================  ==========  ==========  ==========  ============
 
-The line holds at every corner, 0.03 % at most against 0.3 %. The gain
-with the cell is N slope / K with the slope of the column's tables and K
-of column 0, and lies within 1.1 % of equation 12. The columns push about
-14 fC a cycle into each fine tap, which lifts both taps by about 90 mV
-above the unloaded string. The lift moves the two taps together, and the
+The line holds at every corner, 0.03 % at most against 0.3 %. The gain with
+the cell is N slope / K with the slope of the column's tables and K of
+column 0, and lies within 1.1 % of the design value of 1203.2 counts/V. The
+drawn string of the cell gives 429.9 mV between its fine taps unloaded, so
+equation 12 with the unit counts gives 1191.0 counts/V for it. The gain
+with the cell lies 0.5 to 2.1 % above that value, within the gain row.
+These two figures are computed by hand from the cell's netlist and the
+table, after a run of ``make reference`` at commit f2dca64 on 2026-12-24
+gave the figures of this section to the printed digit. The column does not
+take its references from the cell yet.
+
+The columns push about 14 fC a cycle into each fine tap. At tt this lifts
+VREF1 by about 98 mV and VREF2 by about 88 mV above the unloaded string, so
+dVREF at the transfer ends lies 10 mV above the unloaded 429.9 mV, and the
 solve takes it in at tt. The share of a column passes the 0.8 uA line of
 architecture section 4.4 by 0.08 uA at ss_hot and stands as
 kakapo:miss:reference_current_budget. The reset boost, counted over a
-conversion of 204.8 us and its reset, is 0.14 uA of it. The reset holds
-the 512 master periods at every corner.
+conversion of 204.8 us and its reset, is 0.14 uA of it. The reset holds the
+512 master periods at every corner.
 
 The mismatch of the cell at tt is in the following table.
 
@@ -1410,11 +1464,15 @@ The following points are not sized or not checked.
 - The column is not drawn. The wiring on the nodes of M14 is the fixed
   3.5 fF and 1 fF of section 4.1, not an extraction. Each bucket of
   18.30 pF is about 9 100 um2 of MiM, which sets the height of the column.
-- Five figures miss their limits and stand as kakapo:miss rows. They are
-  the INL row at tt and ff_cold (section 8), the dVREF of the column's own
-  ladder (section 7.4), the sum of the current's parts against the
-  transient (section 16), the logic's 2.5 uA line (section 13) and the
-  reference cell's 0.8 uA line (section 17).
+- Seven figures and cases miss their limits and stand as kakapo:miss
+  rows. They are the gain row against equation 12 of the drawn ladder
+  (section 6), the INL row at tt and ff_cold (section 8), the paper's
+  check on M14 (design review, T2), the dVREF of the column's own ladder
+  (section 7.4), the sum of the current's parts against the transient
+  (section 16), the logic's 2.5 uA line (section 13) and the reference
+  cell's 0.8 uA line (section 17).
+- Transistor-level conversions of the whole column miss the model
+  agreement row against the loop model (section 8).
 - The column netlist still holds its own ladder, and its coarse lines are
   that ladder's taps. The reference cell is sized and run beside it with
   16 of the column's reference paths, and the current row is a forecast

@@ -70,8 +70,11 @@ The findings and their state in this release are in the following table.
      - A gain reference computed from the drawn unit counts follows a halved
        C_REF, so the fault is never caught.
      - critical
-     - The gain row is judged against 1203.2 counts/V of equation 12. The
-       fault patch changes the unit count that the generators place.
+     - The gain row is judged against the equation-12 value of the drawn
+       unit counts and ladder ratio, as the locked row reads. The fault
+       patch changes the unit count that the generators place, while the
+       equation-12 value takes the counts that the sizer sized, so a halved
+       C_REF moves the measured gain and not its reference.
      - Not built yet. Planned: the half_cref fault failing spec:gain and a
        unit test of the sizing.
    * - R5
@@ -196,8 +199,10 @@ stays open on signoff/pending until the column shows it.
      - Netlist: XMTRN and XMTRP of signal_packet and reference_packet
        (column_paths.spice.j2) sit between the packet capacitor and the
        source of M5, M6 and M14, and each transfer pfet's body is its
-       source. The tables give a gain within 0.60 % of equation 12 at three
-       corners after the ladder solve (doc/column.rst section 6). Pending row
+       source. The tables give a gain within 0.60 % of the design value of
+       1203.2 counts/V at three corners after the ladder solve, and 5.0 to
+       6.2 % above equation 12 of the drawn ladder, past the gain row
+       (doc/column.rst section 6). Pending row
        column:spec:gain/channel_charge.
    * - S4
      - The one-sided feedback cannot count below zero, so at zero input a
@@ -269,9 +274,10 @@ section 6.
        floating it made K after a 0 1.9 % smaller than in a run of ones.
      - In part. The column sizer's whole-cycle reference runs at three
        corners, with 3.5 fF of wiring on the source, give K within 0.04 %
-       over the pattern and a gain within 0.60 % of equation 12 after the
-       ladder solve (doc/column.rst section 6). studies/column_paths.py shows the memory with the
-       source floating. The gain row is not built yet.
+       over the pattern and a gain within 0.60 % of the design value of
+       1203.2 counts/V after the ladder solve (doc/column.rst section 6).
+       studies/column_paths.py shows the memory with the source floating.
+       The gain row is not built yet.
    * - T2
      - Raising the gates of M14 to 0.77 and 1.20 V cuts K by 1.8 to 2.0 %
        and shifts the curve by 6.6 to 12 LSB. Raising M5 puts its gate at
@@ -283,7 +289,11 @@ section 6.
        as a kakapo:miss row where it misses.
      - Not built yet. Rule for the papercheck bench: the 0.25 V source
        lowers the gate of M5 or M14, and the raising polarity is printed
-       apart and never judged by the papercheck rows.
+       apart and never judged by the papercheck rows. The reviewer's
+       figure for the lowering polarity, 0.15 to 0.29 % of K, is not borne
+       out by the column as sized. A 0.25 V source in series with the gate
+       of M14 moves the slope past the 0.5 % of the papercheck row in both
+       polarities (kakapo:miss:column_papercheck_m14).
    * - T3
      - After a 0 the drain of M14 is left at 0 V, and at the next 1 it takes
        C_D x 0.22 V from the bucket once a run of ones. With 1 fF this is an

@@ -254,7 +254,7 @@ def worst(values, key):
 @dataclass
 class CornerPrediction:
     corner:         str
-    gain_error:     float           # %, nominal column against equation 12
+    gain_error:     float           # %, nominal column against 1203.2 counts/V
     inl:            float           # LSB
     dnl:            float           # LSB
     missing:        int
@@ -303,7 +303,7 @@ def offset_parts(paths, spec, sigmas, conversion, samples, seed):
 
 
 def ideal_paths(step, gain, cycles, bucket):
-    """Linear packets of the equation-12 gain, no leak."""
+    """Linear packets of the design gain, no leak."""
     slope = step * gain / cycles
     return Paths(gates=np.array([0.0, 2.0]), charge=np.array([2.0 * slope, 0.0]), step=step, leak=0.0, bucket=bucket)
 

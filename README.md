@@ -2,7 +2,11 @@
 
 kakapo-sizer sizes, draws and characterises the column delta-sigma converter
 of a machine-vision imager on SKY130. The converter is the gain-corrected,
-path-switched modulator of Yap and Baker. This release holds the lut command,
+path-switched modulator of Yap and Baker. Both reference packets pass
+through M14, so its threshold cancels from the gain to first order only. In
+the schematic column a 0.25 V source in series with the gate of M14 moves
+the slope past the paper's check, in either polarity (doc/design_review.rst,
+third review, T2). This release holds the lut command,
 which measures the kit's MOS devices, the first cell, the clocked
 comparator, sized from those tables and carried through Magic layout to
 sign-off, and the column sizer, which sizes the transfer paths, capacitors,
