@@ -392,8 +392,7 @@ the design value. The slope of a signal packet carries the channel charge
 of its transfer gate while K does not (section 7.1), and the gate of M14
 ends each transfer 0.3 % of dVREF off its tap (section 11). Equation 12
 with the unit counts and the drawn ratio of 449.2 mV gives 1139.7
-counts/V, the same at every corner, since a passive corner moves every
-body of the string together and every MiM unit together.
+counts/V. It takes the drawn ratio, so it is one value for every corner.
 
 6. Predicted figures
 ====================
@@ -470,12 +469,10 @@ a half. The sigma of the gain from the capacitors and the ladder is
 0.201 %, of which 0.065 % is the MiM ratio and 0.190 % the ladder ratio,
 against the 0.5 % of the gain spread row.
 
-The gain against 1203.2 counts/V is G = N slope / K against the design
-value. The gain against equation 12 is the same G against the 1139.7
-counts/V of the unit counts and the drawn ladder ratio (section 5), the
-value that the gain row judges. The column command judges its gain
-prediction against 1203.2 counts/V, so its list of predictions past a
-limit leaves the gain out.
+The two gains are those of section 4.2, and the gain row judges the one
+against equation 12. The column command judges its gain prediction against
+1203.2 counts/V, so its list of predictions past a limit leaves the gain
+out.
 
 Three predictions lie past a limit, and each stands on signoff/pending as a
 kakapo:miss row. The gain lies 5.0 to 6.2 % above equation 12 of the drawn
@@ -508,9 +505,8 @@ capacitors the same gate bows 2.24 LSB, and the slope of the first 50 mV
 step lies more than 1 % off the chord, so the window top of that corner
 reads 0.20 V. The same charge raises the slope of a signal packet to
 111.9 fF on a 106.1 fF capacitor at tt, 5.5 % above C_LEFT, while K carries
-no such share. The ladder is solved for the design value of 1203.2
-counts/V, so dVREF lies above 425.53 mV, and the gain lies 5.6 % above
-equation 12 of the drawn ladder at tt (section 6).
+no such share. The ladder is solved for the design value, so the gain lies
+5.6 % above equation 12 of the drawn ladder at tt (section 6).
 
 7.2 Source of M14
 -----------------
@@ -646,9 +642,7 @@ gain spread, sigma      0.200 %     0.197 %     0.199 %     0.5 %
 spare decisions         17          14          20          at least 1
 ======================  ==========  ==========  ==========  ===================
 
-The gain against 1203.2 counts/V is the nominal column's gain against the
-design value. The gain against equation 12 takes the drawn ladder's ratio
-as section 6 does, and misses the gain row at every corner.
+The two gains are those of section 4.2 with the nominal loop's G.
 
 The INL row is predicted to miss at tt and ff_cold, through the bow of
 section 7.1, and stands as kakapo:miss:column_inl_prediction.
